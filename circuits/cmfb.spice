@@ -1,0 +1,24 @@
+.subckt cmfb outp outn vb1 vcmfb vbt vdd vss
+
+* SENSE
+* 20 kOhm a side loads each output by less than 1 % of its drain resistance
+xrsp outp cm vss rppd w=0.5u l=38u b=0
+xrsn outn cm vss rppd w=0.5u l=38u b=0
+* 54 fF across each resistor keeps the sense midpoint from adding a pole
+xcsp outp cm cap_cmim w=6u l=6u
+xcsn outn cm cap_cmim w=6u l=6u
+
+* ERROR PAIR
+* 100 uA a side at 1 um for matching; vcmfb rises when the output common mode is high
+xmea da cm tail vss sg13_lv_nmos w=30u l=1u ng=6
+xmeb vcmfb vb1 tail vss sg13_lv_nmos w=30u l=1u ng=6
+* 200 uA from the tail mirror, at 3.3 uA/um for headroom under vb1
+xmet tail vbt vss vss sg13_lv_nmos w=60u l=0.5u ng=12
+
+* DIODE LOADS
+* shaped as a load unit at 100 uA, so vcmfb sits at vbp when the loop is balanced
+xmda da da sa vdd sg13_lv_pmos w=32.5u l=0.5u ng=5
+xrda vdd sa vss rppd w=1.5u l=5.6u b=0
+xmdb vcmfb vcmfb sb vdd sg13_lv_pmos w=32.5u l=0.5u ng=5
+xrdb vdd sb vss rppd w=1.5u l=5.6u b=0
+.ends

@@ -1,0 +1,33 @@
+.include gm_in.spice
+.include gm_fb.spice
+.include gm_out.spice
+.include cmfb.spice
+.include bias.spice
+
+.subckt kitemirror inp inn outp outn range_hi iref vdd vss
+xcore inp inn outp outn range_hi iref vdd vss int_p int_n int_p int_n vcmfb vcmfb kitemirror_core
+.ends
+
+* The loop benches break the boost loop at int (gm_in side int_p, gm_fb side int_fb_p) and the
+* common-mode loop at vcmfb (cmfb side vcmfb, load side vcm_ld); kitemirror closes both.
+.subckt kitemirror_core inp inn outp outn range_hi iref vdd vss int_p int_n int_fb_p int_fb_n vcmfb vcm_ld
+xin inp inn int_p int_n vbi vdd vss gm_in
+xfb int_fb_p int_fb_n g_p g_n inp inn vbi vb1 vg23 vbt vbp vdd vss gm_fb
+xout g_p g_n outp outn range_hi vbt vbp vcm_ld vdd vss gm_out
+xcmfb outp outn vb1 vcmfb vbt vdd vss cmfb
+xbias iref vb1 vg23 vbt vbp vdd vss bias
+
+* WIRE LOADS
+* inputs: 60 um of 2 um Metal2 from the pad ring to gm1, gm2 and Rb
+xwinp inp vss cparasitic c=20f
+xwinn inn vss cparasitic c=20f
+* int: gm1 drains to R_int, the common-mode load and Cc, about 40 um
+xwintp int_p vss cparasitic c=15f
+xwintn int_n vss cparasitic c=15f
+* g: Cc to the gm2 and gm3 gates across the common-centroid array, about 80 um
+xwgp g_p vss cparasitic c=25f
+xwgn g_n vss cparasitic c=25f
+* outputs: gm3 drains and loads of both branches to the output pins
+xwoutp outp vss cparasitic c=30f
+xwoutn outn vss cparasitic c=30f
+.ends
