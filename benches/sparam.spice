@@ -8,13 +8,30 @@ iiref 0 iref 100u
 vrange range_hi 0 {vdd}
 vsig ep en dc 0 ac 1
 
+* OUTPUT NODE PROBE
+* A differential test current into the outputs divides like the gm3 drain current, so the share
+* that reaches the mixer loads is the output node's loss.
+itest outn outp dc 0 ac 0
+
 .control
 op
-let i1_ma = -@n.xdut.xcore.xin.xm1p.nsg13_lv_nmos[ids]*1e3
-let vb1 = v(xdut.xcore.vb1)
-let vin_cm = (v(padp)+v(padn))/2
-let vout_cm = (v(outp)+v(outn))/2
-print i1_ma vb1 vin_cm vout_cm v(xdut.int_p) v(xdut.xcore.g_p) v(xdut.xcore.vg23) v(xdut.xcore.vbt) v(xdut.xcore.vbp) v(xdut.vcmfb) i(vdd)
+let i1_ma = @n.xdut.xcore.xin.xm1p.nsg13_lv_nmos[ids]*1e3
+let vin_offset_mv = ((v(padp)+v(padn))/2 - v(xdut.xcore.vb1))*1e3
+let vout_offset_mv = ((v(outp)+v(outn))/2 - v(xdut.xcore.vb1))*1e3
+print i1_ma vin_offset_mv vout_offset_mv
+
+* HEADROOM
+* drain voltage above saturation, mV, of each stack device
+let hr_gm1_mv = (abs(@n.xdut.xcore.xin.xm1p.nsg13_lv_nmos[vds]) - abs(@n.xdut.xcore.xin.xm1p.nsg13_lv_nmos[vdss]))*1e3
+let hr_gm2_pair_mv = (abs(@n.xdut.xcore.xfb.xm2p.nsg13_lv_nmos[vds]) - abs(@n.xdut.xcore.xfb.xm2p.nsg13_lv_nmos[vdss]))*1e3
+let hr_gm2_tail_mv = (abs(@n.xdut.xcore.xfb.xmtp.nsg13_lv_nmos[vds]) - abs(@n.xdut.xcore.xfb.xmtp.nsg13_lv_nmos[vdss]))*1e3
+let hr_gm2_load_mv = (abs(@n.xdut.xcore.xfb.xmlp.nsg13_lv_pmos[vds]) - abs(@n.xdut.xcore.xfb.xmlp.nsg13_lv_pmos[vdss]))*1e3
+let hr_gm3_pair_mv = (abs(@n.xdut.xcore.xout.xmap.nsg13_lv_nmos[vds]) - abs(@n.xdut.xcore.xout.xmap.nsg13_lv_nmos[vdss]))*1e3
+let hr_gm3_tail_mv = (abs(@n.xdut.xcore.xout.xmtap.nsg13_lv_nmos[vds]) - abs(@n.xdut.xcore.xout.xmtap.nsg13_lv_nmos[vdss]))*1e3
+let hr_gm3_load_mv = (abs(@n.xdut.xcore.xout.xmlap.nsg13_lv_pmos[vds]) - abs(@n.xdut.xcore.xout.xmlap.nsg13_lv_pmos[vdss]))*1e3
+let hr_cmfb_tail_mv = (abs(@n.xdut.xcore.xcmfb.xmet.nsg13_lv_nmos[vds]) - abs(@n.xdut.xcore.xcmfb.xmet.nsg13_lv_nmos[vdss]))*1e3
+let hr_servo_tail_mv = (abs(@n.xdut.xcore.xfb.xmst.nsg13_lv_nmos[vds]) - abs(@n.xdut.xcore.xfb.xmst.nsg13_lv_nmos[vdss]))*1e3
+print hr_gm1_mv hr_gm2_pair_mv hr_gm2_tail_mv hr_gm2_load_mv hr_gm3_pair_mv hr_gm3_tail_mv hr_gm3_load_mv hr_cmfb_tail_mv hr_servo_tail_mv
 ac dec 40 1e8 4e9
 let zin = (v(srcp)-v(srcn))/i(vsig)
 let s11 = (-zin-100)/(-zin+100)
@@ -26,5 +43,11 @@ meas ac s11_max_db max s11db from=0.4e9 to=2.5e9
 meas ac s11_max_3g_db max s11db from=0.4e9 to=3e9
 meas ac gm_1g_ms find gm_ms at=1e9
 meas ac g_over_int_1g find g_over_int at=1e9
+
+alter @vsig[acmag] = 0
+alter @itest[acmag] = 1
+ac lin 3 0.9e9 1.1e9
+let share = abs(i(vamp)-i(vamn))/2
+meas ac load_over_drain_1g find share at=1e9
 .endc
 .end

@@ -20,25 +20,25 @@ xmtp sp vbt vss vss sg13_lv_nmos w=192u l=0.5u ng=32
 xmtn sn vbt vss vss sg13_lv_nmos w=192u l=0.5u ng=32
 
 * LOADS
-* unit 78 um at 0.5 um, three quarters on vbp and one on vcm_in; R_s 417 ohm a unit drops 0.1 V
-* and halves the loads' noise conductance
-xmlp inp vbp lp vdd sg13_lv_pmos w=232u l=0.5u ng=32
-xmcp inp vcm_in lp vdd sg13_lv_pmos w=78u l=0.5u ng=12
+* unit 78 um at 0.5 um, half on vbp and half on vcm_in; R_s 417 ohm a unit drops 0.1 V and halves
+* the loads' noise conductance. The servo's half sets its authority over load-to-tail mismatch.
+xmlp inp vbp lp vdd sg13_lv_pmos w=156u l=0.5u ng=20
+xmcp inp vcm_in lp vdd sg13_lv_pmos w=156u l=0.5u ng=20
 xrlp vdd lp vss rppd w=10u l=3.9u b=0
-xmln inn vbp ln vdd sg13_lv_pmos w=232u l=0.5u ng=32
-xmcn inn vcm_in ln vdd sg13_lv_pmos w=78u l=0.5u ng=12
+xmln inn vbp ln vdd sg13_lv_pmos w=156u l=0.5u ng=20
+xmcn inn vcm_in ln vdd sg13_lv_pmos w=156u l=0.5u ng=20
 xrln vdd ln vss rppd w=10u l=3.9u b=0
 
 * INPUT COMMON-MODE SERVO
 * The loads and tails of gm2 differ by a few percent at any corner, and that difference would
 * flow through Rb. The servo trims the loads' quarter until vbi, the inputs' common mode, equals vb1.
-* 50 uA a side at 1 um; vcm_in rises when the inputs sit high
-xmsa dsa vbi stail vss sg13_lv_nmos w=15u l=1u ng=3
-xmsb vcm_in vb1 stail vss sg13_lv_nmos w=15u l=1u ng=3
-xmst stail vbt vss vss sg13_lv_nmos w=30u l=0.5u ng=6
+* 42 uA a side at 1 um, wide for a low Vgs under vb1; vcm_in rises when the inputs sit high
+xmsa dsa vbi stail vss sg13_lv_nmos w=30u l=1u ng=6
+xmsb vcm_in vb1 stail vss sg13_lv_nmos w=30u l=1u ng=6
+xmst stail vbt vss vss sg13_lv_nmos w=20u l=0.5u ng=4
 * diode loads shaped as a load unit at 50 uA, so vcm_in sits at vbp when balanced
-xmsda dsa dsa ssa vdd sg13_lv_pmos w=16.25u l=0.5u ng=3
+xmsda dsa dsa ssa vdd sg13_lv_pmos w=14u l=0.5u ng=3
 xrsda vdd ssa vss rppd w=0.75u l=5.6u b=0
-xmsdb vcm_in vcm_in ssb vdd sg13_lv_pmos w=16.25u l=0.5u ng=3
+xmsdb vcm_in vcm_in ssb vdd sg13_lv_pmos w=14u l=0.5u ng=3
 xrsdb vdd ssb vss rppd w=0.75u l=5.6u b=0
 .ends

@@ -1,0 +1,27 @@
+CONFIGS := $(wildcard signoff/*.toml)
+SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: sim test check signoff pending clean
+
+# MAIN JOB
+sim:
+	signoff sim signoff/kitemirror.toml func sparam --corner tt --samples 0
+
+# CI
+test: check signoff
+
+check:
+	python3 -m unittest discover -s tests -t . -v
+
+signoff: pending
+	@for config in $(SIGNOFF_CONFIGS); do \
+		echo "== signoff run $$config"; \
+		signoff run $$config || exit 1; \
+	done
+
+pending:
+	@echo "== open items (signoff/pending)"
+	@grep -v '^#' signoff/pending | grep . || echo "none"
+
+clean:
+	rm -rf build
