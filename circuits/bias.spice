@@ -17,10 +17,10 @@ xcbp vdd vbp cap_cmim w=20u l=20u
 xrbp dbp vbp vss rppd w=0.5u l=3.8u b=0
 
 * INPUT GATE VOLTAGE
-* four 5 um fingers of gm1 at 1/16 of its current; one finger alone gave 7 % sigma in gm1 current
-xmpv1 vb1 vbp sv1 vdd sg13_lv_pmos w=94u l=0.5u ng=16
-xrpv1 vdd sv1 vss rppd w=4u l=5.8u b=0
-xm1r vb1 vb1 vss vss sg13_lv_nmos w=20u l=0.13u ng=4
+* two of gm1's 36 fingers; one finger alone gave 7 % sigma in gm1 current
+xmpv1 vb1 vbp sv1 vdd sg13_lv_pmos w=84u l=0.5u ng=14
+xrpv1 vdd sv1 vss rppd w=3.6u l=5.8u b=0
+xm1r vb1 vb1 vss vss sg13_lv_nmos w=10u l=0.13u ng=2
 xcb1 vb1 vss cap_cmim w=40u l=40u
 
 * PAIR GATE VOLTAGE

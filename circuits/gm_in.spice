@@ -1,19 +1,20 @@
 .subckt gm_in inp inn int_p int_n vbi vdd vss
 
 * INPUT PAIR, DRAINS CROSSED
-* gm1 about 50 mS at 4.2 mA and gm/Id 12; 5 um fingers keep gate resistance low
-xm1p int_n inp vss vss sg13_lv_nmos w=320u l=0.13u ng=64
-xm1n int_p inn vss vss sg13_lv_nmos w=320u l=0.13u ng=64
+* gm1 about 40 mS at 4 mA and gm/Id 10, which lifts vb1 by 60 mV for the pair stacks at ff and
+* 85 C; 5 um fingers keep gate resistance low
+xm1p int_n inp vss vss sg13_lv_nmos w=180u l=0.13u ng=36
+xm1n int_p inn vss vss sg13_lv_nmos w=180u l=0.13u ng=36
 
 * LOAD
-* R_int 200 ohm sets A_V near 4.5 with ro of gm1 and the CM load; 10 um wide for 2.5 mA
-xrintp vdd int_p vss rppd w=10u l=7.4u b=0
-xrintn vdd int_n vss rppd w=10u l=7.4u b=0
+* R_int 300 ohm sets A_V near 5.5 with ro of gm1 and the CM load; 10 um wide for 2 mA
+xrintp vdd int_p vss rppd w=10u l=11.3u b=0
+xrintn vdd int_n vss rppd w=10u l=11.3u b=0
 
 * COMMON-MODE LOAD
 * The PMOS pair is a current source in differential mode and a diode in common mode, so it
 * cuts the common-mode gain of the boost loop without adding differential gain.
-* 40 um at 0.13 um carries about 1.5 mA and gives 1/gm near 60 ohm in common mode
+* 40 um at 0.13 um carries about 1.5 mA and gives 1/gm near 100 ohm in common mode
 xm5p int_p cm_int vdd vdd sg13_lv_pmos w=40u l=0.13u ng=8
 xm5n int_n cm_int vdd vdd sg13_lv_pmos w=40u l=0.13u ng=8
 * 5 kOhm sense, 25 times R_int so differential gain is not loaded
