@@ -1,0 +1,126 @@
+#!/usr/bin/env python3
+import cmath
+import math
+import os
+import sys
+from pathlib import Path
+
+BAND = (1e6, 20e9)
+BAND_TEXT = f"{BAND[0] / 1e6:g} MHz to {BAND[1] / 1e9:g} GHz"
+SLACK = 1e-6  # relative, on the band edges as printed by wrdata
+FEWEST_POINTS = 20
+
+
+class Unusable(Exception):
+    pass
+
+
+def read_loop(folder, name):
+    """[(frequency, T)] of loop_NAME.txt inside the band."""
+    path = folder / f"loop_{name}.txt"
+    if not path.is_file():
+        raise Unusable(f"{path} is missing")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if not lines or len(lines[0]) != 3 or lines[0][0] != "frequency":
+        raise Unusable(f"{path.name}: the first line is not the header 'frequency NAME NAME'")
+    points = []
+    for number, words in enumerate(lines[1:], 2):
+        if len(words) != 3:
+            raise Unusable(f"{path.name} line {number}: {len(words)} fields, not 3")
+        try:
+            frequency, real, imaginary = map(float, words)
+        except ValueError:
+            raise Unusable(f"{path.name} line {number}: not a number in '{' '.join(words)}'") from None
+        if not all(map(math.isfinite, (frequency, real, imaginary))):
+            raise Unusable(f"{path.name} line {number}: not a finite number in '{' '.join(words)}'")
+        if points and frequency <= points[-1][0]:
+            raise Unusable(f"{path.name} line {number}: the frequency does not rise")
+        if real == 0 and imaginary == 0:
+            raise Unusable(f"{path.name} line {number}: the loop gain is exactly 0")
+        points.append((frequency, complex(real, imaginary)))
+    if not points or points[0][0] > BAND[0] * (1 + SLACK) or points[-1][0] < BAND[1] * (1 - SLACK):
+        span = f"{points[0][0]:g} to {points[-1][0]:g} Hz" if points else "no points"
+        raise Unusable(f"{path.name}: {span} does not cover {BAND_TEXT}")
+    inside = [(f, t) for f, t in points if BAND[0] * (1 - SLACK) <= f <= BAND[1] * (1 + SLACK)]
+    if len(inside) < FEWEST_POINTS:
+        raise Unusable(f"{path.name}: {len(inside)} points in the band, fewer than {FEWEST_POINTS}")
+    return inside
+
+
+def db(value):
+    return 20 * math.log10(abs(value))
+
+
+def phases(points):
+    """Unwrapped phase in degrees, on the branch where the peak gain lies in (-180, 180]."""
+    unwrapped = [math.degrees(cmath.phase(points[0][1]))]
+    for (_, before), (_, after) in zip(points, points[1:]):
+        unwrapped.append(unwrapped[-1] + math.degrees(cmath.phase(after / before)))
+    peak = max(range(len(points)), key=lambda k: abs(points[k][1]))
+    turns = math.ceil((unwrapped[peak] - 180) / 360)
+    return [phase - 360 * turns for phase in unwrapped]
+
+
+def crossings(points):
+    """[(frequency, phase)] at each 0 dB crossing, interpolated in dB against log frequency."""
+    phase = phases(points)
+    found = []
+    for k in range(len(points) - 1):
+        (f0, t0), (f1, t1) = points[k], points[k + 1]
+        g0, g1 = db(t0), db(t1)
+        if (g0 >= 0) == (g1 >= 0):
+            continue
+        x = g0 / (g0 - g1)
+        found.append((f0 * (f1 / f0) ** x, phase[k] + x * (phase[k + 1] - phase[k])))
+    return found
+
+
+# T is positive at low frequency for a negative-feedback loop, so the critical point is T = -1 and
+# a crossing's margin is 180 deg less the size of its phase. A lagging crossing gives 180 + phase,
+# and the low crossing of an AC-coupled loop, which leads, gives 180 - phase.
+def margin(name, points):
+    """Worst phase margin in degrees of a negative-feedback loop, with a note line."""
+    found = crossings(points)
+    if not found:
+        if all(db(t) >= 0 for _, t in points):
+            raise Unusable(f"loop {name} stays above 0 dB from {BAND_TEXT}, so it has no crossover to judge")
+        print(f"note: loop {name} stays below 0 dB from {BAND_TEXT}, no crossing, margin taken as 180 deg")
+        return 180.0
+    worst_frequency, worst_phase = min(found, key=lambda crossing: 180 - abs(crossing[1]))
+    print(f"note: loop {name} has {len(found)} crossing(s) of 0 dB, the worst at {worst_frequency / 1e6:.4g} MHz with phase {worst_phase:.1f} deg")
+    return 180 - abs(worst_phase)
+
+
+def main():
+    if "SIGNOFF_DIR" not in os.environ:
+        raise Unusable("SIGNOFF_DIR is not set")
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    loops = {name: read_loop(folder, name) for name in ("boost_dm", "boost_cm", "cmfb_hi", "cmfb_lo")}
+
+    # BOOST LOOP
+    # The common-mode boost loop is positive feedback, so it can ring or oscillate at any
+    # phase once its gain reaches 0 dB. Its margin then counts as none.
+    pm_boost_dm = margin("boost_dm", loops["boost_dm"])
+    peak_frequency, peak = max(loops["boost_cm"], key=lambda point: abs(point[1]))
+    cm_peak_db = db(peak)
+    if cm_peak_db >= 0:
+        print(f"note: common-mode boost loop peaks at {cm_peak_db:.2f} dB near {peak_frequency / 1e6:.4g} MHz, so pm_boost_deg is 0")
+    pm_boost = 0.0 if cm_peak_db >= 0 else pm_boost_dm
+
+    # CMFB LOOP
+    pm_cmfb_hi = margin("cmfb_hi", loops["cmfb_hi"])
+    pm_cmfb_lo = margin("cmfb_lo", loops["cmfb_lo"])
+
+    figures = {"pm_boost_dm_deg": pm_boost_dm, "cm_loop_peak_db": cm_peak_db, "pm_boost_deg": pm_boost,
+               "pm_cmfb_hi_deg": pm_cmfb_hi, "pm_cmfb_lo_deg": pm_cmfb_lo, "pm_cmfb_deg": min(pm_cmfb_hi, pm_cmfb_lo)}
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            raise Unusable(f"{name} is not a finite number")
+        print(f"{name} = {value:.3f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except Unusable as error:
+        sys.exit(f"loop_margin: {error}")

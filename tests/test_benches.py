@@ -1,0 +1,175 @@
+"""Known-answer tests of the ranges, noise and func benches, run on ideal stand-ins for the macro."""
+
+import math
+import shutil
+import tempfile
+import unittest
+from pathlib import Path
+
+from tests import benchrun
+
+CASES = Path(__file__).resolve().parent / "cases"
+BENCHES = Path(__file__).resolve().parent.parent / "benches"
+BOLTZMANN = 1.380649e-23
+
+# FIXTURE
+# values from benches/fixture.spice
+SOURCE_OHM = 50
+BOND_OHM = 1
+BOND_HENRY = 1.6e-9
+PAD_FARAD = 200e-15
+F_TONE = 1e9
+
+# STAND-INS
+# the answers set in tests/cases/ideal_lnta.spice and ideal_lnta_swapped.spice
+IDEAL = {"gm_hi_ms": 40, "gm_lo_ms": 20, "vin_cm_hi_mv": 50, "vin_cm_lo_mv": 30, "vout_cm_mv": 80,
+         "idd_ma": 2, "noise_units": list(range(1, 14))}
+SWAPPED = {"gm_hi_ms": 20, "gm_lo_ms": 40, "vin_cm_hi_mv": -40, "vin_cm_lo_mv": -20, "vout_cm_mv": -70,
+           "idd_ma": 5, "noise_units": list(range(13, 0, -1))}
+TERMINATION_OHM = 50
+IREF_PIN_OHM = 10e3
+IREF_FIXTURE_OHM = 1e6
+NOISE_CELL_OHM = 1e3
+NOISE_CELL_SIEMENS = 0.3e-3
+
+# noise groups in the order of the stand-in's cells
+GROUPS = ["gm1", "rint", "cmload", "rb", "gm2", "gm2tail", "gm2load", "coupling", "servo", "gm3", "gm3load", "cmfb", "bias"]
+
+
+def pad_transfer():
+    """|v(padp) - v(padn)| per volt of noise in series with the source loop, at the tone."""
+    omega = 2 * math.pi * F_TONE
+    pad = 1 / (1j * omega * PAD_FARAD)
+    shunt = TERMINATION_OHM * pad / (TERMINATION_OHM + pad)
+    series = 2 * (SOURCE_OHM + BOND_OHM + 1j * omega * BOND_HENRY)
+    return abs(2 * shunt / (series + 2 * shunt))
+
+
+def noise_answers(case, temp):
+    """(nf_1g_db, {share name: percent}) for a stand-in at a circuit temperature in C."""
+    kelvin = temp + 273.15
+    gain = (case["gm_hi_ms"] * 1e-3 * pad_transfer()) ** 2
+    source = gain * 4 * BOLTZMANN * 290 * 2 * SOURCE_OHM
+    bond = gain * 4 * BOLTZMANN * kelvin * 2 * BOND_OHM
+    unit = (2 * NOISE_CELL_SIEMENS) ** 2 * 4 * BOLTZMANN * kelvin * NOISE_CELL_OHM
+    cells = [unit * units for units in case["noise_units"]]
+    rest = source + bond + sum(cells)
+    shares = {f"share_{group}_pct": 100 * cell / rest for group, cell in zip(GROUPS, cells)}
+    shares |= {"share_source_pct": 100 * source / rest, "share_fixture_pct": 100 * bond / rest, "share_other_pct": 0}
+    return 10 * math.log10(rest / source), shares
+
+
+def power_mw(case, vdd=1.2):
+    iref_volts = 100e-6 * IREF_PIN_OHM * IREF_FIXTURE_OHM / (IREF_PIN_OHM + IREF_FIXTURE_OHM)
+    return vdd * case["idd_ma"] + iref_volts * 100e-6 * 1e3
+
+
+class BenchCase(unittest.TestCase):
+
+    def setUp(self):
+        self.folder = Path(tempfile.mkdtemp(prefix="stand_in_"))
+        self.addCleanup(shutil.rmtree, self.folder, ignore_errors=True)
+
+    def run_deck(self, deck, stand_in, **options):
+        found, _ = benchrun.run(deck, stand_in, **options)
+        return found
+
+    def value(self, found, name):
+        """The one value printed under a name."""
+        self.assertIn(name, found, f"{name} was not printed")
+        self.assertEqual(len(found[name]), 1, f"{name} was printed {len(found[name])} times")
+        self.assertFalse(math.isnan(found[name][0]), f"{name} is nan")
+        return found[name][0]
+
+    def assertRelative(self, found, name, expected, tolerance):
+        self.assertLessEqual(abs(self.value(found, name) - expected), tolerance * abs(expected), name)
+
+    def assertAbsolute(self, found, name, expected, tolerance):
+        self.assertLessEqual(abs(self.value(found, name) - expected), tolerance, name)
+
+    def variant(self, name, source, old, new):
+        """A copy of a stand-in or deck with one text replaced, in the test's own folder."""
+        text = source.read_text()
+        self.assertIn(old, text)
+        path = self.folder / name
+        path.write_text(text.replace(old, new))
+        return str(path)
+
+
+class RangesBench(BenchCase):
+
+    def check(self, case, stand_in):
+        found = self.run_deck("ranges.spice", stand_in)
+        self.assertRelative(found, "gm_hi_ms", case["gm_hi_ms"], 0.02)
+        self.assertRelative(found, "gm_lo_ms", case["gm_lo_ms"], 0.02)
+        self.assertAbsolute(found, "range_step_db", 20 * math.log10(case["gm_hi_ms"] / case["gm_lo_ms"]), 0.1)
+        self.assertAbsolute(found, "vin_cm_hi_mv", case["vin_cm_hi_mv"], 0.5)
+        self.assertAbsolute(found, "vin_cm_lo_mv", case["vin_cm_lo_mv"], 0.5)
+
+    def test_ideal(self):
+        self.check(IDEAL, "ideal_lnta.spice")
+
+    def test_swapped_ranges_and_sign(self):
+        self.check(SWAPPED, "ideal_lnta_swapped.spice")
+
+    def test_missing_vb1_fails(self):
+        stand_in = self.variant("no_vb1.spice", CASES / "ideal_lnta.spice", "vb1 vb1 vss", "vb1 vb1_moved vss")
+        with self.assertRaises(RuntimeError):
+            self.run_deck("ranges.spice", stand_in)
+
+
+class NoiseBench(BenchCase):
+
+    def check(self, case, stand_in, temp=27):
+        found = self.run_deck("noise.spice", stand_in, temp=temp)
+        nf_db, shares = noise_answers(case, temp)
+        self.assertAbsolute(found, "nf_1g_db", nf_db, 0.01)
+        for name, share in shares.items():
+            self.assertAbsolute(found, name, share, 0.01)
+
+    def test_ideal(self):
+        self.check(IDEAL, "ideal_lnta.spice")
+
+    def test_source_stays_at_290_kelvin_when_hot(self):
+        self.check(IDEAL, "ideal_lnta.spice", temp=85)
+
+    def test_source_stays_at_290_kelvin_when_cold(self):
+        self.check(IDEAL, "ideal_lnta.spice", temp=-40)
+
+    def test_swapped(self):
+        self.check(SWAPPED, "ideal_lnta_swapped.spice")
+
+    def test_empty_group_fails(self):
+        stand_in = self.variant("no_gm1.spice", CASES / "ideal_lnta.spice", "xm1p outp outn vss ideal_noise_cell units=1\n", "")
+        with self.assertRaises(RuntimeError):
+            self.run_deck("noise.spice", stand_in)
+
+    def test_missing_loads_fail(self):
+        deck = self.variant("noise.spice", BENCHES / "noise.spice", "onoise_n.xrldp.nr1^2", "onoise_n.xrld_moved.nr1^2")
+        with self.assertRaises(RuntimeError):
+            self.run_deck(deck, "ideal_lnta.spice")
+
+
+class FuncBench(BenchCase):
+
+    def check(self, case, stand_in):
+        found = self.run_deck("func.spice", stand_in)
+        self.assertRelative(found, "gm_tran_ms", case["gm_hi_ms"], 0.02)
+        self.assertRelative(found, "power_mw", power_mw(case), 0.02)
+        self.assertAbsolute(found, "vout_cm_mv", case["vout_cm_mv"], 0.5)
+        self.assertAbsolute(found, "vin_cm_mv", case["vin_cm_hi_mv"], 0.5)
+
+    def test_ideal(self):
+        self.check(IDEAL, "ideal_lnta.spice")
+
+    def test_swapped(self):
+        self.check(SWAPPED, "ideal_lnta_swapped.spice")
+
+    def test_missing_vb1_fails(self):
+        stand_in = self.variant("no_vb1.spice", CASES / "ideal_lnta.spice", "vb1 vb1 vss", "vb1 vb1_moved vss")
+        with self.assertRaises(RuntimeError):
+            self.run_deck("func.spice", stand_in)
+
+
+if __name__ == "__main__":
+    unittest.main()
