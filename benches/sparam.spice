@@ -25,7 +25,7 @@ print i1_ma vin_offset_mv vout_offset_mv
 let hr_gm1_mv = (abs(@n.xdut.xcore.xin.xm1p.nsg13_lv_nmos[vds]) - abs(@n.xdut.xcore.xin.xm1p.nsg13_lv_nmos[vdss]))*1e3
 let hr_gm2_pair_mv = (abs(@n.xdut.xcore.xfb.xm2p.nsg13_lv_nmos[vds]) - abs(@n.xdut.xcore.xfb.xm2p.nsg13_lv_nmos[vdss]))*1e3
 let hr_gm2_tail_mv = (abs(@n.xdut.xcore.xfb.xmtp.nsg13_lv_nmos[vds]) - abs(@n.xdut.xcore.xfb.xmtp.nsg13_lv_nmos[vdss]))*1e3
-let hr_gm2_load_mv = (abs(@n.xdut.xcore.xfb.xmlp.nsg13_lv_pmos[vds]) - abs(@n.xdut.xcore.xfb.xmlp.nsg13_lv_pmos[vdss]))*1e3
+let hr_gm2_load_mv = (abs(@n.xdut.xcore.xfb.xmcp.nsg13_lv_pmos[vds]) - abs(@n.xdut.xcore.xfb.xmcp.nsg13_lv_pmos[vdss]))*1e3
 let hr_gm3_pair_mv = (abs(@n.xdut.xcore.xout.xmap.nsg13_lv_nmos[vds]) - abs(@n.xdut.xcore.xout.xmap.nsg13_lv_nmos[vdss]))*1e3
 let hr_gm3_tail_mv = (abs(@n.xdut.xcore.xout.xmtap.nsg13_lv_nmos[vds]) - abs(@n.xdut.xcore.xout.xmtap.nsg13_lv_nmos[vdss]))*1e3
 let hr_gm3_load_mv = (abs(@n.xdut.xcore.xout.xmlap.nsg13_lv_pmos[vds]) - abs(@n.xdut.xcore.xout.xmlap.nsg13_lv_pmos[vdss]))*1e3

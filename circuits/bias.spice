@@ -8,26 +8,33 @@ xrbt iref vbt vss rppd w=0.5u l=3.8u b=0
 
 * LOAD GATE
 * A load unit scaled to 100 uA, drawn through a pair and tail replica so that the sink sees
-* the tails' 0.2 V of drain voltage and the loads match the tails' real current.
+* the tails' drain voltage and the loads match the tails' real current. The diode is 6 %
+* under scale, where the fixed three quarters of a load matched the tails in simulation.
 xmsc dbp vg23 ssink vss sg13_lv_nmos w=2.5u l=0.13u ng=1
 xmsink ssink vbt vss vss sg13_lv_nmos w=20u l=0.5u ng=4
-xmpb dbp dbp sbp vdd sg13_lv_pmos w=28u l=0.5u ng=5
-xrpb vdd sbp vss rppd w=1.5u l=5.6u b=0
+xmpb dbp dbp sbp vdd sg13_lv_pmos w=31u l=0.5u ng=5
+xrpb vdd sbp vss rppd w=1.5u l=8.5u b=0
 xcbp vdd vbp cap_cmim w=20u l=20u
 xrbp dbp vbp vss rppd w=0.5u l=3.8u b=0
 
+* START-UP
+* The load gate, vg23 and vb1 can all rest at zero current. While vg23 sits below vbt this
+* device pulls the load gate diode on; in operation vg23 is 0.4 V above vbt and it is off.
+xmsu dbp iref vg23 vss sg13_lv_nmos w=2u l=0.13u ng=1
+
 * INPUT GATE VOLTAGE
-* two of gm1's 36 fingers; one finger alone gave 7 % sigma in gm1 current
-xmpv1 vb1 vbp sv1 vdd sg13_lv_pmos w=84u l=0.5u ng=14
-xrpv1 vdd sv1 vss rppd w=3.6u l=5.8u b=0
-xm1r vb1 vb1 vss vss sg13_lv_nmos w=10u l=0.13u ng=2
+* two of gm1's 56 fingers on 32 times its shared source resistor
+xmpv1 vb1 vbp sv1 vdd sg13_lv_pmos w=60u l=0.5u ng=10
+xrpv1 vdd sv1 vss rppd w=1.8u l=5.55u b=0
+xm1r vb1 vb1 s1r vss sg13_lv_nmos w=10u l=0.13u ng=2
+xrs1r s1r vss vss rppd w=1u l=2.2u b=0
 xcb1 vb1 vss cap_cmim w=40u l=40u
 
 * PAIR GATE VOLTAGE
 * A unit pair finger sits on R_t, so the tails below every pair get about 0.25 V of drain voltage.
 xmpv2 vg23 vbp sv2 vdd sg13_lv_pmos w=39u l=0.5u ng=6
-xrpv2 vdd sv2 vss rppd w=1.5u l=4.7u b=0
+xrpv2 vdd sv2 vss rppd w=1.5u l=7u b=0
 xmr23 vg23 vg23 srep vss sg13_lv_nmos w=3u l=0.13u ng=1
 xrt srep vss vss rppd w=0.5u l=5u b=0
-xcg23 vg23 vss cap_cmim w=20u l=20u
+xcg23 vss vg23 vss vss sg13_lv_nmos w=20u l=24u ng=2
 .ends

@@ -1,44 +1,54 @@
 .subckt gm_fb int_p int_n g_p g_n inp inn vbi vb1 vg23 vbt vbp vdd vss
 
 * GATE COUPLING
-* Cc 1.2 pF is ten times the gate load of gm2 and gm3 on g; Rg 10 kOhm puts the corner at 13 MHz
+* Cc 1.2 pF is ten times the gate load of gm2 and gm3 on g. Rg 2.5 kOhm puts the corner at
+* 53 MHz, which keeps the common-mode boost loop below unity from 10 to 40 MHz.
 xccp int_p g_p cap_cmim w=28u l=28u
 xccn int_n g_n cap_cmim w=28u l=28u
-xrgp g_p vg23 vss rppd w=0.5u l=19u b=0
-xrgn g_n vg23 vss rppd w=0.5u l=19u b=0
+xrgp g_p vg23 vss rppd w=0.5u l=4.75u b=0
+xrgn g_n vg23 vss rppd w=0.5u l=4.75u b=0
 
 * PAIR, 4 UNITS
-* unit: 240 uA a side at gm/Id 8, 3 um fingers
-xm2p inp g_p sp vss sg13_lv_nmos w=24u l=0.13u ng=8
-xm2n inn g_n sn vss sg13_lv_nmos w=24u l=0.13u ng=8
-* R_d 790 ohm a unit gives gm R_d/2 = 0.75
-xrdeg sp sn vss rppd w=4u l=3u b=0
+* unit: 200 uA a side at gm/Id 8, 2.5 um fingers
+xm2p inp g_p sp vss sg13_lv_nmos w=20u l=0.13u ng=8
+xm2n inn g_n sn vss sg13_lv_nmos w=20u l=0.13u ng=8
+* R_d 1.4 kOhm a unit gives (gm + gmb) R_d/2 near 1.25
+xrdeg sp sn vss rppd w=2u l=2.5u b=0
 
 * TAILS
-* unit 48 um at 0.5 um, 5 uA/um like the reference diode; Vdsat near 0.12 V
-xmtp sp vbt vss vss sg13_lv_nmos w=192u l=0.5u ng=32
-xmtn sn vbt vss vss sg13_lv_nmos w=192u l=0.5u ng=32
+* unit 40 um at 0.5 um, 5 uA/um like the reference diode
+xmtp sp vbt2 vss vss sg13_lv_nmos w=160u l=0.5u ng=32
+xmtn sn vbt2 vss vss sg13_lv_nmos w=160u l=0.5u ng=32
+
+* TAIL GATE
+* The common-mode swing of every tail drain reaches the shared tail gate through Cgd and moves
+* every tail current with it, which closed the common-mode boost loop above unity near 100 MHz.
+* gm2's tails and the servo therefore take their gate through 10 kOhm and 10 pF of gate oxide.
+xrbt2 vbt vbt2 vss rppd w=0.5u l=19u b=0
+xcbt2 vss vbt2 vss vss sg13_lv_nmos w=40u l=24u ng=4
 
 * LOADS
-* unit 78 um at 0.5 um, half on vbp and half on vcm_in; R_s 417 ohm a unit drops 0.1 V and halves
-* the loads' noise conductance. The servo's half sets its authority over load-to-tail mismatch.
-xmlp inp vbp lp vdd sg13_lv_pmos w=156u l=0.5u ng=20
-xmcp inp vcm_in lp vdd sg13_lv_pmos w=156u l=0.5u ng=20
-xrlp vdd lp vss rppd w=10u l=3.9u b=0
-xmln inn vbp ln vdd sg13_lv_pmos w=156u l=0.5u ng=20
-xmcn inn vcm_in ln vdd sg13_lv_pmos w=156u l=0.5u ng=20
-xrln vdd ln vss rppd w=10u l=3.9u b=0
+* R_L 1.2 kOhm supplies 60 % of the tail current with a noise conductance of 0.8 mS, and damps
+* the inputs' common mode, which the source leaves floating. The servo drives the PMOS part,
+* wide and lightly degenerated so that it can carry the rest at ss and 1.08 V.
+xrlp vdd inp vss rppd w=2u l=9.1u b=0
+xrln vdd inn vss rppd w=2u l=9.1u b=0
+xmcp inp vcm_in lp vdd sg13_lv_pmos w=250u l=0.5u ng=44
+xrsp vdd lp vss rppd w=6u l=4.5u b=0
+xmcn inn vcm_in ln vdd sg13_lv_pmos w=250u l=0.5u ng=44
+xrsn vdd ln vss rppd w=6u l=4.5u b=0
 
 * INPUT COMMON-MODE SERVO
-* The loads and tails of gm2 differ by a few percent at any corner, and that difference would
-* flow through Rb. The servo trims the loads' quarter until vbi, the inputs' common mode, equals vb1.
-* 42 uA a side at 1 um, wide for a low Vgs under vb1; vcm_in rises when the inputs sit high
+* R_L and the tails differ by tens of percent over supply and corners, and that difference would
+* flow through Rb. The servo trims the PMOS part until vbi, the inputs' common mode, equals vb1.
+* A mirror-loaded pair at 42 uA a side and 1 um gives a gain near 70, so the inputs stay within a
+* few mV of vb1; vcm_in rises when the inputs sit high.
 xmsa dsa vbi stail vss sg13_lv_nmos w=30u l=1u ng=6
 xmsb vcm_in vb1 stail vss sg13_lv_nmos w=30u l=1u ng=6
-xmst stail vbt vss vss sg13_lv_nmos w=20u l=0.5u ng=4
-* diode loads shaped as a load unit at 50 uA, so vcm_in sits at vbp when balanced
-xmsda dsa dsa ssa vdd sg13_lv_pmos w=14u l=0.5u ng=3
-xrsda vdd ssa vss rppd w=0.75u l=5.6u b=0
-xmsdb vcm_in vcm_in ssb vdd sg13_lv_pmos w=14u l=0.5u ng=3
-xrsdb vdd ssb vss rppd w=0.75u l=5.6u b=0
+xmst stail vbt2 vss vss sg13_lv_nmos w=5u l=0.5u ng=1
+xmsda dsa dsa vdd vdd sg13_lv_pmos w=10u l=1u ng=2
+xmsdb vcm_in dsa vdd vdd sg13_lv_pmos w=10u l=1u ng=2
+* 10 pF of gate oxide to vdd makes vcm_in the servo's dominant pole, with crossover near 20 MHz,
+* well below the inputs' own common-mode pole near 90 MHz
+xcsv vdd vcm_in vdd vdd sg13_lv_pmos w=30u l=29u ng=2
 .ends

@@ -1,23 +1,26 @@
 .subckt gm_in inp inn int_p int_n vbi vdd vss
 
 * INPUT PAIR, DRAINS CROSSED
-* gm1 about 40 mS at 4 mA and gm/Id 10, which lifts vb1 by 60 mV for the pair stacks at ff and
-* 85 C; 5 um fingers keep gate resistance low
-xm1p int_n inp vss vss sg13_lv_nmos w=180u l=0.13u ng=36
-xm1n int_p inn vss vss sg13_lv_nmos w=180u l=0.13u ng=36
+* gm1 about 50 mS at 4.2 mA (gm/Id 12); 5 um fingers keep gate resistance low
+xm1p int_n inp s1 vss sg13_lv_nmos w=280u l=0.13u ng=56
+xm1n int_p inn s1 vss sg13_lv_nmos w=280u l=0.13u ng=56
+
+* COMMON-MODE DEGENERATION
+* 12 ohm shared by both sources degenerates gm1 in common mode only, and lifts vb1 by 90 mV
+xrs1 s1 vss vss rppd w=40u l=1.6u b=0
 
 * LOAD
-* R_int 300 ohm sets A_V near 5.5 with ro of gm1 and the CM load; 10 um wide for 2 mA
-xrintp vdd int_p vss rppd w=10u l=11.3u b=0
-xrintn vdd int_n vss rppd w=10u l=11.3u b=0
+* R_int 240 ohm sets A_V near 6.5 with ro of gm1 and the CM load; 10 um wide for 2 mA
+xrintp vdd int_p vss rppd w=10u l=9u b=0
+xrintn vdd int_n vss rppd w=10u l=9u b=0
 
 * COMMON-MODE LOAD
 * The PMOS pair is a current source in differential mode and a diode in common mode, so it
 * cuts the common-mode gain of the boost loop without adding differential gain.
-* 40 um at 0.13 um carries about 1.5 mA and gives 1/gm near 100 ohm in common mode
+* 40 um at 0.13 um carries about 1.5 mA and gives 1/gm near 70 ohm in common mode
 xm5p int_p cm_int vdd vdd sg13_lv_pmos w=40u l=0.13u ng=8
 xm5n int_n cm_int vdd vdd sg13_lv_pmos w=40u l=0.13u ng=8
-* 5 kOhm sense, 25 times R_int so differential gain is not loaded
+* 5 kOhm sense, 15 times R_int so differential gain is not loaded
 xrcmp int_p cm_int vss rppd w=1u l=19u b=0
 xrcmn int_n cm_int vss rppd w=1u l=19u b=0
 

@@ -20,28 +20,30 @@ xoffc vcm_b range_hi vdd vdd sg13_lv_pmos w=2u l=0.13u
 * BRANCH A, 7 UNITS
 * the gm_fb unit repeated 7 times, so G3/G2 = 1.75 a branch
 * outp carries the drain of the n-side pair, so its current is in phase with inp
-xmap outn g_p sap vss sg13_lv_nmos w=42u l=0.13u ng=14
-xman outp g_n san vss sg13_lv_nmos w=42u l=0.13u ng=14
-xrdega sap san vss rppd w=7u l=3u b=0
-xmtap sap vbt vss vss sg13_lv_nmos w=336u l=0.5u ng=56
-xmtan san vbt vss vss sg13_lv_nmos w=336u l=0.5u ng=56
-xmlap outn vbp lap vdd sg13_lv_pmos w=406u l=0.5u ng=56
-xmcap outn vcmfb lap vdd sg13_lv_pmos w=136.5u l=0.5u ng=21
-xrlap vdd lap vss rppd w=17.5u l=3.9u b=0
-xmlan outp vbp lan vdd sg13_lv_pmos w=406u l=0.5u ng=56
-xmcan outp vcmfb lan vdd sg13_lv_pmos w=136.5u l=0.5u ng=21
-xrlan vdd lan vss rppd w=17.5u l=3.9u b=0
+xmap outn g_p sap vss sg13_lv_nmos w=50u l=0.13u ng=20
+xman outp g_n san vss sg13_lv_nmos w=50u l=0.13u ng=20
+xrdega sap san vss rppd w=5u l=2.5u b=0
+xmtap sap vbt vss vss sg13_lv_nmos w=400u l=0.5u ng=80
+xmtan san vbt vss vss sg13_lv_nmos w=400u l=0.5u ng=80
+* load unit 66 um at 0.5 um, three quarters on vbp and one on vcmfb; R_s 750 ohm a unit drops
+* 0.15 V and cuts the loads' noise conductance to a third of their gm
+xmlap outn vbp lap vdd sg13_lv_pmos w=495u l=0.5u ng=86
+xmcap outn vcmfb lap vdd sg13_lv_pmos w=165u l=0.5u ng=29
+xrlap vdd lap vss rppd w=25u l=7u b=0
+xmlan outp vbp lan vdd sg13_lv_pmos w=495u l=0.5u ng=86
+xmcan outp vcmfb lan vdd sg13_lv_pmos w=165u l=0.5u ng=29
+xrlan vdd lan vss rppd w=25u l=7u b=0
 
 * BRANCH B, 7 UNITS
-xmbp outn g_p sbp vss sg13_lv_nmos w=42u l=0.13u ng=14
-xmbn outp g_n sbn vss sg13_lv_nmos w=42u l=0.13u ng=14
-xrdegb sbp sbn vss rppd w=7u l=3u b=0
-xmtbp sbp vbt_b vss vss sg13_lv_nmos w=336u l=0.5u ng=56
-xmtbn sbn vbt_b vss vss sg13_lv_nmos w=336u l=0.5u ng=56
-xmlbp outn vbp_b lbp vdd sg13_lv_pmos w=406u l=0.5u ng=56
-xmcbp outn vcm_b lbp vdd sg13_lv_pmos w=136.5u l=0.5u ng=21
-xrlbp vdd lbp vss rppd w=17.5u l=3.9u b=0
-xmlbn outp vbp_b lbn vdd sg13_lv_pmos w=406u l=0.5u ng=56
-xmcbn outp vcm_b lbn vdd sg13_lv_pmos w=136.5u l=0.5u ng=21
-xrlbn vdd lbn vss rppd w=17.5u l=3.9u b=0
+xmbp outn g_p sbp vss sg13_lv_nmos w=50u l=0.13u ng=20
+xmbn outp g_n sbn vss sg13_lv_nmos w=50u l=0.13u ng=20
+xrdegb sbp sbn vss rppd w=5u l=2.5u b=0
+xmtbp sbp vbt_b vss vss sg13_lv_nmos w=400u l=0.5u ng=80
+xmtbn sbn vbt_b vss vss sg13_lv_nmos w=400u l=0.5u ng=80
+xmlbp outn vbp_b lbp vdd sg13_lv_pmos w=495u l=0.5u ng=86
+xmcbp outn vcm_b lbp vdd sg13_lv_pmos w=165u l=0.5u ng=29
+xrlbp vdd lbp vss rppd w=25u l=7u b=0
+xmlbn outp vbp_b lbn vdd sg13_lv_pmos w=495u l=0.5u ng=86
+xmcbn outp vcm_b lbn vdd sg13_lv_pmos w=165u l=0.5u ng=29
+xrlbn vdd lbn vss rppd w=25u l=7u b=0
 .ends
