@@ -3,9 +3,9 @@
 .include fixture.spice
 
 .param vdd=1.2
-* Bias decaps, Cc/Rg and both common-mode loops settle within 130 ns of a disturbance (to
-* 0.2 mV, open boost loop at tt), so the tone starts 150 ns after the ramps end.
-.param t_ramp=50n t_tone=200n t_wait=10n cycles=20 f_tone=1g p_dbm=-40
+* The bias is up within 300 ns of the ramps and the input servo and both common-mode loops have
+* settled by 700 ns at every corner (ss, -40 C, 1.08 V is the slowest), so the tone starts at 800 ns.
+.param t_ramp=50n t_tone=800n t_wait=10n cycles=20 f_tone=1g p_dbm=-40
 .csparam t_tone={t_tone} t_settled={t_tone - 20n} t_start={t_tone + t_wait} t_stop={t_tone + t_wait + cycles/f_tone} f_tone={f_tone}
 .param amp={sqrt(8*100*pow(10, (p_dbm - 30)/10))}
 

@@ -18,12 +18,14 @@ xcbp vdd vbp cap_cmim w=20u l=20u
 xrbp dbp vbp vss rppd w=0.5u l=3.8u b=0
 
 * START-UP
-* The load gate, vg23 and vb1 can all rest at zero current. While vg23 sits below vbt this
-* device pulls the load gate diode on; in operation vg23 is 0.4 V above vbt and it is off.
-xmsu dbp iref vg23 vss sg13_lv_nmos w=2u l=0.13u ng=1
+* The load gate, vg23 and vb1 can all rest at zero current. A weak PMOS holds su high until vb1
+* rises, and su pulls the load gate diode on; in operation su sits near vss and costs 1 uA.
+xmsup su vss vdd vdd sg13_lv_pmos w=0.5u l=10u ng=1
+xmsun su vb1 vss vss sg13_lv_nmos w=1u l=2u ng=1
+xmsu dbp su vss vss sg13_lv_nmos w=4u l=0.5u ng=1
 
 * INPUT GATE VOLTAGE
-* two of gm1's 56 fingers on 32 times its shared source resistor
+* two of gm1's 56 fingers on a resistor that drops what the shared source resistor drops
 xmpv1 vb1 vbp sv1 vdd sg13_lv_pmos w=60u l=0.5u ng=10
 xrpv1 vdd sv1 vss rppd w=1.8u l=5.55u b=0
 xm1r vb1 vb1 s1r vss sg13_lv_nmos w=10u l=0.13u ng=2
@@ -36,5 +38,6 @@ xmpv2 vg23 vbp sv2 vdd sg13_lv_pmos w=39u l=0.5u ng=6
 xrpv2 vdd sv2 vss rppd w=1.5u l=7u b=0
 xmr23 vg23 vg23 srep vss sg13_lv_nmos w=3u l=0.13u ng=1
 xrt srep vss vss rppd w=0.5u l=5u b=0
+* 5 pF of gate oxide; Rg is only 2.5 kOhm, so vg23 takes the g nodes' common-mode current
 xcg23 vss vg23 vss vss sg13_lv_nmos w=20u l=24u ng=2
 .ends

@@ -23,19 +23,20 @@ xmtn sn vbt2 vss vss sg13_lv_nmos w=160u l=0.5u ng=32
 * TAIL GATE
 * The common-mode swing of every tail drain reaches the shared tail gate through Cgd and moves
 * every tail current with it, which closed the common-mode boost loop above unity near 100 MHz.
-* gm2's tails and the servo therefore take their gate through 10 kOhm and 10 pF of gate oxide.
-xrbt2 vbt vbt2 vss rppd w=0.5u l=19u b=0
+* gm2's tails and the servo therefore take their gate through 3 kOhm and 10 pF of gate oxide,
+* which settles in 35 ns at power-up.
+xrbt2 vbt vbt2 vss rppd w=0.5u l=5.7u b=0
 xcbt2 vss vbt2 vss vss sg13_lv_nmos w=40u l=24u ng=4
 
 * LOADS
-* R_L 1.2 kOhm supplies 60 % of the tail current with a noise conductance of 0.8 mS, and damps
+* R_L 1.4 kOhm supplies half of the tail current with a noise conductance of 0.7 mS, and damps
 * the inputs' common mode, which the source leaves floating. The servo drives the PMOS part,
 * wide and lightly degenerated so that it can carry the rest at ss and 1.08 V.
-xrlp vdd inp vss rppd w=2u l=9.1u b=0
-xrln vdd inn vss rppd w=2u l=9.1u b=0
-xmcp inp vcm_in lp vdd sg13_lv_pmos w=250u l=0.5u ng=44
+xrlp vdd inp vss rppd w=2u l=10.6u b=0
+xrln vdd inn vss rppd w=2u l=10.6u b=0
+xmcp inp vcm_in lp vdd sg13_lv_pmos w=350u l=0.5u ng=60
 xrsp vdd lp vss rppd w=6u l=4.5u b=0
-xmcn inn vcm_in ln vdd sg13_lv_pmos w=250u l=0.5u ng=44
+xmcn inn vcm_in ln vdd sg13_lv_pmos w=350u l=0.5u ng=60
 xrsn vdd ln vss rppd w=6u l=4.5u b=0
 
 * INPUT COMMON-MODE SERVO

@@ -10,17 +10,19 @@ xm1n int_p inn s1 vss sg13_lv_nmos w=280u l=0.13u ng=56
 xrs1 s1 vss vss rppd w=40u l=1.6u b=0
 
 * LOAD
-* R_int 240 ohm sets A_V near 6.5 with ro of gm1 and the CM load; 10 um wide for 2 mA
-xrintp vdd int_p vss rppd w=10u l=9u b=0
-xrintn vdd int_n vss rppd w=10u l=9u b=0
+* R_int 200 ohm sets A_V near 5.8 with ro of gm1 and the CM load; a higher A_V costs low-range
+* IIP3 at ss and -40 C. 10 um wide for 2 mA
+xrintp vdd int_p vss rppd w=10u l=7.5u b=0
+xrintn vdd int_n vss rppd w=10u l=7.5u b=0
 
 * COMMON-MODE LOAD
 * The PMOS pair is a current source in differential mode and a diode in common mode, so it
 * cuts the common-mode gain of the boost loop without adding differential gain.
-* 40 um at 0.13 um carries about 1.5 mA and gives 1/gm near 70 ohm in common mode
-xm5p int_p cm_int vdd vdd sg13_lv_pmos w=40u l=0.13u ng=8
-xm5n int_n cm_int vdd vdd sg13_lv_pmos w=40u l=0.13u ng=8
-* 5 kOhm sense, 15 times R_int so differential gain is not loaded
+* 160 um at 0.13 um sets int near vdd - 0.45 V, which leaves gm1's drain room for the two-tone
+* swing at 1.08 V, and gives 1/gm near 30 ohm in common mode
+xm5p int_p cm_int vdd vdd sg13_lv_pmos w=160u l=0.13u ng=32
+xm5n int_n cm_int vdd vdd sg13_lv_pmos w=160u l=0.13u ng=32
+* 5 kOhm sense, 25 times R_int so differential gain is not loaded
 xrcmp int_p cm_int vss rppd w=1u l=19u b=0
 xrcmn int_n cm_int vss rppd w=1u l=19u b=0
 

@@ -17,8 +17,8 @@ xtgcn vcmfb range_hi vcm_b vss sg13_lv_nmos w=2u l=0.13u
 xtgcp vcmfb range_lo vcm_b vdd sg13_lv_pmos w=2u l=0.13u
 xoffc vcm_b range_hi vdd vdd sg13_lv_pmos w=2u l=0.13u
 
-* BRANCH A, 7 UNITS
-* the gm_fb unit repeated 7 times, so G3/G2 = 1.75 a branch
+* BRANCH A, 10 UNITS
+* the gm_fb unit repeated 10 times, so G3/G2 = 2.5 a branch
 * outp carries the drain of the n-side pair, so its current is in phase with inp
 xmap outn g_p sap vss sg13_lv_nmos w=50u l=0.13u ng=20
 xman outp g_n san vss sg13_lv_nmos w=50u l=0.13u ng=20
@@ -34,7 +34,7 @@ xmlan outp vbp lan vdd sg13_lv_pmos w=495u l=0.5u ng=86
 xmcan outp vcmfb lan vdd sg13_lv_pmos w=165u l=0.5u ng=29
 xrlan vdd lan vss rppd w=25u l=7u b=0
 
-* BRANCH B, 7 UNITS
+* BRANCH B, 10 UNITS
 xmbp outn g_p sbp vss sg13_lv_nmos w=50u l=0.13u ng=20
 xmbn outp g_n sbn vss sg13_lv_nmos w=50u l=0.13u ng=20
 xrdegb sbp sbn vss rppd w=5u l=2.5u b=0
