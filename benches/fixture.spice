@@ -19,10 +19,10 @@ xdut padp padn outp outn range_hi iref vdd 0 kitemirror
 * MIXER LOADS
 * 10 pF MIM in series with 50 ohm rppd; the ammeters read the output currents
 vamp outp ldp 0
-xrldp ldp lcp 0 rppd w=10u l=1.85u b=0
+xrldp ldp lcp 0 rppd w=10u l=1.65u b=0
 xcldp lcp 0 cap_cmim w=81.6u l=81.6u
 vamn outn ldn 0
-xrldn ldn lcn 0 rppd w=10u l=1.85u b=0
+xrldn ldn lcn 0 rppd w=10u l=1.65u b=0
 xcldn lcn 0 cap_cmim w=81.6u l=81.6u
 
 * REFERENCE CURRENT

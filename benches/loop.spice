@@ -36,10 +36,10 @@ ibkc 0 vcmfb dc 0 ac 0
 
 * MIXER LOADS
 vamp outp ldp 0
-xrldp ldp lcp 0 rppd w=10u l=1.85u b=0
+xrldp ldp lcp 0 rppd w=10u l=1.65u b=0
 xcldp lcp 0 cap_cmim w=81.6u l=81.6u
 vamn outn ldn 0
-xrldn ldn lcn 0 rppd w=10u l=1.85u b=0
+xrldn ldn lcn 0 rppd w=10u l=1.65u b=0
 xcldn lcn 0 cap_cmim w=81.6u l=81.6u
 
 * REFERENCE CURRENT
