@@ -1,11 +1,16 @@
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: sim test check signoff pending clean
+.PHONY: sim test check signoff pending crossings clean
 
 # MAIN JOB
 sim:
 	signoff sim signoff/kitemirror.toml func sparam --corner tt --samples 0
+
+# OUTSIDE CI
+crossings:
+	benches/crossings.sh sparam
+	benches/crossings.sh func
 
 # CI
 test: check signoff

@@ -42,9 +42,9 @@ xrsn vdd ln vss rppd w=6u l=4.5u b=0
 * INPUT COMMON-MODE SERVO
 * R_L and the tails differ by tens of percent over supply and corners, and that difference would
 * flow through Rb. The servo trims the PMOS part until vbi, the inputs' common mode, equals vb1.
-* A mirror-loaded pair at 12 uA a side and 1 um gives a gain near 100, so the inputs stay within a
-* few mV of vb1; vcm_in rises when the inputs sit high. The low current keeps its slew and its
-* crossover slow.
+* A mirror-loaded pair at 12 uA a side and 1 um holds the inputs within a few mV of vb1; vcm_in
+* rises when the inputs sit high. The low current keeps its crossover well below the boost loop's
+* common-mode band.
 xmsa dsa vbi stail vss sg13_lv_nmos w=30u l=1u ng=6
 xmsb vcm_in vb1 stail vss sg13_lv_nmos w=30u l=1u ng=6
 xmst stail vbt2 vss vss sg13_lv_nmos w=5u l=0.5u ng=1

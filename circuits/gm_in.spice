@@ -1,25 +1,25 @@
 .subckt gm_in inp inn int_p int_n vbi vdd vss
 
 * INPUT PAIR, DRAINS CROSSED
-* gm1 about 50 mS at 4.2 mA (gm/Id 12); 5 um fingers keep gate resistance low
+* gm1 about 49 mS at 4.4 mA (gm/Id 11); 5 um fingers keep gate resistance low
 xm1p int_n inp s1 vss sg13_lv_nmos w=280u l=0.13u ng=56
 xm1n int_p inn s1 vss sg13_lv_nmos w=280u l=0.13u ng=56
 
 * COMMON-MODE DEGENERATION
-* 12 ohm shared by both sources degenerates gm1 in common mode only, and lifts vb1 by 90 mV
+* 12 ohm shared by both sources degenerates gm1 in common mode only, and lifts vb1 by 100 mV
 xrs1 s1 vss vss rppd w=40u l=1.6u b=0
 
 * LOAD
-* R_int 200 ohm sets A_V near 5.8 with ro of gm1 and the CM load; a higher A_V costs low-range
-* IIP3 at ss and -40 C. 10 um wide for 2 mA
+* R_int 200 ohm sets A_V near 5.3 with ro of gm1 and the CM load; a higher A_V costs low-range
+* IIP3 at ss and -40 C. 10 um wide for 3 mA
 xrintp vdd int_p vss rppd w=10u l=7.5u b=0
 xrintn vdd int_n vss rppd w=10u l=7.5u b=0
 
 * COMMON-MODE LOAD
 * The PMOS pair is a current source in differential mode and a diode in common mode, so it
 * cuts the common-mode gain of the boost loop without adding differential gain.
-* 160 um at 0.13 um sets int near vdd - 0.45 V, which leaves gm1's drain room for the two-tone
-* swing at 1.08 V, and gives 1/gm near 30 ohm in common mode
+* 160 um at 0.13 um sets int near vdd - 0.57 V, which leaves gm1's drain room for the two-tone
+* swing at 1.08 V, and gives 1/gm near 60 ohm in common mode
 xm5p int_p cm_int vdd vdd sg13_lv_pmos w=160u l=0.13u ng=32
 xm5n int_n cm_int vdd vdd sg13_lv_pmos w=160u l=0.13u ng=32
 * 5 kOhm sense, 25 times R_int so differential gain is not loaded

@@ -1,0 +1,182 @@
+Design
+======
+
+Kitemirror is a gm-boosted current mirror, after "Analysis and Design of a 0.6- to 10.5-GHz
+LNTA for Wideband Receivers" (IEEE TCAS-II, 2015, Section II). We derive the input impedance and
+the noise factor, size from them, and compare the prediction with ngspice. Every small-signal
+value below is the kit's model at the typical corner, read from the operating point of the
+sparam bench (schematic, tt, 1.2 V, 27 C). Figures named by a bench come from
+``signoff sim signoff/kitemirror.toml BENCH --corner tt`` on the schematic.
+
+Circuit
+-------
+
+gm1 is an NMOS pair at L = 0.13 um whose drains are crossed onto int_n and int_p, loaded by
+R_int and by a PMOS pair (M5) whose gates sit at the midpoint of int_p and int_n. M5 is a current
+source in differential mode and a diode in common mode. Both gm1 sources share a 12 ohm resistor,
+which degenerates gm1 in common mode only. int is coupled through Cc to g, which drives the
+feedback cell gm2 (4 units) and the output cell gm3 (two branches of 10 units). A unit is a pair at
+200 uA a side with one tail a side and R_d between the sources.
+
+gm2's drains are the inputs. Its tail current comes half from R_L, a 1.4 kOhm resistor to vdd,
+and half from a PMOS that the input servo drives, so that the inputs' common mode (vbi, the far
+end of Rb) equals vb1. vb1 is the gate voltage of a two-finger replica of gm1 on a scaled source
+resistor. gm3's loads are PMOS, three quarters on the bias gate vbp and a quarter on vcmfb from
+the output CMFB, which holds the outputs at vb1. The bias block mirrors 100 uA of iref into the
+tails, the load gate and the replicas, and has a start-up path.
+
+Operating point
+---------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Plan
+     - Simulated, tt
+   * - gm1, a side
+     - 50 mS at 4.2 mA
+     - 49.3 mS at 4.36 mA (gm/Id 11.3)
+   * - R_eff = R_int || ro1 || ro5 || R_cm
+     - 90 ohm
+     - 108 ohm (R_int 197, ro1 328, ro5 1040, R_cm 5 k)
+   * - A_V = gm1 R_eff
+     - 4.5
+     - 5.3, and 5.3 at -12 deg at 1 GHz
+   * - gm2, a side (4 units)
+     - 7.8 mS
+     - 6.0 mS at 0.73 mA, gmb 0.66 mS
+   * - G2 = gm2 / (1 + (gm2 + gmb) R_d/2)
+     - 4.4 mS
+     - 2.73 mS, with (gm2 + gmb) R_d/2 = 1.2
+   * - G3, both branches
+     - 15.6 mS
+     - 13.7 mS
+   * - C_in a side, pad excluded, boost loop open
+     - 0.9 pF
+     - 1.17 pF at 1 GHz
+   * - f_int = 1 / (2 pi R_eff C_int)
+     -
+     - 4.8 GHz, from the phase of A_V at 1 GHz
+   * - Supply current
+     - 18.3 mA
+     - 17.9 mA (21.7 mW in func)
+
+The kit's sg13_lv_nmos gives gm/Id of 12 at 11.8 uA/um and L = 0.13 um (Vgs 0.56 V at Vds
+0.6 V), and 8 at 41 uA/um, close to the plan. Its gate-drain capacitance is 0.53 fF/um at 5 um
+fingers, about twice what the plan assumed. The drain resistance of gm1 (328 ohm) is a third of
+R_eff's budget. The pairs' degeneration is heavier than planned (1.2 instead of 0.75), because
+low-range IIP3 at ss needed it, so G2 and G3 are lower for the same current.
+
+Input impedance
+---------------
+
+With the pole of gm1 at int, the single-ended input admittance is
+
+.. math::
+
+   Y_{in}(s) = s C_{in} + \frac{1}{R_b} + \frac{1}{R_L} + \frac{G_2 A_V}{1 + s/\omega_{int}},
+   \qquad \omega_{int} = \frac{1}{R_{eff} C_{int}}
+
+which, without R_b and R_L, is equation (1) of the reference with
+:math:`\omega_A^2 = g_{m1} G_2 / (C_{int} C_{in})`. The loop alone synthesises
+:math:`1/(A_V G_2) = 69` ohm, and R_b and R_L bring the DC input to 63 ohm a side. The pad (200 fF)
+adds to C_in, and the bench sees each side through 1 ohm and 1.6 nH:
+
+.. math::
+
+   Z_{port} = 2\,(1 + s L_{bw} + Z_{in} \,||\, 1/(s C_{pad})), \qquad
+   S_{11} = \frac{Z_{port} - 100}{Z_{port} + 100}
+
+The lag of A_V makes :math:`G_2 A_V / (1 + s/\omega_{int})` a conductance in series with an
+inductance, which cancels part of C_in, and the bond wire resonates with what is left.
+
+.. list-table::
+   :header-rows: 1
+
+   * - S11
+     - 0.4 GHz
+     - 1 GHz
+     - 2 GHz
+     - 2.5 GHz
+     - 3 GHz
+   * - Prediction
+     - -18.2 dB
+     - -17.8 dB
+     - -14.4 dB
+     - -11.6 dB
+     - -8.8 dB
+   * - ngspice (sparam, tt)
+     -
+     -
+     -
+     - worst -15.1 dB from 0.4 to 2.5 GHz
+     - worst -14.8 dB to 3 GHz
+
+The prediction is pessimistic by 3 to 6 dB at the band edge, because it holds C_in at its 1 GHz
+value with the loop open and leaves out the drain capacitance of gm2, whose current leads its
+gate.
+
+Transconductance
+----------------
+
+:math:`G_m = A_V G_3 = (G_3/G_2)/R_0`, and the unit counts fix G3/G2 at 5 in the high range and
+2.5 in the low range. At DC this gives 73 mS. At 1 GHz three losses apply, each printed by the
+sparam bench: the Cc divider (v(g)/v(int) = 0.88), the output node, where 20 % of the drain
+current stays in the drain capacitance of gm3 and its loads (load over drain current 0.80), and
+the lag of A_V (0.98). The product, 50.3 mS, agrees with the simulated 50.2 mS.
+
+Noise factor
+------------
+
+Sources inside the boost loop are referred to the input through the matched loop, and sources at
+the outputs through :math:`v_{pad} = v_s/2`, so they count four times. With :math:`R_S` = 50 ohm
+a side:
+
+.. math::
+
+   F = 1 + \frac{\gamma}{A_V} + (g_{n,L2} + g_{n,T2}) R_S + \frac{\gamma}{g_{m1} R_S}
+       + \frac{R_{eff}^2}{A_V^2 R_S}\left(\frac{1}{R_{int}} + \gamma g_{m5}\right)
+       + \frac{4\,(\gamma G_3 + g_{n,L3} + g_{n,T3})}{G_{m,d}^2 R_S}
+       + \frac{R_S}{R_b} + \frac{1}{R_S}
+
+:math:`g_{n,L}` is the noise conductance of a cell's loads, with R_L and each degenerated PMOS
+counted as :math:`\gamma g_m/(1+g_m R_s)^2 + (g_m R_s)^2/((1+g_m R_s)^2 R_s)`, and
+:math:`g_{n,T}` that of its tails, of which a fraction :math:`x/(1+x)` of each noise current
+reaches the drain, with :math:`x = (g_m + g_{mb}) R_d/2 = 1.2`. :math:`G_{m,d}` = 63 mS is the
+transconductance at the gm3 drains, before the output node's loss. The last two terms are Rb and
+the bond wires' loss.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term
+     - Prediction, gamma = 1
+     - ngspice, tt (noise bench shares times F)
+   * - gm2 pair and R_d
+     - 0.19
+     - 0.15
+   * - gm2 loads (R_L and servo PMOS) and tails
+     - 0.30
+     - 0.43
+   * - gm1
+     - 0.41
+     - 0.40
+   * - R_int, M5 and R_cm
+     - 0.17
+     - 0.27
+   * - gm3 pairs, R_d, tails and loads
+     - 0.67
+     - 0.80
+   * - Rb, Rg and bond wires
+     - 0.05
+     - 0.07
+   * - NF
+     - 4.5 dB
+     - 4.94 dB
+
+The prediction is 0.5 dB optimistic. The loads and M5 sit near the edge of saturation, where
+their noise is above the square-law gamma, and the input is matched to 63 ohm rather than 50, so
+the sources at the input node are referred with a little more gain. gm1 itself agrees with gamma
+= 1 once its induced gate noise is counted. At ss_hot every thermal source is at 358 K against the
+290 K source, and Gm is 18 % lower, which brings NF to 5.6 dB.

@@ -1,0 +1,135 @@
+Design notes
+============
+
+Failures met while designing, each with its cause and fix, in the order they were met. Figures
+are schematic, ngspice, at the corner named; "tt" is 1.2 V and 27 C.
+
+Bias latched with vb1 at 0.2 V
+------------------------------
+
+The first cut followed the plan: Rb returned each input to vb1, and the gm2 loads were set from
+vbp and vcmfb like the gm3 loads. At tt gm1 ran at 8.8 mA a side instead of 4.2 mA, and after the
+load gate was corrected the circuit found a second operating point with vb1 at 0.21 V, the
+inputs at 0.17 V, gm1 off and the CMFB tail at 2 mV.
+
+Cause: any difference between gm2's loads and tails flows through Rb into vb1, a diode of 66 uA.
+A 3 % difference (27 uA a side) doubles the gm1 current or pulls vb1 down until every stack
+below it collapses. The plan expected this for mismatch (review finding R10), but the systematic
+difference between the PMOS and NMOS mirrors is as large at every corner.
+
+Fix: Rb returns to a separate node vbi, and an input common-mode servo in gm_fb compares vbi with
+vb1 and trims gm2's load. No DC current flows in Rb, and vb1 carries only gates and its replica.
+
+CMFB static error of 60 mV
+--------------------------
+
+With both common-mode loops closed, the outputs sat 50 to 63 mV above vb1 at tt and the error
+pair was unbalanced 2:1.
+
+Cause: a diode-loaded error amplifier has a gain near one, so its input error is as large as the
+shift its output must make. The load gate diode in the bias block carried the tails' real
+density (83 uA at 0.15 V of drain voltage), not the 100 uA the CMFB diodes were drawn for.
+
+Fix: the load gate diode is fed through a pair and tail replica, so it sees the tails' drain
+voltage, and the CMFB diodes have the same shape and density. The output offset is 10 mV at tt.
+
+gm1 current spread of 14 % over mismatch
+----------------------------------------
+
+The first mismatch run (sparam, tt, 30 samples) gave gm1 currents from 3.0 to 5.2 mA. vb1 came
+from one 5 um finger of gm1, whose Vth sigma near 5 mV is 7 % of current at gm/Id 12. The replica
+is now two fingers on a source resistor, and the servo's gain is near 100. The spread is now
+4.17 to 4.54 mA (sigma 2.5 %), and Gm stays between 49.0 and 51.0 mS.
+
+Noise figure read 2 dB low
+--------------------------
+
+A first noise deck gave NF 3.1 dB at tt. It read the source resistors' temperature before any
+analysis had run, when ngspice reports -273.15 C, so the dtemp that was meant to hold them at
+290 K heated them to 317 C. The noise bench runs an operating point first, and its tests check
+the figure at 27, 85 and -40 C against a hand-computed stand-in. The real figure was 5.15 dB.
+
+Common-mode oscillation near 40 MHz
+-----------------------------------
+
+The loop bench gave a common-mode boost loop gain of +18 dB near 84 MHz, and a transient from the
+operating point broke into a 1 V common-mode oscillation at about 40 MHz.
+
+Cause: the source floats in common mode, so the inputs' common mode saw only Rb, the loads' drain
+resistance and C_in, several kOhm from 1 to 100 MHz. gm2's tails at 0.5 um have 1.5 kOhm of drain
+resistance, and their drains' common-mode swing reached the shared tail gate vbt through Cgd
+(about 10 % of the swing), which moved every tail current and doubled gm2's common-mode
+transconductance. With A_V near 1.6 in common mode the product was well above one. Freezing vbt
+or vbi in a transient stopped the oscillation; freezing vcm_in or vg23 did not.
+
+Fix, each worth 1 to 5 dB of the peak:
+
+- R_L, 1.4 kOhm from each input to vdd, carries half of gm2's tail current and damps the inputs'
+  common mode. It also replaced half of gm2's PMOS load, whose noise was higher.
+- gm2's tails and the servo tail take their gate vbt2 through 3 kOhm and 10 pF of gate oxide.
+- A 12 ohm resistor shared by gm1's sources degenerates gm1 in common mode only.
+- Rg fell from 10 to 2.5 kOhm, so the Cc-Rg high-pass passes the boost loop only above 50 MHz.
+- M5 grew to 160 um (for headroom, below), which lowers A_V in common mode.
+
+The peak is now -9.6 dB at tt and -5.2 dB at ss_cold (loop bench).
+
+Input servo out of range at ss
+------------------------------
+
+With R_L, the diode-loaded servo ran into its limit at ss and 1.08 V, where R_L supplies less and
+the PMOS part must supply more, and the inputs sat 57 mV below vb1 (gm1 at 2 mA). The servo is
+now a mirror-loaded OTA with 10 pF of gate oxide on its output, and the PMOS part is 350 um with
+little degeneration. The OTA's own crossover first landed near 25 MHz and raised the common-mode
+peak there to +2.7 dB at ss_cold. At 12 uA a side its crossover is well below the boost loop's
+band. The inputs now sit within 8 mV of vb1 at every corner.
+
+No start-up
+-----------
+
+The func bench latched at power-up with the pads at vdd and 31 mW drawn. The load gate, vg23 and
+vb1 form a loop that rests at zero current, and the first start-up device fed vg23 itself until
+it cut off at 0.2 V. A weak PMOS now holds a node high until vb1 rises, and that node pulls the
+load gate diode on. The release device is long and weak, so the start-up holds until the bias loop
+has regenerated. The bias is up within 300 ns at every corner, and the servo and both common-mode loops settle by
+700 ns, so the func bench starts its tone at 800 ns.
+
+Low-range IIP3 at ss set by gm1's drain
+---------------------------------------
+
+Low-range IIP3 at ss_hot was -4.1 dBm at 1.08 V, -2.1 dBm at 1.2 V and -0.9 dBm at 1.32 V. Neither
+the tails' nor the loads' margin moved it, and shorting the outputs for AC moved it by 0.25 dB.
+With A_V near 6, the two tones swing int by about 0.3 V, and gm1's drain had 107 mV of margin.
+M5 was widened from 40 to 160 um, which lifts int and gives gm1's drain 205 mV of margin at
+ss_hot, and R_int was lowered to about 200 ohm (A_V 5.3). IIP3 is now -1.47 dBm at ss_hot and -1.93 dBm at ss_cold.
+
+Noise figure at ss_hot
+----------------------
+
+NF at ss_hot misses the 5 dB row. Every thermal source is at 358 K against the 290 K source, and
+Gm is 18 % lower than at tt. Three attempts were recorded (noise and iip3_lo benches, ss_hot):
+
+1. gm3 grown from 7 to 10 units a branch: NF 5.39 dB, but low-range IIP3 fell to -4.1 dBm
+   (gm1's drain headroom had not yet been found).
+2. Then gm1's current up 10 % and gm3 at 11 units: NF 5.41 dB, IIP3 -2.7 dBm at ss_hot and
+   -3.0 dBm at ss_cold, and 23.3 mW at tt.
+3. The outputs held 90 mV under vb1 by a separate reference, and the gm3 loads degenerated by
+   0.22 V instead of 0.15 V: NF 5.59 dB, and IIP3 fell to -3.2 dBm at tt because gm2 and gm3 no
+   longer saw the same drain voltage.
+
+The design keeps M5 at 160 um and gm3 at 10 units: NF 5.64 dB at ss_hot and 4.94 dB at tt, with
+IIP3 met at every corner. NF stands in signoff/pending. The levers left are power (the design uses
+21.7 of 24 mW at tt) and a quieter load at int than M5.
+
+CMFB margin at ff_cold
+----------------------
+
+The CMFB loop had 46 deg of margin at ff_cold. The sense resistors are now 10 kOhm with 150 fF
+across each, and the error pair runs at half its current with half-size diodes. The margin is
+55 deg at ff_cold and 63 deg at tt. At ss and 1.08 V the gm3 loads are close to triode and the
+CMFB loop gain at 1 MHz is near 0 dB, so the outputs sit 17 to 19 mV under vb1 there (func).
+
+Mixer load of 55 ohm
+--------------------
+
+The fixture's load resistor was drawn at 1.85 um, which the contacts make 55 ohm. It is now
+1.65 um, 49.9 ohm at tt.
