@@ -1,17 +1,17 @@
 Design review
 =============
 
-The plan was reviewed before any design work, and again by a second reading of the plan and the
-specification. Each finding below names the failing case, its severity, what was done, and the
-bench, row or run that covers it with the figure it gave at tt (schematic, ngspice). Figures come
-from ``signoff sim signoff/kitemirror.toml BENCH --corner tt`` unless the line says otherwise.
+The plan was reviewed before any design work by reviewers who had no part in it (findings R1 to
+R12), and read again later against the specification (cases 1 to 5). Each line gives the failing
+case, its severity, what was done, and the bench, row or run that covers it with its figure at tt
+(schematic, ngspice, ``signoff sim signoff/kitemirror.toml BENCH --corner tt``).
 
 First review
 ------------
 
 .. list-table::
    :header-rows: 1
-   :widths: 6 30 8 30 26
+   :widths: 5 28 8 32 27
 
    * - Case
      - Failing case
@@ -21,57 +21,59 @@ First review
    * - R1
      - Output noise counted once instead of four times in the noise factor
      - serious
-     - Noise table recomputed with the factor 4; A_V raised and the loads degenerated
-     - noise bench shares; nf row, @NF_TT@ dB
+     - Noise factor derived with the output terms counted four times (doc/design.rst)
+     - noise bench shares; nf row, 4.94 dB
    * - R2
      - NF referred to the circuit temperature at ss_hot
      - serious
-     - Source resistors held at 290 K with ``dtemp`` in the noise bench
-     - noise bench; nf row at ss_hot, @NF_SSHOT@ dB
+     - Source resistors held at 290 K with dtemp after an operating point, tested at 27, 85 and
+       -40 C on a stand-in
+     - noise bench; nf row, 5.64 dB at ss_hot (missed, pending)
    * - R3
-     - Gm losses (ro of gm1, the Cc divider, the output node) not budgeted
+     - Gm losses not budgeted
      - serious
-     - 70 mS before losses planned; Cc ten times the g-node load
-     - sparam prints v(g)/v(int) = @GINT@ and load over drain current = @LOD@; gm row @GM_TT@ mS
+     - Cc ten times the g-node load; losses printed and budgeted in doc/design.rst
+     - sparam: v(g)/v(int) 0.88, load over drain current 0.80; gm row 50.2 mS
    * - R4
-     - Low-range IIP3 of an undegenerated square-law pair
+     - Low-range IIP3 of an undegenerated pair
      - serious
-     - One tail a side with R_d between the sources, gm R_d/2 about 0.72, in gm2 and gm3 alike
-     - iip3_low row, @IIP3_LO@ dBm
+     - One tail a side with R_d between the sources, (gm + gmb) R_d/2 = 1.2 in gm2 and gm3
+     - iip3_low row, -0.54 dBm (-1.93 dBm at ss_cold)
    * - R5
      - Power budget cannot absorb the repairs
      - serious
-     - gm1 at gm/Id 12 from a four-finger replica; budget re-closed at 24 mW
-     - power row, @POWER@ mW from func
+     - gm1 current set by a replica on a scaled source resistor; budget closed at 24 mW
+     - power row, 21.54 mW (func)
    * - R6
-     - CMFB loop near 29 degrees of margin
+     - CMFB loop near 29 deg of margin
      - serious
-     - A quarter of each gm3 load on vcmfb, diode-loaded error amplifier, bypassed sense resistors
-     - pm_cmfb row, @PM_CMFB@ deg (worse range)
+     - A quarter of each gm3 load on vcmfb, diode-loaded error pair, 10 kOhm sense bypassed by
+       150 fF
+     - pm_cmfb row, 63.1 deg (55.4 at ff_cold)
    * - R7
      - Low range starves the feedback cell's loads
      - serious
-     - Branch B's tail and load gates switched off through transmission gates; gm2's loads no
-       longer follow vcmfb at all (input servo)
-     - ranges prints the input common mode against vb1, @VIN_LO@ mV in the low range; range_step row
-       @STEP@ dB
+     - Branch B's tail and load gates switched off through transmission gates; gm2's load no
+       longer follows vcmfb at all, it is R_L and the input servo's PMOS
+     - ranges: input common mode -1.3 mV from vb1 in both ranges; range_step row 5.59 dB
    * - R8
      - Pair headroom worst when fast and hot
      - serious
-     - vg23 from a replica pair on R_t, which sets the tails' drain voltage
-     - sparam prints Vds - Vdsat of each stack device (gm2 pair @HR_PAIR@ mV, tail @HR_TAIL@ mV)
+     - gm1's shared source resistor lifts vb1 by 100 mV; vg23 from a replica pair on R_t
+     - sparam headroom: gm2 pair 205 mV, tail 90 mV; 123 and 47 mV at ff, 85 C, 1.08 V
    * - R9
      - Common-mode boost loop gain near one
      - serious
-     - Common-mode load at int (PMOS pair gated from the int midpoint), tails at 0.5 um
-     - loop prints the peak common-mode loop gain, @CM_PEAK@ dB; pm_boost row @PM_BOOST@ deg
+     - Confirmed in simulation, worse than planned (+18 dB, oscillation near 40 MHz). Fixed by R_L,
+       a decoupled gate for gm2's tails, gm1's shared source resistor, Rg of 2.5 kOhm and M5 (see
+       the design notes)
+     - loop: common-mode peak -9.6 dB (-5.2 dB at ss_cold); pm_boost row
    * - R10
      - Input common mode follows the load-to-tail ratio
      - minor
-     - Confirmed in simulation, worse than the plan said: the first cut latched with vb1 at
-       0.2 V. An input common-mode servo in gm_fb now trims half of gm2's load (see the
-       design notes)
-     - sparam prints the input offset against vb1 and gm1 current; gm_mismatch row, 30 samples
+     - Confirmed, worse than planned: the first cut latched with vb1 at 0.2 V. An input
+       common-mode servo in gm_fb trims gm2's load
+     - sparam input offset -1.3 mV; gm_mismatch row, 49.0 mS worst of 30 samples
    * - R11
      - Pad drawn on the source side of the bond wire
      - minor
@@ -81,14 +83,14 @@ First review
      - Miller capacitance of gm1
      - minor
      - None needed: the second-order input impedance and the bond wire hold S11
-     - s11 row @S11_TT@ dB; s11_3g_stretch @S11_3G@ dB
+     - s11 row -15.1 dB; s11_3g_stretch -14.8 dB
 
-Second review
--------------
+Second reading
+--------------
 
 .. list-table::
    :header-rows: 1
-   :widths: 6 30 8 30 26
+   :widths: 5 28 8 32 27
 
    * - Case
      - Failing case
@@ -96,31 +98,32 @@ Second review
      - Fix
      - Covered by, figure at tt
    * - 1
-     - Tail capacitance makes the common-mode boost loop regenerative above the Rb C_in pole
+     - Tail capacitance and drain resistance make the common-mode boost loop regenerative
      - serious
-     - Common-mode-only load at int, which cuts A_V in common mode; tails at 0.5 um rather than
-       2 um
-     - loop prints cm_loop_peak_db, @CM_PEAK@ dB at tt
+     - Held, and the tails' Cgd onto their shared gate made it worse. Fixed as R9; the tails stay
+       at 0.5 um
+     - loop: cm_loop_peak_db -9.6 dB
    * - 2
      - pm_boost can pass an unstable common-mode loop
      - serious
      - pm_boost_deg is 0 whenever the common-mode loop gain reaches 0 dB anywhere from 1 MHz to
-       20 GHz, otherwise the differential margin
-     - benches/loop_margin.py and its tests; pm_boost row
+       20 GHz, otherwise the differential margin (benches/loop_margin.py and its tests)
+     - pm_boost row, 180 deg (no crossing in either mode)
    * - 3
      - Only one row judged on the extracted layout
      - serious
-     - Not built yet. The analog configuration will hold s11, gm, gm_mismatch and nf at all four
+     - Not built yet. The analog configuration is to hold s11, gm, gm_mismatch and nf at all four
        corners on the extracted core
-     - signoff/pending
+     - signoff/pending (analog_config)
    * - 4
      - Noise budget omits the split tails
      - moderate
-     - The simulated shares include every tail; NF has margin at every corner
-     - noise bench shares (gm2 tails @SH_TAIL2@ %, gm3 tails @SH_TAIL3@ %); nf row
+     - Held. The derivation counts the tails (a fraction x/(1+x) of their noise reaches the drain);
+       ss_hot misses the nf row
+     - noise shares: gm2 tails 3.8 %, gm3 cell with its tails 12.3 %; nf 5.64 dB at ss_hot
    * - 5
      - Nothing in the vg23 replica sets the gate voltage
      - serious
-     - The replica pair is a diode on R_t fed from the load mirror, so vg23 = V(R_t) + Vgs and
-       the tails' drain voltage is set by R_t
-     - sparam headroom figures; hr_gm2_tail_mv @HR_TAIL@ mV
+     - Held for the plan. The replica pair is a diode on R_t fed from the load mirror, so
+       vg23 = V(R_t) + Vgs and the tails' drain voltage is set by R_t
+     - sparam headroom: tails 90 mV at tt, -6 mV at ss with low passives (crossings)
