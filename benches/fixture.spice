@@ -1,5 +1,6 @@
 * SOURCE
-* 100 ohm differential, floating in common mode; the deck drives ep against en
+* 100 ohm differential, floating in common mode; the deck drives ep against en and places the
+* macro as xdut between the pads, the outputs, range_hi, iref and vdd
 rsp ep srcp 50
 rsn en srcn 50
 
@@ -13,8 +14,6 @@ rbwn bwn padn 1
 * on the die side of the bond wire; the pad voltage defines Gm
 cpadp padp 0 200f
 cpadn padn 0 200f
-
-xdut padp padn outp outn range_hi iref vdd 0 kitemirror
 
 * MIXER LOADS
 * 10 pF MIM in series with 50 ohm rppd; the ammeters read the output currents

@@ -1,6 +1,7 @@
 * kitemirror main function from power-up, high range
 .include ../circuits/kitemirror.spice
 .include fixture.spice
+xdut padp padn outp outn range_hi iref vdd 0 kitemirror
 
 .param vdd=1.2
 * The bias is up within 300 ns of the ramps and the input servo and both common-mode loops have

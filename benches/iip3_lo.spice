@@ -1,6 +1,7 @@
 * kitemirror two-tone IIP3, low range
 .include ../circuits/kitemirror.spice
 .include fixture.spice
+xdut padp padn outp outn range_hi iref vdd 0 kitemirror
 
 .param vdd=1.2
 .param range_v=0

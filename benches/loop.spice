@@ -1,25 +1,12 @@
 * kitemirror loop gains of the gm-boost and output CMFB loops, Tian's double injection
 .include ../circuits/kitemirror.spice
+.include fixture.spice
 
 .param vdd=1.2
 vdd vdd 0 {vdd}
 iiref 0 iref 100u
 vrange range_hi 0 {vdd}
 vsig ep en dc 0
-
-* SOURCE
-rsp ep srcp 50
-rsn en srcn 50
-
-* BOND WIRES
-lbwp srcp bwp 1.6n
-rbwp bwp padp 1
-lbwn srcn bwn 1.6n
-rbwn bwn padn 1
-
-* PADS
-cpadp padp 0 200f
-cpadn padn 0 200f
 
 xdut padp padn outp outn range_hi iref vdd 0 int_p int_n int_fb_p int_fb_n vcmfb vcm_ld kitemirror_core
 
@@ -33,17 +20,6 @@ ibkn 0 int_n dc 0 ac 0
 * CMFB LOOP BREAK
 vbkc vcm_ld vcmfb dc 0 ac 0
 ibkc 0 vcmfb dc 0 ac 0
-
-* MIXER LOADS
-vamp outp ldp 0
-xrldp ldp lcp 0 rppd w=10u l=1.65u b=0
-xcldp lcp 0 cap_cmim w=81.6u l=81.6u
-vamn outn ldn 0
-xrldn ldn lcn 0 rppd w=10u l=1.65u b=0
-xcldn lcn 0 cap_cmim w=81.6u l=81.6u
-
-* REFERENCE CURRENT
-riref 0 iref 1meg
 
 .control
 set wr_singlescale

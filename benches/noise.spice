@@ -1,6 +1,7 @@
 * kitemirror noise figure at 1 GHz, high range
 .include ../circuits/kitemirror.spice
 .include fixture.spice
+xdut padp padn outp outn range_hi iref vdd 0 kitemirror
 
 .param vdd=1.2
 vdd vdd 0 {vdd}

@@ -1,6 +1,7 @@
 * kitemirror Gm at 1 GHz in both ranges
 .include ../circuits/kitemirror.spice
 .include fixture.spice
+xdut padp padn outp outn range_hi iref vdd 0 kitemirror
 
 .param vdd=1.2
 .param rdrive=200

@@ -1,6 +1,7 @@
 * kitemirror S11 and Gm, high range
 .include ../circuits/kitemirror.spice
 .include fixture.spice
+xdut padp padn outp outn range_hi iref vdd 0 kitemirror
 
 .param vdd=1.2
 vdd vdd 0 {vdd}
