@@ -1,10 +1,9 @@
 #!/usr/bin/env python3
 import cmath
 import math
-import os
 import re
-import sys
-from pathlib import Path
+
+from postproc import Unusable, read_table, report, run, run_folder
 
 TONES = ("tone_dbm", "f1", "f2")
 HEADER = ["time", "iout_diff", "vpad_diff"]
@@ -13,10 +12,6 @@ STEP_TOLERANCE = 1e-4  # relative, on each time step as printed by wrdata
 CYCLE_TOLERANCE = 1e-6  # on the number of periods in the window
 FEWEST_PERIODS = 2
 SETTLED = 0.01  # largest rms change from the first period to the last, against the rms output
-
-
-class Unusable(Exception):
-    pass
 
 
 def read_tones(folder):
@@ -45,25 +40,8 @@ def read_tones(folder):
 
 def read_wave(folder):
     """(times, output current, pad voltage) from iip3_wave.txt."""
-    path = folder / "iip3_wave.txt"
-    if not path.is_file():
-        raise Unusable(f"{path} is missing")
-    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    if not lines or lines[0] != HEADER:
-        raise Unusable(f"{path.name}: the first line is not the header '{' '.join(HEADER)}'")
-    columns = ([], [], [])
-    for number, words in enumerate(lines[1:], 2):
-        if len(words) != len(HEADER):
-            raise Unusable(f"{path.name} line {number}: {len(words)} fields, not {len(HEADER)}")
-        try:
-            values = [float(word) for word in words]
-        except ValueError:
-            raise Unusable(f"{path.name} line {number}: not a number in '{' '.join(words)}'") from None
-        if not all(map(math.isfinite, values)):
-            raise Unusable(f"{path.name} line {number}: not a finite number in '{' '.join(words)}'")
-        for column, value in zip(columns, values):
-            column.append(value)
-    return columns
+    _, rows = read_table(folder / "iip3_wave.txt", len(HEADER), HEADER)
+    return tuple(map(list, zip(*rows))) if rows else ([], [], [])
 
 
 def spectrum(times, values, frequencies):
@@ -115,9 +93,7 @@ def db(amplitude, what):
 
 
 def main():
-    if "SIGNOFF_DIR" not in os.environ:
-        raise Unusable("SIGNOFF_DIR is not set")
-    folder = Path(os.environ["SIGNOFF_DIR"])
+    folder = run_folder()
     tones = read_tones(folder)
     times, current, voltage = read_wave(folder)
     f1, f2 = tones["f1"], tones["f2"]
@@ -138,14 +114,8 @@ def main():
 
     figures = {"iip3_dbm": min(low_side, high_side), "iip3_low_side_dbm": low_side, "iip3_high_side_dbm": high_side,
                "gm_2g_ms": fund_low / pad_low * 1e3}
-    for name, value in figures.items():
-        if not math.isfinite(value):
-            raise Unusable(f"{name} is not a finite number")
-        print(f"{name} = {value:.3f}")
+    report(figures)
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except Unusable as error:
-        sys.exit(f"iip3: {error}")
+    run(main, "iip3")

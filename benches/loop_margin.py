@@ -1,9 +1,8 @@
 #!/usr/bin/env python3
 import cmath
 import math
-import os
-import sys
-from pathlib import Path
+
+from postproc import Unusable, read_table, report, run, run_folder
 
 BAND = (1e6, 20e9)
 BAND_TEXT = f"{BAND[0] / 1e6:g} MHz to {BAND[1] / 1e9:g} GHz"
@@ -11,28 +10,14 @@ SLACK = 1e-6  # relative, on the band edges as printed by wrdata
 FEWEST_POINTS = 20
 
 
-class Unusable(Exception):
-    pass
-
-
 def read_loop(folder, name):
     """[(frequency, T)] of loop_NAME.txt inside the band."""
     path = folder / f"loop_{name}.txt"
-    if not path.is_file():
-        raise Unusable(f"{path} is missing")
-    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    if not lines or len(lines[0]) != 3 or lines[0][0] != "frequency":
+    header, rows = read_table(path, 3)
+    if header[0] != "frequency":
         raise Unusable(f"{path.name}: the first line is not the header 'frequency NAME NAME'")
     points = []
-    for number, words in enumerate(lines[1:], 2):
-        if len(words) != 3:
-            raise Unusable(f"{path.name} line {number}: {len(words)} fields, not 3")
-        try:
-            frequency, real, imaginary = map(float, words)
-        except ValueError:
-            raise Unusable(f"{path.name} line {number}: not a number in '{' '.join(words)}'") from None
-        if not all(map(math.isfinite, (frequency, real, imaginary))):
-            raise Unusable(f"{path.name} line {number}: not a finite number in '{' '.join(words)}'")
+    for number, (frequency, real, imaginary) in enumerate(rows, 2):
         if points and frequency <= points[-1][0]:
             raise Unusable(f"{path.name} line {number}: the frequency does not rise")
         if real == 0 and imaginary == 0:
@@ -92,9 +77,7 @@ def margin(name, points):
 
 
 def main():
-    if "SIGNOFF_DIR" not in os.environ:
-        raise Unusable("SIGNOFF_DIR is not set")
-    folder = Path(os.environ["SIGNOFF_DIR"])
+    folder = run_folder()
     loops = {name: read_loop(folder, name) for name in ("boost_dm", "boost_cm", "cmfb_hi", "cmfb_lo")}
 
     # BOOST LOOP
@@ -113,14 +96,8 @@ def main():
 
     figures = {"pm_boost_dm_deg": pm_boost_dm, "cm_loop_peak_db": cm_peak_db, "pm_boost_deg": pm_boost,
                "pm_cmfb_hi_deg": pm_cmfb_hi, "pm_cmfb_lo_deg": pm_cmfb_lo, "pm_cmfb_deg": min(pm_cmfb_hi, pm_cmfb_lo)}
-    for name, value in figures.items():
-        if not math.isfinite(value):
-            raise Unusable(f"{name} is not a finite number")
-        print(f"{name} = {value:.3f}")
+    report(figures)
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except Unusable as error:
-        sys.exit(f"loop_margin: {error}")
+    run(main, "loop_margin")
