@@ -18,10 +18,14 @@ xcbp vdd vbp cap_cmim w=20u l=20u
 xrbp dbp vbp vss rppd w=0.5u l=3.8u b=0
 
 * START-UP
-* The load gate, vg23 and vb1 can all rest at zero current. A weak PMOS holds su high until vb1
-* rises, and su pulls the load gate diode on; in operation su sits near vss and costs 1 uA.
+* The load gate, vg23 and vb1 can rest at zero or at low current, with vbp near 0.7 V at ss.
+* Until vbp has fallen well below vdd a weak PMOS holds su high, and su pulls the load gate
+* diode on. The release senses vbp itself, so no low-current state can turn the start-up off;
+* in operation su sits near vss and the branch costs 1 uA.
+xmsep on vbp vdd vdd sg13_lv_pmos w=1u l=1u ng=1
+xmsen on vbt vss vss sg13_lv_nmos w=0.5u l=4u ng=1
 xmsup su vss vdd vdd sg13_lv_pmos w=0.5u l=10u ng=1
-xmsun su vb1 vss vss sg13_lv_nmos w=1u l=2u ng=1
+xmsun su on vss vss sg13_lv_nmos w=1u l=2u ng=1
 xmsu dbp su vss vss sg13_lv_nmos w=4u l=0.5u ng=1
 
 * INPUT GATE VOLTAGE
