@@ -89,10 +89,14 @@ No start-up
 
 The func bench latched at power-up with the pads at vdd and 31 mW drawn. The load gate, vg23 and
 vb1 form a loop that rests at zero current, and the first start-up device fed vg23 itself until
-it cut off at 0.2 V. A weak PMOS now holds a node high until vb1 rises, and that node pulls the
-load gate diode on. The release device is long and weak, so the start-up holds until the bias loop
-has regenerated. The bias is up within 300 ns at every corner, and the servo and both common-mode loops settle by
-700 ns, so the func bench starts its tone at 800 ns.
+it cut off at 0.2 V. A weak PMOS then held a node high until vb1 rose, and that node pulled the
+load gate diode on. The bias was up within 300 ns at every corner, and the servo and both
+common-mode loops settled by 700 ns, so the func bench starts its tone at 800 ns.
+
+The review of the design as built (A1) found a second resting state, at low current, with vb1 at
+0.42 V, which had already released the start-up. With 15 mV on the load gate replica at ss_cold
+it never left it. The release now senses vbp, which sits near 0.7 V in that state and 0.34 V in
+operation, and the startup_mismatch row runs func on 8 mismatch samples at ss_cold.
 
 Low-range IIP3 at ss set by gm1's drain
 ---------------------------------------

@@ -127,3 +127,54 @@ Second reading
      - Held for the plan. The replica pair is a diode on R_t fed from the load mirror, so
        vg23 = V(R_t) + Vgs and the tails' drain voltage is set by R_t
      - sparam headroom: tails 90 mV at tt, -6 mV at ss with low passives (crossings)
+
+Review of the design as built
+-----------------------------
+
+The input servo, R_L, the decoupled tail gate vbt2, gm1's shared source resistor and the resized
+units changed the architecture, so the design as built (doc/design.rst and the netlists) was
+reviewed again by a reviewer who had no part in it, with hand arithmetic and short ngspice runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 32 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, figure
+   * - A1
+     - Start-up settles in a low-current state. The start-up released once vb1 passed 0.3 V, but
+       vb1 rests at 0.42 V in that state; with 15 mV (2.2 sigma) on the load gate replica at
+       ss_cold it was still stuck after 12 us, the inputs at 1.07 V
+     - serious
+     - The release now senses vbp, which sits at 0.70 V in that state and 0.34 V in operation.
+       With the same 15 mV the bias is up 0.5 us after a 1 us ramp at ss_cold, ss_hot and tt
+     - startup_mismatch row (project), 8 samples at ss_cold: 45.2 mS worst
+   * - A2
+     - NF at ss_hot above 5 dB, with gm1's current 15 % low there
+     - serious
+     - Not fixed. Three sizings were tried (design notes); each cost low-range IIP3 at ss
+     - nf row, 5.64 dB at ss_hot, in signoff/pending
+   * - A3
+     - The CMFB error pair is in triode at ss and 1.08 V (Vds 54 mV against Vdsat 194 mV), so
+       the loop gain at 1 MHz is near 0 dB and a common-mode current imbalance is hardly cut
+     - serious
+     - Open. The pair's drain sits at vcmfb, which equals vbp at balance (vdd - 0.73 V at ss), so no
+       pair width gives both the pair and its tail their saturation voltage; a folded error
+       amplifier is the fix. The outputs sit 20 mV under vb1 at ss_hot, with gm3 in saturation
+     - loop prints cmfb_hi_1m_db, 18.4 dB at tt and -0.7 dB at ss_hot
+   * - A4
+     - The vg23 replica's PMOS is in triode at every corner, so vg23 and the tails' drain voltage
+       fall with the supply; the tails sit at the edge of saturation at ss_hot
+     - minor
+     - Not fixed. vg23 (0.94 V) leaves the PMOS no room at 1.08 V. Low-range IIP3 at ss_hot, which
+       this would threaten, is met
+     - sparam hr_gm2_tail_mv; iip3_low row, -1.47 dBm at ss_hot
+   * - A5
+     - Switching range_hi from low to high shares charge between the bias nets and branch B's
+       gates; the outputs swing from 0.34 to 0.89 V and settle in 0.5 us
+     - minor
+     - None. range_hi is a static pin; the README gives the settling time
+     - reviewer's transient at ss_cold
