@@ -39,8 +39,8 @@ gm1 current spread of 14 % over mismatch
 The first mismatch run (sparam, tt, 30 samples) gave gm1 currents from 3.0 to 5.2 mA. vb1 came
 from one 5 um finger of gm1, whose Vth sigma near 5 mV is 7 % of current at gm/Id 12. The replica
 is now two fingers on a source resistor, and the servo holds the inputs within 4 mV of vb1 in
-every sample. The spread is now 4.17 to 4.54 mA (sigma 2.5 %), and Gm stays between 49.0 and
-51.0 mS.
+every sample. The spread is now 4.17 to 4.54 mA (sigma 2.5 %), and Gm stays between 49.5 and
+51.8 mS (signoff run).
 
 Noise figure read 2 dB low
 --------------------------
@@ -72,7 +72,7 @@ Fix, each worth 1 to 5 dB of the peak:
 - Rg fell from 10 to 2.5 kOhm, so the Cc-Rg high-pass passes the boost loop only above 50 MHz.
 - M5 grew to 160 um (for headroom, below), which lowers A_V in common mode.
 
-The peak is now -9.6 dB at tt and -5.2 dB at ss_cold (loop bench).
+The peak is now -9.6 dB at tt and -5.1 dB at ss_cold (loop bench).
 
 Input servo out of range at ss
 ------------------------------
@@ -105,7 +105,7 @@ Low-range IIP3 at ss_hot was -4.1 dBm at 1.08 V, -2.1 dBm at 1.2 V and -0.9 dBm 
 the tails' nor the loads' margin moved it, and shorting the outputs for AC moved it by 0.25 dB.
 With A_V near 6, the two tones swing int by about 0.3 V, and gm1's drain had 107 mV of margin.
 M5 was widened from 40 to 160 um, which lifts int and gives gm1's drain 205 mV of margin at
-ss_hot, and R_int was lowered to about 200 ohm (A_V 5.3). IIP3 is now -1.47 dBm at ss_hot and -1.93 dBm at ss_cold.
+ss_hot, and R_int was lowered to about 200 ohm (A_V 5.3). IIP3 is now -1.38 dBm at ss_hot and -1.85 dBm at ss_cold (signoff run).
 
 Noise figure at ss_hot
 ----------------------
@@ -130,8 +130,9 @@ CMFB margin at ff_cold
 
 The CMFB loop had 46 deg of margin at ff_cold. The sense resistors are now 10 kOhm with 150 fF
 across each, and the error pair runs at half its current with half-size diodes. The margin is
-55 deg at ff_cold and 63 deg at tt. At ss and 1.08 V the gm3 loads are close to triode and the
-CMFB loop gain at 1 MHz is near 0 dB, so the outputs sit 17 to 19 mV under vb1 there (func).
+55.0 deg at ff_cold and 63.1 deg at tt. At ss and 1.08 V the gm3 loads are close to triode and the
+CMFB loop gain at 1 MHz is 0.1 to 2.8 dB, so the outputs sit 21 to 22 mV under vb1 there (func).
+The review of the design as built lists this as open (A3).
 
 Mixer load of 55 ohm
 --------------------

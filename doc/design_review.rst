@@ -38,7 +38,7 @@ First review
      - Low-range IIP3 of an undegenerated pair
      - serious
      - One tail a side with R_d between the sources, (gm + gmb) R_d/2 = 1.2 in gm2 and gm3
-     - iip3_low row, -0.54 dBm (-1.93 dBm at ss_cold)
+     - iip3_low row, -0.54 dBm (-1.85 dBm at ss_cold)
    * - R5
      - Power budget cannot absorb the repairs
      - serious
@@ -49,13 +49,14 @@ First review
      - serious
      - A quarter of each gm3 load on vcmfb, diode-loaded error pair, 10 kOhm sense bypassed by
        150 fF
-     - pm_cmfb row, 63.1 deg (55.4 at ff_cold)
+     - pm_cmfb row, 63.1 deg (55.0 at ff_cold)
    * - R7
      - Low range starves the feedback cell's loads
      - serious
      - Branch B's tail and load gates switched off through transmission gates; gm2's load no
        longer follows vcmfb at all, it is R_L and the input servo's PMOS
-     - ranges: input common mode -1.3 mV from vb1 in both ranges; range_step row 5.59 dB
+     - ranges: input common mode -1.3 mV from vb1 in both ranges; range_step row 5.59 dB (5.44 at
+       ss_hot)
    * - R8
      - Pair headroom worst when fast and hot
      - serious
@@ -67,13 +68,13 @@ First review
      - Confirmed in simulation, worse than planned (+18 dB, oscillation near 40 MHz). Fixed by R_L,
        a decoupled gate for gm2's tails, gm1's shared source resistor, Rg of 2.5 kOhm and M5 (see
        the design notes)
-     - loop: common-mode peak -9.6 dB (-5.2 dB at ss_cold); pm_boost row
+     - loop: common-mode peak -9.6 dB (-5.1 dB at ss_cold); pm_boost row
    * - R10
      - Input common mode follows the load-to-tail ratio
      - minor
      - Confirmed, worse than planned: the first cut latched with vb1 at 0.2 V. An input
        common-mode servo in gm_fb trims gm2's load
-     - sparam input offset -1.3 mV; gm_mismatch row, 49.0 mS worst of 30 samples
+     - sparam input offset -1.3 mV; gm_mismatch row, 49.5 mS worst of 30 samples
    * - R11
      - Pad drawn on the source side of the bond wire
      - minor
@@ -163,15 +164,15 @@ reviewed again by a reviewer who had no part in it, with hand arithmetic and sho
      - serious
      - Open. The pair's drain sits at vcmfb, which equals vbp at balance (vdd - 0.73 V at ss), so no
        pair width gives both the pair and its tail their saturation voltage; a folded error
-       amplifier is the fix. The outputs sit 20 mV under vb1 at ss_hot, with gm3 in saturation
-     - loop prints cmfb_hi_1m_db, 18.4 dB at tt and -0.7 dB at ss_hot
+       amplifier is the fix. The outputs sit 21 mV under vb1 at ss_hot, with gm3 in saturation
+     - loop prints cmfb_hi_1m_db, 18.4 dB at tt, 0.1 dB at ss_hot and 2.8 dB at ss_cold
    * - A4
      - The vg23 replica's PMOS is in triode at every corner, so vg23 and the tails' drain voltage
        fall with the supply; the tails sit at the edge of saturation at ss_hot
      - minor
      - Not fixed. vg23 (0.94 V) leaves the PMOS no room at 1.08 V. Low-range IIP3 at ss_hot, which
        this would threaten, is met
-     - sparam hr_gm2_tail_mv; iip3_low row, -1.47 dBm at ss_hot
+     - sparam hr_gm2_tail_mv; iip3_low row, -1.38 dBm at ss_hot
    * - A5
      - Switching range_hi from low to high shares charge between the bias nets and branch B's
        gates; the outputs swing from 0.34 to 0.89 V and settle in 0.5 us

@@ -67,22 +67,23 @@ on the schematic only.
 
 | Row | Limit | tt | Worst corner | Status |
 |---|---|---|---|---|
-| Gm at 1 GHz from power-up (function_tt, function) | at least 30 mS | 50.2 mS | 40.9 mS, ss_hot | met |
+| Gm at 1 GHz from power-up (function_tt, function) | at least 30 mS | 50.2 mS | 41.1 mS, ss_hot | met |
 | Supply power, tt | at most 24 mW | 21.5 mW | tt only | met |
 | S11, 0.4 to 2.5 GHz | at most -7 dB | -15.1 dB | -12.4 dB, ss_hot | met on the schematic |
-| Gm at 1 GHz | at least 30 mS | 50.2 mS | 40.9 mS, ss_hot | met on the schematic |
-| Gm at 1 GHz, 30 mismatch samples | at least 30 mS | 49.0 mS worst sample | tt only | met on the schematic |
+| Gm at 1 GHz | at least 30 mS | 50.2 mS | 41.1 mS, ss_hot | met on the schematic |
+| Gm at 1 GHz, 30 mismatch samples | at least 30 mS | 49.5 mS worst sample | tt only | met on the schematic |
 | Noise figure at 1 GHz | at most 5 dB | 4.94 dB | 5.64 dB, ss_hot | missed, pending |
 | Phase margin, gm-boost loop | at least 45 deg | 180 deg (no 0 dB crossing) | 180 deg | met |
-| Phase margin, CMFB loop | at least 45 deg | 63.1 deg | 55.4 deg, ff_cold | met |
-| Low-range Gm step | 5 to 7 dB | 5.59 dB | 5.38 dB, ss_hot | met |
-| Low-range IIP3, -25 dBm at 2.0 and 2.5 GHz | at least -2 dBm | -0.54 dBm | -1.93 dBm, ss_cold | met |
+| Phase margin, CMFB loop | at least 45 deg | 63.1 deg | 55.0 deg, ff_cold | met |
+| Low-range Gm step | 5 to 7 dB | 5.59 dB | 5.44 dB, ss_hot | met |
+| Low-range IIP3, -25 dBm at 2.0 and 2.5 GHz | at least -2 dBm | -0.54 dBm | -1.85 dBm, ss_cold | met |
+| Gm from power-up, 8 mismatch samples at ss_cold (project row) | at least 30 mS | | 45.2 mS worst sample | met |
 | Model against transistors | at most 1 dB | | | pending, the model is not built |
-| Stretch: high-range IIP3 | at least +6 dBm | -0.99 dBm | | missed |
+| Stretch: high-range IIP3 | at least +6 dBm | -0.99 dBm | -2.78 dBm, ss_cold | missed |
 | Stretch: S11 to 3 GHz | at most -10 dB | -14.8 dB | -12.4 dB, ss_hot | met |
 
-The common-mode boost loop never reaches 0 dB (peak -9.6 dB at tt, -5.2 dB at ss_cold), and the
-differential one peaks at -4.7 dB, so pm_boost has no crossing to measure. The inputs sit within
+The common-mode boost loop never reaches 0 dB (peak -9.6 dB at tt, -5.1 dB at ss_cold), and the
+differential one peaks at -3.5 to -5.9 dB, so pm_boost has no crossing to measure. The inputs sit within
 8 mV of vb1 at every corner. `make crossings` runs sparam and func at the crossings outside CI
 (doc/design_notes.rst).
 
