@@ -34,20 +34,21 @@ setplot noise1
 * DEVICE GROUPS
 * Each group name is followed by instance paths under xdut.xcore. A path counts with whichever
 * kit device it holds (MOS, the rppd's nr1, or the cmim's r1).
-set groups = ( gm1 xin.xm1p xin.xm1n
+set groups = ( gm1 xin.xm1p xin.xm1n xin.xrs1
 + rint xin.xrintp xin.xrintn
 + cmload xin.xm5p xin.xm5n xin.xrcmp xin.xrcmn
 + rb xin.xrbp xin.xrbn xin.xcbi
 + gm2 xfb.xm2p xfb.xm2n xfb.xrdeg
-+ gm2tail xfb.xmtp xfb.xmtn
-+ gm2load xfb.xmlp xfb.xmcp xfb.xrlp xfb.xmln xfb.xmcn xfb.xrln
++ gm2tail xfb.xmtp xfb.xmtn xfb.xrbt2 xfb.xcbt2
++ gm2load xfb.xrlp xfb.xrln xfb.xmcp xfb.xmcn xfb.xrsp xfb.xrsn
 + coupling xfb.xccp xfb.xccn xfb.xrgp xfb.xrgn
-+ servo xfb.xmsa xfb.xmsb xfb.xmst xfb.xmsda xfb.xrsda xfb.xmsdb xfb.xrsdb
++ servo xfb.xmsa xfb.xmsb xfb.xmst xfb.xmsda xfb.xmsdb xfb.xcsv
 + gm3 xout.xmap xout.xman xout.xrdega xout.xmtap xout.xmtan xout.xmbp xout.xmbn xout.xrdegb xout.xmtbp xout.xmtbn
 + gm3load xout.xmlap xout.xmcap xout.xrlap xout.xmlan xout.xmcan xout.xrlan xout.xmlbp xout.xmcbp xout.xrlbp xout.xmlbn xout.xmcbn xout.xrlbn
 + cmfb xcmfb.xrsp xcmfb.xrsn xcmfb.xcsp xcmfb.xcsn xcmfb.xmea xcmfb.xmeb xcmfb.xmet xcmfb.xmda xcmfb.xrda xcmfb.xmdb xcmfb.xrdb
 + bias xbias.xmref xbias.xcbt xbias.xrbt xbias.xmsc xbias.xmsink xbias.xmpb xbias.xrpb xbias.xcbp xbias.xrbp xbias.xmpv1 xbias.xrpv1
-+ xbias.xm1r xbias.xcb1 xbias.xmpv2 xbias.xrpv2 xbias.xmr23 xbias.xrt xbias.xcg23
++ xbias.xm1r xbias.xrs1r xbias.xcb1 xbias.xmpv2 xbias.xrpv2 xbias.xmr23 xbias.xrt xbias.xcg23
++ xbias.xmsep xbias.xmsen xbias.xmsup xbias.xmsun xbias.xmsu
 + xout.xinvn xout.xinvp xout.xtgtn xout.xtgtp xout.xoffn xout.xtgpn xout.xtgpp xout.xoffp xout.xtgcn xout.xtgcp xout.xoffc )
 
 * A name that the noise plot lacks falls back to the const plot, where it reads -1, so that
