@@ -23,8 +23,8 @@ xrbp dbp vbp vss rppd w=0.5u l=3.8u b=0
 * The load gate, vg23 and vb1 can rest at zero or at low current, with vbp near 0.7 V at ss.
 * Until vbp has fallen well below vdd a weak PMOS holds su high, and su pulls the load gate
 * diode on. The release senses vbp itself, so no low-current state can turn the start-up off;
-* in operation su sits near vss and the branch costs 1 uA.
-* vbp sense against a 0.3 uA sink from vbt
+* in operation su sits near vss and the branch costs 2.4 uA.
+* vbp sense against a 0.7 uA sink from vbt
 xmsep on vbp vdd vdd sg13_lv_pmos w=1u l=1u ng=1
 xmsen on vbt vss vss sg13_lv_nmos w=0.5u l=4u ng=1
 * weak pull-up and its release
@@ -44,7 +44,7 @@ xrs1r s1r vss vss rppd w=1u l=2.2u b=0
 xcb1 vb1 vss cap_cmim w=40u l=40u
 
 * PAIR GATE VOLTAGE
-* A unit pair finger, fed from the load gate at 120 uA, sits on R_t, so the tails below every
+* A unit pair finger, fed from the load gate at 100 uA, sits on R_t, so the tails below every
 * pair get about 0.25 V of drain voltage.
 xmpv2 vg23 vbp sv2 vdd sg13_lv_pmos w=39u l=0.5u ng=6
 xrpv2 vdd sv2 vss rppd w=1.5u l=7u b=0

@@ -9,7 +9,7 @@ xcsp outp cm cap_cmim w=10u l=10u
 xcsn outn cm cap_cmim w=10u l=10u
 
 * ERROR PAIR
-* 42 uA a side at 1 um, wide for a low Vgs under vb1; vcmfb rises when the output common mode is high
+* 48 uA a side at 1 um, wide for a low Vgs under vb1; vcmfb rises when the output common mode is high
 xmea da cm tail vss sg13_lv_nmos w=30u l=1u ng=6
 xmeb vcmfb vb1 tail vss sg13_lv_nmos w=30u l=1u ng=6
 * the load gate diode current of the bias block; half of it in each diode at half the shape

@@ -50,7 +50,7 @@ xmsb vcm_in vb1 stail vss sg13_lv_nmos w=30u l=1u ng=6
 xmst stail vbt2 vss vss sg13_lv_nmos w=5u l=0.5u ng=1
 xmsda dsa dsa vdd vdd sg13_lv_pmos w=10u l=1u ng=2
 xmsdb vcm_in dsa vdd vdd sg13_lv_pmos w=10u l=1u ng=2
-* 10 pF of gate oxide to vdd makes vcm_in the servo's dominant pole, with crossover near 20 MHz,
-* well below the inputs' own common-mode pole near 90 MHz
+* 10 pF of gate oxide to vdd makes vcm_in the servo's dominant pole, well below the inputs' own
+* common-mode pole
 xcsv vdd vcm_in vdd vdd sg13_lv_pmos w=30u l=29u ng=2
 .ends
