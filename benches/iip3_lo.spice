@@ -22,9 +22,10 @@ vtone2 mid en dc 0 sin(0 {tone_v} {f2})
 save padp padn vamp#branch vamn#branch
 
 * TWO TONES
-* The tones' turn-on decays with the 13 MHz Cc-Rg corner. From 16 ns on, IIP3 is within 0.05 dB
-* of its settled value, so data are kept from there over four 2 ns periods. The window must stay
-* a whole number of 2 ns periods. A 4 ps step gives IIP3 within 0.01 dB of a 1 ps step.
+* The tones' turn-on decays with the 53 MHz Cc-Rg corner, so data are kept from 16 ns over four
+* 2 ns periods; iip3.py fails the run if the first and last periods differ by more than 1 %. The
+* window must stay a whole number of 2 ns periods. A 4 ps step gave IIP3 within 0.01 dB of a 1 ps
+* step on an earlier sizing.
 tran 5p 24n 16n 4p
 let iout_ma = (i(vamp) - i(vamn))*1e3
 let vpad_mv = (v(padp) - v(padn))*1e3
