@@ -42,6 +42,18 @@ is now two fingers on a source resistor, and the servo holds the inputs within 4
 every sample. The spread is now 4.17 to 4.54 mA (sigma 2.5 %), and Gm stays between 49.5 and
 51.8 mS (signoff run).
 
+Tails and pairs short of drain voltage
+--------------------------------------
+
+The first headroom figures of the sparam bench showed the tails 32 mV below saturation at ss_hot,
+with the pairs 145 mV above it at tt. The replica resistor R_t had set the tails' drain voltage
+to 0.17 V. It was raised to set about 0.25 V (0.246 V at tt), which left the pairs short at the
+fast, hot, low-supply crossing, where vb1 (gm1's Vgs) falls to 0.46 V. gm1 was first narrowed to
+raise its Vgs; the 12 ohm resistor shared by gm1's sources, added later for the common-mode loop,
+now lifts vb1 by 100 mV instead, and gm1 is back at 280 um. The margins are now tail 90 mV and
+pair 205 mV at tt, tail 47 mV and pair 123 mV at ff, 85 C, 1.08 V (crossings), and the tails are
+6 mV short at ss with low passives, where Gm and start-up still hold.
+
 Noise figure read 2 dB low
 --------------------------
 
