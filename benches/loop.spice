@@ -8,7 +8,7 @@ iiref 0 iref 100u
 vrange range_hi 0 {vdd}
 vsig ep en dc 0
 
-xdut padp padn outp outn range_hi iref vdd 0 int_p int_n int_fb_p int_fb_n vcmfb vcm_ld kitemirror_core
+xdut padp padn outp outn range_hi iref vdd 0 int_p int_n int_fb_p int_fb_n vcmfb vcm_ld vsrv vsrv kitemirror_core
 
 * BOOST LOOP BREAK
 * series sources from the gm_in side to the gm_fb side, shunt sources into the gm_in side

@@ -1,4 +1,4 @@
-.subckt gm_fb int_p int_n g_p g_n inp inn vbi vb1 vg23 vbt vbp vdd vss
+.subckt gm_fb int_p int_n g_p g_n inp inn vbi vb1 vg23 vbt vbp vsrv vsrv_ld vdd vss
 
 * GATE COUPLING
 * Cc 1.2 pF is ten times the gate load of gm2 and gm3 on g. Rg 2.5 kOhm puts the corner at
@@ -34,23 +34,23 @@ xcbt2 vss vbt2 vss vss sg13_lv_nmos w=40u l=24u ng=4
 * wide and lightly degenerated so that it can carry the rest at ss and 1.08 V.
 xrlp vdd inp vss rppd w=2u l=10.6u b=0
 xrln vdd inn vss rppd w=2u l=10.6u b=0
-xmcp inp vcm_in lp vdd sg13_lv_pmos w=350u l=0.5u ng=60
+xmcp inp vsrv_ld lp vdd sg13_lv_pmos w=350u l=0.5u ng=60
 xrsp vdd lp vss rppd w=6u l=4.5u b=0
-xmcn inn vcm_in ln vdd sg13_lv_pmos w=350u l=0.5u ng=60
+xmcn inn vsrv_ld ln vdd sg13_lv_pmos w=350u l=0.5u ng=60
 xrsn vdd ln vss rppd w=6u l=4.5u b=0
 
 * INPUT COMMON-MODE SERVO
 * R_L and the tails differ by tens of percent over supply and corners, and that difference would
 * flow through Rb. The servo trims the PMOS part until vbi, the inputs' common mode, equals vb1.
-* A mirror-loaded pair at 12 uA a side and 1 um holds the inputs within a few mV of vb1; vcm_in
+* A mirror-loaded pair at 12 uA a side and 1 um holds the inputs within a few mV of vb1; vsrv
 * rises when the inputs sit high. The low current keeps its crossover well below the boost loop's
 * common-mode band.
 xmsa dsa vbi stail vss sg13_lv_nmos w=30u l=1u ng=6
-xmsb vcm_in vb1 stail vss sg13_lv_nmos w=30u l=1u ng=6
+xmsb vsrv vb1 stail vss sg13_lv_nmos w=30u l=1u ng=6
 xmst stail vbt2 vss vss sg13_lv_nmos w=5u l=0.5u ng=1
 xmsda dsa dsa vdd vdd sg13_lv_pmos w=10u l=1u ng=2
-xmsdb vcm_in dsa vdd vdd sg13_lv_pmos w=10u l=1u ng=2
-* 10 pF of gate oxide to vdd makes vcm_in the servo's dominant pole, well below the inputs' own
+xmsdb vsrv dsa vdd vdd sg13_lv_pmos w=10u l=1u ng=2
+* 10 pF of gate oxide to vdd makes vsrv the servo's dominant pole, well below the inputs' own
 * common-mode pole
-xcsv vdd vcm_in vdd vdd sg13_lv_pmos w=30u l=29u ng=2
+xcsv vdd vsrv vdd vdd sg13_lv_pmos w=30u l=29u ng=2
 .ends

@@ -5,14 +5,15 @@
 .include bias.spice
 
 .subckt kitemirror inp inn outp outn range_hi iref vdd vss
-xcore inp inn outp outn range_hi iref vdd vss int_p int_n int_p int_n vcmfb vcmfb kitemirror_core
+xcore inp inn outp outn range_hi iref vdd vss int_p int_n int_p int_n vcmfb vcmfb vsrv vsrv kitemirror_core
 .ends
 
-* The loop benches break the boost loop at int (gm_in side int_p, gm_fb side int_fb_p) and the
-* common-mode loop at vcmfb (cmfb side vcmfb, load side vcm_ld); kitemirror closes both.
-.subckt kitemirror_core inp inn outp outn range_hi iref vdd vss int_p int_n int_fb_p int_fb_n vcmfb vcm_ld
+* The loop benches break the boost loop at int (gm_in side int_p, gm_fb side int_fb_p), the
+* output common-mode loop at vcmfb (cmfb side vcmfb, load side vcm_ld) and the input servo at
+* vsrv (amplifier side vsrv, load side vsrv_ld); kitemirror closes all three.
+.subckt kitemirror_core inp inn outp outn range_hi iref vdd vss int_p int_n int_fb_p int_fb_n vcmfb vcm_ld vsrv vsrv_ld
 xin inp inn int_p int_n vbi vdd vss gm_in
-xfb int_fb_p int_fb_n g_p g_n inp inn vbi vb1 vg23 vbt vbp vdd vss gm_fb
+xfb int_fb_p int_fb_n g_p g_n inp inn vbi vb1 vg23 vbt vbp vsrv vsrv_ld vdd vss gm_fb
 xout g_p g_n outp outn range_hi vbt vbp vcm_ld vdd vss gm_out
 xcmfb outp outn vb1 vcmfb vbt vdd vss cmfb
 xbias iref vb1 vg23 vbt vbp vdd vss bias

@@ -11,10 +11,10 @@
 .param ideal_noise=0.3m ideal_noise_first=1 ideal_noise_step=1
 
 .subckt kitemirror inp inn outp outn range_hi iref vdd vss
-xcore inp inn outp outn range_hi iref vdd vss int_p int_n int_p int_n vcmfb vcmfb kitemirror_core
+xcore inp inn outp outn range_hi iref vdd vss int_p int_n int_p int_n vcmfb vcmfb vsrv vsrv kitemirror_core
 .ends
 
-.subckt kitemirror_core inp inn outp outn range_hi iref vdd vss int_p int_n int_fb_p int_fb_n vcmfb vcm_ld
+.subckt kitemirror_core inp inn outp outn range_hi iref vdd vss int_p int_n int_fb_p int_fb_n vcmfb vcm_ld vsrv vsrv_ld
 vb1 vb1 vss {ideal_vb1}
 
 * RANGE DECODE
@@ -44,6 +44,7 @@ riref_pin iref vss {ideal_riref} noisy=0
 rintp int_p vss 1meg noisy=0
 rintn int_n vss 1meg noisy=0
 rcmfb vcmfb vss 1meg noisy=0
+rsrv vsrv vss 1meg noisy=0
 
 * NOISE CELLS
 * one cell per group of the noise bench, at a path that the group lists, each with its own units

@@ -6,10 +6,10 @@
 .param sp_rt=75 sp_gm=40m sp_av=5 sp_ratio=0.8 sp_rout=200 sp_vb1=0.5 sp_vin=0.52 sp_vout=0.53
 
 .subckt kitemirror inp inn outp outn range_hi iref vdd vss
-xcore inp inn outp outn range_hi iref vdd vss int_p int_n int_p int_n vcmfb vcmfb kitemirror_core
+xcore inp inn outp outn range_hi iref vdd vss int_p int_n int_p int_n vcmfb vcmfb vsrv vsrv kitemirror_core
 .ends
 
-.subckt kitemirror_core inp inn outp outn range_hi iref vdd vss int_p int_n int_fb_p int_fb_n vcmfb vcm_ld
+.subckt kitemirror_core inp inn outp outn range_hi iref vdd vss int_p int_n int_fb_p int_fb_n vcmfb vcm_ld vsrv vsrv_ld
 vb1 vb1 vss {sp_vb1}
 
 * INPUT MATCH
