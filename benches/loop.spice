@@ -1,4 +1,4 @@
-* kitemirror loop gains of the gm-boost and output CMFB loops, Tian's double injection
+* kitemirror loop gains of the gm-boost, output CMFB and input servo loops, Tian's double injection
 .include ../circuits/kitemirror.spice
 .include fixture.spice
 
@@ -8,7 +8,7 @@ iiref 0 iref 100u
 vrange range_hi 0 {vdd}
 vsig ep en dc 0
 
-xdut padp padn outp outn range_hi iref vdd 0 int_p int_n int_fb_p int_fb_n vcmfb vcm_ld vsrv vsrv kitemirror_core
+xdut padp padn outp outn range_hi iref vdd 0 int_p int_n int_fb_p int_fb_n vcmfb vcm_ld vsrv vsrv_ld kitemirror_core
 
 * BOOST LOOP BREAK
 * series sources from the gm_in side to the gm_fb side, shunt sources into the gm_in side
@@ -21,10 +21,14 @@ ibkn 0 int_n dc 0 ac 0
 vbkc vcm_ld vcmfb dc 0 ac 0
 ibkc 0 vcmfb dc 0 ac 0
 
+* SERVO LOOP BREAK
+vbks vsrv_ld vsrv dc 0 ac 0
+ibks 0 vsrv dc 0 ac 0
+
 .control
 set wr_singlescale
 set wr_vecnames
-save int_p int_n int_fb_p int_fb_n vcmfb vcm_ld vbkp#branch vbkn#branch vbkc#branch
+save int_p int_n int_fb_p int_fb_n vcmfb vcm_ld vbkp#branch vbkn#branch vbkc#branch vsrv vsrv_ld vbks#branch
 
 * Each loop is read twice, Tv = -v(driving side)/v(driven side) under voltage injection and
 * Ti = i(into driving side)/i(into driven side) under current injection, and joined as
@@ -87,6 +91,22 @@ let t_cmfb_hi = ({$voltage_plot}.tv*ti - 1)/({$voltage_plot}.tv + ti + 2)
 let t_cmfb_hi_db = db(t_cmfb_hi)
 meas ac cmfb_hi_1m_db find t_cmfb_hi_db at=1e6
 wrdata loop_cmfb_hi.txt t_cmfb_hi
+
+* SERVO LOOP, HIGH RANGE
+* The servo crosses 0 dB between 11 and 22 MHz, so the band of the other loops holds it.
+alter @ibkc[acmag] = 0
+alter @vbks[acmag] = 1
+ac dec 40 1e6 20e9
+let tv = -v(vsrv)/v(vsrv_ld)
+set voltage_plot = $curplot
+alter @vbks[acmag] = 0
+alter @ibks[acmag] = 1
+ac dec 40 1e6 20e9
+let forward = -i(vbks)
+let ti = (1 - forward)/forward
+let t_servo = ({$voltage_plot}.tv*ti - 1)/({$voltage_plot}.tv + ti + 2)
+wrdata loop_servo.txt t_servo
+alter @ibks[acmag] = 0
 
 * CMFB LOOP, LOW RANGE
 alter @vrange[dc] = 0

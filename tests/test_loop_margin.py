@@ -60,11 +60,17 @@ def run_post(folder):
 
 # LOOPS
 # DM boost: 20 dB with poles at 20 and 800 MHz. CMFB: 26 dB with poles at 2 and 60 MHz (high range)
-# or 200 MHz (low range). Common-mode boost: peak 0.4 at 100 MHz.
+# or 200 MHz (low range). Common-mode boost: peak 0.4 at 100 MHz. Servo: 34 dB with poles at
+# 200 kHz and 30 MHz.
 DM = two_pole(10, 20e6, 800e6)
 CMFB_HI = two_pole(20, 2e6, 60e6)
 CMFB_LO = two_pole(20, 2e6, 200e6)
 CM_QUIET = resonance(0.4, 100e6)
+SERVO = two_pole(50, 200e3, 30e6)
+
+
+def gain_db(gain, frequency):
+    return 20 * math.log10(abs(gain(1j * TWO_PI * frequency)))
 
 
 class LoopMargin(unittest.TestCase):
@@ -73,7 +79,8 @@ class LoopMargin(unittest.TestCase):
         holder = tempfile.TemporaryDirectory(prefix="loop_")
         self.addCleanup(holder.cleanup)
         self.folder = Path(holder.name)
-        for name, gain in (("boost_dm", DM), ("boost_cm", CM_QUIET), ("cmfb_hi", CMFB_HI), ("cmfb_lo", CMFB_LO)):
+        for name, gain in (("boost_dm", DM), ("boost_cm", CM_QUIET), ("cmfb_hi", CMFB_HI), ("cmfb_lo", CMFB_LO),
+                           ("servo", SERVO)):
             write_loop(self.folder, name, gain)
 
     def measure(self):
@@ -155,6 +162,73 @@ class LoopMargin(unittest.TestCase):
         found = self.measure()
         self.assertAlmostEqual(found["cm_loop_peak_db"], 20 * math.log10(0.4), delta=0.05)
         self.assertEqual(found["pm_boost_deg"], found["pm_boost_dm_deg"])
+
+    # SERVO LOOP
+    def test_servo_margin(self):
+        found = self.measure()
+        frequency = crossover(SERVO, 1e6, 20e9)
+        self.assertAlmostEqual(found["pm_servo_deg"], self.expected_margin(SERVO, two_pole_phase(200e3, 30e6), 1e6, 20e9),
+                               delta=0.5)
+        self.assertAlmostEqual(found["servo_crossover_mhz"], frequency / 1e6, delta=0.01 * frequency / 1e6)
+        self.assertAlmostEqual(found["servo_peak_db"], gain_db(SERVO, 1e6), delta=0.01)
+        self.assertIn("servo has 1 crossing", self.output)
+
+    def test_servo_clear_of_unity(self):
+        write_loop(self.folder, "servo", two_pole(10 ** (-8 / 20), 20e6, 800e6))
+        found = self.measure()
+        self.assertEqual(found["pm_servo_deg"], 180)
+        self.assertAlmostEqual(found["servo_peak_db"], -8, delta=0.05)
+        self.assertNotIn("servo_crossover_mhz", found)
+        self.assertIn("no crossing", self.output)
+
+    def test_servo_near_unity(self):
+        write_loop(self.folder, "servo", two_pole(10 ** (-3 / 20), 20e6, 800e6))
+        found = self.measure()
+        self.assertEqual(found["pm_servo_deg"], 0)
+        self.assertAlmostEqual(found["servo_peak_db"], -3, delta=0.05)
+        self.assertNotIn("servo_crossover_mhz", found)
+        self.assertIn("note: loop servo peaks at -3.0", self.output)
+
+    def test_servo_above_unity(self):
+        write_loop(self.folder, "servo", two_pole(2, 1e12, 1e13))
+        self.assert_fails("stays above 0 dB")
+
+    def test_servo_missing(self):
+        (self.folder / "loop_servo.txt").unlink()
+        self.assert_fails("loop_servo.txt is missing")
+
+    def test_servo_garbled(self):
+        path = self.folder / "loop_servo.txt"
+        lines = path.read_text().split("\n")
+        lines[50] = lines[50].replace("e", "x", 1)
+        path.write_text("\n".join(lines))
+        self.assert_fails("loop_servo.txt line 51: not a number")
+
+    # CMFB LOOP AT 1 MHZ
+    def test_cmfb_1m_high_worse(self):
+        write_loop(self.folder, "cmfb_hi", two_pole(8, 2e6, 60e6))
+        found = self.measure()
+        self.assertAlmostEqual(found["cmfb_1m_db"], gain_db(two_pole(8, 2e6, 60e6), 1e6), delta=0.01)
+        self.assertLess(found["cmfb_1m_db"], gain_db(CMFB_LO, 1e6) - 6)
+
+    def test_cmfb_1m_low_worse(self):
+        write_loop(self.folder, "cmfb_lo", two_pole(8, 2e6, 200e6))
+        found = self.measure()
+        self.assertAlmostEqual(found["cmfb_1m_db"], gain_db(two_pole(8, 2e6, 200e6), 1e6), delta=0.01)
+        self.assertLess(found["cmfb_1m_db"], gain_db(CMFB_HI, 1e6) - 6)
+
+    # A grid from 0.9 MHz holds no point at 1 MHz, and at -20 dB a decade its nearest point is
+    # 0.07 dB off.
+    def test_cmfb_1m_off_grid(self):
+        steep = two_pole(1000, 10e3, 60e6)
+        write_loop(self.folder, "cmfb_hi", steep, start=0.9e6)
+        write_loop(self.folder, "cmfb_lo", two_pole(2000, 10e3, 200e6), start=0.93e6)
+        found = self.measure()
+        self.assertAlmostEqual(found["cmfb_1m_db"], gain_db(steep, 1e6), delta=0.01)
+
+    def test_cmfb_1m_no_points(self):
+        write_loop(self.folder, "cmfb_lo", CMFB_LO, start=1.5e6)
+        self.assert_fails("does not cover")
 
     # BROKEN INPUTS
     def test_missing_file(self):
