@@ -2,6 +2,7 @@
 
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -51,3 +52,26 @@ def run(main, name):
         main()
     except Unusable as error:
         sys.exit(f"{name}: {error}")
+
+
+def read_values(path, names):
+    """{name: finite float} from a file of 'name = number' lines that holds every one of names."""
+    if not path.is_file():
+        raise Unusable(f"{path} is missing")
+    found = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip():
+            continue
+        match = re.fullmatch(r"\s*(\w+)\s*=\s*(\S+)\s*", line)
+        if not match:
+            raise Unusable(f"{path.name} line {number}: '{line}' is not 'name = number'")
+        try:
+            found[match[1].lower()] = float(match[2])
+        except ValueError:
+            raise Unusable(f"{path.name} line {number}: '{match[2]}' is not a number") from None
+    for name in names:
+        if name not in found:
+            raise Unusable(f"{path.name} has no {name}")
+        if not math.isfinite(found[name]):
+            raise Unusable(f"{path.name}: {name} is {found[name]}")
+    return found

@@ -20,8 +20,10 @@ def figures(text):
     return found
 
 
-def run(deck, stand_in, temp=27, vdd=1.2, post=None):
-    """Run benches/DECK with tests/cases/STAND_IN in place of the macro; return (figures, log)."""
+def run(deck, stand_in, temp=27, vdd=1.2, post=None, params=None):
+    """Run benches/DECK with tests/cases/STAND_IN in place of the macro; return (figures, log).
+
+    params {name: value} replaces the values of the deck's own .param lines."""
     folder = Path(tempfile.mkdtemp(prefix="bench_"))
     try:
         text = (ROOT / "benches" / deck).read_text()
@@ -30,6 +32,10 @@ def run(deck, stand_in, temp=27, vdd=1.2, post=None):
             raise RuntimeError(f"{deck} does not include the macro exactly once")
         text = text.replace(".include fixture.spice", f".include {ROOT / 'benches' / 'fixture.spice'}")
         text = re.sub(r"(?m)^\.param vdd=.*$", f".param vdd={vdd}", text)
+        for name, value in (params or {}).items():
+            text, count = re.subn(rf"(?m)^(\.param\b.*\s){name}=\S+", rf"\g<1>{name}={value}", text)
+            if count != 1:
+                raise RuntimeError(f"{deck} does not set .param {name} exactly once")
         header = "\n".join([".lib cornerMOSlv.lib mos_tt", ".lib cornerRES.lib res_typ", ".lib cornerCAP.lib cap_typ",
                             ".option reltol=1e-4 method=gear", f".temp {temp}"])
         title, _, body = text.partition("\n")
