@@ -36,7 +36,7 @@ setplot noise1
 * kit device it holds (MOS, the rppd's nr1, or the cmim's r1).
 set groups = ( gm1 xin.xm1p xin.xm1n xin.xrs1
 + rint xin.xrintp xin.xrintn
-+ cmload xin.xm5p xin.xm5n xin.xrcmp xin.xrcmn
++ cmload xin.xm5p xin.xm5n xin.xrcmp xin.xrcmn xin.xrsh
 + rb xin.xrbp xin.xrbn xin.xcbi
 + gm2 xfb.xm2p xfb.xm2n xfb.xrdeg
 + gm2tail xfb.xmtp xfb.xmtn xfb.xrbt2 xfb.xcbt2
@@ -46,9 +46,9 @@ set groups = ( gm1 xin.xm1p xin.xm1n xin.xrs1
 + gm3 xout.xmap xout.xman xout.xrdega xout.xmtap xout.xmtan xout.xmbp xout.xmbn xout.xrdegb xout.xmtbp xout.xmtbn
 + gm3load xout.xmlap xout.xmcap xout.xrlap xout.xmlan xout.xmcan xout.xrlan xout.xmlbp xout.xmcbp xout.xrlbp xout.xmlbn xout.xmcbn xout.xrlbn
 + cmfb xcmfb.xrsp xcmfb.xrsn xcmfb.xcsp xcmfb.xcsn xcmfb.xmea xcmfb.xmeb xcmfb.xmet xcmfb.xmda xcmfb.xrda xcmfb.xmdb xcmfb.xrdb
-+ bias xbias.xmref xbias.xcbt xbias.xrbt xbias.xmsc xbias.xmsink xbias.xmpb xbias.xrpb xbias.xcbp xbias.xrbp xbias.xmpv1 xbias.xrpv1
-+ xbias.xm1r xbias.xrs1r xbias.xcb1 xbias.xmpv2 xbias.xrpv2 xbias.xmr23 xbias.xrt xbias.xcg23
-+ xbias.xmsep xbias.xmsen xbias.xmsup xbias.xmsun xbias.xmsu
++ bias xbias.xmref xbias.xcbt xbias.xrbt xbias.xmsc xbias.xmsink xbias.xmpb xbias.xrpb xbias.xcbp xbias.xrbp
++ xbias.xmfs xbias.xmfr xbias.xcfr xbias.xmfs1 xbias.xmfv xbias.xmpv1 xbias.xrd1r xbias.xm1r xbias.xrs1r xbias.xcb1
++ xbias.xmpv2 xbias.xmr23 xbias.xrt xbias.xmrt xbias.xcg23
 + xout.xinvn xout.xinvp xout.xtgtn xout.xtgtp xout.xoffn xout.xtgpn xout.xtgpp xout.xoffp xout.xtgcn xout.xtgcp xout.xoffc )
 
 * A name that the noise plot lacks falls back to the const plot, where it reads -1, so that

@@ -33,6 +33,20 @@ let hr_gm3_load_mv = (abs(@n.xdut.xcore.xout.xmlap.nsg13_lv_pmos[vds]) - abs(@n.
 let hr_cmfb_tail_mv = (abs(@n.xdut.xcore.xcmfb.xmet.nsg13_lv_nmos[vds]) - abs(@n.xdut.xcore.xcmfb.xmet.nsg13_lv_nmos[vdss]))*1e3
 let hr_servo_tail_mv = (abs(@n.xdut.xcore.xfb.xmst.nsg13_lv_nmos[vds]) - abs(@n.xdut.xcore.xfb.xmst.nsg13_lv_nmos[vdss]))*1e3
 print hr_gm1_mv hr_gm2_pair_mv hr_gm2_tail_mv hr_gm2_load_mv hr_gm3_pair_mv hr_gm3_tail_mv hr_gm3_load_mv hr_cmfb_tail_mv hr_servo_tail_mv
+
+* LEAST HEADROOM
+set stack = ( gm1 gm2_pair gm2_tail gm2_load gm3_pair gm3_tail gm3_load cmfb_tail servo_tail )
+let hr_least_mv = hr_gm1_mv
+set hr_least = gm1
+foreach device $stack
+  let hr = hr_{$device}_mv
+  if hr < hr_least_mv
+    let hr_least_mv = hr
+    set hr_least = $device
+  end
+end
+print hr_least_mv
+echo "note: least headroom in $hr_least"
 ac dec 40 1e8 4e9
 let zin = (v(srcp)-v(srcn))/i(vsig)
 let s11 = (-zin-100)/(-zin+100)

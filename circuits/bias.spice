@@ -19,37 +19,37 @@ xrpb vdd sbp vss rppd w=1.5u l=8.5u b=0
 xcbp vdd vbp cap_cmim w=20u l=20u
 xrbp dbp vbp vss rppd w=0.5u l=3.8u b=0
 
-* START-UP
-* The load gate, vg23 and vb1 can rest at zero or at low current, with vbp near 0.7 V at ss.
-* Until vbp has fallen well below vdd a weak PMOS holds su high, and su pulls the load gate
-* diode on. The release senses vbp itself, so no low-current state can turn the start-up off;
-* in operation su sits near vss and the branch costs 2.4 uA.
-* vbp sense against a 0.7 uA sink from vbt
-xmsep on vbp vdd vdd sg13_lv_pmos w=1u l=1u ng=1
-xmsen on vbt vss vss sg13_lv_nmos w=0.5u l=4u ng=1
-* weak pull-up and its release
-xmsup su vss vdd vdd sg13_lv_pmos w=0.5u l=10u ng=1
-xmsun su on vss vss sg13_lv_nmos w=1u l=2u ng=1
-* strong enough to pull the load gate diode on against its decap
-xmsu dbp su vss vss sg13_lv_nmos w=4u l=0.5u ng=1
+* REPLICA FEED
+* 100 uA into a wide PMOS near weak inversion, so that both replica feeds stay saturated with
+* 0.15 V across them at ss, -40 C and 1.08 V. Fed from vbt, not from the load gate, so no
+* bias loop can rest at zero current.
+xmfs fr vbt vss vss sg13_lv_nmos w=20u l=0.5u ng=4
+xmfr fr fr vdd vdd sg13_lv_pmos w=240u l=0.3u ng=24
+xcfr vdd fr cap_cmim w=20u l=20u
 
 * INPUT GATE VOLTAGE
-* Two of gm1's 56 fingers on a resistor that drops what the shared source resistor drops. The
-* feed from the load gate is sized for 4.4 mA a side in gm1 at tt.
-xmpv1 vb1 vbp sv1 vdd sg13_lv_pmos w=60u l=0.5u ng=10
-xrpv1 vdd sv1 vss rppd w=1.8u l=5.55u b=0
-xm1r vb1 vb1 s1r vss sg13_lv_nmos w=10u l=0.13u ng=2
+* Two of gm1's 56 fingers on a resistor that drops what the shared source resistor drops, fed
+* at 1.6 times the reference through a 1 um mirror of its own, for 4.4 mA a side in gm1 at tt.
+* The drain resistor holds the replica's drain near int, where gm1's drains sit, so that
+* drain-induced barrier lowering moves the ratio less between corners.
+xmfs1 fv vbt vss vss sg13_lv_nmos w=20u l=0.5u ng=4
+xmfv fv fv vdd vdd sg13_lv_pmos w=80u l=1u ng=8
+xmpv1 vb1 fv vdd vdd sg13_lv_pmos w=110u l=1u ng=11
+xrd1r vb1 d1r vss rppd w=0.5u l=1.9u b=0
+xm1r d1r vb1 s1r vss sg13_lv_nmos w=10u l=0.13u ng=2
 xrs1r s1r vss vss rppd w=1u l=2.2u b=0
 * 2.4 pF keeps vb1 quiet for the servo and the CMFB, which both compare against it
 xcb1 vb1 vss cap_cmim w=40u l=40u
 
 * PAIR GATE VOLTAGE
-* A unit pair finger, fed from the load gate at 100 uA, sits on R_t, so the tails below every
-* pair get about 0.25 V of drain voltage.
-xmpv2 vg23 vbp sv2 vdd sg13_lv_pmos w=39u l=0.5u ng=6
-xrpv2 vdd sv2 vss rppd w=1.5u l=7u b=0
+* A unit pair finger at 100 uA sits on R_t, which sets the drain voltage of the tails below
+* every pair. R_t is two thirds rppd and one third an NMOS in triode on vg23, whose resistance
+* rises when slow and hot, where the tails need more drain voltage, and falls when fast, where
+* vb1 is lowest and the pairs need the room. Either alone left a corner or crossing under 50 mV.
+xmpv2 vg23 fr vdd vdd sg13_lv_pmos w=220u l=0.3u ng=22
 xmr23 vg23 vg23 srep vss sg13_lv_nmos w=3u l=0.13u ng=1
-xrt srep vss vss rppd w=0.5u l=5u b=0
-* 5 pF of gate oxide; Rg is only 2.5 kOhm, so vg23 takes the g nodes' common-mode current
-xcg23 vss vg23 vss vss sg13_lv_nmos w=20u l=24u ng=2
+xrt srep srt vss rppd w=0.5u l=3.4u b=0
+xmrt srt vg23 vss vss sg13_lv_nmos w=8.5u l=2u ng=1
+* 15 pF of gate oxide; Rg is only 1 kOhm, so vg23 takes the g nodes' common-mode current
+xcg23 vss vg23 vss vss sg13_lv_nmos w=38u l=38u ng=4
 .ends

@@ -1,12 +1,13 @@
 .subckt gm_fb int_p int_n g_p g_n inp inn vbi vb1 vg23 vbt vbp vsrv vsrv_ld vdd vss
 
 * GATE COUPLING
-* Cc 1.2 pF is ten times the gate load of gm2 and gm3 on g. Rg 2.5 kOhm puts the corner at
-* 53 MHz, which keeps the common-mode boost loop below unity from 10 to 40 MHz.
+* Cc 1.2 pF is ten times the gate load of gm2 and gm3 on g. Rg 800 ohm puts the corner at
+* 165 MHz, which keeps the common-mode boost loop below unity from 10 to 100 MHz down to the
+* supply at which the bias starts.
 xccp int_p g_p cap_cmim w=28u l=28u
 xccn int_n g_n cap_cmim w=28u l=28u
-xrgp g_p vg23 vss rppd w=0.5u l=4.75u b=0
-xrgn g_n vg23 vss rppd w=0.5u l=4.75u b=0
+xrgp g_p vg23 vss rppd w=0.5u l=1.5u b=0
+xrgn g_n vg23 vss rppd w=0.5u l=1.5u b=0
 
 * PAIR, 4 UNITS
 * unit: 200 uA a side at gm/Id 8, 2.5 um fingers
@@ -42,11 +43,11 @@ xrsn vdd ln vss rppd w=6u l=4.5u b=0
 * INPUT COMMON-MODE SERVO
 * R_L and the tails differ by tens of percent over supply and corners, and that difference would
 * flow through Rb. The servo trims the PMOS part until vbi, the inputs' common mode, equals vb1.
-* A mirror-loaded pair at 12 uA a side and 1 um holds the inputs within a few mV of vb1; vsrv
-* rises when the inputs sit high. The low current keeps its crossover well below the boost loop's
-* common-mode band.
-xmsa dsa vbi stail vss sg13_lv_nmos w=30u l=1u ng=6
-xmsb vsrv vb1 stail vss sg13_lv_nmos w=30u l=1u ng=6
+* A mirror-loaded pair at 12 uA a side holds the inputs within a few mV of vb1; vsrv rises when
+* the inputs sit high. vsrv must reach vdd - 0.8 V at ss, so the pair is narrow for a large Vgs,
+* which leaves its drain the most room above its tail. The crossover lies near 15 MHz.
+xmsa dsa vbi stail vss sg13_lv_nmos w=6u l=1u ng=1
+xmsb vsrv vb1 stail vss sg13_lv_nmos w=6u l=1u ng=1
 xmst stail vbt2 vss vss sg13_lv_nmos w=5u l=0.5u ng=1
 xmsda dsa dsa vdd vdd sg13_lv_pmos w=10u l=1u ng=2
 xmsdb vsrv dsa vdd vdd sg13_lv_pmos w=10u l=1u ng=2

@@ -18,13 +18,16 @@ xrintn vdd int_n vss rppd w=10u l=7.5u b=0
 * COMMON-MODE LOAD
 * The PMOS pair is a current source in differential mode and a diode in common mode, so it
 * cuts the common-mode gain of the boost loop without adding differential gain.
-* 160 um at 0.13 um sets int near vdd - 0.57 V, which leaves gm1's drain room for the two-tone
-* swing at 1.08 V, and gives 1/gm near 60 ohm in common mode
-xm5p int_p cm_int vdd vdd sg13_lv_pmos w=160u l=0.13u ng=32
-xm5n int_n cm_int vdd vdd sg13_lv_pmos w=160u l=0.13u ng=32
+* Its gates take three quarters of int's common mode through the divider that xrsh makes with
+* the 5 kOhm senses, so M5 stays on while vdd passes below the supply range; a plain diode
+* turned off there and let the common-mode boost loop oscillate on a slow power-up.
+* 80 um at 0.13 um sets int near vdd - 0.52 V at tt and carries about 1.9 mA
+xm5p int_p cm_int vdd vdd sg13_lv_pmos w=80u l=0.13u ng=16
+xm5n int_n cm_int vdd vdd sg13_lv_pmos w=80u l=0.13u ng=16
 * 5 kOhm sense, 25 times R_int so differential gain is not loaded
 xrcmp int_p cm_int vss rppd w=1u l=19u b=0
 xrcmn int_n cm_int vss rppd w=1u l=19u b=0
+xrsh cm_int vss vss rppd w=0.5u l=15u b=0
 
 * INPUT BIAS
 * Rb 1.5 kOhm costs R_S/Rb = 0.03 of noise factor; vbi carries no DC current, and the servo in

@@ -2,7 +2,7 @@
 
 * ANSWERS
 * 30 ohm a side to a node 30 mV below vb1, Gm 25 mS, g at 0.6 of int, 500 ohm on each output
-* 40 mV below vb1; gm1 and the gm2 tail in triode, every other probed device saturated
+* 40 mV below vb1; the gm3 load in triode, every other probed device saturated
 .param sp_rt=30 sp_gm=25m sp_av=5 sp_ratio=0.6 sp_rout=500 sp_vb1=0.5 sp_vin=0.47 sp_vout=0.46
 
 .subckt kitemirror inp inn outp outn range_hi iref vdd vss
@@ -38,7 +38,7 @@ xcmfb vss sp_cmfb
 .ends
 
 .subckt sp_in vss
-vd d vss 0.05
+vd d vss 0.6
 vg g vss 1.0
 xm1p d g vss vss sg13_lv_nmos w=10u l=0.13u ng=2
 .ends
@@ -46,7 +46,7 @@ xm1p d g vss vss sg13_lv_nmos w=10u l=0.13u ng=2
 .subckt sp_fb vss
 vd d vss 0.6
 vg g vss 0.55
-vdt dt vss 0.05
+vdt dt vss 0.6
 vgt gt vss 1.0
 vdd vdd vss 1.2
 vdp dp vss 0.3
@@ -61,7 +61,7 @@ xmcp dp gp vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2
 vd d vss 0.6
 vg g vss 0.55
 vdd vdd vss 1.2
-vdp dp vss 0.3
+vdp dp vss 1.15
 vgp gp vss 0.6
 xmap d g vss vss sg13_lv_nmos w=10u l=0.13u ng=2
 xmtap d g vss vss sg13_lv_nmos w=10u l=0.5u ng=2
