@@ -11,6 +11,8 @@ sim:
 crossings:
 	benches/crossings.sh sparam
 	benches/crossings.sh func
+	benches/crossings.sh loop loop_margin.py
+	benches/crossings.sh ramp ripple.py
 
 # CI
 test: check signoff

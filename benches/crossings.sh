@@ -1,7 +1,8 @@
 #!/usr/bin/env bash
 # Runs one bench at the crossings of the specification's ranges that no signoff corner holds.
 set -euo pipefail
-bench=${1:?usage: benches/crossings.sh BENCH}
+bench=${1:?usage: benches/crossings.sh BENCH [POST]}
+post=${2:-}
 root=$(cd "$(dirname "$0")/.." && pwd)
 kit="$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice"
 
@@ -33,6 +34,9 @@ for crossing in "${crossings[@]}"; do
     if grep -qE '^(Error|.*failed!)' "$folder/run.log"; then
         echo "$name: a measure failed, see $folder/run.log"
         exit 1
+    fi
+    if [ -n "$post" ]; then
+        (cd "$root" && SIGNOFF_DIR="$folder" python3 "benches/$post" >>"$folder/run.log" 2>&1) || { echo "$name: $post failed, see $folder/run.log"; exit 1; }
     fi
     echo "$name ($process, $passives passives, $temp C, $vdd V): $(grep -E '^[a-z_0-9]+ *= *[-0-9.e+]+' "$folder/run.log" | awk '{printf "%s=%s ", $1, $3}')"
 done

@@ -47,7 +47,7 @@ set groups = ( gm1 xin.xm1p xin.xm1n xin.xrs1
 + gm3load xout.xmlap xout.xmcap xout.xrlap xout.xmlan xout.xmcan xout.xrlan xout.xmlbp xout.xmcbp xout.xrlbp xout.xmlbn xout.xmcbn xout.xrlbn
 + cmfb xcmfb.xrsp xcmfb.xrsn xcmfb.xcsp xcmfb.xcsn xcmfb.xmea xcmfb.xmeb xcmfb.xmet xcmfb.xmda xcmfb.xrda xcmfb.xmdb xcmfb.xrdb
 + bias xbias.xmref xbias.xcbt xbias.xrbt xbias.xmsc xbias.xmsink xbias.xmpb xbias.xrpb xbias.xcbp xbias.xrbp
-+ xbias.xmfs xbias.xmfr xbias.xcfr xbias.xmfs1 xbias.xmfv xbias.xmpv1 xbias.xrd1r xbias.xm1r xbias.xrs1r xbias.xcb1
++ xbias.xmfs xbias.xmfr xbias.xcfr xbias.xmfs1 xbias.xmfc xbias.xmfv xbias.xmpv1 xbias.xrd1r xbias.xm1r xbias.xrs1r xbias.xcb1
 + xbias.xmpv2 xbias.xmr23 xbias.xrt xbias.xmrt xbias.xcg23
 + xout.xinvn xout.xinvp xout.xtgtn xout.xtgtp xout.xoffn xout.xtgpn xout.xtgpp xout.xoffp xout.xtgcn xout.xtgcp xout.xoffc )
 

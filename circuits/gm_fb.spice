@@ -45,12 +45,13 @@ xrsn vdd ln vss rppd w=6u l=4.5u b=0
 * flow through Rb. The servo trims the PMOS part until vbi, the inputs' common mode, equals vb1.
 * A mirror-loaded pair at 12 uA a side holds the inputs within a few mV of vb1; vsrv rises when
 * the inputs sit high. vsrv must reach vdd - 0.8 V at ss, so the pair is narrow for a large Vgs,
-* which leaves its drain the most room above its tail. The crossover lies near 15 MHz.
+* which leaves its drain the most room above its tail, and the mirror is narrow so that the
+* balanced output lies near that level. The crossover lies near 15 MHz.
 xmsa dsa vbi stail vss sg13_lv_nmos w=6u l=1u ng=1
 xmsb vsrv vb1 stail vss sg13_lv_nmos w=6u l=1u ng=1
 xmst stail vbt2 vss vss sg13_lv_nmos w=5u l=0.5u ng=1
-xmsda dsa dsa vdd vdd sg13_lv_pmos w=10u l=1u ng=2
-xmsdb vsrv dsa vdd vdd sg13_lv_pmos w=10u l=1u ng=2
+xmsda dsa dsa vdd vdd sg13_lv_pmos w=5u l=1u ng=1
+xmsdb vsrv dsa vdd vdd sg13_lv_pmos w=5u l=1u ng=1
 * 10 pF of gate oxide to vdd makes vsrv the servo's dominant pole, well below the inputs' own
 * common-mode pole
 xcsv vdd vsrv vdd vdd sg13_lv_pmos w=30u l=29u ng=2
