@@ -30,13 +30,14 @@ xcfr vdd fr cap_cmim w=20u l=20u
 * INPUT GATE VOLTAGE
 * Two of gm1's 56 fingers on a resistor that drops what the shared source resistor drops, fed
 * through a 1 um mirror of its own for 4.4 mA a side in gm1 at tt. The sink is cascoded from
-* vb1, because at 0.5 um its current followed the supply by 20 %. The drain resistor holds the
-* replica's drain near int, where gm1's drains sit, so that drain-induced barrier lowering
-* moves the ratio less between corners.
+* vg23 because at 0.5 um its current followed the supply by 20 %, and a cascode on vb1 made a
+* loop that could rest at zero current. The drain resistor holds the replica's drain near int,
+* where gm1's drains sit, so that drain-induced barrier lowering moves the ratio less between
+* corners.
 xmfs1 fc vbt vss vss sg13_lv_nmos w=20u l=0.5u ng=4
-xmfc fv vb1 fc vss sg13_lv_nmos w=20u l=0.5u ng=4
+xmfc fv vg23 fc vss sg13_lv_nmos w=20u l=0.5u ng=4
 xmfv fv fv vdd vdd sg13_lv_pmos w=80u l=1u ng=8
-xmpv1 vb1 fv vdd vdd sg13_lv_pmos w=135u l=1u ng=15
+xmpv1 vb1 fv vdd vdd sg13_lv_pmos w=117u l=1u ng=13
 xrd1r vb1 d1r vss rppd w=0.5u l=1.9u b=0
 xm1r d1r vb1 s1r vss sg13_lv_nmos w=10u l=0.13u ng=2
 xrs1r s1r vss vss rppd w=1u l=2.2u b=0
