@@ -152,6 +152,106 @@ Mixer load of 55 ohm
 The fixture's load resistor was drawn at 1.85 um, which the contacts make 55 ohm. It is now
 1.65 um, 49.9 ohm at tt.
 
+Oscillation on a slow power-up
+------------------------------
+
+A 20 us ramp of vdd and iref (ramp bench) oscillated at 27 to 45 MHz with 5.5 mA peak-to-peak of
+supply current at tt and 6.9 mA at ss_cold, while vdd passed from about 0.6 to 1.0 V. The 50 ns
+ramp of the func bench passes through that range too fast for the oscillation to build up. The
+loop bench at ss_cold gave a common-mode boost loop peak of -5.1 dB at 1.08 V, -1.3 dB at 1.0 V
+and +5.7 dB at 0.95 V.
+
+Cause, found by freezing one node at a time in the loop bench at ss_cold and 0.95 V:
+
+- M5 turned off. Its gates sat at int's common mode, so its Vsg was the drop across R_int, which
+  falls below the PMOS threshold once gm1's current falls with the supply. The common-mode load
+  at int was then R_int alone, and gm1's common-mode gain rose about four times.
+- vg23 fell with the supply, because the PMOS that fed its replica was in triode at every
+  corner. The tails of gm2 and gm3 left saturation, and their common-mode transconductance rose
+  from the drain conductance of a current source to that of a degenerated pair.
+- The Cc-Rg high-pass (53 MHz) and the inputs' common-mode pole (about 80 MHz) overlapped, so the
+  loop had a band of full gain near 50 MHz.
+
+Fix:
+
+- M5's gates take three quarters of int's common mode through a divider (xrsh with the 5 kOhm
+  senses), so M5 stays on at low supply. M5 is 80 um instead of 160 um to keep its current.
+- vg23 and vb1 are fed from a new PMOS reference on vbt (below), which is also why no bias loop
+  is left to start.
+- Rg is 800 ohm instead of 2.5 kOhm, which moves the high-pass corner to 165 MHz.
+
+Alone, each took 3 to 5.5 dB off the peak at 0.95 V. The common-mode peak is now -12.1 dB at tt and -9.5 dB at
+ss_cold (loop bench), at most -9.1 dB on 30 mismatch samples at ss_cold, and the ramp bench reads
+under 0.05 mA of ripple at every corner. Slowing the input servo (a larger compensation
+capacitor) gained only 0.5 dB at low supply and was not kept. The loop bench still reads the
+common-mode loop above unity at some supplies between 0.7 and 0.85 V at ss_cold, with the bias
+only partly up, but the ramp does not oscillate there. A tail current source under gm1 removed the
+common-mode loop outright in a trial (-24 dB), but it needs about 0.1 V more under vb1, which the
+PMOS loads do not have at ss and 1.08 V.
+
+Tails at the edge of saturation at ss_hot
+-----------------------------------------
+
+The tails of gm2 and gm3 had 6 mV of drain voltage above saturation at ss_hot, -6 mV at ss with
+low rppd, and -1.4 mV on one mismatch sample. vg23 came from a pair finger on R_t fed by a PMOS
+from the load gate, which was in triode, so vg23 and the tails' drain voltage fell with the supply.
+
+vg23 is a pair's Vgs plus the tails' drain voltage, about 1.0 V at ss and -40 C, which leaves
+0.1 V for the feed at 1.08 V. The feed is now a wide 0.3 um PMOS near weak inversion, mirrored
+from a reference of its own that takes 100 uA from vbt. A feed that does go into triode (ss,
+-40 C) then only lowers the tails' drain voltage where their saturation voltage is lowest.
+R_t alone could not hold 50 mV at ss, 85 C with low rppd and at the fast, hot, low-supply
+crossing at once, where vb1 is lowest and the pairs need the room. R_t is now two thirds rppd and
+one third an NMOS in triode on vg23, whose resistance rises when slow and hot. sparam prints the
+least margin of every stack device it reads as hr_least_mv, with the device named in a note.
+It is 109 mV at tt and 66 mV at ss_hot, and 54 mV at ss with low rppd (crossings), where a
+gm3 tail sets it.
+
+gm1 current low when slow and hot
+---------------------------------
+
+gm1 ran at 3.68 mA a side at ss_hot against 4.36 mA at tt. Three causes added up:
+
+- The replica's feed came from the load gate through a PMOS that was nearly in triode at ss, and
+  the load gate itself carries the tails' real current, 83 uA at ss_hot against 90 uA at tt.
+- The feed's NMOS sink at 0.5 um followed the supply by 20 %, from the difference between its
+  drain voltage and the reference diode's.
+- The input servo's amplifier was in triode at ss, with its output near vdd - 0.8 V, and left the
+  inputs 7 to 11 mV under vb1.
+
+The feed now comes through a 1 um PMOS mirror from a cascoded sink on vbt, the replica's drain sits
+on a resistor that holds it near int, and the servo pair and mirror are narrow so that the
+amplifier's balanced output lies near the load gate. gm1 now runs at 3.95 mA at ss_hot against
+4.49 mA at tt, and the inputs sit within 3.5 mV of vb1 at every corner (sparam).
+
+Zero-current state through a feed cascode
+-----------------------------------------
+
+The first cascode on the gm1 feed's sink took its gate from vb1, which that feed sets. The ramp
+bench then settled at 7.5 mA at ss_cold and 10.1 mA at ff_cold, with vb1 and gm1 off. The cascode
+gate is now vg23, which the reference feeds directly. With that, vb1, vg23 and the load gate all
+come from vbt without a loop, and the start-up circuit of the earlier bias was removed. Start-up is
+shown by the ramp bench at every corner and by func on 8 mismatch samples at ss_cold (48.6 mS
+worst).
+
+Noise figure at ss_hot, fourth attempt
+--------------------------------------
+
+The fourth attempt addressed the two measured causes. gm1's current at ss_hot rose from 3.68 to
+3.95 mA (above), and the noise factor was worked at ss_hot term by term against the noise bench's
+shares (doc/design.rst). With the stability and headroom repairs above, NF is 5.03 dB at tt and
+5.76 dB at ss_hot (noise bench, schematic). A fifth sizing, gm3 at 12 units a branch, gave
+5.60 dB at ss_hot but 24.09 mW at tt, over the power row.
+
+The analysis in doc/design.rst shows why 5 dB is out of reach within 24 mW with the other rows
+held. Every device's noise is at 358 K against the 290 K source at ss_hot, so the excess noise
+factor at ss_hot is at least 1.19 times that at tt with equal small-signal values. Meeting 4.8 dB
+at ss_hot therefore needs an excess of 1.70 or less at tt (4.3 dB), against 2.18 now. The largest
+term, gm3 with its loads and tails, falls only as the inverse of gm3's current at a fixed A_V,
+and the 1.4 mA left under the power row buys 18 % of it. A_V, which reduces it as its square, is
+held by the low-range IIP3 row, 0.3 dB from its limit at ss_hot. Those two levers together take
+0.27 off the excess at ss_hot, which leaves NF near 5.4 dB. The row stays pending.
+
 Crossings
 ---------
 

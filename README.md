@@ -44,10 +44,10 @@ SIGNOFF OPEN means that every failure stands in signoff/pending, which CI prints
 | outp, outn | out | DC held at vb1 by the CMFB | RF current outputs to the mixer |
 | range_hi | in | static CMOS, 0 or vdd | 1 selects both output branches (high range); the bias settles within 0.5 us of a change |
 | iref | in | 100 uA sunk, about 0.4 V | bench reference current |
-
-The IP draws 17.9 mA at tt. Gm is the differential load current over the differential pad
-voltage; S11 is taken at the source side of the bond wires against 100 ohm.
 | vdd, vss | supply | 1.2 V | one rail |
+
+The IP draws 18.6 mA at tt. Gm is the differential load current over the differential pad
+voltage; S11 is taken at the source side of the bond wires against 100 ohm.
 
 ## Operating conditions
 
