@@ -14,7 +14,7 @@ xrbt iref vbt vss rppd w=0.5u l=3.8u b=0
 xmsc dbp vg23 ssink vss sg13_lv_nmos w=2.5u l=0.13u ng=1
 xmsink ssink vbt vss vss sg13_lv_nmos w=20u l=0.5u ng=4
 xmpb dbp dbp sbp vdd sg13_lv_pmos w=31u l=0.5u ng=5
-xrpb vdd sbp vss rppd w=1.5u l=8.5u b=0
+xrpb vdd sbp vss rppd w=2.35u l=8.5u b=0
 * the same filter on the load gate, to vdd as the loads' sources are
 xcbp vdd vbp cap_cmim w=20u l=20u
 xrbp dbp vbp vss rppd w=0.5u l=3.8u b=0

@@ -25,14 +25,15 @@ xman outp g_n san vss sg13_lv_nmos w=50u l=0.13u ng=20
 xrdega sap san vss rppd w=5u l=2.5u b=0
 xmtap sap vbt vss vss sg13_lv_nmos w=400u l=0.5u ng=80
 xmtan san vbt vss vss sg13_lv_nmos w=400u l=0.5u ng=80
-* load unit 66 um at 0.5 um, three quarters on vbp and one on vcmfb; R_s 750 ohm a unit drops
-* 0.15 V and cuts the loads' noise conductance to a third of their gm
+* load unit 66 um at 0.5 um, three quarters on vbp and one on vcmfb. R_s 480 ohm a unit drops
+* 0.1 V and cuts the loads' noise conductance to about half their gm. At 0.15 V the loads sat
+* 18 mV from triode at ss_hot once the CMFB held the outputs at vb1.
 xmlap outn vbp lap vdd sg13_lv_pmos w=495u l=0.5u ng=86
 xmcap outn vcmfb lap vdd sg13_lv_pmos w=165u l=0.5u ng=29
-xrlap vdd lap vss rppd w=25u l=7u b=0
+xrlap vdd lap vss rppd w=39u l=7u b=0
 xmlan outp vbp lan vdd sg13_lv_pmos w=495u l=0.5u ng=86
 xmcan outp vcmfb lan vdd sg13_lv_pmos w=165u l=0.5u ng=29
-xrlan vdd lan vss rppd w=25u l=7u b=0
+xrlan vdd lan vss rppd w=39u l=7u b=0
 
 * BRANCH B, 10 UNITS
 xmbp outn g_p sbp vss sg13_lv_nmos w=50u l=0.13u ng=20
@@ -42,8 +43,8 @@ xmtbp sbp vbt_b vss vss sg13_lv_nmos w=400u l=0.5u ng=80
 xmtbn sbn vbt_b vss vss sg13_lv_nmos w=400u l=0.5u ng=80
 xmlbp outn vbp_b lbp vdd sg13_lv_pmos w=495u l=0.5u ng=86
 xmcbp outn vcm_b lbp vdd sg13_lv_pmos w=165u l=0.5u ng=29
-xrlbp vdd lbp vss rppd w=25u l=7u b=0
+xrlbp vdd lbp vss rppd w=39u l=7u b=0
 xmlbn outp vbp_b lbn vdd sg13_lv_pmos w=495u l=0.5u ng=86
 xmcbn outp vcm_b lbn vdd sg13_lv_pmos w=165u l=0.5u ng=29
-xrlbn vdd lbn vss rppd w=25u l=7u b=0
+xrlbn vdd lbn vss rppd w=39u l=7u b=0
 .ends

@@ -23,7 +23,14 @@ and half from a PMOS that the input servo drives, so that the inputs' common mod
 end of Rb) equals vb1. vb1 is the gate voltage of a two-finger replica of gm1 on a scaled source
 resistor. gm3's loads are PMOS, three quarters on the bias gate vbp and a quarter on vcmfb from
 the output CMFB, which holds the outputs at vb1. The bias block mirrors 100 uA of iref into the
-tails, the load gate and the replicas, and has a start-up path.
+tails and the load gate, and feeds the two replicas (vb1 and vg23) from a PMOS reference of their
+own on vbt. No bias loop is left that could rest at zero current, so the bias needs no start-up
+circuit.
+
+M5's gates take three quarters of int's common mode through a divider, so M5 stays on while the
+supply ramps up through values below its range. vg23's replica sits on R_t, two thirds rppd and one
+third an NMOS in triode, so that the tails' drain voltage rises where their saturation voltage
+does (slow and hot) and falls where vb1 is lowest (fast and hot).
 
 Operating point
 ---------------

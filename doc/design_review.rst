@@ -179,3 +179,57 @@ reviewed again by a reviewer who had no part in it, with hand arithmetic and sho
      - minor
      - None. range_hi is a static pin; the README gives the settling time
      - reviewer's transient at ss_cold
+
+Review of corners and mismatch
+------------------------------
+
+The design as built was read again at the corners, on mismatch samples and through a slow
+power-up, before the core is drawn. Each case was measured on the schematic with ``signoff sim``
+or ``signoff run``, and each fix is covered by a project row in signoff/kitemirror.toml. Figures
+are the worst over the four corners, on 30 mismatch samples where the row runs them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 32 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, figure
+   * - C1
+     - The common-mode boost loop is regenerative below the supply range. A 20 us ramp of vdd
+       and iref oscillated at 10 to 55 MHz with 4 to 9 mA peak-to-peak of supply current at every
+       corner, and the loop peaked at -5.1 dB at ss_cold and 1.08 V
+     - serious
+     - M5 kept on at low supply by a divider on its gates, vg23 and vb1 fed from a reference on
+       vbt instead of the load gate, Rg of 800 ohm (design notes)
+     - rows cm_loop_peak, CM_LOOP; ramp_ripple, RAMP
+   * - C2
+     - The CMFB has no loop gain at the slow corners or on mismatch. cmfb_hi_1m_db was 0.1 dB at
+       ss_hot and -17.8 dB on one sample at ss_cold, and the outputs sat -50 to +40 mV from vb1
+       at ss_hot
+     - serious
+     - CMFB_FIX
+     - rows cmfb_gain_1m, CMFB_GAIN; vout_offset, VOUT_OFFSET; pm_cmfb, PM_CMFB
+   * - C3
+     - The tails were 6 mV above saturation at ss_hot and -6 mV at ss with low rppd, because the
+       vg23 replica's feed was in triode
+     - serious
+     - vg23 fed from a reference through a wide PMOS near weak inversion, R_t split between rppd
+       and an NMOS in triode so that it tracks the tails' saturation voltage
+     - row headroom (hr_least_mv), HEADROOM; crossings, CROSS_HR
+   * - C4
+     - NF 5.64 dB at ss_hot, with gm1 15 % under its tt current
+     - serious
+     - gm1's feed from a cascoded reference and a narrow servo, gm1 at ss_hot 3.95 mA against
+       4.49 mA at tt. The noise factor worked at ss_hot term by term shows 5 dB out of reach
+       within 24 mW with the other rows held (doc/design.rst)
+     - nf row, NF_FIG, pending
+   * - C5
+     - No bench showed the stability of the input common-mode servo, whose loop closed inside
+       gm_fb
+     - serious
+     - The servo's loop is brought out as vsrv and vsrv_ld, joined in kitemirror, and broken by
+       the loop bench
+     - row pm_servo, PM_SERVO
