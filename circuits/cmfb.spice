@@ -8,17 +8,35 @@ xrsn outn cm vss rppd w=0.5u l=19u b=0
 xcsp outp cm cap_cmim w=10u l=10u
 xcsn outn cm cap_cmim w=10u l=10u
 
-* ERROR PAIR
-* 48 uA a side at 1 um, wide for a low Vgs under vb1; vcmfb rises when the output common mode is high
-xmea da cm tail vss sg13_lv_nmos w=30u l=1u ng=6
-xmeb vcmfb vb1 tail vss sg13_lv_nmos w=30u l=1u ng=6
-* the load gate diode current of the bias block; half of it in each diode at half the shape
-xmet tail vbt vss vss sg13_lv_nmos w=20u l=0.5u ng=4
+* FIRST STAGE
+* The pair's drains sit a PMOS gate voltage under vdd rather than at vcmfb, so the pair and its
+* tail both keep their saturation voltage at 1.08 V. db rises when the output common mode is high.
+* 9 uA a side at gm/Id 14; the narrow pair raises Vgs, which hands the tail's spare drain voltage
+* to the pair
+xmea da cm tail vss sg13_lv_nmos w=4u l=1u ng=1
+xmeb db vb1 tail vss sg13_lv_nmos w=4u l=1u ng=1
+* 20 uA at 5 uA/um, which also sets how fast db can slew the lag capacitor after power-up
+xmet tail vbt vss vss sg13_lv_nmos w=4u l=0.5u ng=1
+* 0.35 um keeps the mirror pole near 600 MHz and its Vsg low enough for the pair at ss and 85 C
+xmma da da vdd vdd sg13_lv_pmos w=6u l=0.35u ng=2
+xmmb db da vdd vdd sg13_lv_pmos w=6u l=0.35u ng=2
 
-* DIODE LOADS
-* half the bias block's load gate diode, so vcmfb sits at vbp when the loop is balanced
-xmda da da sa vdd sg13_lv_pmos w=15.5u l=0.5u ng=3
-xrda vdd sa vss rppd w=0.75u l=8.5u b=0
-xmdb vcmfb vcmfb sb vdd sg13_lv_pmos w=15.5u l=0.5u ng=3
-xrdb vdd sb vss rppd w=0.75u l=8.5u b=0
+* LAG NETWORK
+* db has 150 kOhm, a gain of 18 at DC. C_z sets the gain at 1 MHz and R_z sets it above the zero
+* at 11 MHz, where the loop crosses over, so the gain at 1 MHz rises without moving the crossover.
+xrz db zc vss rppd w=0.5u l=5u b=0
+xcz vdd zc cap_cmim w=60u l=60u
+
+* SECOND STAGE
+* the mirror unit at twice its width, 18 uA when db sits at da
+xmsp dn db vdd vdd sg13_lv_pmos w=12u l=0.35u ng=4
+* nine times into the replica, 160 uA at balance; 0.25 um keeps the pole of dn near 1 GHz
+xmsn dn dn vss vss sg13_lv_nmos w=2u l=0.25u ng=1
+xmso vcmfb dn vss vss sg13_lv_nmos w=18u l=0.25u ng=9
+
+* REPLICA
+* Twice the bias block's load gate diode, so vcmfb sits at vbp when the pair is balanced. At twice
+* the current its 1.3 kOhm puts the pole of vcmfb and the load gates near 40 MHz.
+xmdr vcmfb vcmfb sd vdd sg13_lv_pmos w=62u l=0.5u ng=10
+xrdr vdd sd vss rppd w=3u l=8.5u b=0
 .ends

@@ -184,3 +184,86 @@ corner holds. Every figure met its row there:
 
 The tails are 6 mV short of saturation at ss with low passives, where R_t is lowest. Gm and
 start-up hold there.
+
+No CMFB loop gain at the slow corners
+-------------------------------------
+
+The CMFB loop gain at 1 MHz was 18.4 dB at tt, but 0.1 dB at ss_hot and 2.8 dB at ss_cold (loop
+bench, high range). On 30 mismatch samples it spanned -17.8 to +10.6 dB at ss_cold, and at ss_hot
+the outputs sat -50 to +40 mV from vb1, the gm3 loads went up to 26 mV into triode and Gm fell to
+37.4 mS (sparam).
+
+Cause: the error pair's drain was vcmfb, which must sit at vbp, 0.73 V under vdd at ss. At 1.08 V
+and ss the pair had 54 mV of drain voltage against a saturation voltage of 194 mV, and no pair
+width gives both the pair and its tail their saturation voltage. Where the pair was saturated,
+its diode load still held the gain near one.
+
+Fix: a two-stage error amplifier, with vcmfb still set by a replica of the load gate diode.
+
+- The pair drives a PMOS mirror, so its drains sit one PMOS gate voltage under vdd. The narrow
+  pair raises its Vgs and hands the tail's spare drain voltage to the pair. Every device of the
+  amplifier keeps at least 108 mV above saturation at the four corners and at ff, typical
+  passives, 85 C, 1.08 V.
+- The mirror output (150 kOhm, a gain of 18) carries a series 2.6 kOhm and 5.4 pF to vdd. Below
+  the zero at 11 MHz the capacitor sets the gain, and above it the resistor does, so the loop gain
+  at 1 MHz rose by 16 to 30 dB while the crossover stayed between 16 and 36 MHz.
+- A copy of the mirror feeds an NMOS mirror that draws nine times its current from the replica at
+  vcmfb. The replica is twice the bias block's diode, so its 1.3 kOhm puts the pole of vcmfb and
+  the load gates near 40 MHz. On an earlier sizing, a replica of the bias block's size left 6 deg
+  less margin at ff_cold.
+- The mirror and the second stage use 0.25 and 0.35 um. At 0.5 and 1 um their poles, near 110 to
+  190 MHz, cost 12 deg of margin at ff_cold on an earlier sizing.
+- A first stage of 8 uA in weak inversion met the loop rows with the same gain, but took 500 ns
+  to slew its capacitor after power-up, and func at ss_cold found the outputs 532 mV low when the
+  tone started at 800 ns. At 20 uA and gm/Id 14, with a smaller capacitor, the loop has settled by
+  620 ns at ss_cold.
+
+We kept a quarter of each gm3 load on vcmfb. Over the corners and samples that quarter carries 11
+to 36 % of the load current, because the fixed part follows the bias block's replicas. An eighth
+would have doubled the pole of vcmfb, but on one ff_cold sample the fixed part alone carried more
+than the tails and the outputs sat 111 mV high with the CMFB at its limit.
+
+The amplifier draws 0.21 mA instead of 0.1 mA, and supply power at tt rose from 21.54 to 21.69 mW
+(func). Figures of the loop and sparam benches, high range, nominal and over 30 mismatch samples:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Loop gain at 1 MHz
+     - Over samples
+     - pm_cmfb
+     - Over samples
+     - Output offset, samples
+     - Gm, worst sample
+   * - tt
+     - 34.6 dB
+     - 32.0 to 36.6 dB
+     - 66.5 deg
+     - 61.6 deg
+     - -5.6 to 9.2 mV
+     - 48.8 mS
+   * - ss_hot
+     - 27.0 dB
+     - 25.2 to 28.3 dB
+     - 81.3 deg
+     - 78.9 deg
+     - -7.3 to 7.9 mV
+     - 39.7 mS
+   * - ss_cold
+     - 32.5 dB
+     - 30.1 to 34.3 dB
+     - 67.1 deg
+     - 61.5 deg
+     - -6.6 to 7.8 mV
+     - 49.5 mS
+   * - ff_cold
+     - 39.1 dB
+     - 35.1 to 41.8 dB
+     - 58.7 deg
+     - 52.4 deg
+     - -4.5 to 9.7 mV
+     - 56.6 mS
+
+The low range has 0.7 to 1.4 dB more loop gain at 1 MHz. At ss_hot the gm3 loads
+now keep at least 15 mV above saturation on every sample.
