@@ -45,7 +45,8 @@ set groups = ( gm1 xin.xm1p xin.xm1n xin.xrs1
 + servo xfb.xmsa xfb.xmsb xfb.xmst xfb.xmsda xfb.xmsdb xfb.xcsv
 + gm3 xout.xmap xout.xman xout.xrdega xout.xmtap xout.xmtan xout.xmbp xout.xmbn xout.xrdegb xout.xmtbp xout.xmtbn
 + gm3load xout.xmlap xout.xmcap xout.xrlap xout.xmlan xout.xmcan xout.xrlan xout.xmlbp xout.xmcbp xout.xrlbp xout.xmlbn xout.xmcbn xout.xrlbn
-+ cmfb xcmfb.xrsp xcmfb.xrsn xcmfb.xcsp xcmfb.xcsn xcmfb.xmea xcmfb.xmeb xcmfb.xmet xcmfb.xmda xcmfb.xrda xcmfb.xmdb xcmfb.xrdb
++ cmfb xcmfb.xrsp xcmfb.xrsn xcmfb.xcsp xcmfb.xcsn xcmfb.xmea xcmfb.xmeb xcmfb.xmet xcmfb.xmma xcmfb.xmmb xcmfb.xrz xcmfb.xcz
++ xcmfb.xmsp xcmfb.xmsn xcmfb.xmso xcmfb.xmdr xcmfb.xrdr
 + bias xbias.xmref xbias.xcbt xbias.xrbt xbias.xmsc xbias.xmsink xbias.xmpb xbias.xrpb xbias.xcbp xbias.xrbp
 + xbias.xmfs xbias.xmfr xbias.xcfr xbias.xmfs1 xbias.xmfc xbias.xmfv xbias.xmpv1 xbias.xrd1r xbias.xm1r xbias.xrs1r xbias.xcb1
 + xbias.xmpv2 xbias.xmr23 xbias.xrt xbias.xmrt xbias.xcg23

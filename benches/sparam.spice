@@ -32,10 +32,13 @@ let hr_gm3_tail_mv = (abs(@n.xdut.xcore.xout.xmtap.nsg13_lv_nmos[vds]) - abs(@n.
 let hr_gm3_load_mv = (abs(@n.xdut.xcore.xout.xmlap.nsg13_lv_pmos[vds]) - abs(@n.xdut.xcore.xout.xmlap.nsg13_lv_pmos[vdss]))*1e3
 let hr_cmfb_tail_mv = (abs(@n.xdut.xcore.xcmfb.xmet.nsg13_lv_nmos[vds]) - abs(@n.xdut.xcore.xcmfb.xmet.nsg13_lv_nmos[vdss]))*1e3
 let hr_servo_tail_mv = (abs(@n.xdut.xcore.xfb.xmst.nsg13_lv_nmos[vds]) - abs(@n.xdut.xcore.xfb.xmst.nsg13_lv_nmos[vdss]))*1e3
+let hr_cmfb_pair_mv = (abs(@n.xdut.xcore.xcmfb.xmeb.nsg13_lv_nmos[vds]) - abs(@n.xdut.xcore.xcmfb.xmeb.nsg13_lv_nmos[vdss]))*1e3
+let hr_cmfb_out_mv = (abs(@n.xdut.xcore.xcmfb.xmso.nsg13_lv_nmos[vds]) - abs(@n.xdut.xcore.xcmfb.xmso.nsg13_lv_nmos[vdss]))*1e3
 print hr_gm1_mv hr_gm2_pair_mv hr_gm2_tail_mv hr_gm2_load_mv hr_gm3_pair_mv hr_gm3_tail_mv hr_gm3_load_mv hr_cmfb_tail_mv hr_servo_tail_mv
+print hr_cmfb_pair_mv hr_cmfb_out_mv
 
 * LEAST HEADROOM
-set stack = ( gm1 gm2_pair gm2_tail gm2_load gm3_pair gm3_tail gm3_load cmfb_tail servo_tail )
+set stack = ( gm1 gm2_pair gm2_tail gm2_load gm3_pair gm3_tail gm3_load cmfb_tail servo_tail cmfb_pair cmfb_out )
 let hr_least_mv = hr_gm1_mv
 set hr_least = gm1
 foreach device $stack

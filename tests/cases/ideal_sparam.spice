@@ -72,4 +72,6 @@ xmlap dp gp vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2
 vd d vss 0.6
 vg g vss 0.55
 xmet d g vss vss sg13_lv_nmos w=10u l=0.5u ng=2
+xmeb d g vss vss sg13_lv_nmos w=10u l=1u ng=2
+xmso d g vss vss sg13_lv_nmos w=10u l=0.25u ng=2
 .ends
