@@ -43,35 +43,35 @@ Operating point
      - Simulated, tt
    * - gm1, a side
      - 50 mS at 4.2 mA
-     - 49.3 mS at 4.36 mA (gm/Id 11.3)
+     - 50.2 mS at 4.49 mA (gm/Id 11.2)
    * - R_eff = R_int || ro1 || ro5 || R_cm
      - 90 ohm
-     - 108 ohm (R_int 197, ro1 328, ro5 1040, R_cm 5 k)
+     - 109 ohm (R_int 197, ro1 336, ro5 968, R_cm 5 k)
    * - A_V = gm1 R_eff
      - 4.5
-     - 5.3, and 5.3 at -12 deg at 1 GHz
+     - 5.5
    * - gm2, a side (4 units)
      - 7.8 mS
-     - 6.0 mS at 0.73 mA, gmb 0.66 mS
+     - 6.05 mS at 0.74 mA, gmb 0.67 mS
    * - G2 = gm2 / (1 + (gm2 + gmb) R_d/2)
      - 4.4 mS
-     - 2.73 mS, with (gm2 + gmb) R_d/2 = 1.2
+     - 2.74 mS, with (gm2 + gmb) R_d/2 = 1.2
    * - G3, both branches
      - 15.6 mS
      - 13.7 mS
    * - C_in a side, pad excluded, boost loop open
      - 0.9 pF
-     - 1.17 pF at 1 GHz
+     - 1.17 pF at 1 GHz (before the bias changes of the corner repairs)
    * - f_int = 1 / (2 pi R_eff C_int)
      -
-     - 4.8 GHz, from the phase of A_V at 1 GHz
+     - 4.8 GHz, from the phase of A_V at 1 GHz (before the corner repairs)
    * - Supply current
      - 18.3 mA
-     - 17.9 mA (21.7 mW in func)
+     - 18.7 mA (22.5 mW in func)
 
 The kit's sg13_lv_nmos gives gm/Id of 12 at 11.8 uA/um and L = 0.13 um (Vgs 0.56 V at Vds
 0.6 V), and 8 at 41 uA/um, close to the plan. Its gate-drain capacitance is 0.53 fF/um at 5 um
-fingers, about twice what the plan assumed. The drain resistance of gm1 (328 ohm) is a third of
+fingers, about twice what the plan assumed. The drain resistance of gm1 (336 ohm) is a third of
 R_eff's budget. The pairs' degeneration is heavier than planned (1.2 instead of 0.75), because
 low-range IIP3 at ss needed it, so G2 and G3 are lower for the same current.
 
@@ -150,40 +150,73 @@ a side:
 :math:`g_{n,L}` is the noise conductance of a cell's loads, with R_L and each degenerated PMOS
 counted as :math:`\gamma g_m/(1+g_m R_s)^2 + (g_m R_s)^2/((1+g_m R_s)^2 R_s)`, and
 :math:`g_{n,T}` that of its tails, of which a fraction :math:`x/(1+x)` of each noise current
-reaches the drain, with :math:`x = (g_m + g_{mb}) R_d/2 = 1.2`. :math:`G_{m,d}` = 63 mS is the
-transconductance at the gm3 drains, before the output node's loss. The last two terms are Rb and
-the bond wires' loss.
+reaches the drain, with :math:`x = (g_m + g_{mb}) R_d/2 = 1.2`. :math:`G_{m,d}` is the
+transconductance at the gm3 drains, before the output node's loss. The last two terms are Rb
+(with Rg, referred through gm1) and the bond wires' loss. At a corner every device term is scaled
+by T/290 K, because the source is held at 290 K.
+
+The table works the formula term by term with the operating point of each corner (sparam's
+operating point, schematic, gamma = 1) beside the noise bench's shares times F. The small-signal
+values at ss_hot are gm1 43.9 mS at 3.95 mA, R_eff 115 ohm, A_V 5.06, G2 2.51 mS, G3 12.6 mS and
+G_m,d 51.7 mS, against 50.2 mS, 109 ohm, 5.48, 2.74 mS, 13.7 mS and 60.0 mS at tt.
 
 .. list-table::
    :header-rows: 1
 
    * - Term
-     - Prediction, gamma = 1
-     - ngspice, tt (noise bench shares times F)
+     - Prediction, tt
+     - Noise bench, tt
+     - Prediction, ss_hot
+     - Noise bench, ss_hot
    * - gm2 pair and R_d
      - 0.19
      - 0.15
+     - 0.24
+     - 0.17
    * - gm2 loads (R_L and servo PMOS) and tails
-     - 0.30
-     - 0.43
+     - 0.32
+     - 0.44
+     - 0.34
+     - 0.51
    * - gm1
      - 0.41
      - 0.40
+     - 0.56
+     - 0.53
    * - R_int, M5 and R_cm
-     - 0.17
-     - 0.27
+     - 0.15
+     - 0.24
+     - 0.19
+     - 0.30
    * - gm3 pairs, R_d, tails and loads
-     - 0.67
-     - 0.80
+     - 1.09
+     - 0.91
+     - 1.54
+     - 1.20
    * - Rb, Rg and bond wires
-     - 0.05
+     - 0.06
+     - 0.10
      - 0.07
+     - 0.11
    * - NF
-     - 4.5 dB
-     - 4.94 dB
+     - 5.08 dB
+     - 5.10 dB
+     - 5.96 dB
+     - 5.81 dB
 
-The prediction is 0.5 dB optimistic. The loads and M5 sit near the edge of saturation, where
-their noise is above the square-law gamma, and the input is matched to 63 ohm rather than 50, so
-the sources at the input node are referred with a little more gain. gm1 itself agrees with gamma
-= 1 once its induced gate noise is counted. At ss_hot every thermal source is at 358 K against the
-290 K source, and Gm is 18 % lower, which brings NF to 5.6 dB.
+The sum agrees within 0.15 dB at both corners, and no term is off by more than half. The loads at
+the inputs and M5 are noisier than square-law gamma, because they sit near the edge of saturation,
+and the gm3 term is pessimistic, because the tails' noise is partly shunted by the pairs' source
+capacitance at 1 GHz.
+
+Three things raise NF from tt to ss_hot: the temperature (T/290 rises from 1.035 to 1.235, which
+alone gives 5.65 dB from the tt terms), gm1's current, 12 % lower, and the output terms, which
+grow with 1/A_V^2 as A_V falls 8 %. Meeting 4.8 dB at ss_hot, where the extracted core is to hold
+5 dB, needs an excess noise factor of 2.0 there, and so about 1.7 at tt (4.3 dB) even with equal
+small-signal values at both corners. The excess at tt is 2.24. The largest term, gm3 with its
+loads and tails, falls only as the inverse of gm3's current at a fixed A_V, and the 1.5 mW left
+under the power row buys 18 % more of it (0.2 off the excess at ss_hot). A_V would cut it with its
+square, but low-range IIP3 at ss_cold, 0.7 dB from its row, allows about 8 % more (0.2). gm1 and
+the input loads cost power in both halves. Together this leaves NF near 5.3 dB at ss_hot, so the
+nf row is out of reach within 24 mW at tt with the other rows held. A sizing with gm3 at 12 units
+a branch measured 5.60 dB at ss_hot and 24.09 mW at tt.

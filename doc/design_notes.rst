@@ -239,18 +239,18 @@ Noise figure at ss_hot, fourth attempt
 
 The fourth attempt addressed the two measured causes. gm1's current at ss_hot rose from 3.68 to
 3.95 mA (above), and the noise factor was worked at ss_hot term by term against the noise bench's
-shares (doc/design.rst). With the stability and headroom repairs above, NF is 5.03 dB at tt and
-5.76 dB at ss_hot (noise bench, schematic). A fifth sizing, gm3 at 12 units a branch, gave
+shares (doc/design.rst). With the stability and headroom repairs above and the new CMFB, NF is 5.10 dB at tt
+and 5.81 dB at ss_hot (noise bench, schematic). A fifth sizing, gm3 at 12 units a branch, gave
 5.60 dB at ss_hot but 24.09 mW at tt, over the power row.
 
 The analysis in doc/design.rst shows why 5 dB is out of reach within 24 mW with the other rows
 held. Every device's noise is at 358 K against the 290 K source at ss_hot, so the excess noise
 factor at ss_hot is at least 1.19 times that at tt with equal small-signal values. Meeting 4.8 dB
-at ss_hot therefore needs an excess of 1.70 or less at tt (4.3 dB), against 2.18 now. The largest
+at ss_hot therefore needs an excess of about 1.7 at tt (4.3 dB), against 2.24 now. The largest
 term, gm3 with its loads and tails, falls only as the inverse of gm3's current at a fixed A_V,
-and the 1.4 mA left under the power row buys 18 % of it. A_V, which reduces it as its square, is
-held by the low-range IIP3 row, 0.3 dB from its limit at ss_hot. Those two levers together take
-0.27 off the excess at ss_hot, which leaves NF near 5.4 dB. The row stays pending.
+and the 1.25 mA left under the power row buys 17 % of it. A_V, which reduces it as its square, is
+held by the low-range IIP3 row, 0.7 dB from its limit at ss_cold. Those two levers together take
+about 0.4 off the excess at ss_hot, which leaves NF near 5.3 dB. The row stays pending.
 
 Crossings
 ---------
