@@ -1,9 +1,8 @@
 #!/usr/bin/env python3
 import cmath
 import math
-import re
 
-from postproc import Unusable, read_table, report, run, run_folder
+from postproc import Unusable, read_table, read_values, report, run, run_folder
 
 TONES = ("tone_dbm", "f1", "f2")
 HEADER = ["time", "iout_diff", "vpad_diff"]
@@ -16,26 +15,7 @@ SETTLED = 0.01  # largest rms change from the first period to the last, against 
 
 def read_tones(folder):
     """{tone_dbm, f1, f2} from the 'name = number' lines of iip3_tones.txt."""
-    path = folder / "iip3_tones.txt"
-    if not path.is_file():
-        raise Unusable(f"{path} is missing")
-    found = {}
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        if not line.strip():
-            continue
-        match = re.fullmatch(r"\s*(\w+)\s*=\s*(\S+)\s*", line)
-        if not match:
-            raise Unusable(f"{path.name} line {number}: '{line}' is not 'name = number'")
-        try:
-            found[match[1].lower()] = float(match[2])
-        except ValueError:
-            raise Unusable(f"{path.name} line {number}: '{match[2]}' is not a number") from None
-    for name in TONES:
-        if name not in found:
-            raise Unusable(f"{path.name} has no {name}")
-        if not math.isfinite(found[name]):
-            raise Unusable(f"{path.name}: {name} is {found[name]}")
-    return found
+    return read_values(folder / "iip3_tones.txt", TONES)
 
 
 def read_wave(folder):

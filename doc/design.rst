@@ -128,10 +128,11 @@ Transconductance
 ----------------
 
 :math:`G_m = A_V G_3 = (G_3/G_2)/R_0`, and the unit counts fix G3/G2 at 5 in the high range and
-2.5 in the low range. At DC this gives 73 mS. At 1 GHz three losses apply, each printed by the
-sparam bench: the Cc divider (v(g)/v(int) = 0.88), the output node, where 20 % of the drain
-current stays in the drain capacitance of gm3 and its loads (load over drain current 0.80), and
-the lag of A_V (0.98). The product, 50.3 mS, agrees with the simulated 50.2 mS.
+2.5 in the low range. At DC, A_V G3 gives 75 mS at tt. At 1 GHz four losses apply, the first two
+printed by the sparam bench: the Cc divider (v(g)/v(int) = 0.87), the output node, where 19 % of
+the drain current stays in the drain capacitance of gm3 and its loads (load over drain current
+0.81), the Cc-Rg high-pass at 165 MHz (0.99) and the lag of A_V (0.98 on the earlier sizing). The
+product, 51 mS, is 5 % above the simulated 48.5 mS.
 
 Noise factor
 ------------

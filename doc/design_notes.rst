@@ -367,3 +367,10 @@ The amplifier draws 0.21 mA instead of 0.1 mA, and supply power at tt rose from 
 
 The low range has 0.7 to 1.4 dB more loop gain at 1 MHz. At ss_hot the gm3 loads
 now keep at least 15 mV above saturation on every sample.
+
+These figures were taken on the bias before the repairs of the slow power-up and the tails. With
+the outputs held at vb1, the gm3 loads had only 18 mV of margin at ss_hot, so their degeneration
+was cut from 0.15 to 0.1 V (R_s 480 ohm a unit, with the load gate's diode and the CMFB replica
+scaled alike). They now keep 69 mV at ss_hot, at a cost of 0.05 dB of NF there. Widening the loads
+1.5 times instead gained only 22 mV and cost 2 mS of Gm at tt through the output node. The
+outputs now sit within 10.3 mV of vb1 on every one of 30 samples at each corner (sparam).

@@ -156,22 +156,23 @@ reviewed again by a reviewer who had no part in it, with hand arithmetic and sho
    * - A2
      - NF at ss_hot above 5 dB, with gm1's current 15 % low there
      - serious
-     - Not fixed. Three sizings were tried (design notes); each cost low-range IIP3 at ss
+     - Not fixed at the time. Three sizings were tried (design notes); each cost low-range IIP3 at
+       ss. The fourth attempt and the analysis are C4
      - nf row, 5.64 dB at ss_hot, in signoff/pending
    * - A3
      - The CMFB error pair is in triode at ss and 1.08 V (Vds 54 mV against Vdsat 194 mV), so
        the loop gain at 1 MHz is near 0 dB and a common-mode current imbalance is hardly cut
      - serious
-     - Open. The pair's drain sits at vcmfb, which equals vbp at balance (vdd - 0.73 V at ss), so no
-       pair width gives both the pair and its tail their saturation voltage; a folded error
-       amplifier is the fix. The outputs sit 21 mV under vb1 at ss_hot, with gm3 in saturation
+     - Left open at the time, because the pair's drain sits at vcmfb, which equals vbp at balance
+       (vdd - 0.73 V at ss), so no pair width gives both the pair and its tail their saturation
+       voltage. Fixed later by the two-stage amplifier of C2
      - loop prints cmfb_hi_1m_db, 18.4 dB at tt, 0.1 dB at ss_hot and 2.8 dB at ss_cold
    * - A4
      - The vg23 replica's PMOS is in triode at every corner, so vg23 and the tails' drain voltage
        fall with the supply; the tails sit at the edge of saturation at ss_hot
      - minor
-     - Not fixed. vg23 (0.94 V) leaves the PMOS no room at 1.08 V. Low-range IIP3 at ss_hot, which
-       this would threaten, is met
+     - Left at the time, because vg23 (0.94 V) leaves the PMOS no room at 1.08 V. Fixed later as
+       C3
      - sparam hr_gm2_tail_mv; iip3_low row, -1.38 dBm at ss_hot
    * - A5
      - Switching range_hi from low to high shares charge between the bias nets and branch B's
@@ -204,32 +205,34 @@ are the worst over the four corners, on 30 mismatch samples where the row runs t
      - serious
      - M5 kept on at low supply by a divider on its gates, vg23 and vb1 fed from a reference on
        vbt instead of the load gate, Rg of 800 ohm (design notes)
-     - rows cm_loop_peak, CM_LOOP; ramp_ripple, RAMP
+     - rows cm_loop_peak, -9.1 dB (ss_cold sample); ramp_ripple, 0.04 mA (ss_cold)
    * - C2
      - The CMFB has no loop gain at the slow corners or on mismatch. cmfb_hi_1m_db was 0.1 dB at
        ss_hot and -17.8 dB on one sample at ss_cold, and the outputs sat -50 to +40 mV from vb1
        at ss_hot
      - serious
-     - CMFB_FIX
-     - rows cmfb_gain_1m, CMFB_GAIN; vout_offset, VOUT_OFFSET; pm_cmfb, PM_CMFB
+     - A two-stage error amplifier: the pair drives a PMOS mirror, a lag network sets the gain at
+       1 MHz, and a second stage draws from a replica of the load gate's diode at vcmfb. The gm3
+       loads' degeneration was cut to 0.1 V for headroom with the outputs at vb1
+     - rows cmfb_gain_1m, 26.2 dB (ss_hot sample); vout_offset, -10.3 to +8.5 mV; pm_cmfb, 70.7 deg (ff_cold)
    * - C3
      - The tails were 6 mV above saturation at ss_hot and -6 mV at ss with low rppd, because the
        vg23 replica's feed was in triode
      - serious
      - vg23 fed from a reference through a wide PMOS near weak inversion, R_t split between rppd
        and an NMOS in triode so that it tracks the tails' saturation voltage
-     - row headroom (hr_least_mv), HEADROOM; crossings, CROSS_HR
+     - row headroom (hr_least_mv), 68.6 mV (ss_cold); crossings, CROSS_HR
    * - C4
      - NF 5.64 dB at ss_hot, with gm1 15 % under its tt current
      - serious
      - gm1's feed from a cascoded reference and a narrow servo, gm1 at ss_hot 3.95 mA against
        4.49 mA at tt. The noise factor worked at ss_hot term by term shows 5 dB out of reach
        within 24 mW with the other rows held (doc/design.rst)
-     - nf row, NF_FIG, pending
+     - nf row, 5.81 dB at ss_hot, pending
    * - C5
      - No bench showed the stability of the input common-mode servo, whose loop closed inside
        gm_fb
      - serious
      - The servo's loop is brought out as vsrv and vsrv_ld, joined in kitemirror, and broken by
        the loop bench
-     - row pm_servo, PM_SERVO
+     - row pm_servo, 84.8 deg (ss_cold sample)

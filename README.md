@@ -46,7 +46,7 @@ SIGNOFF OPEN means that every failure stands in signoff/pending, which CI prints
 | iref | in | 100 uA sunk, about 0.4 V | bench reference current |
 | vdd, vss | supply | 1.2 V | one rail |
 
-The IP draws 18.6 mA at tt. Gm is the differential load current over the differential pad
+The IP draws 18.7 mA at tt. Gm is the differential load current over the differential pad
 voltage; S11 is taken at the source side of the bond wires against 100 ohm.
 
 ## Operating conditions
@@ -61,30 +61,41 @@ voltage; S11 is taken at the source side of the bond wires against 100 ohm.
 ## Results
 
 Every figure is from the schematic (ngspice, the kit's models), from `signoff run` on
-signoff/kitemirror.toml; worst corner of tt, ss_hot, ss_cold and ff_cold. The specification asks
-for S11, Gm and NF on the extracted core, and the core is not drawn yet, so those rows are met
-on the schematic only.
+signoff/kitemirror.toml; worst corner of tt, ss_hot, ss_cold and ff_cold, and worst of 30 mismatch
+samples at each corner where the row runs them. The specification asks for S11, Gm and NF on the
+extracted core, and the core is not drawn yet, so those rows are met on the schematic only.
 
-| Row | Limit | tt | Worst corner | Status |
+| Row | Limit | tt | Worst | Status |
 |---|---|---|---|---|
-| Gm at 1 GHz from power-up (function_tt, function) | at least 30 mS | 50.2 mS | 41.1 mS, ss_hot | met |
-| Supply power, tt | at most 24 mW | 21.5 mW | tt only | met |
-| S11, 0.4 to 2.5 GHz | at most -7 dB | -15.1 dB | -12.4 dB, ss_hot | met on the schematic |
-| Gm at 1 GHz | at least 30 mS | 50.2 mS | 41.1 mS, ss_hot | met on the schematic |
-| Gm at 1 GHz, 30 mismatch samples | at least 30 mS | 49.5 mS worst sample | tt only | met on the schematic |
-| Noise figure at 1 GHz | at most 5 dB | 4.94 dB | 5.64 dB, ss_hot | missed, pending |
+| Gm at 1 GHz from power-up (function_tt, function) | at least 30 mS | 48.5 mS | 40.2 mS, ss_hot | met |
+| Supply power, tt | at most 24 mW | 22.5 mW | tt only | met |
+| S11, 0.4 to 2.5 GHz | at most -7 dB | -12.5 dB | -11.1 dB, ss_hot | met on the schematic |
+| Gm at 1 GHz | at least 30 mS | 48.5 mS | 40.2 mS, ss_hot | met on the schematic |
+| Gm at 1 GHz, 30 mismatch samples at every corner | at least 30 mS | 47.1 mS worst sample | 39.6 mS, ss_hot sample | met on the schematic |
+| Noise figure at 1 GHz | at most 5 dB | 5.10 dB | 5.81 dB, ss_hot | missed, pending |
 | Phase margin, gm-boost loop | at least 45 deg | 180 deg (no 0 dB crossing) | 180 deg | met |
-| Phase margin, CMFB loop | at least 45 deg | 63.1 deg | 55.0 deg, ff_cold | met |
-| Low-range Gm step | 5 to 7 dB | 5.59 dB | 5.44 dB, ss_hot | met |
-| Low-range IIP3, -25 dBm at 2.0 and 2.5 GHz | at least -2 dBm | -0.54 dBm | -1.85 dBm, ss_cold | met |
-| Gm from power-up, 8 mismatch samples at ss_cold (project row) | at least 30 mS | | 45.2 mS worst sample | met |
+| Phase margin, CMFB loop | at least 45 deg | 77.2 deg | 70.7 deg, ff_cold | met |
+| Low-range Gm step | 5 to 7 dB | 5.61 dB | 5.48 dB, ss_hot | met |
+| Low-range IIP3, -25 dBm at 2.0 and 2.5 GHz | at least -2 dBm | -0.75 dBm | -1.30 dBm, ss_cold | met |
 | Model against transistors | at most 1 dB | | | pending, the model is not built |
-| Stretch: high-range IIP3 | at least +6 dBm | -0.99 dBm | -2.78 dBm, ss_cold | missed |
-| Stretch: S11 to 3 GHz | at most -10 dB | -14.8 dB | -12.4 dB, ss_hot | met |
+| Stretch: high-range IIP3 | at least +6 dBm | -1.10 dBm | -1.97 dBm, ss_cold | missed |
+| Stretch: S11 to 3 GHz | at most -10 dB | -12.5 dB | -11.1 dB, ss_hot | met |
 
-The common-mode boost loop never reaches 0 dB (peak -9.6 dB at tt, -5.1 dB at ss_cold), and the
-differential one peaks at -3.5 to -5.9 dB, so pm_boost has no crossing to measure. The inputs sit within
-8 mV of vb1 at every corner. `make crossings` runs sparam and func at the crossings outside CI
+The project's own rows, from the same run:
+
+| Row | Limit | tt | Worst | Status |
+|---|---|---|---|---|
+| Gm from power-up, 8 mismatch samples at ss_cold (startup_mismatch) | at least 30 mS | | 49.7 mS | met |
+| Common-mode boost loop peak, 30 samples (cm_loop_peak) | at most -6 dB | -11.9 dB | -9.1 dB, ss_cold | met |
+| CMFB loop gain at 1 MHz, both ranges, 30 samples (cmfb_gain_1m) | at least 20 dB | 31.7 dB | 26.2 dB, ss_hot | met |
+| Input servo phase margin, 30 samples (pm_servo) | at least 45 deg | 86.5 deg | 84.8 deg, ss_cold | met |
+| Supply current ripple on a 20 us power-up ramp (ramp_ripple) | at most 0.5 mA | 0.02 mA | 0.04 mA, ss_cold | met |
+| Outputs' common mode against vb1, 30 samples (vout_offset) | within 30 mV | -8.4 to 8.0 mV | -10.3 mV, ss_hot | met |
+| Least stack headroom that sparam prints (headroom) | at least 50 mV | 109 mV | 69 mV, ss_cold | met |
+
+The common-mode boost loop never reaches 0 dB, and neither does the differential one, so
+pm_boost has no crossing to measure. The input servo crosses near 15 MHz. `make crossings` runs
+sparam, func, loop and ramp outside CI at the crossings that no signoff corner holds
 (doc/design_notes.rst).
 
 The parts not built yet stand in signoff/pending: the real-number SystemVerilog model and its
