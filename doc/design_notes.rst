@@ -255,8 +255,8 @@ about 0.4 off the excess at ss_hot, which leaves NF near 5.3 dB. The row stays p
 Crossings
 ---------
 
-``make crossings`` runs the sparam and func benches, outside CI, at the crossings that no signoff
-corner holds. Every figure met its row there:
+``make crossings`` runs the sparam, func, loop and ramp benches, outside CI, at the crossings that
+no signoff corner holds. Every figure met its row there (schematic, after the corner repairs):
 
 .. list-table::
    :header-rows: 1
@@ -265,25 +265,47 @@ corner holds. Every figure met its row there:
      - S11
      - Gm (sparam)
      - Gm from power-up (func)
-     - Tail margin
+     - Least headroom
+     - CM loop peak
+     - CMFB gain at 1 MHz
+     - pm_cmfb
+     - pm_servo
+     - Ramp ripple
    * - ff, typical passives, 85 C, 1.08 V
-     - -12.8 dB
-     - 43.0 mS
-     - 43.0 mS
-     - 47 mV
+     - -11.0 dB
+     - 40.9 mS
+     - 40.9 mS
+     - 70 mV (gm3 pair)
+     - -13.7 dB
+     - 30.6 dB
+     - 79.4 deg
+     - 88.0 deg
+     - 0.01 mA
    * - ss, low (bcs) passives, 85 C, 1.08 V
-     - -12.5 dB
-     - 42.2 mS
-     - 42.2 mS
-     - -6 mV
+     - -10.5 dB
+     - 40.7 mS
+     - 40.7 mS
+     - 55 mV (gm3 tail)
+     - -12.2 dB
+     - 30.3 dB
+     - 75.3 deg
+     - 90.5 deg
+     - 0.01 mA
    * - ff, high (wcs) passives, -40 C, 1.32 V
-     - -18.0 dB
-     - 59.1 mS
-     - 59.0 mS
-     - 176 mV
+     - -15.1 dB
+     - 56.8 mS
+     - 56.8 mS
+     - 162 mV (gm3 tail)
+     - -11.7 dB
+     - 36.3 dB
+     - 69.3 deg
+     - 82.9 deg
+     - 0.02 mA
 
-The tails are 6 mV short of saturation at ss with low passives, where R_t is lowest. Gm and
-start-up hold there.
+The least headroom is 55 mV at ss with low passives, where R_t is lowest. The input servo's own
+pair sits within a few mV of the edge of saturation at ss and 85 C, because its output must reach
+the PMOS load gate near vdd - 0.8 V there; it still holds the inputs within 3.5 mV of vb1, and
+its tail, which sparam prints, keeps 75 mV.
 
 No CMFB loop gain at the slow corners
 -------------------------------------

@@ -221,7 +221,7 @@ are the worst over the four corners, on 30 mismatch samples where the row runs t
      - serious
      - vg23 fed from a reference through a wide PMOS near weak inversion, R_t split between rppd
        and an NMOS in triode so that it tracks the tails' saturation voltage
-     - row headroom (hr_least_mv), 68.6 mV (ss_cold); crossings, CROSS_HR
+     - row headroom (hr_least_mv), 68.6 mV (ss_cold); 55 mV at ss with low rppd (crossings)
    * - C4
      - NF 5.64 dB at ss_hot, with gm1 15 % under its tt current
      - serious
