@@ -35,8 +35,9 @@ xmsn dn dn vss vss sg13_lv_nmos w=2u l=0.25u ng=1
 xmso vcmfb dn vss vss sg13_lv_nmos w=18u l=0.25u ng=9
 
 * REPLICA
-* Twice the bias block's load gate diode, so vcmfb sits at vbp when the pair is balanced. At twice
-* the current its 1.3 kOhm puts the pole of vcmfb and the load gates near 40 MHz.
+* Twice the bias block's load gate diode, with the same degeneration, so vcmfb sits at vbp when
+* the pair is balanced. At twice the current its impedance is halved, which moves the pole of
+* vcmfb and the load gates up, near 40 MHz.
 xmdr vcmfb vcmfb sd vdd sg13_lv_pmos w=62u l=0.5u ng=10
 xrdr vdd sd vss rppd w=4.7u l=8.5u b=0
 .ends

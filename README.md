@@ -108,7 +108,7 @@ gm_out, so the specification's logic checks have nothing to judge.
 | Folder | Contents |
 |---|---|
 | circuits/ | one subcircuit a block (gm_in, gm_fb, gm_out, cmfb, bias) and kitemirror.spice, which wires them |
-| benches/ | ngspice decks, the shared fixture and the post scripts that compute loop margins and IIP3 |
+| benches/ | ngspice decks, the shared fixture and the post scripts that compute loop margins, IIP3 and power-up ripple |
 | signoff/ | the configuration, the locked limits and the list of open items (pending) |
 | doc/ | design, design review, design notes |
 | tests/ | tests of the benches' own arithmetic; tests/cases holds their inputs |
