@@ -20,18 +20,18 @@ xcbp vdd vbp cap_cmim w=20u l=20u
 xrbp dbp vbp vss rppd w=0.5u l=3.8u b=0
 
 * REPLICA FEED
-* 100 uA into a wide PMOS near weak inversion, so that both replica feeds stay saturated with
-* 0.15 V across them at ss, -40 C and 1.08 V. Fed from vbt, not from the load gate, so no
-* bias loop can rest at zero current.
+* 100 uA into a wide 0.3 um PMOS near weak inversion, so that vg23's feed needs the least drain
+* voltage. At ss and 1.08 V the feed still reaches triode, and the tails keep 69 mV there. Fed
+* from vbt, not from the load gate, so no bias loop can rest at zero current.
 xmfs fr vbt vss vss sg13_lv_nmos w=20u l=0.5u ng=4
 xmfr fr fr vdd vdd sg13_lv_pmos w=240u l=0.3u ng=24
 xcfr vdd fr cap_cmim w=20u l=20u
 
 * INPUT GATE VOLTAGE
 * Two of gm1's 56 fingers on a resistor that drops what the shared source resistor drops, fed
-* through a 1 um mirror of its own for 4.4 mA a side in gm1 at tt. The sink is cascoded from
-* vg23 because at 0.5 um its current followed the supply by 20 %, and a cascode on vb1 made a
-* loop that could rest at zero current. The drain resistor holds the replica's drain near int,
+* through a 1 um mirror of its own for 4.4 mA a side in gm1 at tt. The sink takes its drain
+* voltage through a series NMOS on vg23 (in triode at ss), because alone at 0.5 um its current
+* followed the supply by 20 %; on vb1 that device made a loop that could rest at zero current. The drain resistor holds the replica's drain near int,
 * where gm1's drains sit, so that drain-induced barrier lowering moves the ratio less between
 * corners.
 xmfs1 fc vbt vss vss sg13_lv_nmos w=20u l=0.5u ng=4
@@ -53,6 +53,6 @@ xmpv2 vg23 fr vdd vdd sg13_lv_pmos w=220u l=0.3u ng=22
 xmr23 vg23 vg23 srep vss sg13_lv_nmos w=3u l=0.13u ng=1
 xrt srep srt vss rppd w=0.5u l=3.4u b=0
 xmrt srt vg23 vss vss sg13_lv_nmos w=8.5u l=2u ng=1
-* 15 pF of gate oxide; Rg is only 1 kOhm, so vg23 takes the g nodes' common-mode current
+* 15 pF of gate oxide; Rg is only 800 ohm, so vg23 takes the g nodes' common-mode current
 xcg23 vss vg23 vss vss sg13_lv_nmos w=38u l=38u ng=4
 .ends
