@@ -22,7 +22,7 @@ vtone2 mid en dc 0 sin(0 {tone_v} {f2})
 save padp padn vamp#branch vamn#branch
 
 * TWO TONES
-* The tones' turn-on decays with the 53 MHz Cc-Rg corner, so data are kept from 16 ns over four
+* The tones' turn-on decays with the 165 MHz Cc-Rg corner, so data are kept from 16 ns over four
 * 2 ns periods; iip3.py fails the run if the first and last periods differ by more than 1 %. The
 * window must stay a whole number of 2 ns periods. A 4 ps step gave IIP3 within 0.01 dB of a 1 ps
 * step on an earlier sizing.

@@ -14,6 +14,7 @@ xrbt iref vbt vss rppd w=0.5u l=3.8u b=0
 xmsc dbp vg23 ssink vss sg13_lv_nmos w=2.5u l=0.13u ng=1
 xmsink ssink vbt vss vss sg13_lv_nmos w=20u l=0.5u ng=4
 xmpb dbp dbp sbp vdd sg13_lv_pmos w=31u l=0.5u ng=5
+* the loads' R_s scaled to 100 uA, so the load gate follows the loads' 0.1 V of degeneration
 xrpb vdd sbp vss rppd w=2.35u l=8.5u b=0
 * the same filter on the load gate, to vdd as the loads' sources are
 xcbp vdd vbp cap_cmim w=20u l=20u
@@ -25,15 +26,16 @@ xrbp dbp vbp vss rppd w=0.5u l=3.8u b=0
 * from vbt, not from the load gate, so no bias loop can rest at zero current.
 xmfs fr vbt vss vss sg13_lv_nmos w=20u l=0.5u ng=4
 xmfr fr fr vdd vdd sg13_lv_pmos w=240u l=0.3u ng=24
+* 0.6 pF keeps the reference's noise off vg23's feed
 xcfr vdd fr cap_cmim w=20u l=20u
 
 * INPUT GATE VOLTAGE
 * Two of gm1's 56 fingers on a resistor that drops what the shared source resistor drops, fed
 * through a 1 um mirror of its own for 4.4 mA a side in gm1 at tt. The sink takes its drain
 * voltage through a series NMOS on vg23 (in triode at ss), because alone at 0.5 um its current
-* followed the supply by 20 %; on vb1 that device made a loop that could rest at zero current. The drain resistor holds the replica's drain near int,
-* where gm1's drains sit, so that drain-induced barrier lowering moves the ratio less between
-* corners.
+* followed the supply by 20 %, and on vb1 that device made a loop that could rest at zero
+* current. The drain resistor holds the replica's drain near int, where gm1's drains sit, so
+* that drain-induced barrier lowering moves the ratio less between corners.
 xmfs1 fc vbt vss vss sg13_lv_nmos w=20u l=0.5u ng=4
 xmfc fv vg23 fc vss sg13_lv_nmos w=20u l=0.5u ng=4
 xmfv fv fv vdd vdd sg13_lv_pmos w=80u l=1u ng=8

@@ -27,6 +27,7 @@ xm5n int_n cm_int vdd vdd sg13_lv_pmos w=80u l=0.13u ng=16
 * 5 kOhm sense, 25 times R_int so differential gain is not loaded
 xrcmp int_p cm_int vss rppd w=1u l=19u b=0
 xrcmn int_n cm_int vss rppd w=1u l=19u b=0
+* 7.9 kOhm against the two senses in parallel gives the three quarters
 xrsh cm_int vss vss rppd w=0.5u l=15u b=0
 
 * INPUT BIAS

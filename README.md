@@ -42,7 +42,7 @@ SIGNOFF OPEN means that every failure stands in signoff/pending, which CI prints
 |---|---|---|---|
 | inp, inn | in | DC at vb1, about 0.6 V, set inside | RF inputs, on the die pads |
 | outp, outn | out | DC held at vb1 by the CMFB | RF current outputs to the mixer |
-| range_hi | in | static CMOS, 0 or vdd | 1 selects both output branches (high range); the bias settles within 0.5 us of a change |
+| range_hi | in | static CMOS, 0 or vdd | 1 selects both output branches (high range); the bias settled within 0.5 us of a change on the design before the corner repairs, not rerun since |
 | iref | in | 100 uA sunk, about 0.4 V | bench reference current |
 | vdd, vss | supply | 1.2 V | one rail |
 
