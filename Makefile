@@ -10,6 +10,7 @@ sim:
 # OUTSIDE CI
 crossings:
 	benches/crossings.sh sparam
+	benches/crossings.sh headroom
 	benches/crossings.sh func
 	benches/crossings.sh loop loop_margin.py
 	benches/crossings.sh ramp ripple.py

@@ -157,7 +157,7 @@ transconductance at the gm3 drains, before the output node's loss. The last two 
 by T/290 K, because the source is held at 290 K.
 
 The table works the formula term by term with the operating point of each corner (sparam's
-operating point, schematic, gamma = 1) beside the noise bench's shares times F. The small-signal
+operating point, schematic, gamma = 1) beside the noise_shares bench's shares times F. The small-signal
 values at ss_hot are gm1 43.9 mS at 3.95 mA, R_eff 115 ohm, A_V 5.06, G2 2.51 mS, G3 12.6 mS and
 G_m,d 51.7 mS, against 50.2 mS, 109 ohm, 5.48, 2.74 mS, 13.7 mS and 60.0 mS at tt.
 
@@ -166,9 +166,9 @@ G_m,d 51.7 mS, against 50.2 mS, 109 ohm, 5.48, 2.74 mS, 13.7 mS and 60.0 mS at t
 
    * - Term
      - Prediction, tt
-     - Noise bench, tt
+     - noise_shares, tt
      - Prediction, ss_hot
-     - Noise bench, ss_hot
+     - noise_shares, ss_hot
    * - gm2 pair and R_d
      - 0.19
      - 0.15

@@ -202,8 +202,9 @@ from a reference of its own that takes 100 uA from vbt. A feed that does go into
 -40 C) then only lowers the tails' drain voltage where their saturation voltage is lowest.
 R_t alone could not hold 50 mV at ss, 85 C with low rppd and at the fast, hot, low-supply
 crossing at once, where vb1 is lowest and the pairs need the room. R_t is now two thirds rppd and
-one third an NMOS in triode on vg23, whose resistance rises when slow and hot. sparam prints the
-least margin of every stack device it reads as hr_least_mv, with the device named in a note.
+one third an NMOS in triode on vg23, whose resistance rises when slow and hot. The headroom bench
+prints the least margin of every stack device it reads as hr_least_mv, with the device named in a
+note.
 It is 109 mV at tt and 66 mV at ss_hot, and 54 mV at ss with low rppd (crossings), where a
 gm3 tail sets it.
 
@@ -238,8 +239,8 @@ Noise figure at ss_hot, fourth attempt
 --------------------------------------
 
 The fourth attempt addressed the two measured causes. gm1's current at ss_hot rose from 3.68 to
-3.95 mA (above), and the noise factor was worked at ss_hot term by term against the noise bench's
-shares (doc/design.rst). With the stability and headroom repairs above and the new CMFB, NF is 5.10 dB at tt
+3.95 mA (above), and the noise factor was worked at ss_hot term by term against the shares that
+the noise_shares bench prints (doc/design.rst). With the stability and headroom repairs above and the new CMFB, NF is 5.10 dB at tt
 and 5.81 dB at ss_hot (noise bench, schematic). A fifth sizing, gm3 at 12 units a branch, gave
 5.60 dB at ss_hot but 24.09 mW at tt, over the power row.
 
@@ -255,8 +256,8 @@ about 0.4 off the excess at ss_hot, which leaves NF near 5.3 dB. The row stays p
 Crossings
 ---------
 
-``make crossings`` runs the sparam, func, loop and ramp benches, outside CI, at the crossings that
-no signoff corner holds. Every figure met its row there (schematic, after the corner repairs):
+``make crossings`` runs the sparam, headroom, func, loop and ramp benches, outside CI, at the
+crossings that no signoff corner holds. Every figure met its row there (schematic, after the corner repairs):
 
 .. list-table::
    :header-rows: 1
@@ -305,7 +306,7 @@ no signoff corner holds. Every figure met its row there (schematic, after the co
 The least headroom is 55 mV at ss with low passives, where R_t is lowest. The input servo's own
 pair sits within a few mV of the edge of saturation at ss and 85 C, because its output must reach
 the PMOS load gate near vdd - 0.8 V there; it still holds the inputs within 3.5 mV of vb1, and
-its tail, which sparam prints, keeps 75 mV.
+its tail, which the headroom bench prints, keeps 75 mV.
 
 No CMFB loop gain at the slow corners
 -------------------------------------

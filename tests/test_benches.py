@@ -1,4 +1,4 @@
-"""Known-answer tests of the ranges, noise and func benches, run on ideal stand-ins for the macro."""
+"""Known-answer tests of the ranges, noise, noise shares and func benches, run on ideal stand-ins for the macro."""
 
 import math
 import shutil
@@ -32,7 +32,7 @@ IREF_FIXTURE_OHM = 1e6
 NOISE_CELL_OHM = 1e3
 NOISE_CELL_SIEMENS = 0.3e-3
 
-# noise groups in the order of the stand-in's cells
+# noise_shares groups in the order of the stand-in's cells
 GROUPS = ["gm1", "rint", "cmload", "rb", "gm2", "gm2tail", "gm2load", "coupling", "servo", "gm3", "gm3load", "cmfb", "bias"]
 
 
@@ -124,8 +124,8 @@ class NoiseBench(BenchCase):
         found = self.run_deck("noise.spice", stand_in, temp=temp)
         nf_db, shares = noise_answers(case, temp)
         self.assertAbsolute(found, "nf_1g_db", nf_db, 0.01)
-        for name, share in shares.items():
-            self.assertAbsolute(found, name, share, 0.01)
+        for name in ("share_source_pct", "share_fixture_pct"):
+            self.assertAbsolute(found, name, shares[name], 0.01)
 
     def test_ideal(self):
         self.check(IDEAL, "ideal_lnta.spice")
@@ -139,13 +139,49 @@ class NoiseBench(BenchCase):
     def test_swapped(self):
         self.check(SWAPPED, "ideal_lnta_swapped.spice")
 
+    def test_missing_loads_fail(self):
+        deck = self.variant("noise.spice", BENCHES / "noise.spice", "onoise_n.xrldp.nr1^2", "onoise_n.xrld_moved.nr1^2")
+        with self.assertRaises(RuntimeError):
+            self.run_deck(deck, "ideal_lnta.spice")
+
+
+class NoiseSharesBench(BenchCase):
+
+    def check(self, case, stand_in, temp=27):
+        found = self.run_deck("noise_shares.spice", stand_in, temp=temp)
+        _, shares = noise_answers(case, temp)
+        for name, share in shares.items():
+            self.assertAbsolute(found, name, share, 0.01)
+
+    def test_ideal(self):
+        self.check(IDEAL, "ideal_lnta.spice")
+
+    def test_hot(self):
+        self.check(IDEAL, "ideal_lnta.spice", temp=85)
+
+    def test_swapped(self):
+        self.check(SWAPPED, "ideal_lnta_swapped.spice")
+
+    def test_device_outside_the_groups(self):
+        """A cell at a path that no group lists shows up in share_other_pct alone."""
+        stand_in = self.variant("extra.spice", CASES / "ideal_lnta.spice", "xmref outp outn vss ideal_noise_cell units=13\n",
+                                "xmref outp outn vss ideal_noise_cell units=13\nxmextra outp outn vss ideal_noise_cell units=20\n")
+        found = self.run_deck("noise_shares.spice", stand_in)
+        _, shares = noise_answers(IDEAL, 27)
+        # powers in units of the source's
+        rest = 100 / shares["share_source_pct"]
+        cells = rest - 1 - shares["share_fixture_pct"] / shares["share_source_pct"]
+        extra = cells * 20 / sum(IDEAL["noise_units"])
+        self.assertAbsolute(found, "share_other_pct", 100 * extra / (rest + extra), 0.01)
+        self.assertAbsolute(found, "share_source_pct", 100 / (rest + extra), 0.01)
+
     def test_empty_group_fails(self):
         stand_in = self.variant("no_gm1.spice", CASES / "ideal_lnta.spice", "xm1p outp outn vss ideal_noise_cell units=1\n", "")
         with self.assertRaises(RuntimeError):
-            self.run_deck("noise.spice", stand_in)
+            self.run_deck("noise_shares.spice", stand_in)
 
     def test_missing_loads_fail(self):
-        deck = self.variant("noise.spice", BENCHES / "noise.spice", "onoise_n.xrldp.nr1^2", "onoise_n.xrld_moved.nr1^2")
+        deck = self.variant("noise_shares.spice", BENCHES / "noise_shares.spice", "onoise_n.xrldp.nr1^2", "onoise_n.xrld_moved.nr1^2")
         with self.assertRaises(RuntimeError):
             self.run_deck(deck, "ideal_lnta.spice")
 

@@ -47,7 +47,7 @@ rcmfb vcmfb vss 1meg noisy=0
 rsrv vsrv vss 1meg noisy=0
 
 * NOISE CELLS
-* one cell per group of the noise bench, at a path that the group lists, each with its own units
+* one cell per group of the noise_shares bench, at a path that the group lists, each with its own units
 xin outp outn vss ideal_in
 xfb outp outn vss ideal_fb
 xout outp outn vss ideal_out
@@ -56,7 +56,7 @@ xbias outp outn vss ideal_bias
 .ends
 
 * The open 1 kOhm resistor gives 4kTR, and the two sources turn it into 2*gain of differential
-* output current. It is a CMC resistor named like the one inside rppd, so the noise bench finds it.
+* output current. It is a CMC resistor named like the one inside rppd, so the noise_shares bench finds it.
 .subckt ideal_noise_cell outp outn vss units=1
 nr1 nz vss vss dt ideal_res w=1u l=1u
 gnp vss outp nz vss {ideal_noise*sqrt(ideal_noise_first + ideal_noise_step*(units - 1))}

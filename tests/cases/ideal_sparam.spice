@@ -1,4 +1,4 @@
-* Ideal stand-in for kitemirror, for the S-parameter bench's known-answer tests
+* Ideal stand-in for kitemirror, for the S-parameter and headroom benches' known-answer tests
 
 * ANSWERS
 * 75 ohm a side to a node 20 mV above vb1, Gm 40 mS, g at 0.8 of int, 200 ohm on each output

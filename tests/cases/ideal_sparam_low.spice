@@ -1,4 +1,4 @@
-* Ideal stand-in for kitemirror, for the S-parameter bench's known-answer tests
+* Ideal stand-in for kitemirror, for the S-parameter and headroom benches' known-answer tests
 
 * ANSWERS
 * 30 ohm a side to a node 30 mV below vb1, Gm 25 mS, g at 0.6 of int, 500 ohm on each output

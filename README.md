@@ -33,8 +33,9 @@ make test                    # what CI runs: the project's tests, then signoff r
 The project needs ngspice 45, Python 3 (standard library only), GNU make, the IHP SG13G2 kit
 (ihp-sg13g2 0.3.0) under `$PDK_ROOT`, and `signoff`, the sign-off command of this machine
 (`signoff help`). signoff judges every figure against the locked limits in
-signoff/kitemirror.limits.toml. Its last line is the verdict, and only SIGNOFF PASS is signed off.
-SIGNOFF OPEN means that every failure stands in signoff/pending, which CI prints.
+signoff/kitemirror.limits.toml and signoff/kitemirror_schematic.limits.toml. Its last line is the
+verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands in
+signoff/pending, which CI prints.
 
 ## Pins
 
@@ -65,6 +66,10 @@ signoff/kitemirror.toml; worst corner of tt, ss_hot, ss_cold and ff_cold, and wo
 samples at each corner where the row runs them. The specification asks for S11, Gm and NF on the
 extracted core, and the core is not drawn yet, so those rows are met on the schematic only.
 
+The rows headroom and noise_groups run in signoff/kitemirror_schematic.toml instead. Their benches
+read transistor parameters and per-device noise by instance path, which an extracted netlist
+renumbers, so that configuration stays on the schematic once the blocks have layout.
+
 | Row | Limit | tt | Worst | Status |
 |---|---|---|---|---|
 | Gm at 1 GHz from power-up (function_tt, function) | at least 30 mS | 48.5 mS | 40.2 mS, ss_hot | met |
@@ -81,7 +86,7 @@ extracted core, and the core is not drawn yet, so those rows are met on the sche
 | Stretch: high-range IIP3 | at least +6 dBm | -1.10 dBm | -1.97 dBm, ss_cold | missed |
 | Stretch: S11 to 3 GHz | at most -10 dB | -12.5 dB | -11.1 dB, ss_hot | met |
 
-The project's own rows, from the same run:
+The project's own rows, from the same runs:
 
 | Row | Limit | tt | Worst | Status |
 |---|---|---|---|---|
@@ -91,11 +96,12 @@ The project's own rows, from the same run:
 | Input servo phase margin, 30 samples (pm_servo) | at least 45 deg | 86.5 deg | 84.8 deg, ss_cold | met |
 | Supply current ripple on a 20 us power-up ramp (ramp_ripple) | at most 0.5 mA | 0.02 mA | 0.04 mA, ss_cold | met |
 | Outputs' common mode against vb1, 30 samples (vout_offset) | within 30 mV | -8.4 to 8.0 mV | -10.3 mV, ss_hot | met |
-| Least stack headroom that sparam prints (headroom) | at least 50 mV | 109 mV | 69 mV, ss_cold | met |
+| Least stack headroom that the headroom bench prints (headroom) | at least 50 mV | 109 mV | 69 mV, ss_cold | met |
+| Noise outside the device groups of noise_shares (noise_groups) | within 1 % | 0.00 % | 0.00 %, every corner | met |
 
 The common-mode boost loop never reaches 0 dB, and neither does the differential one, so
 pm_boost has no crossing to measure. The input servo crosses near 15 MHz. `make crossings` runs
-sparam, func, loop and ramp outside CI at the crossings that no signoff corner holds
+sparam, headroom, func, loop and ramp outside CI at the crossings that no signoff corner holds
 (doc/design_notes.rst).
 
 The parts not built yet stand in signoff/pending: the real-number SystemVerilog model and its
@@ -109,6 +115,7 @@ gm_out, so the specification's logic checks have nothing to judge.
 |---|---|
 | circuits/ | one subcircuit a block (gm_in, gm_fb, gm_out, cmfb, bias) and kitemirror.spice, which wires them |
 | benches/ | ngspice decks, the shared fixture and the post scripts that compute loop margins, IIP3 and power-up ripple |
-| signoff/ | the configuration, the locked limits and the list of open items (pending) |
+| benches/headroom.spice, benches/noise_shares.spice | the decks that read devices inside the macro: gm1's current and each stack device's headroom, and the noise share of each device group |
+| signoff/ | the configurations (kitemirror.toml, and kitemirror_schematic.toml for the two decks above), the locked limits and the list of open items (pending) |
 | doc/ | design, design review, design notes |
 | tests/ | tests of the benches' own arithmetic; tests/cases holds their inputs |
