@@ -1,7 +1,9 @@
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: sim test check signoff pending crossings clean
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+.PHONY: sim test check layout signoff pending crossings clean
 
 # MAIN JOB
 sim:
@@ -15,8 +17,17 @@ crossings:
 	benches/crossings.sh loop loop_margin.py
 	benches/crossings.sh ramp ripple.py
 
+# LAYOUT
+# Magic draws the macro and its blocks; finish.py marks the rppd bodies and cuts out each block.
+layout: build/layout/kitemirror.gds
+
+build/layout/kitemirror.gds: layout/kitemirror.tcl layout/finish.py
+	rm -rf build/layout && mkdir -p build
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/kitemirror.tcl > build/magic.log 2>&1 || { tail -5 build/magic.log; exit 1; }
+	python3 layout/finish.py $@
+
 # CI
-test: check signoff
+test: check layout signoff
 
 check:
 	python3 -m unittest discover -s tests -t . -v
