@@ -1,9 +1,10 @@
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
+CELLS := gm_in gm_fb gm_out cmfb bias
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: sim test check layout signoff pending crossings clean
+.PHONY: sim test check layout signoff pending crossings crossings-drawn clean
 
 # MAIN JOB
 sim:
@@ -19,12 +20,26 @@ crossings:
 
 # LAYOUT
 # Magic draws the macro and its blocks; finish.py marks the rppd bodies and cuts out each block.
+# The macro's LVS netlist is circuits/kitemirror.spice without its wire estimates, which are
+# not drawn objects. Each extracted netlist then has its fingers merged (layout/merge.py), and
+# the signoff configurations simulate those.
 layout: build/layout/kitemirror.gds
 
-build/layout/kitemirror.gds: layout/kitemirror.tcl layout/finish.py
+build/layout/kitemirror.gds: layout/kitemirror.tcl layout/finish.py layout/merge.py layout/extract.toml circuits/*.spice
 	rm -rf build/layout && mkdir -p build
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/kitemirror.tcl > build/magic.log 2>&1 || { tail -5 build/magic.log; exit 1; }
 	python3 layout/finish.py $@
+	sed -e '/cparasitic/d' -e 's|^\.include |.include ../../circuits/|' circuits/kitemirror.spice > build/layout/kitemirror.spice
+	rm -rf build/extracted build/merged && mkdir -p build/merged
+	signoff extract layout/extract.toml || echo "layout: a cell does not match its schematic; signoff's lvs will name it"
+	for cell in $(CELLS) kitemirror; do \
+		[ ! -s build/extracted/$$cell.spice ] || python3 layout/merge.py build/extracted/$$cell.spice build/merged/$$cell.spice || exit 1; \
+	done
+
+crossings-drawn: layout
+	DRAWN=1 benches/crossings.sh sparam
+	DRAWN=1 benches/crossings.sh ranges
+	DRAWN=1 benches/crossings.sh iip3_lo iip3.py
 
 # CI
 test: check layout signoff

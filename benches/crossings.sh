@@ -14,9 +14,22 @@ crossings=(
     "ff_cold_wcs ff wcs -40 1.32"
 )
 
+# DRAWN=1 simulates the blocks as extracted, with their fingers merged (make layout)
+netlist="$root/circuits/kitemirror.spice"
+runs="$root/build/crossings/$bench"
+if [ "${DRAWN:-0}" = 1 ]; then
+    runs="$root/build/crossings/drawn/$bench"
+    mkdir -p "$runs"
+    for block in gm_in gm_fb gm_out cmfb bias; do
+        [ -s "$root/build/merged/$block.spice" ] || { echo "build/merged/$block.spice is missing"; exit 1; }
+    done
+    sed -e "s#^\.include \(.*\)\.spice#.include $root/build/merged/\1.spice#" "$netlist" >"$runs/kitemirror.spice"
+    netlist="$runs/kitemirror.spice"
+fi
+
 for crossing in "${crossings[@]}"; do
     read -r name process passives temp vdd <<<"$crossing"
-    folder="$root/build/crossings/$bench/$name"
+    folder="$runs/$name"
     mkdir -p "$folder"
     cp "$kit/.spiceinit" "$folder/.spiceinit"
     echo "set num_threads=1" >>"$folder/.spiceinit"
@@ -27,7 +40,8 @@ for crossing in "${crossings[@]}"; do
         echo ".lib cornerCAP.lib cap_$passives"
         echo ".option reltol=1e-4 method=gear"
         echo ".temp $temp"
-        sed -e '1d' -e "s#^\.include \.\./#.include $root/#" -e "s#^\.include fixture.spice#.include $root/benches/fixture.spice#" \
+        sed -e '1d' -e "s#^\.include \.\./circuits/kitemirror.spice#.include $netlist#" -e "s#^\.include \.\./#.include $root/#" \
+            -e "s#^\.include fixture.spice#.include $root/benches/fixture.spice#" \
             -e "s#^\.param vdd=.*#.param vdd=$vdd#" "$root/benches/$bench.spice"
     } >"$folder/deck.sp"
     (cd "$folder" && PDK=ihp-sg13g2 SPICE_USERINIT_DIR="$folder" ngspice -b deck.sp >run.log 2>&1) || { echo "$name: ngspice failed, see $folder/run.log"; exit 1; }

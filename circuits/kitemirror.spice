@@ -19,16 +19,15 @@ xcmfb outp outn vb1 vcmfb vbt vdd vss cmfb
 xbias iref vb1 vg23 vbt vbp vdd vss bias
 
 * WIRE LOADS
-* inputs: 60 um of 2 um Metal2 from the pad ring to gm1, gm2 and Rb
-xwinp inp vss cparasitic c=20f
-xwinn inn vss cparasitic c=20f
-* int: gm1 drains to R_int, the common-mode load and Cc, about 40 um
-xwintp int_p vss cparasitic c=15f
-xwintn int_n vss cparasitic c=15f
-* g: Cc to the gm2 and gm3 gates across the common-centroid array, about 80 um
-xwgp g_p vss cparasitic c=25f
-xwgn g_n vss cparasitic c=25f
-* outputs: gm3 drains and loads of both branches to the output pins
-xwoutp outp vss cparasitic c=30f
-xwoutn outn vss cparasitic c=30f
+* The routes between the drawn blocks: each is its drawn length (layout/kitemirror.tcl writes
+* them to build/layout/routes.txt) at 0.073 fF/um, the mean that the extracted macro shows
+* on these eight routes beyond what its blocks' own extractions hold.
+xwinp inp vss cparasitic c=11.8f
+xwinn inn vss cparasitic c=11.5f
+xwintp int_p vss cparasitic c=11.8f
+xwintn int_n vss cparasitic c=11.6f
+xwgp g_p vss cparasitic c=19.0f
+xwgn g_n vss cparasitic c=18.8f
+xwoutp outp vss cparasitic c=34.4f
+xwoutn outn vss cparasitic c=34.2f
 .ends

@@ -28,6 +28,8 @@ set channel_margin 0.5     ;# rail or row to the nearest track
 set spine_pitch 0.6
 set rf_nets {inp inn int_p int_n g_p g_n outp outn}
 set rf_space 1.5           ;# RF tracks keep their coupling to neighbours low
+set pairs {{inp inn} {int_p int_n} {g_p g_n} {outp outn} {sp sn} {sap san} {sbp sbn} {lp ln}
+    {lap lan} {lbp lbn} {da db}}
 set block_margin 1.0
 set res_pad_offset 0.24    ;# rppd contact pad centre beyond l/2
 set res_exit 0.3           ;# top pad exit right of the body
@@ -366,6 +368,23 @@ proc draw_block {ports} {
             lappend tracks [list $net $ty [lindex [lsort -real $xs] 0] [lindex [lsort -real $xs] end]]
         }
 
+        # the two tracks of a matched pair span the same length
+        foreach pair $::pairs {
+            set ends {}
+            foreach track [lrange $tracks end-[expr {[llength $offsets] / 2 - 1}] end] {
+                if {[lindex $track 0] in $pair} {lappend ends [lindex $track 2] [lindex $track 3]}
+            }
+            if {[llength $ends] < 4} continue
+            set ends [lsort -real $ends]
+            set first [expr {[llength $tracks] - [llength $offsets] / 2}]
+            for {set i $first} {$i < [llength $tracks]} {incr i} {
+                set track [lindex $tracks $i]
+                if {[lindex $track 0] in $pair} {
+                    lset tracks $i [list [lindex $track 0] [lindex $track 1] [lindex $ends 0] [lindex $ends end]]
+                }
+            }
+        }
+
         # the next row starts above this one
         set top_of_row 0
         foreach item $row {
@@ -686,8 +705,9 @@ if {[catch {
     # MACRO
     # The blocks sit side by side, gm_fb between its two neighbours on int and g. Their pins
     # rise on Metal4 into a channel of Metal5 tracks above them, which also carries the
-    # macro's pins to its left edge.
+    # macro's pins to its edges: the outputs and iref to the right, beside cmfb and bias.
     set macro_pins {inp inn outp outn range_hi iref vdd vss}
+    set right_pins {outp outn iref}
     set block_gap 4.0
     set macro_channel 2.0
     set aliases {vsrv_ld vsrv}
@@ -706,32 +726,49 @@ if {[catch {
         set x [expr {$x + $width + $block_gap}]
         if {$top > $height} {set height $top}
     }
+    set macro_width $x
     set y [expr {$height + $macro_channel}]
     set last ""
+    set routes [open $out/routes.txt w]
+    puts $routes "# net  drawn length between the blocks, um (Metal4 risers and Metal5 track)"
     foreach net [lsort [dict keys $points]] {
         if {[llength [dict get $points $net]] < 2 && $net ni $macro_pins} continue
         if {$last ne ""} {set y [expr {$y + max([track_space $last], [track_space $net])}]}
         set width [track_width $net]
         set ty [snap [expr {$y + $width / 2.0}]]
         set xs {}
+        set length 0.0
         foreach point [dict get $points $net] {
             lassign $point px top
             vline m4 $px $top $ty
             cut via4 $px $ty
             lappend xs $px
+            set length [expr {$length + $ty - $top}]
+        }
+        foreach pair $pairs {
+            if {$net ni $pair} continue
+            foreach other $pair {
+                foreach point [dict get $points $other] {lappend xs [lindex $point 0]}
+            }
         }
         set xs [lsort -real $xs]
         set x1 [lindex $xs 0]
-        if {$net in $macro_pins} {set x1 0.15}
-        hline m5 $ty $x1 [lindex $xs end] $width
+        set x2 [lindex $xs end]
         if {$net in $macro_pins} {
-            box values 0 [expr {$ty - 0.1}] 0.2 [expr {$ty + 0.1}]
+            if {$net in $right_pins} {set x2 [expr {$macro_width - 0.15}]} else {set x1 0.15}
+        }
+        hline m5 $ty $x1 $x2 $width
+        puts $routes [format "%-10s %7.1f" $net [expr {$length + $x2 - $x1}]]
+        if {$net in $macro_pins} {
+            set edge [expr {$net in $right_pins ? $macro_width - 0.2 : 0}]
+            box values $edge [expr {$ty - 0.1}] [expr {$edge + 0.2}] [expr {$ty + 0.1}]
             label $net c m5
             port make
         }
         set y [expr {$y + $width}]
         set last $net
     }
+    close $routes
     gds write $out/kitemirror.gds
 } message]} {
     puts stderr "layout: $message"
