@@ -4,7 +4,7 @@ SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CELLS := gm_in gm_fb gm_out cmfb bias
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: sim test check layout signoff pending crossings crossings-drawn clean
+.PHONY: sim test check layout picture signoff pending crossings crossings-drawn clean
 
 # MAIN JOB
 sim:
@@ -17,6 +17,7 @@ crossings:
 	benches/crossings.sh func
 	benches/crossings.sh loop loop_margin.py
 	benches/crossings.sh ramp ripple.py
+	benches/crossings.sh iip3_lo iip3.py
 
 # LAYOUT
 # Magic draws the macro and its blocks; finish.py marks the rppd bodies and cuts out each block.
@@ -40,6 +41,10 @@ crossings-drawn: layout
 	DRAWN=1 benches/crossings.sh sparam
 	DRAWN=1 benches/crossings.sh ranges
 	DRAWN=1 benches/crossings.sh iip3_lo iip3.py
+
+# the layout picture of the datasheet and the design notes
+picture: layout
+	python3 layout/picture.py build/layout/kitemirror.gds doc/layout.png
 
 # CI
 test: check layout signoff

@@ -6,7 +6,8 @@ LNTA for Wideband Receivers" (IEEE TCAS-II, 2015, Section II). We derive the inp
 the noise factor, size from them, and compare the prediction with ngspice. Every small-signal
 value below is the kit's model at the typical corner, read from the operating point of the
 sparam bench (schematic, tt, 1.2 V, 27 C). Figures named by a bench come from
-``signoff sim signoff/kitemirror.toml BENCH --corner tt`` on the schematic.
+``signoff sim signoff/kitemirror.toml BENCH --corner tt --schematic`` unless they are marked as
+extracted; the layout section gives the extracted figures.
 
 Circuit
 -------
@@ -221,3 +222,140 @@ square, but low-range IIP3 at ss_cold, 0.7 dB from its row, allows about 8 % mor
 the input loads cost power in both halves. Together this leaves NF near 5.3 dB at ss_hot, so the
 nf row is out of reach within 24 mW at tt with the other rows held. A sizing with gm3 at 12 units
 a branch measured 5.60 dB at ss_hot and 24.09 mW at tt.
+
+Layout
+------
+
+.. figure:: layout.png
+
+   The drawn macro, 708 um by 168 um (layout/picture.py from build/layout/kitemirror.gds).
+
+layout/kitemirror.tcl draws the five blocks with the kit's Magic generators and assembles them
+into the macro. Every device sits in a row with its own guard ring, which is its bulk tie, and
+every row has a supply rail on Metal1 below it. Each terminal leaves its device on Metal3 and
+lands on a Metal2 track in the channel below the row. A net that spans channels, or is a port,
+joins its tracks through a Metal4 spine placed at the median of its pins, and the ports of each
+block rise on Metal4 into a channel of Metal5 tracks above the blocks. The blocks sit left to
+right as gm_in, gm_fb, gm_out, cmfb and bias, so that int and g join neighbours. The inputs,
+range_hi and the supplies leave at the left edge, and the outputs and iref at the right edge.
+
+- The input pair is one row of eight 14-finger units in the order ABBAABBA, and gm2 and both
+  gm3 branches are rows of eight units in the order ABBABAAB. Every array has a two-finger dummy
+  at each end, with gate, source and drain on vss.
+- M5, the gm2 tails and loads, and the gm3 tails are split in two and placed ABBA.
+- The two tracks of a matched pair span the same length in every channel, and the two routes of a
+  pair between blocks span the same length on Metal5 (within 3.5 um of riser).
+- RF nets (inp, inn, int, g and the outputs) keep 1.5 um from their neighbouring tracks. Packed
+  at minimum spacing in one channel, g_p and g_n had coupled by 108 fF.
+
+Magic extracts each finger as its own device. The kit's model divides the gate fringe
+capacitance by ng, so N one-finger devices carry N times the fringe of the drawn N-finger device.
+make layout therefore merges the fingers of each device (layout/merge.py) before signoff
+simulates the netlist. At tt the finger-by-finger netlist gave 43.0 mS of Gm against 45.9 mS merged,
+and it ran about ten times slower.
+
+The extracted wiring capacitance of the three RF nodes is far above the schematic's first
+estimates, which counted only the routes between blocks (20, 15 and 25 fF). Most of it sits
+inside the blocks. At int the gm1 fingers alone couple 48 fF to s1.
+
+.. list-table:: Wiring capacitance, extracted macro (signoff extract, capacitance only)
+   :header-rows: 1
+
+   * - Net
+     - Whole net
+     - Inside the blocks
+     - Routes between blocks
+     - Route length
+   * - inp / inn
+     - 160.5 / 147.9 fF
+     - 146.7 / 136.8 fF
+     - 13.8 / 11.1 fF
+     - 161 / 158 um
+   * - int_p / int_n
+     - 120.7 / 128.5 fF
+     - 110.1 / 115.6 fF
+     - 10.6 / 12.9 fF
+     - 162 / 158 um
+   * - g_p / g_n
+     - 147.4 / 130.8 fF
+     - 126.2 / 114.1 fF
+     - 21.2 / 16.7 fF
+     - 261 / 257 um
+   * - outp / outn
+     - 267.7 / 276.7 fF
+     - 234.7 / 242.9 fF
+     - 33.0 / 33.8 fF
+     - 471 / 468 um
+
+The routes between blocks come to 0.073 fF/um on average, and circuits/kitemirror.spice now
+estimates each of them as its drawn length (build/layout/routes.txt) at that figure, so the
+benches of signoff/kitemirror.toml, which simulate the extracted blocks, still see them.
+
+The table sets each row on the extracted blocks (signoff run signoff/kitemirror.toml) beside the
+schematic (the same run before the drawing), at tt and at the worst corner of tt, ss_hot, ss_cold
+and ff_cold. gm_drawn is the whole macro extracted, routes included (signoff run
+signoff/kitemirror_core.toml, tt, ss_hot and ff_cold).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Schematic, tt
+     - Schematic, worst
+     - Extracted, tt
+     - Extracted, worst
+   * - gm (mS)
+     - 48.5
+     - 40.2, ss_hot
+     - 45.9
+     - 38.1, ss_hot
+   * - gm_drawn, macro (mS)
+     -
+     -
+     - 45.5
+     - 37.8, ss_hot
+   * - gm_mismatch, 30 samples (mS)
+     - 47.1
+     - 39.6, ss_hot
+     - 44.2
+     - 37.3, ss_hot
+   * - function, from power-up (mS)
+     - 48.5
+     - 40.2, ss_hot
+     - 45.9
+     - 38.1, ss_hot
+   * - s11 (dB)
+     - -12.5
+     - -11.1, ss_hot
+     - -12.4
+     - -10.9, ss_hot
+   * - nf (dB)
+     - 5.10
+     - 5.81, ss_hot
+     - 5.15
+     - 5.86, ss_hot (pending)
+   * - pm_cmfb (deg)
+     - 77.2
+     - 70.7, ff_cold
+     - 69.8
+     - 61.7, ff_cold
+   * - range_step (dB)
+     - 5.61
+     - 5.48, ss_hot
+     - 5.72
+     - 5.60, ss_hot
+   * - iip3_low (dBm)
+     - -0.75
+     - -1.30, ss_cold
+     - -0.88
+     - -1.66, ss_cold
+   * - power (mW)
+     - 22.5
+     - tt only
+     - 22.5
+     - tt only
+
+Gm loses 5 % to the wiring at int and g, and pm_cmfb 9 degrees to the output nodes. iip3_low and
+range_step lie within 1 dB of their limits, so their benches were rerun on the extracted blocks at
+the three crossings that no corner holds (make crossings-drawn, design notes).
+

@@ -397,3 +397,101 @@ was cut from 0.15 to 0.1 V (R_s 480 ohm a unit, with the load gate's diode and t
 scaled alike). They now keep 69 mV at ss_hot, at a cost of 0.05 dB of NF there. Widening the loads
 1.5 times instead gained only 22 mV and cost 2 mS of Gm at tt through the output node. The
 outputs now sit within 10.3 mV of vb1 on every one of 30 samples at each corner (sparam).
+
+Block GDS lost the pSD over its resistors
+-----------------------------------------
+
+The first drawing wrote each block's GDS from Magic right after drawing it, and the macro's at
+the end. The blocks matched their schematics, but the macro extracted no rppd at all.
+
+Cause: Magic wrote an rppd cell differently the second time it was written in one session. The
+pSD over the body was missing, leaving only the ring, so the body was no longer a resistor.
+
+Fix: Magic writes the macro once, and layout/finish.py cuts each block's GDS out of it.
+
+Vias that were not there
+------------------------
+
+The first gm_out extracted with the sources of one whole load row open, although the vias were
+in Magic's database.
+
+Cause: a painted via square whose centre fell on half a grid step rounded to 0.195 um, and
+Magic's cut generation then found no room for a 0.19 um cut with its 5 nm border.
+
+Fix: every via is placed by its centre, snapped to the 5 nm grid before its edges are computed.
+
+Coupled tracks on the RF nets
+-----------------------------
+
+The first router ran every track of a channel to a spine zone at the right edge of its block, at
+minimum spacing and in alphabetical order. On the extracted blocks Gm fell from 48.5 to 30.5 mS
+at tt and NF rose to 6.2 dB (sparam and noise, tt).
+
+Cause: g_p beside g_n and inp beside inn over the whole width of the blocks coupled 108 and
+106 fF, which counts twice against a differential signal.
+
+Fix: each net's spine sits at the median of its pins on Metal4, so tracks only span their pins,
+and the RF nets keep 1.5 um from their neighbours. Gm came back to 43.1 mS on the finger-by-finger
+netlist and 45.9 mS merged.
+
+One device a finger
+-------------------
+
+With the blocks extracted, one func run at tt had not finished after 13 minutes (the merged netlist
+below takes 80 s), and Gm was 43.0 mS against 45.9 mS from the same layout simulated with
+merged fingers.
+
+Cause: Magic extracts every finger as a device (1374 in the macro), and the kit's MOS model divides
+the gate fringe capacitance by ng, so one-finger devices each carry a whole device's fringe. A gm3
+pair of 20 such fingers took 48 % more gate current at 1 GHz than the same pair as one device of
+20 fingers, in a two-device ngspice check.
+
+Fix: make layout merges the fingers of each device (layout/merge.py, with tests in
+tests/test_merge.py), and both configurations simulate the merged netlists through their
+``extracted`` key. signoff still matches them against the schematic.
+
+Wire estimates refused by LVS
+-----------------------------
+
+signoff refused the macro's LVS because circuits/kitemirror.spice holds the cparasitic route
+estimates, which it counts as ideal elements that can't be drawn.
+
+Fix: make layout writes the macro's LVS netlist as circuits/kitemirror.spice without those lines,
+and signoff/kitemirror_core.toml compares the layout with it. The estimates stay for the
+configurations that simulate the blocks apart.
+
+Crossings on the drawn blocks
+-----------------------------
+
+``make crossings-drawn`` reruns sparam, ranges and the low-range IIP3 bench on the extracted
+blocks at the same three crossings, because range_step and iip3_low lie within 1 dB of their
+limits there.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - S11
+     - Gm
+     - range_step
+     - iip3_low
+   * - ff, typical passives, 85 C, 1.08 V
+     - -10.8 dB
+     - 38.9 mS
+     - 5.54 dB
+     - -3.27 dBm (missed)
+   * - ss, low (bcs) passives, 85 C, 1.08 V
+     - -10.3 dB
+     - 38.3 mS
+     - 5.68 dB
+     - -0.60 dBm
+   * - ff, high (wcs) passives, -40 C, 1.32 V
+     - -15.2 dB
+     - 54.1 mS
+     - 5.74 dB
+     - -1.73 dBm
+
+The low-range IIP3 misses its row by 1.3 dB at ff with typical passives, 85 C and 1.08 V, a
+crossing that none of the four signoff corners holds (the worst corner, ss_cold, gives
+-1.66 dBm). The schematic misses there as well (-3.47 dBm, benches/crossings.sh iip3_lo
+iip3.py), so the drawing did not cause it; make crossings had never run this bench. The miss stands in signoff/pending and has not been worked on yet.

@@ -30,10 +30,13 @@ make sim                     # the main job: func and sparam at tt, with their f
 make test                    # what CI runs: the project's tests, then signoff run on each configuration
 ```
 
-The project needs ngspice 45, Python 3 (standard library only), GNU make, the IHP SG13G2 kit
-(ihp-sg13g2 0.3.0) under `$PDK_ROOT`, and `signoff`, the sign-off command of this machine
-(`signoff help`). signoff judges every figure against the locked limits in
-signoff/kitemirror.limits.toml and signoff/kitemirror_schematic.limits.toml. Its last line is the
+The project needs ngspice 45, Magic 8.3, Python 3 with the KLayout module (klayout, from PyPI
+where Python lacks it), GNU make, the IHP SG13G2 kit (ihp-sg13g2 0.3.0) under `$PDK_ROOT`, and
+`signoff`, the sign-off command of this machine (`signoff help`). `make layout` draws the macro
+in Magic and writes its GDS, the blocks' GDS and their extracted netlists under build/, and
+`make test` does so first. signoff judges every figure against the locked limits in
+signoff/kitemirror.limits.toml, signoff/kitemirror_core.limits.toml and
+signoff/kitemirror_schematic.limits.toml. Its last line is the
 verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands in
 signoff/pending, which CI prints.
 
@@ -47,7 +50,8 @@ signoff/pending, which CI prints.
 | iref | in | 100 uA sunk, about 0.4 V | bench reference current |
 | vdd, vss | supply | 1.2 V | one rail |
 
-The IP draws 18.7 mA at tt. Gm is the differential load current over the differential pad
+Every pin is a Metal5 label on the edge of the macro (708 um by 168 um): inp, inn, range_hi, vdd
+and vss on the left, outp, outn and iref on the right. The IP draws 18.7 mA at tt. Gm is the differential load current over the differential pad
 voltage; S11 is taken at the source side of the bond wires against 100 ohm.
 
 ## Operating conditions
@@ -61,53 +65,60 @@ voltage; S11 is taken at the source side of the bond wires against 100 ohm.
 
 ## Results
 
-Every figure is from the schematic (ngspice, the kit's models), from `signoff run` on
-signoff/kitemirror.toml; worst corner of tt, ss_hot, ss_cold and ff_cold, and worst of 30 mismatch
-samples at each corner where the row runs them. The specification asks for S11, Gm and NF on the
-extracted core, and the core is not drawn yet, so those rows are met on the schematic only.
+The core is drawn in Magic (layout/kitemirror.tcl, doc/layout.png) and signed off in three
+configurations, each run whole in CI:
 
-The rows headroom and noise_groups run in signoff/kitemirror_schematic.toml instead. Their benches
-read transistor parameters and per-device noise by instance path, which an extracted netlist
-renumbers, so that configuration stays on the schematic once the blocks have layout.
+| Configuration | Netlist | Rows |
+|---|---|---|
+| signoff/kitemirror.toml | the five blocks extracted (capacitance only, fingers merged), joined by circuits/kitemirror.spice with its route estimates | every row of the specification but gm_drawn, and the project rows below but headroom and noise_groups |
+| signoff/kitemirror_core.toml | the whole macro extracted, routes included | DRC (the kit's KLayout deck), LVS and gm_drawn, at tt, ss_hot and ff_cold |
+| signoff/kitemirror_schematic.toml | the schematic | headroom and noise_groups, whose benches read transistor parameters and per-device noise by instance path, which an extracted netlist renumbers |
 
-| Row | Limit | tt | Worst | Status |
-|---|---|---|---|---|
-| Gm at 1 GHz from power-up (function_tt, function) | at least 30 mS | 48.5 mS | 40.2 mS, ss_hot | met |
-| Supply power, tt | at most 24 mW | 22.5 mW | tt only | met |
-| S11, 0.4 to 2.5 GHz | at most -7 dB | -12.5 dB | -11.1 dB, ss_hot | met on the schematic |
-| Gm at 1 GHz | at least 30 mS | 48.5 mS | 40.2 mS, ss_hot | met on the schematic |
-| Gm at 1 GHz, 30 mismatch samples at every corner | at least 30 mS | 47.1 mS worst sample | 39.6 mS, ss_hot sample | met on the schematic |
-| Noise figure at 1 GHz | at most 5 dB | 5.10 dB | 5.81 dB, ss_hot | missed, pending |
-| Phase margin, gm-boost loop | at least 45 deg | 180 deg (no 0 dB crossing) | 180 deg | met |
-| Phase margin, CMFB loop | at least 45 deg | 77.2 deg | 70.7 deg, ff_cold | met |
-| Low-range Gm step | 5 to 7 dB | 5.61 dB | 5.48 dB, ss_hot | met |
-| Low-range IIP3, -25 dBm at 2.0 and 2.5 GHz | at least -2 dBm | -0.75 dBm | -1.30 dBm, ss_cold | met |
-| Model against transistors | at most 1 dB | | | pending, the model is not built |
-| Stretch: high-range IIP3 | at least +6 dBm | -1.10 dBm | -1.97 dBm, ss_cold | missed |
-| Stretch: S11 to 3 GHz | at most -10 dB | -12.5 dB | -11.1 dB, ss_hot | met |
+The tables give the worst corner of tt, ss_hot, ss_cold and ff_cold, and the worst of 30 mismatch
+samples at each corner where the row runs them, from `signoff run` on each configuration.
+doc/design.rst sets each extracted figure beside the schematic's.
 
-The project's own rows, from the same runs:
+| Row | Limit | tt | Worst | Netlist | Status |
+|---|---|---|---|---|---|
+| Gm at 1 GHz from power-up (function_tt, function) | at least 30 mS | 45.9 mS | 38.1 mS, ss_hot | blocks extracted | met |
+| Supply power, tt | at most 24 mW | 22.5 mW | tt only | blocks extracted | met |
+| S11, 0.4 to 2.5 GHz | at most -7 dB | -12.4 dB | -10.9 dB, ss_hot | blocks extracted | met |
+| Gm at 1 GHz | at least 30 mS | 45.9 mS | 38.1 mS, ss_hot | blocks extracted | met |
+| Gm at 1 GHz of the whole macro (gm_drawn) | at least 30 mS | 45.5 mS | 37.8 mS, ss_hot | macro extracted | met |
+| Gm at 1 GHz, 30 mismatch samples at every corner | at least 30 mS | 44.2 mS worst sample | 37.3 mS, ss_hot sample | blocks extracted | met |
+| Noise figure at 1 GHz | at most 5 dB | 5.15 dB | 5.86 dB, ss_hot | blocks extracted | missed, pending |
+| Phase margin, gm-boost loop | at least 45 deg | 180 deg (no 0 dB crossing) | 180 deg | blocks extracted | met |
+| Phase margin, CMFB loop | at least 45 deg | 69.8 deg | 61.7 deg, ff_cold | blocks extracted | met |
+| Low-range Gm step | 5 to 7 dB | 5.72 dB | 5.60 dB, ss_hot | blocks extracted | met |
+| Low-range IIP3, -25 dBm at 2.0 and 2.5 GHz | at least -2 dBm | -0.88 dBm | -1.66 dBm, ss_cold | blocks extracted | met |
+| Model against transistors | at most 1 dB | | | | pending, the model is not built |
+| Stretch: high-range IIP3 | at least +6 dBm | -1.23 dBm | -2.25 dBm, ss_cold | blocks extracted | missed |
+| Stretch: S11 to 3 GHz | at most -10 dB | -12.4 dB | -10.9 dB, ss_hot | blocks extracted | met |
 
-| Row | Limit | tt | Worst | Status |
-|---|---|---|---|---|
-| Gm from power-up, 8 mismatch samples at ss_cold (startup_mismatch) | at least 30 mS | | 49.7 mS | met |
-| Common-mode boost loop peak, 30 samples (cm_loop_peak) | at most -6 dB | -11.9 dB | -9.1 dB, ss_cold | met |
-| CMFB loop gain at 1 MHz, both ranges, 30 samples (cmfb_gain_1m) | at least 20 dB | 31.7 dB | 26.2 dB, ss_hot | met |
-| Input servo phase margin, 30 samples (pm_servo) | at least 45 deg | 86.5 deg | 84.8 deg, ss_cold | met |
-| Supply current ripple on a 20 us power-up ramp (ramp_ripple) | at most 0.5 mA | 0.02 mA | 0.04 mA, ss_cold | met |
-| Outputs' common mode against vb1, 30 samples (vout_offset) | within 30 mV | -8.4 to 8.0 mV | -10.3 mV, ss_hot | met |
-| Least stack headroom that the headroom bench prints (headroom) | at least 50 mV | 109 mV | 69 mV, ss_cold | met |
-| Noise outside the device groups of noise_shares (noise_groups) | within 1 % | 0.00 % | 0.00 %, every corner | met |
+The project's own rows:
+
+| Row | Limit | tt | Worst | Netlist | Status |
+|---|---|---|---|---|---|
+| Gm from power-up, 8 mismatch samples at ss_cold (startup_mismatch) | at least 30 mS | | 47.1 mS | blocks extracted | met |
+| Common-mode boost loop peak, 30 samples (cm_loop_peak) | at most -6 dB | -12.1 dB | -9.2 dB, ss_cold | blocks extracted | met |
+| CMFB loop gain at 1 MHz, both ranges, 30 samples (cmfb_gain_1m) | at least 20 dB | 33.2 dB | 27.3 dB, ss_hot | blocks extracted | met |
+| Input servo phase margin, 30 samples (pm_servo) | at least 45 deg | 86.1 deg | 84.2 deg, ss_cold | blocks extracted | met |
+| Supply current ripple on a 20 us power-up ramp (ramp_ripple) | at most 0.5 mA | 0.02 mA | 0.05 mA, ss_cold | blocks extracted | met |
+| Outputs' common mode against vb1, 30 samples (vout_offset) | within 30 mV | -7.7 to 13.3 mV | 13.5 mV, ff_cold | blocks extracted | met |
+| Least stack headroom that the headroom bench prints (headroom) | at least 50 mV | 109 mV | 69 mV, ss_cold | schematic | met |
+| Noise outside the device groups of noise_shares (noise_groups) | within 1 % | 0.00 % | 0.00 %, every corner | schematic | met |
 
 The common-mode boost loop never reaches 0 dB, and neither does the differential one, so
 pm_boost has no crossing to measure. The input servo crosses near 15 MHz. `make crossings` runs
-sparam, headroom, func, loop and ramp outside CI at the crossings that no signoff corner holds
-(doc/design_notes.rst).
+the benches on the schematic outside CI at the crossings that no signoff corner holds, and
+`make crossings-drawn` runs sparam, ranges and the low-range IIP3 bench there on the extracted
+blocks. The low-range IIP3 misses its limit at one of them (ff, typical passives, 85 C, 1.08 V:
+-3.27 dBm extracted, -3.47 dBm schematic); it stands in signoff/pending.
 
 The parts not built yet stand in signoff/pending: the real-number SystemVerilog model and its
-bench, the layout of the core and its analog configuration, and the planted faults that need
-them. The IP has no synthesised logic: range_hi is a static pin decoded by one inverter in
-gm_out, so the specification's logic checks have nothing to judge.
+bench, and the planted circuit fault that needs it. The IP has no synthesised logic: range_hi is
+a static pin decoded by one inverter in gm_out, so the specification's logic checks have nothing
+to judge.
 
 ## Files
 
@@ -116,6 +127,7 @@ gm_out, so the specification's logic checks have nothing to judge.
 | circuits/ | one subcircuit a block (gm_in, gm_fb, gm_out, cmfb, bias) and kitemirror.spice, which wires them |
 | benches/ | ngspice decks, the shared fixture and the post scripts that compute loop margins, IIP3 and power-up ripple |
 | benches/headroom.spice, benches/noise_shares.spice | the decks that read devices inside the macro: gm1's current and each stack device's headroom, and the noise share of each device group |
-| signoff/ | the configurations (kitemirror.toml, and kitemirror_schematic.toml for the two decks above), the locked limits and the list of open items (pending) |
-| doc/ | design, design review, design notes |
-| tests/ | tests of the benches' own arithmetic; tests/cases holds their inputs |
+| layout/ | kitemirror.tcl, the Magic script that draws the blocks and the macro; finish.py (EXTBlock, block GDS), merge.py (fingers merged), extract.toml (for `signoff extract`) and picture.py (doc/layout.png) |
+| signoff/ | the three configurations, the locked limits and the list of open items (pending) |
+| doc/ | design (with the layout), design review, design notes, layout.png |
+| tests/ | tests of the benches' and merge.py's own arithmetic; tests/cases holds their inputs, tests/faults the planted faults |
