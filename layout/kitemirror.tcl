@@ -5,6 +5,8 @@
 # RULES AND PITCHES
 set grid 0.005
 set cut 0.2                ;# painted via square, one 0.19 cut
+set end 0.15               ;# line end beyond its last via centre
+set landing 0.4            ;# square on each middle layer of a via stack
 set line 0.28              ;# signal strap, exit and spine width
 set line_space 0.26
 set pitch [expr {$line + $line_space}]
@@ -16,6 +18,8 @@ set strap_inset 0.30       ;# lowest strap centre above the column's lower end
 set bar_offset 0.22        ;# gate bar centre beyond the finger end
 set bar_height 0.29
 set gate_exit 0.55         ;# gate exit left of the first column
+set strap_min 0.45         ;# a one-via strap is stretched by this for Metal2's area
+set bar_patch 0.3          ;# half width of the patch on a single finger's upper gate bar
 set ring_inset 0.38        ;# guard ring M1 inside Magic's cell box
 set ring_width 0.16
 set gap_n 0.0              ;# Magic's box of an NMOS or rppd holds 0.28 of margin
@@ -26,6 +30,10 @@ set rail_gap 0.3           ;# the wide rail keeps 0.22 from the gate bars throug
 set neck 0.2
 set channel_margin 0.5     ;# rail or row to the nearest track
 set spine_pitch 0.6
+set spine_min_x 0.5        ;# a spine keeps inside the block's left edge
+set pin_length 2.0         ;# spine of a port that no device uses
+set rail_tab 0.3           ;# half height of a rail's stretch to its spine
+set neck_overlap 0.1
 set rf_nets {inp inn int_p int_n g_p g_n outp outn}
 set rf_space 1.5           ;# RF tracks keep their coupling to neighbours low
 set pairs {{inp inn} {int_p int_n} {g_p g_n} {outp outn} {sp sn} {sap san} {sbp sbn} {lp ln}
@@ -33,11 +41,19 @@ set pairs {{inp inn} {int_p int_n} {g_p g_n} {outp outn} {sp sn} {sap san} {sbp 
 set block_margin 1.0
 set res_pad_offset 0.24    ;# rppd contact pad centre beyond l/2
 set res_exit 0.3           ;# top pad exit right of the body
+set res_pad 0.18           ;# half width of the generator's Metal2 pad on a 0.5 um rppd
+set res_pad_low 0.185      ;# the lower pad's lower edge below its centre
+set res_pad_stretch 0.4    ;# the lower pad is stretched up to this for Metal2's area
 set cap_margin 0.6         ;# Metal5 plate beyond the MIM
 set cap_stub 1.2           ;# bottom-plate stub below the plate
+set cap_stub_width 1.0
+set cap_via_rise 0.3       ;# via stack above the stub's lower end
+set cap_overlap 0.1        ;# stub into the plate
 set cap_top_stub 1.64      ;# TopMetal1 stub width
 set cap_top_drop 3.4       ;# TopMetal1 stub below the plate
 set cap_island 1.0         ;# Metal5 island under TopVia1
+set top_enclosure 0.3      ;# TopMetal1 stub beyond the island, for TopVia1's enclosure
+set cap_top_overlap 1.0    ;# TopMetal1 stub into the top plate
 set top_pad 0.62           ;# painted TopVia1 square
 
 # PRIMITIVES
@@ -65,7 +81,7 @@ proc hline {layer y x1 x2 {width 0}} {
     if {$width == 0} {set width $line}
     set h [expr {$width / 2.0}]
     if {$x2 < $x1} {lassign [list $x2 $x1] x1 x2}
-    rect $layer [expr {$x1 - 0.15}] [expr {$y - $h}] [expr {$x2 + 0.15}] [expr {$y + $h}]
+    rect $layer [expr {$x1 - $::end}] [expr {$y - $h}] [expr {$x2 + $::end}] [expr {$y + $h}]
 }
 
 proc vline {layer x y1 y2 {width 0}} {
@@ -73,7 +89,7 @@ proc vline {layer x y1 y2 {width 0}} {
     if {$width == 0} {set width $line}
     set h [expr {$width / 2.0}]
     if {$y2 < $y1} {lassign [list $y2 $y1] y1 y2}
-    rect $layer [expr {$x - $h}] [expr {$y1 - 0.15}] [expr {$x + $h}] [expr {$y2 + 0.15}]
+    rect $layer [expr {$x - $h}] [expr {$y1 - $::end}] [expr {$x + $h}] [expr {$y2 + $::end}]
 }
 
 # Metal2 to Metal3 and Metal3 to Metal4, each cut with its own landing
@@ -85,7 +101,7 @@ proc stack {x y from to} {
     set j [lsearch $layers $to]
     for {set k $i} {$k < $j} {incr k} {
         cut [lindex $cuts $k] $x $y
-        if {$k > $i} {cut [lindex $layers $k] $x $y 0.4}
+        if {$k > $i} {cut [lindex $layers $k] $x $y $::landing}
     }
 }
 
@@ -143,7 +159,9 @@ proc end_row {} {
 proc place {item x base} {
     global ring_inset ring_width finger_extra column_inset strap_inset \
         bar_offset bar_height gate_exit pitch line res_pad_offset res_exit cap_margin \
-        cap_stub cap_top_stub cap_top_drop cap_island top_pad
+        cap_stub cap_top_stub cap_top_drop cap_island top_pad end strap_min bar_patch res_pad \
+        res_pad_low res_pad_stretch cap_stub_width cap_via_rise cap_overlap top_enclosure \
+        cap_top_overlap
     lassign $item kind name nets cell type finger length fingers
     if {$kind eq "space"} {return [lindex $item 1]}
     lassign [cell_size $cell] width height
@@ -174,9 +192,8 @@ proc place {item x base} {
                 lappend xd $xc
             }
         }
-        set short 0.45
-        hline m2 $ys [expr {min([lindex $xs 0], [lindex $xs end] - $short)}] [lindex $xs end]
-        hline m2 $yd [lindex $xd 0] [expr {max([lindex $xd end], [lindex $xd 0] + $short)}]
+        hline m2 $ys [expr {min([lindex $xs 0], [lindex $xs end] - $strap_min)}] [lindex $xs end]
+        hline m2 $yd [lindex $xd 0] [expr {max([lindex $xd end], [lindex $xd 0] + $strap_min)}]
         cut via2 [lindex $xs 0] $ys
         cut via2 [lindex $xd 0] $yd
         lappend pins [list $source [lindex $xs 0] $ys]
@@ -184,23 +201,23 @@ proc place {item x base} {
 
         # gate, from the lower bar through a stub left of the first column
         set xg [expr {$x0 - $gate_exit}]
-        rect m2 [expr {$xg - 0.15}] [expr {$ybar - $bar_height / 2.0}] [expr {$x0 + $p / 2.0}] [expr {$ybar + $bar_height / 2.0}]
+        rect m2 [expr {$xg - $end}] [expr {$ybar - $bar_height / 2.0}] [expr {$x0 + $p / 2.0}] [expr {$ybar + $bar_height / 2.0}]
         cut via2 $xg $ybar
         lappend pins [list $gate $xg $ybar]
 
         # the upper bar of a single finger is too small alone
         if {$fingers == 1} {
             set ytop [expr {$cy + $finger / 2.0 + $bar_offset}]
-            rect m2 [expr {$cx - 0.3}] [expr {$ytop - $bar_height / 2.0}] [expr {$cx + 0.3}] [expr {$ytop + $bar_height / 2.0}]
+            rect m2 [expr {$cx - $bar_patch}] [expr {$ytop - $bar_height / 2.0}] [expr {$cx + $bar_patch}] [expr {$ytop + $bar_height / 2.0}]
         }
     } elseif {$kind eq "res"} {
         lassign $nets a b
         set ypad [expr {$length / 2.0 + $res_pad_offset}]
         set xt [expr {$cx + $finger / 2.0 + $res_exit}]
-        rect m2 $cx [expr {$cy + $ypad - 0.15}] [expr {$xt + 0.15}] [expr {$cy + $ypad + 0.15}]
+        rect m2 $cx [expr {$cy + $ypad - $end}] [expr {$xt + $end}] [expr {$cy + $ypad + $end}]
         cut via2 $xt [expr {$cy + $ypad}]
         cut via2 $cx [expr {$cy - $ypad}]
-        rect m2 [expr {$cx - 0.18}] [expr {$cy - $ypad - 0.185}] [expr {$cx + 0.18}] [expr {$cy - $ypad + 0.4}]
+        rect m2 [expr {$cx - $res_pad}] [expr {$cy - $ypad - $res_pad_low}] [expr {$cx + $res_pad}] [expr {$cy - $ypad + $res_pad_stretch}]
         lappend pins [list $a $xt [expr {$cy + $ypad}]]
         lappend pins [list $b $cx [expr {$cy - $ypad}]]
     } else {
@@ -208,17 +225,17 @@ proc place {item x base} {
         lassign $nets top bottom
         set left [expr {$cx - $width / 2.0}]
         set right [expr {$cx + $width / 2.0}]
-        set xb [expr {$left + 0.5}]
-        set yb [expr {$base - $cap_stub + 0.3}]
-        rect m5 $left [expr {$base - $cap_stub}] [expr {$left + 1.0}] [expr {$base + 0.1}]
+        set xb [expr {$left + $cap_stub_width / 2.0}]
+        set yb [expr {$base - $cap_stub + $cap_via_rise}]
+        rect m5 $left [expr {$base - $cap_stub}] [expr {$left + $cap_stub_width}] [expr {$base + $cap_overlap}]
         stack $xb $yb m3 m5
         lappend pins [list $bottom $xb $yb]
 
         # top plate: TopMetal1 stub past the lower plate edge, TopVia1 to a Metal5 island
         set xt [expr {$right - $cap_margin - $cap_top_stub / 2.0}]
         set yt [expr {$base - $cap_top_drop + $cap_island / 2.0}]
-        rect m6 [expr {$xt - $cap_top_stub / 2.0}] [expr {$yt - $cap_island / 2.0 - 0.3}] \
-            [expr {$xt + $cap_top_stub / 2.0}] [expr {$base + $cap_margin + 1.0}]
+        rect m6 [expr {$xt - $cap_top_stub / 2.0}] [expr {$yt - $cap_island / 2.0 - $top_enclosure}] \
+            [expr {$xt + $cap_top_stub / 2.0}] [expr {$base + $cap_margin + $cap_top_overlap}]
         rect m5 [expr {$xt - $cap_island / 2.0}] [expr {$yt - $cap_island / 2.0}] \
             [expr {$xt + $cap_island / 2.0}] [expr {$yt + $cap_island / 2.0}]
         cut via5 $xt $yt $top_pad
@@ -269,7 +286,7 @@ proc spine_x {want y1 y2 landings} {
     for {set i 0} {$i < 2000} {incr i} {
         set step [expr {($i + 1) / 2 * ($i % 2 ? 1 : -1)}]
         set x [snap [expr {$want + $step * $spine_pitch / 2.0}]]
-        if {$x < 0.5} continue
+        if {$x < $::spine_min_x} continue
         if {![clear_of $::m4 $x $y1 $y2 $spine_pitch]} continue
         set free 1
         foreach y $landings {
@@ -346,7 +363,7 @@ proc draw_block {ports} {
             set rail_y [snap [expr {$top - $rail_height / 2.0}]]
             rect m1 $block_margin [expr {$top - $rail_height}] $row_right $top
             foreach neck_x $::necks {
-                rect m1 [expr {$neck_x - $neck / 2.0}] [expr {$top - 0.1}] [expr {$neck_x + $neck / 2.0}] [expr {$ring + 0.1}]
+                rect m1 [expr {$neck_x - $neck / 2.0}] [expr {$top - $::neck_overlap}] [expr {$neck_x + $neck / 2.0}] [expr {$ring + $::neck_overlap}]
             }
             lappend rails [list [lindex $rail 0] $rail_y $block_margin $row_right]
             dict lappend pins_of [lindex $rail 0] [expr {($block_margin + $row_right) / 2.0}]
@@ -425,9 +442,10 @@ proc draw_block {ports} {
     # a port that no device uses still gets its pin
     foreach net $ports {
         if {$net ni $spines} {
-            set sx [spine_x [expr {$right + 1.0}] [expr {$top - 2.0}] $top {}]
-            dict set spine_of $net [list $sx [expr {$top - 2.0}] $top]
-            lappend ::m4 [list $sx [expr {$top - 2.0}] $top]
+            set y1 [expr {$top - $::pin_length}]
+            set sx [spine_x [expr {$right + $::spine_pitch}] $y1 $top {}]
+            dict set spine_of $net [list $sx $y1 $top]
+            lappend ::m4 [list $sx $y1 $top]
             lappend spines $net
         }
     }
@@ -446,11 +464,12 @@ proc draw_block {ports} {
     foreach rail $rails {
         lassign $rail net ry x1 x2
         set sx [lindex [dict get $spine_of $net] 0]
-        if {$sx > $x2 - 0.3} {
-            rect m1 $x2 [expr {$ry - 0.3}] [expr {$sx + 0.3}] [expr {$ry + 0.3}]
+        set tab $::rail_tab
+        if {$sx > $x2 - $tab} {
+            rect m1 $x2 [expr {$ry - $tab}] [expr {$sx + $tab}] [expr {$ry + $tab}]
         }
-        if {$sx < $x1 + 0.3} {
-            rect m1 [expr {$sx - 0.3}] [expr {$ry - 0.3}] $x1 [expr {$ry + 0.3}]
+        if {$sx < $x1 + $tab} {
+            rect m1 [expr {$sx - $tab}] [expr {$ry - $tab}] $x1 [expr {$ry + $tab}]
         }
         stack $sx $ry m1 m4
     }
