@@ -113,9 +113,11 @@ Second reading
    * - 3
      - Only one row judged on the extracted layout
      - serious
-     - Not built yet. The analog configuration is to hold s11, gm, gm_mismatch and nf at all four
-       corners on the extracted core
-     - signoff/pending (analog_config)
+     - Fixed. signoff/kitemirror.toml runs s11, gm, gm_mismatch, nf and every other row at all
+       four corners on the extracted blocks, and signoff/kitemirror_core.toml runs DRC, LVS and
+       gm_drawn on the whole macro extracted
+     - gm 38.1 mS, gm_mismatch 37.3 mS, s11 -10.9 dB (ss_hot, blocks extracted); gm_drawn
+       37.8 mS (ss_hot, macro extracted)
    * - 4
      - Noise budget omits the split tails
      - moderate
