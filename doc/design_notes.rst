@@ -398,6 +398,22 @@ scaled alike). They now keep 69 mV at ss_hot, at a cost of 0.05 dB of NF there. 
 1.5 times instead gained only 22 mV and cost 2 mS of Gm at tt through the output node. The
 outputs now sit within 10.3 mV of vb1 on every one of 30 samples at each corner (sparam).
 
+DRC on the first drawn block
+----------------------------
+
+The first bias block gave 47 errors in the kit's KLayout deck (M1.b, M1.e, M2.b, M2.d).
+
+Cause: Magic's box of an NMOS or rppd cell holds 0.28 um more than its GDS layers, so the supply
+rail missed the guard rings by 0.12 um. Once it reached them, the 0.6 um rail merged with each
+ring into wide metal 0.185 um from the lower gate bar, under the 0.22 um that wide Metal1 needs.
+The gate stub ended short of the generator's taller gate pads, leaving a 0.155 um Metal2 gap, and
+the lone pads of a single finger's upper gate bar and of an rppd's lower contact were under
+Metal2's area.
+
+Fix: the ring inset is taken from Magic's box (0.38 um for every cell), the rail sits 0.3 um below
+the rings and reaches each through a 0.2 um neck, the gate stub ends on the first gate, and the
+small pads are stretched. Every block and the macro then passed with no error.
+
 Block GDS lost the pSD over its resistors
 -----------------------------------------
 
