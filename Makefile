@@ -4,7 +4,7 @@ SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CELLS := gm_in gm_fb gm_out cmfb bias
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: sim test check layout picture signoff pending crossings crossings-drawn clean
+.PHONY: sim test check layout picture signoff pending crossings crossings-drawn records-source clean
 
 # MAIN JOB
 sim:
@@ -18,6 +18,16 @@ crossings:
 	benches/crossings.sh loop loop_margin.py
 	benches/crossings.sh ramp ripple.py
 	benches/crossings.sh iip3_lo iip3.py
+
+# The loop and func benches on the extracted blocks with the source open, shorted and at its own
+# 50 ohm a side. signoff sim exits non-zero when a row misses, which these cases may, so its log is
+# judged by records_source.py, which fails on every figure that a run did not print.
+records-source:
+	mkdir -p build/records
+	signoff sim signoff/kitemirror.toml loop func --corner tt,ss_hot,ss_cold,ff_cold --samples 0 -j 2 \
+		--at rsource=1e9,1e-3,50 --out build/records/source >build/records/source.log 2>&1 \
+		|| echo "records-source: signoff sim exited non-zero, see build/records/source.log"
+	python3 benches/records_source.py build/records/source.log build/records/source.csv
 
 # LAYOUT
 # Magic draws the macro and its blocks; finish.py marks the rppd bodies and cuts out each block.

@@ -1,8 +1,10 @@
 * SOURCE
 * 100 ohm differential, floating in common mode; the deck drives ep against en and places the
 * macro as xdut between the pads, the outputs, range_hi, iref and vdd
-rsp ep srcp 50
-rsn en srcn 50
+* rsource is one side's share; records set it to 1e9 (open) and 1e-3 (shorted) with --at
+.param rsource=50
+rsp ep srcp {rsource}
+rsn en srcn {rsource}
 
 * BOND WIRES
 lbwp srcp bwp 1.6n

@@ -7,7 +7,7 @@ xdut padp padn outp outn range_hi iref vdd 0 kitemirror
 * The bias is up within 300 ns of the ramps and the input servo and both common-mode loops have
 * settled by 700 ns at every corner (ss, -40 C, 1.08 V is the slowest), so the tone starts at 800 ns.
 .param t_ramp=50n t_tone=800n t_wait=10n cycles=20 f_tone=1g p_dbm=-40
-.csparam t_tone={t_tone} t_settled={t_tone - 20n} t_start={t_tone + t_wait} t_stop={t_tone + t_wait + cycles/f_tone} f_tone={f_tone}
+.csparam t_tone={t_tone} t_settled={t_tone - 20n} t_quiet={t_tone - 100n} t_start={t_tone + t_wait} t_stop={t_tone + t_wait + cycles/f_tone} f_tone={f_tone}
 .param amp={sqrt(8*100*pow(10, (p_dbm - 30)/10))}
 
 * POWER-UP
@@ -52,5 +52,15 @@ let vout_cm = ((v(outp) + v(outn))/2 - v(xdut.xcore.vb1))*1e3
 let vin_cm = ((v(padp) + v(padn))/2 - v(xdut.xcore.vb1))*1e3
 meas tran vout_cm_mv avg vout_cm from=$&t_start to=$&t_stop
 meas tran vin_cm_mv avg vin_cm from=$&t_start to=$&t_stop
+
+* QUIET BEFORE THE TONE
+* Peak to peak over the last 100 ns before the tone, where the macro has settled and nothing
+* drives it, so any swing there is its own.
+let iout_ua = iout*1e6
+let out_cm_mv = (v(outp) + v(outn))*500
+let pad_cm_mv = (v(padp) + v(padn))*500
+meas tran iout_pp_ua pp iout_ua from=$&t_quiet to=$&t_tone
+meas tran vout_cm_pp_mv pp out_cm_mv from=$&t_quiet to=$&t_tone
+meas tran vin_cm_pp_mv pp pad_cm_mv from=$&t_quiet to=$&t_tone
 .endc
 .end

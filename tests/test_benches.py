@@ -186,6 +186,16 @@ class NoiseSharesBench(BenchCase):
             self.run_deck(deck, "ideal_lnta.spice")
 
 
+# RINGING
+# a tone of a few periods in func's 100 ns quiet window, added to the ideal stand-in
+RING = "*sin(2*pi*37e6*time)"
+GM_LINES = ["bgp vss outp i = 0.5*(v(high) > 0.5 ? {ideal_gm_hi} : {ideal_gm_lo})*v(inp, inn)",
+            "bgn outn vss i = 0.5*(v(high) > 0.5 ? {ideal_gm_hi} : {ideal_gm_lo})*v(inp, inn)"]
+VIN_LINE = "bvin vin_dc vss v = v(high) > 0.5 ? {ideal_vin_hi} : {ideal_vin_lo}"
+LOAD_OHM = 50
+LOAD_FARAD = 10e-12
+
+
 class FuncBench(BenchCase):
 
     def check(self, case, stand_in):
@@ -194,6 +204,34 @@ class FuncBench(BenchCase):
         self.assertRelative(found, "power_mw", power_mw(case), 0.02)
         self.assertAbsolute(found, "vout_cm_mv", case["vout_cm_mv"], 0.5)
         self.assertAbsolute(found, "vin_cm_mv", case["vin_cm_hi_mv"], 0.5)
+        self.assertQuiet(found, ["iout_pp_ua", "vout_cm_pp_mv", "vin_cm_pp_mv"])
+
+    def assertQuiet(self, found, names):
+        for name in names:
+            self.assertAbsolute(found, name, 0, 0.05)
+
+    def ringing(self, replacements):
+        stand_in = CASES / "ideal_lnta.spice"
+        for number, (old, new) in enumerate(replacements):
+            stand_in = Path(self.variant(f"ringing_{number}.spice", stand_in, old, new))
+        return self.run_deck("func.spice", str(stand_in))
+
+    def test_differential_ringing(self):
+        # 25 uA a side in opposite phase, so 100 uA peak to peak of i(outp) - i(outn)
+        found = self.ringing([(line, f"{line} + 25e-6{RING}") for line in GM_LINES])
+        self.assertRelative(found, "iout_pp_ua", 100, 0.02)
+        self.assertQuiet(found, ["vout_cm_pp_mv", "vin_cm_pp_mv"])
+
+    def test_common_mode_ringing(self):
+        # 10 mV on the outputs' level through 1 ohm against the loads, and 5 mV on the inputs' level
+        load = abs(LOAD_OHM + 1 / (2j * math.pi * 37e6 * LOAD_FARAD))
+        found = self.ringing([("vout_dc vout_dc vss {ideal_vout}", "vout_dc vout_dc vss dc {ideal_vout} sin({ideal_vout} 10m 37meg)"),
+                              ("rop outp vout_dc 100k", "rop outp vout_dc 1"),
+                              ("ron outn vout_dc 100k", "ron outn vout_dc 1"),
+                              (VIN_LINE, f"bvin vin_dc vss v = (v(high) > 0.5 ? {{ideal_vin_hi}} : {{ideal_vin_lo}}) + 5e-3{RING}")])
+        self.assertRelative(found, "vout_cm_pp_mv", 20 * load / (load + 1), 0.02)
+        self.assertRelative(found, "vin_cm_pp_mv", 10, 0.02)
+        self.assertQuiet(found, ["iout_pp_ua"])
 
     def test_ideal(self):
         self.check(IDEAL, "ideal_lnta.spice")

@@ -113,7 +113,9 @@ pm_boost has no crossing to measure. The input servo crosses near 15 MHz. `make 
 the benches on the schematic outside CI at the crossings that no signoff corner holds, and
 `make crossings-drawn` runs sparam, ranges and the low-range IIP3 bench there on the extracted
 blocks. The low-range IIP3 misses its limit at one of them (ff, typical passives, 85 C, 1.08 V:
--3.27 dBm extracted, -3.47 dBm schematic); it stands in signoff/pending.
+-3.27 dBm extracted, -3.47 dBm schematic); it stands in signoff/pending. `make records-source`
+runs the loop and func benches on the extracted blocks with the source open and shorted, at every
+corner, and doc/records.rst holds the figures.
 
 The parts not built yet stand in signoff/pending: the real-number SystemVerilog model and its
 bench, and the planted circuit fault that needs it. The IP has no synthesised logic: range_hi is
@@ -125,9 +127,9 @@ to judge.
 | Folder | Contents |
 |---|---|
 | circuits/ | one subcircuit a block (gm_in, gm_fb, gm_out, cmfb, bias) and kitemirror.spice, which wires them |
-| benches/ | ngspice decks, the shared fixture and the post scripts that compute loop margins, IIP3 and power-up ripple |
+| benches/ | ngspice decks, the shared fixture, the post scripts that compute loop margins, IIP3 and power-up ripple, and records_source.py, which tabulates `make records-source` |
 | benches/headroom.spice, benches/noise_shares.spice | the decks that read devices inside the macro: gm1's current and each stack device's headroom, and the noise share of each device group |
 | layout/ | kitemirror.tcl, the Magic script that draws the blocks and the macro; finish.py (EXTBlock, block GDS), merge.py (fingers merged), extract.toml (for `signoff extract`) and picture.py (doc/layout.png) |
 | signoff/ | the three configurations, the locked limits and the list of open items (pending) |
-| doc/ | design (with the layout), design review, design notes, layout.png |
+| doc/ | design (with the layout), design review, design notes, records of the runs outside CI, layout.png |
 | tests/ | tests of the benches' and merge.py's own arithmetic; tests/cases holds their inputs, tests/faults the planted faults |
