@@ -359,3 +359,213 @@ Gm loses 5 % to the wiring at int and g, and pm_cmfb 9 degrees to the output nod
 range_step lie within 1 dB of their limits, so their benches were rerun on the extracted blocks at
 the three crossings that no corner holds (make crossings-drawn, design notes).
 
+
+Model
+-----
+
+model/kitemirror.sv is a real-number model of the macro in differential small signal, for Icarus
+Verilog (``iverilog -g2012``). It holds the transfer from the pins to the outputs, the
+second-order input impedance, the cubic terms of the three gm cells and the input noise. The
+common mode, the bias and the CMFB are not modelled. Every signal is a deviation from the
+operating point.
+
+Icarus has no resolved real nets, so each RF pin is a pair of real ports. The model owns the
+pin's node and drives its voltage (inp, inn, outp, outn), and the outside drives the current that
+flows into the macro at that pin (inp_i, inn_i, outp_i, outn_i). A load therefore draws -outp_i.
+range_hi selects both output branches, and the model is off, with every transconductance at zero,
+when iref is below 50 uA or vdd below 1.0 V.
+
+With :math:`u = v_{inp} - v_{inn} + e` and :math:`e` the input-referred noise, the model solves
+
+.. math::
+
+   x = A_V (u + a_3 u^3), \qquad
+   \frac{dv_{int}}{dt} = \omega_{int} (x - v_{int}), \qquad
+   \frac{dv_g}{dt} = k_{cc} \frac{dv_{int}}{dt} - \omega_{hp} v_g
+
+.. math::
+
+   i_2 = G_2 (v_g + b_2 v_g^3), \qquad
+   i_3 = (G_{3a} + r\,G_{3b}) (v_g + b_3 v_g^3)
+
+.. math::
+
+   (C_{pad} + C_{in}) \frac{dv_{inp}}{dt} = i_{inp} - g_{in} v_{inp} - \frac{i_2}{2}, \qquad
+   C_{out} \frac{dv_{outp}}{dt} = \frac{i_3}{2} - g_{out} v_{outp} + i_{outp}
+
+with r the state of range_hi, C_out and g_out those of the selected range, and the mirror image
+at inn and outn. In small signal this gives the input admittance of the section above, with the
+Cc-Rg high pass in the loop and the pad on the pin node:
+
+.. math::
+
+   Y_{in} = s (C_{pad} + C_{in}) + g_{in} + \frac{G_2 A_V k_{cc}}{1 + s/\omega_{int}} \frac{s}{s + \omega_{hp}}
+
+The noise e is a white Gaussian sequence, one sample a step, with a standard deviation of
+noise_v / sqrt(2 DT), so its one-sided density is noise_v^2 up to the Nyquist frequency. It comes
+from xorshift64 seeded by splitmix64 and a Box-Muller transform, so the sequence depends only on
+``+seed`` (default 1). ``+noise=0`` turns it off.
+
+The parameters are read at time 0 from the file named by ``+params``, one ``name value`` a line
+in SI units, with ``#`` comments. A missing file, a missing, unknown or repeated name and a value
+that is not a plain decimal number each stop the run with ``$fatal``, and vvp then exits with 1.
+model/example.params holds values near the typical corner. The model bench measures its own
+from the transistor blocks.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Name
+     - Unit
+     - Meaning
+     - Example
+   * - c_pad
+     - F
+     - pad capacitance a side, on the pin node
+     - 200e-15
+   * - c_in
+     - F
+     - input capacitance a side, pad excluded, boost loop open
+     - 1.15e-12
+   * - g_in
+     - S
+     - passive input conductance a side (Rb, R_L, servo load)
+     - 1.4e-3
+   * - av
+     - 1
+     - A_V, differential int voltage over differential pin voltage, DC
+     - 5.4
+   * - f_int
+     - Hz
+     - pole of A_V at int, with its real load
+     - 4.8e9
+   * - av3
+     - 1/V^2
+     - cubic of gm_in (a_3 above)
+     - -2.0
+   * - k_cc
+     - 1
+     - Cc divider, g over int well above the high-pass corner
+     - 0.88
+   * - f_hp
+     - Hz
+     - Cc-Rg high-pass corner
+     - 165e6
+   * - g2
+     - S
+     - G2, differential drain current over differential g voltage
+     - 2.74e-3
+   * - g2_3
+     - 1/V^2
+     - cubic of gm2 (b_2)
+     - -3.0
+   * - g3a, g3b
+     - S
+     - G3 of branch A and branch B
+     - 6.85e-3 each
+   * - g3_3
+     - 1/V^2
+     - cubic of gm3, both branches (b_3)
+     - -3.0
+   * - c_out_hi, g_out_hi
+     - F, S
+     - output node a side, high range
+     - 0.4e-12, 0.5e-3
+   * - c_out_lo, g_out_lo
+     - F, S
+     - output node a side, low range
+     - 0.3e-12, 0.3e-3
+   * - noise_v
+     - V/sqrt(Hz)
+     - input-referred noise density, differential, at the pins
+     - 0.6e-9
+
+The model and its testbench share one time step, DT = 0.5 ps (``KITEMIRROR_DT_FS``, in a 1 fs
+timescale), which gives 500 steps a cycle at 4 GHz. Each first-order section takes a trapezoidal
+step, and the sections are solved in signal order within a step. The currents from the other side
+of a pin and the feedback current i2 are those of the previous step, held over the step. Every
+state is assigned with a nonblocking assignment from the previous step's values, so the model and
+the testbench never race. The held currents act as a delay of half a step. At 1 GHz in the high
+range the Gm is 0.006 % above the analytic answer and its phase lags 0.09 degrees less (58.692
+against 58.688 mS). A run at DT/4 (125 fs) moves it by 0.015 %. S11 reads 0.05 dB high at 1 GHz
+and 0.14 dB high at 2.5 GHz, where Z_in is 0.2 % high.
+
+model/kitemirror_tb.sv places the model in the fixture of the transistor benches, with the source
+(50 ohm a side), the bond wires (1.6 nH and 1 ohm a side) and the loads (50 ohm and 10 pF a side)
+as ideal elements, and projects each signal onto the tone frequencies over a window of whole
+periods. The differential pin current is the port current (inp_i - inn_i)/2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Plusarg
+     - Default
+     - Meaning
+   * - +params=FILE
+     - required
+     - parameter file
+   * - +range=1|0
+     - 1
+     - range_hi
+   * - +iref=A, +vdd=V
+     - 100e-6, 1.2
+     - bias inputs of the model
+   * - +seed=N, +noise=0|1
+     - 1, 1
+     - noise source
+   * - +drive=source|current
+     - source
+     - 100 ohm source through the bond wires, or an ideal differential current of peak +i1 into the
+       pins (one tone)
+   * - +f1=HZ +p1=DBM
+     -
+     - tone 1, whole hertz, available power from the 100 ohm source
+   * - +f2=HZ +p2=DBM
+     - none, p2 as p1
+     - tone 2, between f1 and 2 f1
+   * - +settle=N
+     - 60000 (30 ns)
+     - steps before the window
+   * - +periods=N
+     - 20
+     - window length in periods of f1, or of gcd(f1, f2) with two tones; the window must be a whole
+       number of steps
+   * - +dump_noise=N
+     - 0
+     - run N steps with no drive and print the statistics of the noise samples
+
+The testbench prints ``name = number`` lines.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Name
+     - When
+     - Meaning
+   * - steps
+     - always
+     - steps simulated
+   * - gm_ms, gm_phase_deg
+     - one or two tones
+     - differential load current over differential pin voltage, at f1
+   * - zin_ohm, zin_phase_deg
+     - one or two tones
+     - differential pin voltage over port current, at f1
+   * - s11_db
+     - source drive
+     - at the source side of the bond wires, against 100 ohm
+   * - iip3_dbm, iip3_low_side_dbm, iip3_high_side_dbm
+     - two tones
+     - tone power plus half the dB ratio of each fundamental to its IM3 product, the worse side, as
+       benches/iip3.py computes it
+   * - iip3_vpin
+     - two tones
+     - the same intercept in differential pin volts (peak), the worse side
+   * - noise_density, noise_mean
+     - +dump_noise
+     - 2 DT times the variance of exactly N samples of e (V^2/Hz), and their mean
+
+A run at 1 GHz with the default window takes 100 000 steps and about 2 s.
+tests/test_model.py checks the model against the equations above, worked in complex arithmetic:
+Gm, Z_in and S11 at 1 and 2.5 GHz, the range ratio, the intercept of a known cubic, the noise
+density and its seed, the bias threshold and the broken inputs. The whole set runs in about 15 s.

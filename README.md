@@ -30,14 +30,14 @@ make sim                     # the main job: func and sparam at tt, with their f
 make test                    # what CI runs: the project's tests, then signoff run on each configuration
 ```
 
-The project needs ngspice 45, Magic 8.3, Python 3 with the KLayout module (klayout, from PyPI
-where Python lacks it), GNU make, the IHP SG13G2 kit (ihp-sg13g2 0.3.0) under `$PDK_ROOT`, and
-`signoff`, the sign-off command of this machine (`signoff help`). `make layout` draws the macro
-in Magic and writes its GDS, the blocks' GDS and their extracted netlists under build/, and
-`make test` does so first. signoff judges every figure against the locked limits in
-signoff/kitemirror.limits.toml, signoff/kitemirror_core.limits.toml and
-signoff/kitemirror_schematic.limits.toml. Its last line is the
-verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands in
+The project needs ngspice 45, Magic 8.3, Icarus Verilog 13 (for the model's tests), Python 3
+with the KLayout module (klayout, from PyPI where Python lacks it), GNU make, the IHP SG13G2 kit
+(ihp-sg13g2 0.3.0) under `$PDK_ROOT`, and `signoff`, the sign-off command of this machine
+(`signoff help`). `make layout` draws the macro in Magic and writes its GDS, the blocks' GDS and
+their extracted netlists under build/, and `make test` does so first. signoff judges every
+figure against the locked limits in signoff/kitemirror.limits.toml,
+signoff/kitemirror_core.limits.toml and signoff/kitemirror_schematic.limits.toml. Its last line
+is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands in
 signoff/pending, which CI prints.
 
 ## Pins
@@ -91,7 +91,7 @@ doc/design.rst sets each extracted figure beside the schematic's.
 | Phase margin, CMFB loop | at least 45 deg | 69.8 deg | 61.7 deg, ff_cold | blocks extracted | met |
 | Low-range Gm step | 5 to 7 dB | 5.72 dB | 5.60 dB, ss_hot | blocks extracted | met |
 | Low-range IIP3, -25 dBm at 2.0 and 2.5 GHz | at least -2 dBm | -0.88 dBm | -1.66 dBm, ss_cold | blocks extracted | met |
-| Model against transistors | at most 1 dB | | | | pending, the model is not built |
+| Model against transistors | at most 1 dB | | | | pending, the model bench is not built |
 | Stretch: high-range IIP3 | at least +6 dBm | -1.23 dBm | -2.25 dBm, ss_cold | blocks extracted | missed |
 | Stretch: S11 to 3 GHz | at most -10 dB | -12.4 dB | -10.9 dB, ss_hot | blocks extracted | met |
 
@@ -115,10 +115,10 @@ the benches on the schematic outside CI at the crossings that no signoff corner 
 blocks. The low-range IIP3 misses its limit at one of them (ff, typical passives, 85 C, 1.08 V:
 -3.27 dBm extracted, -3.47 dBm schematic); it stands in signoff/pending.
 
-The parts not built yet stand in signoff/pending: the real-number SystemVerilog model and its
-bench, and the planted circuit fault that needs it. The IP has no synthesised logic: range_hi is
-a static pin decoded by one inverter in gm_out, so the specification's logic checks have nothing
-to judge.
+The parts not built yet stand in signoff/pending: the bench that compares the real-number model
+(model/, doc/design.rst) with the transistors, and the planted circuit fault that needs it. The
+IP has no synthesised logic: range_hi is a static pin decoded by one inverter in gm_out, so the
+specification's logic checks have nothing to judge.
 
 ## Files
 
@@ -130,4 +130,5 @@ to judge.
 | layout/ | kitemirror.tcl, the Magic script that draws the blocks and the macro; finish.py (EXTBlock, block GDS), merge.py (fingers merged), extract.toml (for `signoff extract`) and picture.py (doc/layout.png) |
 | signoff/ | the three configurations, the locked limits and the list of open items (pending) |
 | doc/ | design (with the layout), design review, design notes, layout.png |
-| tests/ | tests of the benches' and merge.py's own arithmetic; tests/cases holds their inputs, tests/faults the planted faults |
+| model/ | kitemirror.sv, the real-number model, its testbench kitemirror_tb.sv and example.params (doc/design.rst, Model) |
+| tests/ | tests of the benches', merge.py's and the model's own arithmetic; tests/cases holds their inputs, tests/faults the planted faults |
