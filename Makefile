@@ -4,7 +4,7 @@ SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CELLS := gm_in gm_fb gm_out cmfb bias
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: sim test check layout picture signoff pending crossings crossings-drawn clean
+.PHONY: sim test check layout picture datasheet signoff pending crossings crossings-drawn clean
 
 # MAIN JOB
 sim:
@@ -45,6 +45,15 @@ crossings-drawn: layout
 # the layout picture of the datasheet and the design notes
 picture: layout
 	python3 layout/picture.py build/layout/kitemirror.gds doc/layout.png
+
+# DATASHEET
+# doc/plots.py runs the sparam and noise benches itself and reads the reports of the last whole
+# signoff run of each configuration, and the model's records from RECORDS.
+RECORDS ?= build/records
+
+datasheet:
+	/usr/bin/python3 -c 'import matplotlib' 2>/dev/null || { apt-get update -qq && apt-get install -y python3-matplotlib; }
+	/usr/bin/python3 doc/plots.py --records $(RECORDS)
 
 # CI
 test: check layout signoff

@@ -1,4 +1,4 @@
-* kitemirror noise figure at 1 GHz, high range
+* kitemirror noise figure, 0.1 to 4 GHz, high range
 .include ../circuits/kitemirror.spice
 .include fixture.spice
 xdut padp padn outp outn range_hi iref vdd 0 kitemirror
@@ -28,7 +28,7 @@ let tc = @rsn[temp]
 let dt = 16.85 - tc
 alter @rsn[dtemp] = dt
 
-noise v(dout) vsig lin 1 1e9 1e9 1
+noise v(dout) vsig dec 10 1e8 4e9 1
 setplot noise1
 
 * TOTALS
@@ -38,13 +38,26 @@ let loads = onoise_n.xrldp.nr1^2 + onoise_n.xrldn.nr1^2
 let power_source = onoise_rsp^2 + onoise_rsn^2
 let power_fixture = onoise_rbwp^2 + onoise_rbwn^2 + onoise_r.xcldp.r1^2 + onoise_r.xcldn.r1^2 + onoise_riref^2
 let rest = total - loads
-let nf_1g_db = 10*log10(rest/power_source)
-print nf_1g_db
+let nf_db = 10*log10(rest/power_source)
 
-* SHARES
-let share_source_pct = 100*power_source/rest
-let share_fixture_pct = 100*power_fixture/rest
-print share_source_pct
-print share_fixture_pct
+* CURVE
+set wr_singlescale
+set wr_vecnames
+wrdata nf_curve.txt nf_db
+
+* AT 1 GHZ
+* meas does not work on a noise plot, so the figures are read at the sweep's eleventh point,
+* which is 1 GHz. If a change of sweep moves that point, the deck prints an error instead.
+let at_1g = 10
+if abs(frequency[at_1g] - 1e9) < 1
+  let nf_1g_db = nf_db[at_1g]
+  let share_source_pct = 100*power_source[at_1g]/rest[at_1g]
+  let share_fixture_pct = 100*power_fixture[at_1g]/rest[at_1g]
+  print nf_1g_db
+  print share_source_pct
+  print share_fixture_pct
+else
+  echo Error: the noise sweep has no point at 1 GHz
+end
 .endc
 .end

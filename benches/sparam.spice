@@ -1,12 +1,13 @@
-* kitemirror S11 and Gm, high range
+* kitemirror S11 and Gm, high range unless range_on=0
 .include ../circuits/kitemirror.spice
 .include fixture.spice
 xdut padp padn outp outn range_hi iref vdd 0 kitemirror
 
 .param vdd=1.2
+.param range_on=1
 vdd vdd 0 {vdd}
 iiref 0 iref 100u
-vrange range_hi 0 {vdd}
+vrange range_hi 0 {range_on*vdd}
 vsig ep en dc 0 ac 1
 
 * OUTPUT NODE PROBE
@@ -31,6 +32,11 @@ meas ac s11_max_db max s11db from=0.4e9 to=2.5e9
 meas ac s11_max_3g_db max s11db from=0.4e9 to=3e9
 meas ac gm_1g_ms find gm_ms at=1e9
 meas ac g_over_int_1g find g_over_int at=1e9
+
+* CURVES
+set wr_singlescale
+set wr_vecnames
+wrdata sparam_curves.txt s11db gm_ms
 
 alter @vsig[acmag] = 0
 alter @itest[acmag] = 1

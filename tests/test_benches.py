@@ -144,6 +144,11 @@ class NoiseBench(BenchCase):
         with self.assertRaises(RuntimeError):
             self.run_deck(deck, "ideal_lnta.spice")
 
+    def test_sweep_without_1ghz_fails(self):
+        deck = self.variant("noise.spice", BENCHES / "noise.spice", "dec 10 1e8 4e9", "dec 20 1e8 4e9")
+        with self.assertRaises(RuntimeError):
+            self.run_deck(deck, "ideal_lnta.spice")
+
 
 class NoiseSharesBench(BenchCase):
 

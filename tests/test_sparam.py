@@ -2,6 +2,7 @@
 
 import math
 import re
+import tempfile
 import unittest
 from pathlib import Path
 
@@ -69,6 +70,22 @@ class SparamBench(unittest.TestCase):
         high = worst_s11(stand_in("ideal_sparam.spice")["sp_rt"], 0.4e9, 2.5e9)[1]
         low = worst_s11(stand_in("ideal_sparam_low.spice")["sp_rt"], 0.4e9, 2.5e9)[1]
         self.assertNotEqual(high < 1.45e9, low < 1.45e9)
+
+    def test_low_range(self):
+        """range_on=0 takes range_hi low, where this stand-in's Gm halves."""
+        text = (CASES / "ideal_sparam.spice").read_text()
+        for side in ("gop vss outp", "gon outn vss"):
+            old = f"{side} inp inn {{sp_gm/2}}"
+            self.assertIn(old, text)
+            text = text.replace(old, f"b{side[1:]} i = {{sp_gm/4}}*(1 + v(range_hi)/v(vdd))*(v(inp) - v(inn))")
+        with tempfile.TemporaryDirectory() as folder:
+            ranged = Path(folder) / "ranged_sparam.spice"
+            ranged.write_text(text)
+            high = benchrun.run("sparam.spice", str(ranged))[0]["gm_1g_ms"][0]
+            low = benchrun.run("sparam.spice", str(ranged), params={"range_on": 0})[0]["gm_1g_ms"][0]
+        answers = stand_in("ideal_sparam.spice")
+        self.assertAlmostEqual(high, 1e3 * answers["sp_gm"] * load_share(answers["sp_rout"]), delta=0.03 * high)
+        self.assertAlmostEqual(low / high, 0.5, delta=0.005)
 
     def test_missing_node_fails(self):
         with self.assertRaises(RuntimeError):

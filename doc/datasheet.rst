@@ -1,0 +1,169 @@
+Kitemirror datasheet
+====================
+
+Kitemirror is a wideband low-noise transconductance amplifier for the RF input of a
+software-defined radio receiver, built as a hard macro on IHP SG13G2. It turns the differential
+voltage on two die pads into a differential current that drives a current-mode passive mixer
+directly. The core is a gm-boosted current mirror: an input cell and a feedback cell close a loop
+that sets the input impedance, and an output cell of two branches copies the feedback cell's V-I
+curve into the mixer. One branch is switched off in the low range, which lowers Gm by about
+6 dB. The macro measures 708 um by 168 um, runs from one 1.2 V rail and uses only the kit's
+sg13_lv_nmos, sg13_lv_pmos, rppd and cap_cmim.
+
+Pins
+----
+
+Every pin is a Metal5 label on the edge of the macro. inp, inn, range_hi, vdd and vss leave on
+the left edge, and outp, outn and iref on the right edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Level
+     - Function
+   * - inp, inn
+     - input
+     - DC near 0.6 V (vb1), set inside the macro
+     - RF inputs, bonded to the die pads
+   * - outp, outn
+     - output
+     - DC held at vb1 by the output CMFB
+     - RF output currents into the mixer
+   * - range_hi
+     - input
+     - static CMOS, 0 or vdd
+     - high range (both output branches) when asserted
+   * - iref
+     - input
+     - 100 uA sunk, near 0.4 V
+     - reference current of the bias block
+   * - vdd, vss
+     - supply
+     - 1.2 V
+     - the only rail
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Min
+     - Typ
+     - Max
+   * - Supply vdd
+     - 1.08 V
+     - 1.2 V
+     - 1.32 V
+   * - Temperature
+     - -40 C
+     - 27 C
+     - 85 C
+   * - Source
+     -
+     - 100 ohm differential, through 1.6 nH and 1 ohm of bond wire and 200 fF of pad a side
+     -
+   * - Load
+     -
+     - 10 pF cap_cmim in series with 50 ohm rppd a side
+     -
+
+Gm is the differential load current over the differential pad voltage. S11 is taken at the source
+side of the bond wires against 100 ohm. NF leaves out the noise of the mixer's load resistors
+and holds the source at 290 K.
+
+Results
+-------
+
+Every row is judged at the corners below. The passives follow the process (wcs at ss, bcs at ff).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - vdd
+     - Temperature
+   * - tt
+     - tt
+     - 1.2 V
+     - 27 C
+   * - ss_hot
+     - ss
+     - 1.08 V
+     - 85 C
+   * - ss_cold
+     - ss
+     - 1.08 V
+     - -40 C
+   * - ff_cold
+     - ff
+     - 1.32 V
+     - -40 C
+
+The tables are generated from the reports of the last whole ``signoff run`` of each
+configuration. Each cell holds the figure at one corner, and for a row with mismatch samples the
+worst sample at that corner. The worst corner is in bold, and a blank cell is a corner that the
+row does not run. The figures come from three netlists.
+
+- Blocks extracted (signoff/kitemirror.toml) are the five blocks extracted from the layout with
+  their capacitance and merged fingers, joined by circuits/kitemirror.spice with its estimates of
+  the routes between them. Every row but gm_drawn, headroom and noise_groups runs on them, and so
+  do the S11, Gm and NF plots.
+- Macro extracted (signoff/kitemirror_core.toml) is the whole macro extracted, routes included.
+  gm_drawn runs on it, and DRC and LVS check it.
+- The schematic (signoff/kitemirror_schematic.toml) serves headroom and noise_groups, whose
+  benches read transistor parameters and per-device noise by instance path, which an extracted
+  netlist renumbers.
+
+The real-number model gives the IIP3 against tone spacing and the compression plots, and the
+model_gm row compares it with the transistors. The model is not built yet, so that row is
+pending and the two plots are missing.
+
+.. include:: results.rst
+
+pm_boost reads 180 deg because neither the differential nor the common-mode boost loop reaches
+0 dB, so it has no crossing to measure.
+
+The IP has no synthesised logic. range_hi is a static pin that one inverter in gm_out decodes, so
+the specification's logic checks (the self-checking logic bench, the reset test, and the OpenROAD
+flow with its slack) have nothing to judge here.
+
+Plots
+-----
+
+doc/plots.py draws every plot (``make datasheet``). It runs the sparam bench in both ranges
+(``--at range_on=1,0``) and the noise bench at tt, ss_hot and ff_cold on the extracted blocks,
+and reads the model's records from build/records.
+
+.. figure:: s11.png
+
+   S11 against frequency in both ranges at tt, ss_hot and ff_cold, with the -7 dB limit from 0.4
+   to 2.5 GHz (sparam bench, blocks extracted).
+
+.. figure:: gm.png
+
+   Gm against frequency in both ranges at tt, ss_hot and ff_cold. The limit of 30 mS holds at
+   1 GHz in the high range (sparam bench, blocks extracted).
+
+.. figure:: nf.png
+
+   Noise figure against frequency in the high range at tt, ss_hot and ff_cold, with the 5 dB
+   limit at 1 GHz (noise bench, blocks extracted).
+
+.. figure:: iip3_spacing.png
+
+   Two-tone IIP3 around 1 GHz against the tone spacing in both ranges (model, from
+   build/records/iip3_spacing.csv). Drawn once the model writes its records.
+
+.. figure:: compression.png
+
+   Gm against the power of a blocker at several offsets in both ranges (model, from
+   build/records/compression.csv). Drawn once the model writes its records.
+
+.. figure:: layout.png
+
+   The drawn macro, 708 um by 168 um (layout/picture.py from build/layout/kitemirror.gds).

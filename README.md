@@ -28,6 +28,7 @@ the way in doc/design_notes.rst.
 export PDK_ROOT=/opt/pdk     # the folder that holds ihp-sg13g2
 make sim                     # the main job: func and sparam at tt, with their figures
 make test                    # what CI runs: the project's tests, then signoff run on each configuration
+make datasheet               # the plots and results table of doc/datasheet.rst (doc/plots.py)
 ```
 
 The project needs ngspice 45, Magic 8.3, Python 3 with the KLayout module (klayout, from PyPI
@@ -39,6 +40,11 @@ signoff/kitemirror.limits.toml, signoff/kitemirror_core.limits.toml and
 signoff/kitemirror_schematic.limits.toml. Its last line is the
 verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands in
 signoff/pending, which CI prints.
+
+`make datasheet` draws with Debian's python3-matplotlib, which it installs where /usr/bin/python3
+lacks it. It reads the report of the last whole `signoff run` of each configuration, so run
+`make test` first. It stops with an error naming the missing file until the model writes its
+records to build/records (`make datasheet RECORDS=FOLDER` reads them from another folder).
 
 ## Pins
 
@@ -129,5 +135,5 @@ to judge.
 | benches/headroom.spice, benches/noise_shares.spice | the decks that read devices inside the macro: gm1's current and each stack device's headroom, and the noise share of each device group |
 | layout/ | kitemirror.tcl, the Magic script that draws the blocks and the macro; finish.py (EXTBlock, block GDS), merge.py (fingers merged), extract.toml (for `signoff extract`) and picture.py (doc/layout.png) |
 | signoff/ | the three configurations, the locked limits and the list of open items (pending) |
-| doc/ | design (with the layout), design review, design notes, layout.png |
+| doc/ | datasheet, design (with the layout), design review, design notes, layout.png, and plots.py, which draws the datasheet's plots and writes its results table (results.rst) |
 | tests/ | tests of the benches' and merge.py's own arithmetic; tests/cases holds their inputs, tests/faults the planted faults |
