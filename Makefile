@@ -4,7 +4,7 @@ SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CELLS := gm_in gm_fb gm_out cmfb bias
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: sim test check layout picture datasheet signoff pending crossings crossings-drawn records-source clean
+.PHONY: sim test check layout picture datasheet signoff pending crossings crossings-drawn records records-source records-linearity records-iip3 clean
 
 # MAIN JOB
 sim:
@@ -18,6 +18,16 @@ crossings:
 	benches/crossings.sh loop loop_margin.py
 	benches/crossings.sh ramp ripple.py
 	benches/crossings.sh iip3_lo iip3.py
+
+# RECORDS
+# the model's linearity records at tt, and the transistors' IIP3 beside the model's at each corner
+records-linearity:
+	python3 model/records.py linearity --corner tt
+
+records-iip3:
+	python3 model/records.py beside --corner tt --corner ss_hot --corner ss_cold --corner ff_cold
+
+records: records-source records-linearity records-iip3
 
 # The loop and func benches on the extracted blocks with the source open, shorted and at its own
 # 50 ohm a side. signoff sim exits non-zero when a row misses, which these cases may, so its log is

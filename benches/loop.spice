@@ -93,7 +93,7 @@ meas ac cmfb_hi_1m_db find t_cmfb_hi_db at=1e6
 wrdata loop_cmfb_hi.txt t_cmfb_hi
 
 * SERVO LOOP, HIGH RANGE
-* The servo crosses 0 dB between 11 and 22 MHz, so the band of the other loops holds it.
+* The servo crosses 0 dB between 4 and 8 MHz, so the band of the other loops holds it.
 alter @ibkc[acmag] = 0
 alter @vbks[acmag] = 1
 ac dec 40 1e6 20e9

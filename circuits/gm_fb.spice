@@ -46,7 +46,7 @@ xrsn vdd ln vss rppd w=6u l=4.5u b=0
 * A mirror-loaded pair at 12 uA a side holds the inputs within a few mV of vb1; vsrv rises when
 * the inputs sit high. vsrv must reach vdd - 0.8 V at ss, so the pair is narrow for a large Vgs,
 * which leaves its drain the most room above its tail, and the mirror is narrow so that the
-* balanced output lies near that level. The crossover lies near 15 MHz.
+* balanced output lies near that level. The crossover lies near 6 MHz.
 xmsa dsa vbi stail vss sg13_lv_nmos w=4u l=1u ng=1
 xmsb vsrv vb1 stail vss sg13_lv_nmos w=4u l=1u ng=1
 xmst stail vbt2 vss vss sg13_lv_nmos w=5u l=0.5u ng=1

@@ -394,7 +394,10 @@ With :math:`u = v_{inp} - v_{inn} + e` and :math:`e` the input-referred noise, t
    C_{out} \frac{dv_{outp}}{dt} = \frac{i_3}{2} - g_{out} v_{outp} + i_{outp}
 
 with r the state of range_hi, C_out and g_out those of the selected range, and the mirror image
-at inn and outn. In small signal this gives the input admittance of the section above, with the
+at inn and outn. A compressive cubic (a negative coefficient c) would turn back beyond
+:math:`1/\sqrt{3|c|}`, so each cubic stage holds its peak value, :math:`2/(3\sqrt{3|c|})`, beyond
+that input, as a saturating stage does. A strong blocker then compresses the gain and never
+folds it back. In small signal this gives the input admittance of the section above, with the
 Cc-Rg high pass in the loop and the pad on the pin node:
 
 .. math::
@@ -522,7 +525,7 @@ periods. The differential pin current is the port current (inp_i - inn_i)/2.
      - tone 1, whole hertz, available power from the 100 ohm source
    * - +f2=HZ +p2=DBM
      - none, p2 as p1
-     - tone 2, between f1 and 2 f1
+     - tone 2, above f1; from 2 f1 up it is a blocker only, and no intercept is printed
    * - +settle=N
      - 60000 (30 ns)
      - steps before the window
@@ -555,7 +558,7 @@ The testbench prints ``name = number`` lines.
      - source drive
      - at the source side of the bond wires, against 100 ohm
    * - iip3_dbm, iip3_low_side_dbm, iip3_high_side_dbm
-     - two tones
+     - two tones, f2 below 2 f1
      - tone power plus half the dB ratio of each fundamental to its IM3 product, the worse side, as
        benches/iip3.py computes it
    * - iip3_vpin

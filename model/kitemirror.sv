@@ -233,6 +233,19 @@ module kitemirror (
     noise = noise_sigma * gaussian();
   end
 
+  // CUBIC STAGE
+  // A compressive cubic turns back beyond 1/sqrt(3|c|). The stage holds its peak there instead, as
+  // a saturating amplifier does, so that a strong blocker compresses the gain and never folds it.
+  function automatic real cubic(input real value, input real c);
+    real peak;
+    if (c < 0.0) begin
+      peak = 1.0 / $sqrt(-3.0 * c);
+      if (value > peak) return 2.0 * peak / 3.0;
+      if (value < -peak) return -2.0 * peak / 3.0;
+    end
+    return value + c * value * value * value;
+  endfunction
+
   // STEP
   real x, v_int, v_g, i2, i3;
   bit on, high;
@@ -252,15 +265,15 @@ module kitemirror (
     // gm_in, pole at int
     noise_next = noise_sigma == 0.0 ? 0.0 : noise_sigma * gaussian();
     u_next = inp_next - inn_next + noise_next;
-    x_next = on ? av * (u_next + av3 * u_next * u_next * u_next) : 0.0;
+    x_next = on ? av * cubic(u_next, av3) : 0.0;
     v_int_next = int_keep * v_int + int_take * (x + x_next) / 2.0;
 
     // Cc-Rg high pass
     v_g_next = hp_keep * v_g + hp_take * k_cc * (v_int_next - v_int);
 
     // gm2 and gm3
-    i2_next = on ? g2 * (v_g_next + g2_3 * v_g_next * v_g_next * v_g_next) : 0.0;
-    i3_next = on ? g3 * (v_g_next + g3_3 * v_g_next * v_g_next * v_g_next) : 0.0;
+    i2_next = on ? g2 * cubic(v_g_next, g2_3) : 0.0;
+    i3_next = on ? g3 * cubic(v_g_next, g3_3) : 0.0;
 
     // output nodes, gm3 drains into the loads
     outp <= out_keep[high] * outp + out_take[high] * ((i3 + i3_next) / 4.0 + outp_i);

@@ -63,7 +63,7 @@ module kitemirror_tb;
   // SETUP
   localparam int F1 = 0, F2 = 1, IM3_LOW = 2, IM3_HIGH = 3;  // projected frequencies
 
-  bit source_drive, two_tones;
+  bit source_drive, two_tones, blocker;
   int tones;
   longint noise_steps, settle, window, total;
   real frequency [4];
@@ -95,9 +95,10 @@ module kitemirror_tb;
       if (f1_hz == 0) $fatal(1, "kitemirror_tb: +f1 must be positive");
       two_tones = given("f2");
       f2_hz = count_arg("f2", f1_hz);
-      if (two_tones && (f2_hz <= f1_hz || f2_hz >= 2 * f1_hz))
-        $fatal(1, "kitemirror_tb: +f2 must lie between f1 and 2 f1, so that both IM3 products are positive and in order");
-      tones = two_tones ? 4 : 1;
+      if (two_tones && f2_hz <= f1_hz) $fatal(1, "kitemirror_tb: +f2 must lie above f1");
+      // From 2 f1 up, the low IM3 product is not a positive frequency, so f2 is only a blocker.
+      blocker = two_tones && f2_hz >= 2 * f1_hz;
+      tones = blocker ? 2 : two_tones ? 4 : 1;
       frequency = '{f1_hz, f2_hz, 2 * f1_hz - f2_hz, 2 * f2_hz - f1_hz};
 
       if (source_drive) begin
@@ -122,7 +123,7 @@ module kitemirror_tb;
       if (periods * FS_PER_S % (common_hz * DT_FS) != 0)
         $fatal(1, "kitemirror_tb: %0d periods of %0d Hz are not a whole number of %0d fs steps", periods, common_hz, DT_FS);
       window = periods * FS_PER_S / (common_hz * DT_FS);
-      if (frequency[two_tones ? IM3_HIGH : F1] * DT * SAMPLES_PER_CYCLE > 1.0)
+      if (frequency[blocker ? F2 : two_tones ? IM3_HIGH : F1] * DT * SAMPLES_PER_CYCLE > 1.0)
         $fatal(1, "kitemirror_tb: fewer than %0d steps a cycle", SAMPLES_PER_CYCLE);
       settle = count_arg("settle", longint'(SETTLE / DT));
       total = settle + window;
@@ -185,7 +186,7 @@ module kitemirror_tb;
       $display("s11_db = %.9g", 10.0 * $log10(((z_re - Z_REFERENCE) ** 2 + z_im ** 2) / ((z_re + Z_REFERENCE) ** 2 + z_im ** 2)));
     end
 
-    if (two_tones) begin
+    if (two_tones && !blocker) begin
       // each side refers its IM3 to the fundamental next to it
       low_dbm = tone_dbm[0] + 10.0 * $log10(magnitude(I_LOAD, F1) / nonzero(I_LOAD, IM3_LOW));
       high_dbm = tone_dbm[1] + 10.0 * $log10(magnitude(I_LOAD, F2) / nonzero(I_LOAD, IM3_HIGH));

@@ -5,6 +5,7 @@ import math
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -20,6 +21,8 @@ SMALL_DBM = -40
 OFFSETS = (20_000_000, 50_000_000, 100_000_000, 200_000_000, 500_000_000, 1_000_000_000)
 BLOCKER_DBM = tuple(-30 + 2.5 * step for step in range(17))  # -30 to +10 dBm
 SINGLE_DBM = tuple(-30 + 2.5 * step for step in range(17))
+WINDOW = 20e-9  # least window, s
+WORKERS = 3
 
 
 class Failed(Exception):
@@ -31,9 +34,13 @@ def figures(text):
 
 
 # RUNS
+def sim_folder(benches, corner):
+    return ROOT / "build" / "records" / "sim" / f"{'_'.join(benches)}_{corner}"
+
+
 def signoff_sim(benches, corner):
     """Figures of each bench at one corner, on the configured (extracted) netlists."""
-    command = ["signoff", "sim", CONFIG, *benches, "--corner", corner, "--samples", "0", "-j", "2"]
+    command = ["signoff", "sim", CONFIG, *benches, "--corner", corner, "--samples", "0", "-j", "2", "--out", str(sim_folder(benches, corner))]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     if result.returncode != 0:
         raise Failed(f"{' '.join(command)} failed:\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
@@ -49,7 +56,7 @@ def signoff_sim(benches, corner):
 def parameters(corner):
     """The model bench's parameter file of that corner, after running the bench there."""
     signoff_sim(["model"], corner)
-    path = ROOT / "build" / "signoff" / "kitemirror.sim.model" / "spec" / "model" / corner / "model.params"
+    path = sim_folder(["model"], corner) / "spec" / "model" / corner / "model.params"
     if not path.is_file():
         raise Failed(f"the model bench left no {path}")
     copy = ROOT / "build" / "records" / f"{corner}.params"
@@ -71,6 +78,9 @@ def model(program, params, range_hi, tones, names):
     arguments = [f"+params={params}", f"+range={range_hi}", "+noise=0"]
     for number, (frequency, power) in enumerate(tones, 1):
         arguments += [f"+f{number}={frequency}", f"+p{number}={power}"]
+    # whole periods of the tones' common frequency, at least WINDOW long
+    common = math.gcd(*(frequency for frequency, _ in tones))
+    arguments.append(f"+periods={math.ceil(WINDOW * common - 1e-9)}")
     result = subprocess.run(["vvp", "-n", str(program), *arguments], capture_output=True, text=True)
     if result.returncode != 0:
         raise Failed(f"vvp {' '.join(arguments)} failed (exit {result.returncode}): {result.stdout[-500:]}{result.stderr[-500:]}")
@@ -111,28 +121,31 @@ def crossing(powers, gains, reference, drop=1.0):
 def linearity(corner):
     program = compile_model()
     params = parameters(corner)
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        def gains(range_hi, tone_sets, name):
+            return list(pool.map(lambda tones: model(program, params, range_hi, tones, [name])[name], tone_sets))
 
-    spacing_rows = []
-    for name, range_hi in RANGES.items():
-        for spacing in SPACINGS:
-            found = model(program, params, range_hi, [(CENTRE, TONE_DBM), (CENTRE + spacing, TONE_DBM)], ["iip3_dbm"])
-            spacing_rows.append([name, spacing, round(found["iip3_dbm"], 3)])
-        found = model(program, params, range_hi, [(tone, TONE_DBM) for tone in SPEC_TONES], ["iip3_dbm"])
-        spacing_rows.append([name, SPEC_TONES[1] - SPEC_TONES[0], round(found["iip3_dbm"], 3)])
-    write("iip3_spacing.csv", ["range", "spacing_hz", "iip3_dbm"], spacing_rows)
+        spacing_rows, spec_rows = [], []
+        for name, range_hi in RANGES.items():
+            pairs = [[(CENTRE, TONE_DBM), (CENTRE + spacing, TONE_DBM)] for spacing in SPACINGS]
+            pairs.append([(tone, TONE_DBM) for tone in SPEC_TONES])
+            *around, spec = gains(range_hi, pairs, "iip3_dbm")
+            spacing_rows += [[name, spacing, round(iip3, 3)] for spacing, iip3 in zip(SPACINGS, around)]
+            spec_rows.append([name, SPEC_TONES[0], SPEC_TONES[1], round(spec, 3)])
+        write("iip3_spacing.csv", ["range", "spacing_hz", "iip3_dbm"], spacing_rows)
+        write("iip3_spec_tones.csv", ["range", "f1_hz", "f2_hz", "iip3_dbm"], spec_rows)
 
-    compression_rows, points = [], []
-    for name, range_hi in RANGES.items():
-        small = model(program, params, range_hi, [(CENTRE, SMALL_DBM)], ["gm_ms"])["gm_ms"]
-        single = [model(program, params, range_hi, [(CENTRE, power)], ["gm_ms"])["gm_ms"] for power in SINGLE_DBM]
-        points.append([name, "single tone", round(crossing(SINGLE_DBM, single, small), 2)])
-        for offset in OFFSETS:
-            gains = [model(program, params, range_hi, [(CENTRE, SMALL_DBM), (CENTRE + offset, power)], ["gm_ms"])["gm_ms"]
-                     for power in BLOCKER_DBM]
-            compression_rows += [[name, offset, power, round(gain, 3)] for power, gain in zip(BLOCKER_DBM, gains)]
-            points.append([name, offset, round(crossing(BLOCKER_DBM, gains, small), 2)])
-    write("compression.csv", ["range", "offset_hz", "blocker_dbm", "gm_ms"], compression_rows)
-    write("compression_points.csv", ["range", "offset_hz", "p1db_dbm"], points)
+        compression_rows, points = [], []
+        for name, range_hi in RANGES.items():
+            small = model(program, params, range_hi, [(CENTRE, SMALL_DBM)], ["gm_ms"])["gm_ms"]
+            single = gains(range_hi, [[(CENTRE, power)] for power in SINGLE_DBM], "gm_ms")
+            points.append([name, "single tone", round(small, 3), round(crossing(SINGLE_DBM, single, small), 2)])
+            for offset in OFFSETS:
+                blocked = gains(range_hi, [[(CENTRE, SMALL_DBM), (CENTRE + offset, power)] for power in BLOCKER_DBM], "gm_ms")
+                compression_rows += [[name, offset, power, round(gain, 3)] for power, gain in zip(BLOCKER_DBM, blocked)]
+                points.append([name, offset, round(small, 3), round(crossing(BLOCKER_DBM, blocked, small), 2)])
+        write("compression.csv", ["range", "offset_hz", "blocker_dbm", "gm_ms"], compression_rows)
+        write("compression_points.csv", ["range", "offset_hz", "gm_small_ms", "p1db_dbm"], points)
 
 
 def beside(corners):

@@ -205,6 +205,25 @@ class Transconductance(ModelCase):
             self.assertTrue(any(moves(zin(p, frequency), zin(changed, frequency)) for frequency in (1e9, 2.5e9)), f"{name} times {factor}")
 
 
+class Blocker(ModelCase):
+
+    def test_far_blocker_leaves_linear_gm(self):
+        p = read_params(EXAMPLE) | {"av3": 0.0, "g2_3": 0.0, "g3_3": 0.0}
+        params = BUILD["folder"] / "linear.params"
+        params.write_text("".join(f"{name} {value!r}\n" for name, value in p.items()))
+        found = self.run_model("+f1=1000000000", "+p1=-50", "+f2=2000000000", "+p2=-10", "+noise=0", SETTLE, params=params)
+        self.assert_gm(found, p, 1e9)
+        self.assertNotIn("iip3_dbm", found)
+
+    def test_blocker_compresses_example(self):
+        alone = self.run_model("+f1=1000000000", "+p1=-50", "+noise=0", SETTLE)
+        blocked = self.run_model("+f1=1000000000", "+p1=-50", "+f2=1100000000", "+p2=0", "+noise=0", SETTLE)
+        self.assertLess(blocked["gm_ms"], 0.99 * alone["gm_ms"])
+
+    def test_second_tone_below_first_fails(self):
+        self.assert_fails("above f1", "+f1=1000000000", "+p1=-50", "+f2=900000000")
+
+
 class InputImpedance(ModelCase):
 
     def check(self, frequency):

@@ -115,7 +115,7 @@ The project's own rows:
 | Noise outside the device groups of noise_shares (noise_groups) | within 1 % | 0.00 % | 0.00 %, every corner | schematic | met |
 
 The common-mode boost loop never reaches 0 dB, and neither does the differential one, so
-pm_boost has no crossing to measure. The input servo crosses near 15 MHz. `make crossings` runs
+pm_boost has no crossing to measure. The input servo crosses between 4.8 and 7.6 MHz. `make crossings` runs
 the benches on the schematic outside CI at the crossings that no signoff corner holds, and
 `make crossings-drawn` runs sparam, ranges and the low-range IIP3 bench there on the extracted
 blocks. The low-range IIP3 misses its limit at one of them (ff, typical passives, 85 C, 1.08 V:
