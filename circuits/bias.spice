@@ -47,14 +47,18 @@ xrs1r s1r vss vss rppd w=1u l=2.2u b=0
 xcb1 vb1 vss cap_cmim w=40u l=40u
 
 * PAIR GATE VOLTAGE
-* A unit pair finger at 100 uA sits on R_t, which sets the drain voltage of the tails below
-* every pair. R_t is two thirds rppd and one third an NMOS in triode on vg23, whose resistance
-* rises when slow and hot, where the tails need more drain voltage, and falls when fast, where
-* vb1 is lowest and the pairs need the room. Either alone left a corner or crossing under 50 mV.
+* A unit pair finger on R_t sets the drain voltage of the tails below every pair. The feed
+* ranges from 83 uA (ss, 1.08 V) to 126 uA (ff, 1.32 V), and the pairs' drains sit at vb1, which
+* is lowest when fast and hot. R_t is about half rppd and half an NMOS in triode whose gate is
+* fr, which rises with the supply and when the PMOS are fast, so the drop follows the tails'
+* need rather than the feed. With the gate on vg23 and two thirds rppd, the pairs of gm2 and gm3
+* kept 28 mV at ff, 85 C and 1.32 V, and low-range IIP3 fell to -4.8 dBm there.
 xmpv2 vg23 fr vdd vdd sg13_lv_pmos w=220u l=0.3u ng=22
 xmr23 vg23 vg23 srep vss sg13_lv_nmos w=3u l=0.13u ng=1
-xrt srep srt vss rppd w=0.5u l=3.4u b=0
-xmrt srt vg23 vss vss sg13_lv_nmos w=8.5u l=2u ng=1
+* 1.16 kOhm at typical rppd
+xrt srep srt vss rppd w=0.5u l=2u b=0
+* 0.95 kOhm at tt, 2.0 kOhm at ss and 85 C, 0.89 kOhm at ff, 85 C and 1.32 V
+xmrt srt fr vss vss sg13_lv_nmos w=10u l=2u ng=1
 * 15 pF of gate oxide; Rg is only 800 ohm, so vg23 takes the g nodes' common-mode current
 xcg23 vss vg23 vss vss sg13_lv_nmos w=38u l=38u ng=4
 .ends

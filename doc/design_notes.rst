@@ -510,4 +510,318 @@ limits there.
 The low-range IIP3 misses its row by 1.3 dB at ff with typical passives, 85 C and 1.08 V, a
 crossing that none of the four signoff corners holds (the worst corner, ss_cold, gives
 -1.66 dBm). The schematic misses there as well (-3.47 dBm, benches/crossings.sh iip3_lo
-iip3.py), so the drawing did not cause it; make crossings had never run this bench. The miss stands in signoff/pending and has not been worked on yet.
+iip3.py), so the drawing did not cause it; make crossings had never run this bench. The next section finds its cause and repairs it.
+
+Low-range IIP3 at the fast, hot crossings
+-----------------------------------------
+
+Low-range IIP3 missed its row at ff and 85 C, and the higher the supply, the worse it was
+(iip3_lo bench, schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - ff, 85 C
+     - 1.08 V
+     - 1.2 V
+     - 1.32 V
+   * - typical passives
+     - -3.47 dBm
+     - -4.24 dBm
+     - -4.55 dBm
+   * - wcs passives
+     -
+     - -4.56 dBm
+     - -4.82 dBm
+
+At ff, typical passives and 1.2 V it was -3.23 dBm at 50 C and -1.59 dBm at 27 C (1.08 V), against
+-0.77 dBm at tt. High-range IIP3 fell from -1.12 to -3.71 dBm at ff, wcs, 85 C and 1.2 V.
+
+The model bench pointed at gm_in, whose cubic term grew from -3.78 /V^2 at tt to -5.42 /V^2 at ff,
+wcs, 85 C and 1.2 V while those of gm2 and gm3 stayed equal. We split it by the currents of a DC
+sweep of the pads (80 mV either way) into gm1 with its own drain, M5 and the resistors at int:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cubic term of gm_in (/V^2)
+     - tt
+     - ff, wcs, 85 C, 1.2 V
+     - ff, wcs, 85 C, 1.32 V
+   * - whole
+     - -3.78
+     - -5.42
+     - -6.35
+   * - gm1 and its drain
+     - -2.04
+     - -0.60
+     - +0.30
+   * - M5
+     - -1.56
+     - -4.55
+     - -6.38
+   * - R_int and the senses
+     - -0.02
+     - -0.04
+     - -0.04
+
+M5's threshold is 100 mV lower there, so the fixed three quarters of int on its gate drive it to
+2.89 mA instead of 1.95 mA, and it keeps 157 mV instead of 258 mV above saturation while int
+swings about 150 mV a side. A divider of 0.85 instead of 0.76 (xrsh 27 um) took the cubic term
+at 1.32 V from -6.35 to -4.15 /V^2, but IIP3 moved only from -4.82 to -4.75 dBm. gm_in is
+therefore not what limits.
+
+The operating points showed the pairs of gm2 and gm3 close to triode instead:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Operating point
+     - tt
+     - ff, wcs, 85 C, 1.2 V
+   * - gm1: current, gm, gds
+     - 4.49 mA, 50.2 mS, 2.98 mS
+     - 5.01 mA, 50.4 mS, 3.32 mS
+   * - gm1: Vgs, Vds, Vdsat
+     - 0.568, 0.571, 0.173 V
+     - 0.492, 0.588, 0.194 V
+   * - M5: current, gds, Vsd, Vdsat
+     - 1.95 mA, 1.03 mS, 0.520, 0.261 V
+     - 2.89 mA, 1.52 mS, 0.480, 0.323 V
+   * - vb1, at the drains of the gm2 and gm3 pairs
+     - 0.676 V
+     - 0.623 V
+   * - tails' drain voltage and Vdsat
+     - 0.264, 0.156 V
+     - 0.323, 0.182 V
+   * - gm2 pair: Vds, Vdsat
+     - 0.413, 0.225 V
+     - 0.301, 0.254 V
+
+vb1 follows gm1's Vgs down when fast and hot, while the tails' drain voltage rose, because the
+feed of R_t grows from 105 uA at tt to 121 uA at ff and 1.32 V and R_t was two thirds rppd,
+which is high with wcs passives. The pairs kept 188 mV above saturation at tt but 47 mV at ff,
+wcs, 85 C, 1.2 V and 28 mV at 1.32 V, where the tails had 164 mV. The DC sweeps of the model
+bench hold the pads and the outputs still, and showed no change in gm2 and gm3. Shortening R_t's rppd alone,
+as a test at ff, wcs, 85 C and 1.32 V, confirmed it:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pair margin above saturation
+     - 28 mV
+     - 80 mV
+     - 131 mV
+     - 131 mV, with the 0.85 divider on M5
+   * - Low-range IIP3
+     - -4.82 dBm
+     - -3.70 dBm
+     - -1.16 dBm
+     - -0.73 dBm
+
+Shortening R_t alone costs the tails their margin at ss, 85 C, where they need the most drain
+voltage and the feed is only 88.5 uA.
+
+We made one design change. R_t's NMOS now takes its gate from fr instead of vg23 and is 10 um
+wide instead of 8.5 um, and the rppd part is 2 um long instead of 3.4 um, so R_t is about half
+rppd and half NMOS. fr is a PMOS gate voltage under vdd, so it rises with the supply and when the
+PMOS are fast, which is where the feed is largest. The NMOS is 0.95 kOhm at tt, 2.0 kOhm at ss
+and 85 C and 0.89 kOhm at ff, 85 C and 1.32 V, so the drop follows the tails' need instead of the
+feed. fr comes from vbt alone, so no new loop can rest at zero current. Tail and pair margins
+above saturation (schematic, operating point):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Tails, before
+     - Pairs, before
+     - Tails, after
+     - Pairs, after
+   * - tt
+     - 109 mV
+     - 188 mV
+     - 58 mV
+     - 238 mV
+   * - ss_hot
+     - 70 mV
+     - 216 mV
+     - 70 mV
+     - 217 mV
+   * - ss_cold
+     - 69 mV
+     - 349 mV
+     - 69 mV
+     - 348 mV
+   * - ff_cold
+     - 133 mV
+     - 177 mV
+     - 65 mV
+     - 245 mV
+   * - ss, bcs, 85 C, 1.08 V
+     - 55 mV
+     - 215 mV
+     - 61 mV
+     - 210 mV
+   * - ff, typical, 85 C, 1.08 V
+     - 102 mV
+     - 70 mV
+     - 55 mV
+     - 119 mV
+   * - ff, wcs, 85 C, 1.2 V
+     - 141 mV
+     - 47 mV
+     - 69 mV
+     - 120 mV
+   * - ff, wcs, 85 C, 1.32 V
+     - 164 mV
+     - 28 mV
+     - 76 mV
+     - 117 mV
+   * - ff, bcs, 85 C, 1.32 V
+     - 136 mV
+     - 35 mV
+     - 54 mV
+     - 118 mV
+
+Low-range IIP3 at ff and 85 C is now:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Passives
+     - 1.08 V
+     - 1.2 V
+     - 1.32 V
+   * - typical
+     - -1.29 dBm
+     - -1.37 dBm
+     - -1.74 dBm
+   * - bcs
+     - -1.13 dBm
+     - -1.21 dBm
+     - -1.53 dBm
+   * - wcs
+     - -1.41 dBm
+     - -1.48 dBm
+     - -1.90 dBm
+
+It is -0.85 dBm at ff, typical passives, 50 C and 1.2 V and -1.26 dBm with wcs passives at 50 C
+and 1.32 V. The rows at the signoff corners, schematic, before and after:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, before / after
+     - S11 (dB)
+     - Gm (mS)
+     - NF (dB)
+     - range_step (dB)
+     - iip3_low (dBm)
+     - Least headroom (mV)
+   * - tt
+     - -12.57 / -12.45
+     - 48.7 / 48.4
+     - 5.09 / 5.07
+     - 5.61 / 5.63
+     - -0.77 / -0.48
+     - 109 / 58
+   * - ss_hot
+     - -11.16 / -11.16
+     - 40.4 / 40.4
+     - 5.80 / 5.80
+     - 5.48 / 5.48
+     - -0.89 / -0.89
+     - 69 / 69
+   * - ss_cold
+     - -13.89 / -13.89
+     - 50.5 / 50.5
+     - 4.26 / 4.26
+     - 5.55 / 5.55
+     - -1.30 / -1.30
+     - 69 / 69
+   * - ff_cold
+     - -13.45 / -13.24
+     - 56.1 / 55.4
+     - 4.28 / 4.23
+     - 5.62 / 5.65
+     - -1.30 / -1.00
+     - 133 / 65
+
+The loop bench, before and after:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - cm_loop_peak
+     - pm_servo
+     - cmfb_1m_db
+     - pm_cmfb
+   * - tt
+     - -12.0 / -11.4 dB
+     - 87.1 / 87.5 deg
+     - 33.6 / 33.5 dB
+     - 77.2 / 76.8 deg
+   * - ss_cold
+     - -9.4 / -9.4 dB
+     - 85.3 / 84.7 deg
+     - 32.7 / 32.7 dB
+     - 76.9 / 76.9 deg
+
+The least headroom falls from 109 to 58 mV at tt and from 133 to 65 mV at ff_cold, where the
+tails now set it, and power at tt falls from 22.49 to 21.83 mW. vg23 is 65 mV lower there, so
+the tails carry 4 % less at their lower drain voltage, and gm1 2 % less through the cascode on
+vg23 in its feed.
+
+On the drawn blocks (make layout, then the same benches on the extracted netlists), low-range
+IIP3 at ff and 85 C is -1.15, -1.17 and -1.50 dBm with typical passives at 1.08, 1.2 and 1.32 V,
+-1.00, -1.02 and -1.32 dBm with bcs and -1.27, -1.28 and -1.65 dBm with wcs. At the signoff
+corners the extracted blocks give:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - S11 (dB)
+     - Gm (mS)
+     - NF (dB)
+     - range_step (dB)
+     - iip3_low (dBm)
+   * - tt
+     - -12.31
+     - 45.7
+     - 5.13
+     - 5.74
+     - -0.69
+   * - ss_hot
+     - -10.89
+     - 38.1
+     - 5.86
+     - 5.60
+     - -1.08
+   * - ss_cold
+     - -13.76
+     - 47.6
+     - 4.31
+     - 5.68
+     - -1.66
+   * - ff_cold
+     - -13.39
+     - 52.2
+     - 4.29
+     - 5.77
+     - -1.19
+
+Power at tt is 21.83 mW, and the loop bench gives cm_loop_peak -11.8 and -9.6 dB, pm_servo 86.9
+and 84.2 deg, cmfb_1m_db 34.2 and 33.1 dB and pm_cmfb 69.6 and 69.0 deg at tt and ss_cold. The
+whole macro passes DRC and LVS, and gm_drawn is 37.8 mS at worst (signoff run of the core).
+Because the tails now keep less margin at tt and ff_cold, the rows with mismatch samples were run
+there on the extracted blocks: over 30 samples Gm is at least 43.8 mS, the outputs sit within
+13.6 mV of vb1, cm_loop_peak is at most -11.3 dB, cmfb_1m_db at least 33.1 dB and pm_servo at
+least 86.4 deg. Gm from power-up on 8 samples at ss_cold is at least 47.1 mS, and the ramp bench
+reads at most 0.05 mA of ripple at the four corners.
+
+We kept M5's divider at 0.76. The 0.85 divider added about 0.35 dB at 1.32 V, but it lowers
+M5's current at every supply, and M5 turning off at low supply is what let the slow power-up
+oscillate. It was not run on the loop and ramp benches.

@@ -670,13 +670,13 @@ proc bias {} {
     mos xmfc nmos 20 0.5 4 fv vg23 fc
     mos xm1r nmos 10 0.13 2 d1r vb1 s1r
     mos xmr23 nmos 3 0.13 1 vg23 vg23 srep
-    mos xmrt nmos 8.5 2 1 srt vg23 vss
+    mos xmrt nmos 10 2 1 srt fr vss
     res xrbt 0.5 3.8 iref vbt
     res xrbp 0.5 3.8 dbp vbp
     res xrpb 2.35 8.5 vdd sbp
     res xrd1r 0.5 1.9 vb1 d1r
     res xrs1r 1 2.2 s1r vss
-    res xrt 0.5 3.4 srep srt
+    res xrt 0.5 2 srep srt
     end_row
 
     begin_row

@@ -51,7 +51,7 @@ signoff/pending, which CI prints.
 | vdd, vss | supply | 1.2 V | one rail |
 
 Every pin is a Metal5 label on the edge of the macro (708 um by 168 um): inp, inn, range_hi, vdd
-and vss on the left, outp, outn and iref on the right. The IP draws 18.7 mA at tt. Gm is the differential load current over the differential pad
+and vss on the left, outp, outn and iref on the right. The IP draws 18.2 mA at tt. Gm is the differential load current over the differential pad
 voltage; S11 is taken at the source side of the bond wires against 100 ohm.
 
 ## Operating conditions
@@ -80,20 +80,20 @@ doc/design.rst sets each extracted figure beside the schematic's.
 
 | Row | Limit | tt | Worst | Netlist | Status |
 |---|---|---|---|---|---|
-| Gm at 1 GHz from power-up (function_tt, function) | at least 30 mS | 45.9 mS | 38.1 mS, ss_hot | blocks extracted | met |
-| Supply power, tt | at most 24 mW | 22.5 mW | tt only | blocks extracted | met |
-| S11, 0.4 to 2.5 GHz | at most -7 dB | -12.4 dB | -10.9 dB, ss_hot | blocks extracted | met |
-| Gm at 1 GHz | at least 30 mS | 45.9 mS | 38.1 mS, ss_hot | blocks extracted | met |
+| Gm at 1 GHz from power-up (function_tt, function) | at least 30 mS | 45.6 mS | 38.1 mS, ss_hot | blocks extracted | met |
+| Supply power, tt | at most 24 mW | 21.8 mW | tt only | blocks extracted | met |
+| S11, 0.4 to 2.5 GHz | at most -7 dB | -12.3 dB | -10.9 dB, ss_hot | blocks extracted | met |
+| Gm at 1 GHz | at least 30 mS | 45.7 mS | 38.1 mS, ss_hot | blocks extracted | met |
 | Gm at 1 GHz of the whole macro (gm_drawn) | at least 30 mS | 45.5 mS | 37.8 mS, ss_hot | macro extracted | met |
 | Gm at 1 GHz, 30 mismatch samples at every corner | at least 30 mS | 44.2 mS worst sample | 37.3 mS, ss_hot sample | blocks extracted | met |
-| Noise figure at 1 GHz | at most 5 dB | 5.15 dB | 5.86 dB, ss_hot | blocks extracted | missed, pending |
+| Noise figure at 1 GHz | at most 5 dB | 5.13 dB | 5.86 dB, ss_hot | blocks extracted | missed, pending |
 | Phase margin, gm-boost loop | at least 45 deg | 180 deg (no 0 dB crossing) | 180 deg | blocks extracted | met |
-| Phase margin, CMFB loop | at least 45 deg | 69.8 deg | 61.7 deg, ff_cold | blocks extracted | met |
-| Low-range Gm step | 5 to 7 dB | 5.72 dB | 5.60 dB, ss_hot | blocks extracted | met |
-| Low-range IIP3, -25 dBm at 2.0 and 2.5 GHz | at least -2 dBm | -0.88 dBm | -1.66 dBm, ss_cold | blocks extracted | met |
+| Phase margin, CMFB loop | at least 45 deg | 69.6 deg | 61.4 deg, ff_cold | blocks extracted | met |
+| Low-range Gm step | 5 to 7 dB | 5.74 dB | 5.60 dB, ss_hot | blocks extracted | met |
+| Low-range IIP3, -25 dBm at 2.0 and 2.5 GHz | at least -2 dBm | -0.69 dBm | -1.66 dBm, ss_cold | blocks extracted | met |
 | Model against transistors | at most 1 dB | | | | pending, the model is not built |
 | Stretch: high-range IIP3 | at least +6 dBm | -1.23 dBm | -2.25 dBm, ss_cold | blocks extracted | missed |
-| Stretch: S11 to 3 GHz | at most -10 dB | -12.4 dB | -10.9 dB, ss_hot | blocks extracted | met |
+| Stretch: S11 to 3 GHz | at most -10 dB | -12.3 dB | -10.9 dB, ss_hot | blocks extracted | met |
 
 The project's own rows:
 
@@ -105,15 +105,16 @@ The project's own rows:
 | Input servo phase margin, 30 samples (pm_servo) | at least 45 deg | 86.1 deg | 84.2 deg, ss_cold | blocks extracted | met |
 | Supply current ripple on a 20 us power-up ramp (ramp_ripple) | at most 0.5 mA | 0.02 mA | 0.05 mA, ss_cold | blocks extracted | met |
 | Outputs' common mode against vb1, 30 samples (vout_offset) | within 30 mV | -7.7 to 13.3 mV | 13.5 mV, ff_cold | blocks extracted | met |
-| Least stack headroom that the headroom bench prints (headroom) | at least 50 mV | 109 mV | 69 mV, ss_cold | schematic | met |
+| Least stack headroom that the headroom bench prints (headroom) | at least 50 mV | 58 mV | 58 mV, tt | schematic | met |
 | Noise outside the device groups of noise_shares (noise_groups) | within 1 % | 0.00 % | 0.00 %, every corner | schematic | met |
 
 The common-mode boost loop never reaches 0 dB, and neither does the differential one, so
 pm_boost has no crossing to measure. The input servo crosses near 15 MHz. `make crossings` runs
 the benches on the schematic outside CI at the crossings that no signoff corner holds, and
 `make crossings-drawn` runs sparam, ranges and the low-range IIP3 bench there on the extracted
-blocks. The low-range IIP3 misses its limit at one of them (ff, typical passives, 85 C, 1.08 V:
--3.27 dBm extracted, -3.47 dBm schematic); it stands in signoff/pending. `make records-source`
+blocks. The low-range IIP3 once missed its limit at ff and 85 C. Since the repair of the tails'
+drain voltage (doc/design_notes.rst) it holds at every supply and passive corner there, -1.65 dBm
+at worst (extracted, ff, wcs passives, 85 C, 1.32 V). `make records-source`
 runs the loop and func benches on the extracted blocks with the source open and shorted, at every
 corner, and doc/records.rst holds the figures.
 
