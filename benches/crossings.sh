@@ -12,6 +12,7 @@ crossings=(
     "ff_hot_low ff typ 85 1.08"
     "ss_hot_bcs ss bcs 85 1.08"
     "ff_cold_wcs ff wcs -40 1.32"
+    "ff_hot_wcs ff wcs 85 1.32"
 )
 
 # DRAWN=1 simulates the blocks as extracted, with their fingers merged (make layout)
