@@ -119,9 +119,12 @@ row does not run. The figures come from three netlists.
   benches read transistor parameters and per-device noise by instance path, which an extracted
   netlist renumbers.
 
-The real-number model gives the IIP3 against tone spacing and the compression plots, and the
-model_gm row compares it with the transistors. The model is not built yet, so that row is
-pending and the two plots are missing.
+The real-number model (model/kitemirror.sv) gives the IIP3 against tone spacing and the
+compression plots, from ``make records-linearity`` at tt. Its parameters come from the blocks
+extracted, simulated by the model bench at the same corner, and the model_gm row compares its Gm
+at 1 GHz with the transistors' at every corner. The model's intercept at the specification's
+tones reads 0.5 to 1.5 dB below the transistors' (doc/records.rst), so its linearity plots are
+pessimistic by about that much.
 
 .. include:: results.rst
 
@@ -156,13 +159,14 @@ and reads the model's records from build/records.
 
 .. figure:: iip3_spacing.png
 
-   Two-tone IIP3 around 1 GHz against the tone spacing in both ranges (model, from
-   build/records/iip3_spacing.csv). Drawn once the model writes its records.
+   Two-tone IIP3 of -25 dBm tones at 1 GHz and 1 GHz plus the spacing, in both ranges (model at
+   tt, make records-linearity).
 
 .. figure:: compression.png
 
-   Gm against the power of a blocker at several offsets in both ranges (model, from
-   build/records/compression.csv). Drawn once the model writes its records.
+   Gm at 1 GHz (-40 dBm tone) against the power of a blocker at offsets from 20 MHz to 1 GHz
+   above it, in both ranges (model at tt, make records-linearity). Gm falls 1 dB at -15.5 dBm of
+   blocker, and at -12.4 dBm of the tone alone.
 
 .. figure:: layout.png
 

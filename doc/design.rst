@@ -293,7 +293,9 @@ benches of signoff/kitemirror.toml, which simulate the extracted blocks, still s
 
 The table sets each row on the extracted blocks (signoff run signoff/kitemirror.toml) beside the
 schematic (the same run before the drawing), at tt and at the worst corner of tt, ss_hot, ss_cold
-and ff_cold. gm_drawn is the whole macro extracted, routes included (signoff run
+and ff_cold. Both columns were run before the repair of the tails' drain voltage at the fast, hot
+crossings (design notes), which moved the tt figures by up to 0.3 dB; doc/datasheet.rst gives
+the present design's figures. gm_drawn is the whole macro extracted, routes included (signoff run
 signoff/kitemirror_core.toml, tt, ss_hot and ff_cold).
 
 .. list-table::

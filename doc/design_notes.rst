@@ -825,3 +825,32 @@ reads at most 0.05 mA of ripple at the four corners.
 We kept M5's divider at 0.76. The 0.85 divider added about 0.35 dB at 1.32 V, but it lowers
 M5's current at every supply, and M5 turning off at low supply is what let the slow power-up
 oscillate. It was not run on the loop and ramp benches.
+
+Model's A_V from a single pole
+------------------------------
+
+The first fit of the model took A_V at 50 MHz (5.41 at tt) and the pole of int from the phase of
+A_V at 1 GHz (18 deg). That pole puts |A_V| at 5.13 at 1 GHz, where the block bench reads 4.83.
+
+Cause: int is loaded by Cc in series with Rg, whose impedance falls from the Cc-Rg corner up, so
+A_V falls faster between 50 MHz and 1 GHz than one pole does, and its phase at 50 MHz (-2.6 deg)
+is three times what the pole gives.
+
+Fix: benches/model.py fits the pole and A_V to the complex A_V at 1 GHz (A_V 5.08 and the pole at
+3.06 GHz at tt), which is exact at the frequency that the model is judged at and close near it.
+The DC sweep of gm_in still gives 5.48, and the model's Gm below 200 MHz is a few percent low.
+model_gm then reads 0.05 to 0.08 dB at the four corners (model bench, blocks extracted).
+
+Blocker that raised the model's Gm
+----------------------------------
+
+A first blocker test of the model, a 0 dBm tone 100 MHz above a -50 dBm tone at 1 GHz, raised Gm
+at 1 GHz from 58 to 78 mS instead of compressing it (model/example.params).
+
+Cause: each cell's cubic, :math:`x + c x^3` with c negative, peaks at :math:`1/\sqrt{3|c|}` and
+then falls. gm3's peak lies at 0.33 V of v(g), which the blocker passed, and past it the cubic's
+slope turns negative and then large.
+
+Fix: each cubic stage holds its peak value beyond that point, as a saturating stage does
+(model/kitemirror.sv, the cubic function). The test is kept in tests/test_model.py, and the
+compression records were made after the fix.

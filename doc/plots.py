@@ -33,6 +33,8 @@ NETLISTS = {
     "kitemirror_schematic": "schematic",
 }
 
+MODEL_BENCH = "model"  # compares the real-number model with the netlist it names
+
 # FIGURES
 WIDTH_IN = 7.5
 HEIGHT_IN = 4.0
@@ -291,6 +293,8 @@ def judge(configuration, corners, rows, report, values):
             raise DataError(f"the report of {configuration} has no row {row.name}: it is older than the configuration")
         netlists = {netlist for *_, netlist in found}
         netlist = "" if not found else "schematic" if netlists == {"schematic"} else NETLISTS[configuration]
+        if netlist and row.bench == MODEL_BENCH:
+            netlist = f"model against {netlist}"
         result = Result(row, configuration, netlist, "")
         for corner, sample, value, _ in found:
             if corner not in corners:

@@ -133,3 +133,138 @@ modes settle within 3.5 mV of vb1. Before the tone the differential output curre
 less than 0.3 nA in every case. The common modes drift by the same amount in all three cases to
 two digits, at most 0.64 mV (outputs) and 0.98 mV (pads) at ss_cold, which is the end of the
 power-up settling and does not depend on the source.
+
+Model linearity
+---------------
+
+The real-number model carries the cubic terms of gm_in, gm2 and gm3 that the model bench fits to
+DC sweeps of the extracted blocks (benches/model_dc.spice), with the poles of int and the Cc-Rg
+high pass around them. ``make records-linearity`` runs the model bench at tt for its parameters
+and then the model in Icarus (model/records.py, three runs at a time), with -25 dBm tones for the
+intercepts and a -40 dBm tone at 1 GHz for compression. It writes build/records/iip3_spacing.csv,
+iip3_spec_tones.csv, compression.csv and compression_points.csv. Every run printed its figures.
+
+Two-tone IIP3 against tone spacing, tones at 1 GHz and 1 GHz plus the spacing:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Spacing
+     - 1 MHz
+     - 10 MHz
+     - 50 MHz
+     - 100 MHz
+     - 200 MHz
+     - 500 MHz
+   * - High range
+     - -1.12 dBm
+     - -1.13 dBm
+     - -1.14 dBm
+     - -1.15 dBm
+     - -1.17 dBm
+     - -1.24 dBm
+   * - Low range
+     - -1.12 dBm
+     - -1.13 dBm
+     - -1.14 dBm
+     - -1.15 dBm
+     - -1.17 dBm
+     - -1.25 dBm
+
+At the specification's tones (2.0 and 2.5 GHz) the model gives -2.00 dBm in both ranges. The
+intercept hardly depends on the spacing, because the model's only memory is the pole of int and
+the Cc-Rg high pass, both far from the spacings that matter. The two ranges agree because gm2
+and gm3 have the same cubic term (-0.32 /V^2 at tt), so the gm3 current of either range is
+predistorted by the loop alike, and what remains is gm_in's cubic (-3.8 /V^2).
+
+Compression by a blocker at an offset above the 1 GHz tone, in input power of the blocker, and by
+the tone alone:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - High range (Gm 45.8 mS)
+     - Low range (Gm 23.7 mS)
+   * - Tone alone, 1 dB compression
+     - -12.4 dBm
+     - -12.4 dBm
+   * - Blocker 20 MHz above
+     - -15.5 dBm
+     - -15.5 dBm
+   * - Blocker 200 MHz above
+     - -15.5 dBm
+     - -15.5 dBm
+   * - Blocker 1 GHz above
+     - -15.6 dBm
+     - -15.6 dBm
+
+A blocker costs 1 dB of Gm 3 dB below the tone's own 1 dB point, as a cubic gives. The model's
+cubic stages saturate at their peak, so beyond these points Gm falls but never folds back
+(doc/design_notes.rst). The model holds no supply or headroom limit, so it cannot show where a
+stack leaves saturation under a strong blocker. The section below shows how far its intercept
+can be trusted.
+
+Model against transistors in IIP3
+---------------------------------
+
+``make records-iip3`` runs, at each corner, the model bench for the model's parameters, the
+iip3_hi and iip3_lo benches on the extracted blocks (signoff sim, -25 dBm tones at 2.0 and
+2.5 GHz), and the model at the same tones (model/records.py, build/records/iip3_beside.csv).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Range
+     - Transistors
+     - Model
+     - Model less transistors
+   * - tt
+     - high
+     - -1.02 dBm
+     - -2.00 dBm
+     - -0.98 dB
+   * - tt
+     - low
+     - -0.69 dBm
+     - -2.00 dBm
+     - -1.31 dB
+   * - ss_hot
+     - high
+     - -2.03 dBm
+     - -2.55 dBm
+     - -0.52 dB
+   * - ss_hot
+     - low
+     - -1.08 dBm
+     - -2.54 dBm
+     - -1.46 dB
+   * - ss_cold
+     - high
+     - -2.25 dBm
+     - -2.86 dBm
+     - -0.61 dB
+   * - ss_cold
+     - low
+     - -1.66 dBm
+     - -2.87 dBm
+     - -1.21 dB
+   * - ff_cold
+     - high
+     - -1.36 dBm
+     - -2.86 dBm
+     - -1.50 dB
+   * - ff_cold
+     - low
+     - -1.19 dBm
+     - -2.86 dBm
+     - -1.68 dB
+
+The model's intercept reads 0.5 to 1.7 dB below the transistors' at every corner, so its
+linearity records are pessimistic by about that much. The model puts the same intercept on both
+ranges, where the transistors' low range is 0.2 to 1 dB better than their high range. Its cubic
+terms come from DC sweeps that hold the pads and the outputs still. They leave out what the
+stacks' headroom does under swing (the cause of the fast, hot miss in doc/design_notes.rst) and
+the part of gm_in's distortion that the boost loop returns to the pads, so the model is not a
+substitute for the transistor benches on the IIP3 row.

@@ -42,9 +42,9 @@ is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that eve
 signoff/pending, which CI prints.
 
 `make datasheet` draws with Debian's python3-matplotlib, which it installs where /usr/bin/python3
-lacks it. It reads the report of the last whole `signoff run` of each configuration, so run
-`make test` first. It stops with an error naming the missing file until the model writes its
-records to build/records (`make datasheet RECORDS=FOLDER` reads them from another folder).
+lacks it. It reads the report of the last whole `signoff run` of each configuration and the
+model's records in build/records, so run `make test` and `make records-linearity` first. A missing
+report or record stops it with an error that names the file.
 
 ## Pins
 
@@ -80,54 +80,44 @@ configurations, each run whole in CI:
 | signoff/kitemirror_core.toml | the whole macro extracted, routes included | DRC (the kit's KLayout deck), LVS and gm_drawn, at tt, ss_hot and ff_cold |
 | signoff/kitemirror_schematic.toml | the schematic | headroom and noise_groups, whose benches read transistor parameters and per-device noise by instance path, which an extracted netlist renumbers |
 
-The tables give the worst corner of tt, ss_hot, ss_cold and ff_cold, and the worst of 30 mismatch
-samples at each corner where the row runs them, from `signoff run` on each configuration.
+doc/datasheet.rst holds the results at every corner, generated from the reports of these runs
+(doc/results.rst), with the curves of S11, Gm and NF and the model's linearity records.
 doc/design.rst sets each extracted figure beside the schematic's.
 
-| Row | Limit | tt | Worst | Netlist | Status |
-|---|---|---|---|---|---|
-| Gm at 1 GHz from power-up (function_tt, function) | at least 30 mS | 45.6 mS | 38.1 mS, ss_hot | blocks extracted | met |
-| Supply power, tt | at most 24 mW | 21.8 mW | tt only | blocks extracted | met |
-| S11, 0.4 to 2.5 GHz | at most -7 dB | -12.3 dB | -10.9 dB, ss_hot | blocks extracted | met |
-| Gm at 1 GHz | at least 30 mS | 45.7 mS | 38.1 mS, ss_hot | blocks extracted | met |
-| Gm at 1 GHz of the whole macro (gm_drawn) | at least 30 mS | 45.5 mS | 37.8 mS, ss_hot | macro extracted | met |
-| Gm at 1 GHz, 30 mismatch samples at every corner | at least 30 mS | 44.2 mS worst sample | 37.3 mS, ss_hot sample | blocks extracted | met |
-| Noise figure at 1 GHz | at most 5 dB | 5.13 dB | 5.86 dB, ss_hot | blocks extracted | missed, pending |
-| Phase margin, gm-boost loop | at least 45 deg | 180 deg (no 0 dB crossing) | 180 deg | blocks extracted | met |
-| Phase margin, CMFB loop | at least 45 deg | 69.6 deg | 61.4 deg, ff_cold | blocks extracted | met |
-| Low-range Gm step | 5 to 7 dB | 5.74 dB | 5.60 dB, ss_hot | blocks extracted | met |
-| Low-range IIP3, -25 dBm at 2.0 and 2.5 GHz | at least -2 dBm | -0.69 dBm | -1.66 dBm, ss_cold | blocks extracted | met |
-| Model against transistors | at most 1 dB | | | | pending, the model is not built |
-| Stretch: high-range IIP3 | at least +6 dBm | -1.23 dBm | -2.25 dBm, ss_cold | blocks extracted | missed |
-| Stretch: S11 to 3 GHz | at most -10 dB | -12.3 dB | -10.9 dB, ss_hot | blocks extracted | met |
+Every row holds at every corner but one. The noise figure at 1 GHz misses its limit of 5 dB at
+ss_hot (5.86 dB on the extracted blocks; 5.13 dB at tt), so `signoff run` of
+signoff/kitemirror.toml ends in SIGNOFF OPEN, with the row in signoff/pending. That row is all
+that stands between the project and SIGNOFF PASS. Four attempts and the noise factor worked term
+by term at ss_hot (doc/design_notes.rst, doc/design.rst) put the best reachable figure near
+5.3 dB within the power limit, so `signoff run --release` fails on it. The locked limits carry
+no `out_of_reach` for it. The stretch row for high-range IIP3 (+6 dBm) is missed, at -2.3 dBm
+worst, and gates nothing.
 
-The project's own rows:
+The real-number model (model/kitemirror.sv, doc/design.rst) runs in Icarus Verilog. The model
+bench (benches/model.py, a command bench of signoff/kitemirror.toml) simulates the blocks at each
+corner, writes the model's parameters from them, runs the model in both ranges, and compares its
+Gm at 1 GHz with the whole circuit's. The worse range differs by at most 0.1 dB at the four
+corners.
 
-| Row | Limit | tt | Worst | Netlist | Status |
-|---|---|---|---|---|---|
-| Gm from power-up, 8 mismatch samples at ss_cold (startup_mismatch) | at least 30 mS | | 47.1 mS | blocks extracted | met |
-| Common-mode boost loop peak, 30 samples (cm_loop_peak) | at most -6 dB | -12.1 dB | -9.2 dB, ss_cold | blocks extracted | met |
-| CMFB loop gain at 1 MHz, both ranges, 30 samples (cmfb_gain_1m) | at least 20 dB | 33.2 dB | 27.3 dB, ss_hot | blocks extracted | met |
-| Input servo phase margin, 30 samples (pm_servo) | at least 45 deg | 86.1 deg | 84.2 deg, ss_cold | blocks extracted | met |
-| Supply current ripple on a 20 us power-up ramp (ramp_ripple) | at most 0.5 mA | 0.02 mA | 0.05 mA, ss_cold | blocks extracted | met |
-| Outputs' common mode against vb1, 30 samples (vout_offset) | within 30 mV | -7.7 to 13.3 mV | 13.5 mV, ff_cold | blocks extracted | met |
-| Least stack headroom that the headroom bench prints (headroom) | at least 50 mV | 58 mV | 58 mV, tt | schematic | met |
-| Noise outside the device groups of noise_shares (noise_groups) | within 1 % | 0.00 % | 0.00 %, every corner | schematic | met |
+Two planted circuit faults and one layout fault run in CI as [[fault]] entries, each a patch
+applied to a copy that rebuilds the drawing: the input servo's inputs swapped (caught by gm), the
+degeneration resistor of gm_out's branch B with w and l swapped, which moves the model's G3 of
+branch B from 7.0 to 3.5 mS and its range step from 5.7 to 3.3 dB (caught by range_step), and one
+input-pair unit drawn on the other side (caught by LVS).
 
-The common-mode boost loop never reaches 0 dB, and neither does the differential one, so
-pm_boost has no crossing to measure. The input servo crosses between 4.8 and 7.6 MHz. `make crossings` runs
-the benches on the schematic outside CI at the crossings that no signoff corner holds, and
-`make crossings-drawn` runs sparam, ranges and the low-range IIP3 bench there on the extracted
-blocks. The low-range IIP3 once missed its limit at ff and 85 C. Since the repair of the tails'
-drain voltage (doc/design_notes.rst) it holds at every supply and passive corner there, -1.65 dBm
-at worst (extracted, ff, wcs passives, 85 C, 1.32 V). `make records-source`
-runs the loop and func benches on the extracted blocks with the source open and shorted, at every
-corner, and doc/records.rst holds the figures.
+The IP has no synthesised logic. range_hi is a static pin decoded by one inverter in gm_out, so
+the specification's logic checks (a self-checking logic bench, a reset test in Icarus, the
+OpenROAD flow and its slack) have nothing to judge.
 
-The parts not built yet stand in signoff/pending: the bench that compares the real-number model
-(model/, doc/design.rst) with the transistors, and the planted circuit fault that needs it. The
-IP has no synthesised logic: range_hi is a static pin decoded by one inverter in gm_out, so the
-specification's logic checks have nothing to judge.
+### Outside CI
+
+| Target | Runs | Results |
+|---|---|---|
+| `make crossings`, `make crossings-drawn` | the benches at the crossings of supply, temperature and passives that no signoff corner holds, on the schematic and on the extracted blocks | doc/design_notes.rst |
+| `make records-source` | the loop and func benches with the source open and shorted, at every corner | doc/records.rst |
+| `make records-linearity` | the model's two-tone IIP3 against tone spacing, and its compression by a blocker, at tt | doc/records.rst, doc/datasheet.rst |
+| `make records-iip3` | the transistors' IIP3 at the specification's tones beside the model's, at every corner | doc/records.rst |
+| `make datasheet` | the datasheet's plots and results table (doc/plots.py) | doc/datasheet.rst |
 
 ## Files
 
