@@ -84,8 +84,8 @@ doc/datasheet.rst holds the results at every corner, generated from the reports 
 (doc/results.rst), with the curves of S11, Gm and NF and the model's linearity records.
 doc/design.rst sets each extracted figure beside the schematic's.
 
-Every row holds at every corner but one. The noise figure at 1 GHz misses its limit of 5 dB at
-ss_hot (5.86 dB on the extracted blocks; 5.13 dB at tt), so `signoff run` of
+Every row but one holds at every corner. The noise figure at 1 GHz misses its limit of 5 dB at
+ss_hot (5.86 dB) and at tt (5.13 dB) on the extracted blocks (noise bench), so `signoff run` of
 signoff/kitemirror.toml ends in SIGNOFF OPEN, with the row in signoff/pending. That row is all
 that stands between the project and SIGNOFF PASS. Four attempts and the noise factor worked term
 by term at ss_hot (doc/design_notes.rst, doc/design.rst) put the best reachable figure near
