@@ -125,7 +125,7 @@ OpenROAD flow and its slack) have nothing to judge.
 |---|---|
 | circuits/ | one subcircuit a block (gm_in, gm_fb, gm_out, cmfb, bias) and kitemirror.spice, which wires them |
 | benches/ | ngspice decks, the shared fixture, the post scripts that compute loop margins, IIP3 and power-up ripple, and records_source.py, which tabulates `make records-source` |
-| benches/headroom.spice, benches/noise_shares.spice | the decks that read devices inside the macro: gm1's current and each stack device's headroom, and the noise share of each device group |
+| benches/headroom.spice, benches/noise_shares.spice | the decks that read devices inside the macro: gm1's current, the headroom of every stack device on both sides and in both ranges with the differential output DC, and the noise share of each device group |
 | layout/ | kitemirror.tcl, the Magic script that draws the blocks and the macro; finish.py (EXTBlock, block GDS), merge.py (fingers merged), extract.toml (for `signoff extract`) and picture.py (doc/layout.png) |
 | signoff/ | the three configurations, the locked limits and the list of open items (pending) |
 | doc/ | datasheet, design (with the layout and the model), design review, design notes, records of the runs outside CI, layout.png, and plots.py, which draws the datasheet's plots and writes its results table (results.rst) |
