@@ -36,7 +36,7 @@ setplot noise1
 * kit device it holds (MOS, the rppd's nr1, or the cmim's r1).
 set groups = ( gm1 xin.xm1p xin.xm1n xin.xrs1
 + rint xin.xrintp xin.xrintn
-+ cmload xin.xm5p xin.xm5n xin.xrcmp xin.xrcmn xin.xrsh
++ cmload xin.xm5p xin.xm5n xin.xrs5p xin.xrs5n xin.xrcmp xin.xrcmn xin.xrsh
 + rb xin.xrbp xin.xrbn xin.xcbi
 + gm2 xfb.xm2p xfb.xm2n xfb.xrdeg
 + gm2tail xfb.xmtp xfb.xmtn xfb.xrbt2 xfb.xcbt2

@@ -9,13 +9,13 @@ xrbt iref vbt vss rppd w=0.5u l=3.8u b=0
 
 * LOAD GATE
 * A load unit scaled to 100 uA, drawn through a pair and tail replica so that the sink sees
-* the tails' drain voltage and the loads match the tails' real current. The diode is 6 %
-* under scale, where the fixed three quarters of a load matched the tails in simulation.
+* the tails' drain voltage and the loads match the tails' real current. The diode is 18 %
+* under scale, where vcmfb sits near vbp at ss_hot and both load parts keep equal headroom.
 xmsc dbp vg23 ssink vss sg13_lv_nmos w=2.5u l=0.13u ng=1
 xmsink ssink vbt vss vss sg13_lv_nmos w=20u l=0.5u ng=4
-xmpb dbp dbp sbp vdd sg13_lv_pmos w=31u l=0.5u ng=5
+xmpb dbp dbp sbp vdd sg13_lv_pmos w=13.5u l=0.25u ng=5
 * the loads' R_s scaled to 100 uA, so the load gate follows the loads' 0.1 V of degeneration
-xrpb vdd sbp vss rppd w=2.35u l=8.5u b=0
+xrpb vdd sbp vss rppd w=2.35u l=9.82u b=0
 * the same filter on the load gate, to vdd as the loads' sources are
 xcbp vdd vbp cap_cmim w=20u l=20u
 xrbp dbp vbp vss rppd w=0.5u l=3.8u b=0
@@ -30,7 +30,7 @@ xmfr fr fr vdd vdd sg13_lv_pmos w=240u l=0.3u ng=24
 xcfr vdd fr cap_cmim w=20u l=20u
 
 * INPUT GATE VOLTAGE
-* Two of gm1's 56 fingers on a resistor that drops what the shared source resistor drops, fed
+* Two of gm1's 120 fingers on a resistor that drops what the shared source resistor drops, fed
 * through a 1 um mirror of its own for 4.4 mA a side in gm1 at tt. The sink takes its drain
 * voltage through a series NMOS on vg23 (in triode at ss), because alone at 0.5 um its current
 * followed the supply by 20 %, and on vb1 that device made a loop that could rest at zero
@@ -39,10 +39,10 @@ xcfr vdd fr cap_cmim w=20u l=20u
 xmfs1 fc vbt vss vss sg13_lv_nmos w=20u l=0.5u ng=4
 xmfc fv vg23 fc vss sg13_lv_nmos w=20u l=0.5u ng=4
 xmfv fv fv vdd vdd sg13_lv_pmos w=80u l=1u ng=8
-xmpv1 vb1 fv vdd vdd sg13_lv_pmos w=117u l=1u ng=13
-xrd1r vb1 d1r vss rppd w=0.5u l=1.9u b=0
+xmpv1 vb1 fv vdd vdd sg13_lv_pmos w=51.6u l=1u ng=12
+xrd1r vb1 d1r vss rppd w=0.5u l=4.29u b=0
 xm1r d1r vb1 s1r vss sg13_lv_nmos w=10u l=0.13u ng=2
-xrs1r s1r vss vss rppd w=1u l=2.2u b=0
+xrs1r s1r vss vss rppd w=1u l=4.97u b=0
 * 2.4 pF keeps vb1 quiet for the servo and the CMFB, which both compare against it
 xcb1 vb1 vss cap_cmim w=40u l=40u
 
@@ -55,8 +55,8 @@ xcb1 vb1 vss cap_cmim w=40u l=40u
 * kept 28 mV at ff, 85 C and 1.32 V, and low-range IIP3 fell to -4.8 dBm there.
 xmpv2 vg23 fr vdd vdd sg13_lv_pmos w=220u l=0.3u ng=22
 xmr23 vg23 vg23 srep vss sg13_lv_nmos w=3u l=0.13u ng=1
-* 1.16 kOhm at typical rppd
-xrt srep srt vss rppd w=0.5u l=2u b=0
+* 1.44 kOhm at typical rppd. At 1.16 kOhm the tails kept 55 mV at tt, too little for mismatch
+xrt srep srt vss rppd w=0.5u l=2.5u b=0
 * 0.95 kOhm at tt, 2.0 kOhm at ss and 85 C, 0.89 kOhm at ff, 85 C and 1.32 V
 xmrt srt fr vss vss sg13_lv_nmos w=10u l=2u ng=1
 * 15 pF of gate oxide; Rg is only 800 ohm, so vg23 takes the g nodes' common-mode current

@@ -38,6 +38,6 @@ xmso vcmfb dn vss vss sg13_lv_nmos w=18u l=0.25u ng=9
 * Twice the bias block's load gate diode, with the same degeneration, so vcmfb sits at vbp when
 * the pair is balanced. At twice the current its impedance is halved, which moves the pole of
 * vcmfb and the load gates up, near 40 MHz.
-xmdr vcmfb vcmfb sd vdd sg13_lv_pmos w=62u l=0.5u ng=10
-xrdr vdd sd vss rppd w=4.7u l=8.5u b=0
+xmdr vcmfb vcmfb sd vdd sg13_lv_pmos w=31u l=0.25u ng=10
+xrdr vdd sd vss rppd w=4.7u l=9.82u b=0
 .ends

@@ -13,8 +13,9 @@ xrgn g_n vg23 vss rppd w=0.5u l=1.5u b=0
 * unit: 200 uA a side at gm/Id 8, 2.5 um fingers
 xm2p inp g_p sp vss sg13_lv_nmos w=20u l=0.13u ng=8
 xm2n inn g_n sn vss sg13_lv_nmos w=20u l=0.13u ng=8
-* R_d 1.4 kOhm a unit gives (gm + gmb) R_d/2 near 1.25
-xrdeg sp sn vss rppd w=2u l=2.5u b=0
+* R_d 1.1 kOhm a unit, four fifths of the first sizing: less degeneration lowers the noise of
+* gm2, gm3 and their tails, and the rest of low-range IIP3 is kept
+xrdeg sp sn vss rppd w=2u l=1.94u b=0
 
 * TAILS
 * unit 40 um at 0.5 um, 5 uA/um like the reference diode
@@ -32,23 +33,25 @@ xcbt2 vss vbt2 vss vss sg13_lv_nmos w=40u l=24u ng=4
 * LOADS
 * R_L 1.4 kOhm supplies half of the tail current with a noise conductance of 0.7 mS, and damps
 * the inputs' common mode, which the source leaves floating. The servo drives the PMOS part,
-* wide and lightly degenerated so that it can carry the rest at ss and 1.08 V.
+* lightly degenerated so that it can carry the rest at ss and 1.08 V. At 0.5 um the PMOS gate
+* capacitance shunted R_s at 1 GHz, so 0.25 um at half the width keeps its noise degenerated;
+* a larger R_s ran the servo out of range at ss.
 xrlp vdd inp vss rppd w=2u l=10.6u b=0
 xrln vdd inn vss rppd w=2u l=10.6u b=0
-xmcp inp vsrv_ld lp vdd sg13_lv_pmos w=350u l=0.5u ng=60
+xmcp inp vsrv_ld lp vdd sg13_lv_pmos w=175u l=0.25u ng=30
 xrsp vdd lp vss rppd w=6u l=4.5u b=0
-xmcn inn vsrv_ld ln vdd sg13_lv_pmos w=350u l=0.5u ng=60
+xmcn inn vsrv_ld ln vdd sg13_lv_pmos w=175u l=0.25u ng=30
 xrsn vdd ln vss rppd w=6u l=4.5u b=0
 
 * INPUT COMMON-MODE SERVO
 * R_L and the tails differ by tens of percent over supply and corners, and that difference would
 * flow through Rb. The servo trims the PMOS part until vbi, the inputs' common mode, equals vb1.
 * A mirror-loaded pair at 12 uA a side holds the inputs within a few mV of vb1; vsrv rises when
-* the inputs sit high. vsrv must reach vdd - 0.8 V at ss, so the pair is narrow for a large Vgs,
-* which leaves its drain the most room above its tail, and the mirror is narrow so that the
-* balanced output lies near that level. The crossover lies near 6 MHz.
-xmsa dsa vbi stail vss sg13_lv_nmos w=4u l=1u ng=1
-xmsb vsrv vb1 stail vss sg13_lv_nmos w=4u l=1u ng=1
+* the inputs sit high. vsrv must reach vdd - 0.8 V at ss, and the mirror is narrow so that the
+* balanced output lies near that level. At 4 um the pair's Vgs left its tail 47 mV on mismatch
+* samples at ss_hot; at 8 um the tail keeps 114 mV nominal. The crossover lies near 6 MHz.
+xmsa dsa vbi stail vss sg13_lv_nmos w=8u l=1u ng=1
+xmsb vsrv vb1 stail vss sg13_lv_nmos w=8u l=1u ng=1
 xmst stail vbt2 vss vss sg13_lv_nmos w=5u l=0.5u ng=1
 xmsda dsa dsa vdd vdd sg13_lv_pmos w=5u l=1u ng=1
 xmsdb vsrv dsa vdd vdd sg13_lv_pmos w=5u l=1u ng=1

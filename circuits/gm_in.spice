@@ -1,9 +1,10 @@
 .subckt gm_in inp inn int_p int_n vbi vdd vss
 
 * INPUT PAIR, DRAINS CROSSED
-* gm1 about 49 mS at 4.4 mA (gm/Id 11); 5 um fingers keep gate resistance low
-xm1p int_n inp s1 vss sg13_lv_nmos w=280u l=0.13u ng=56
-xm1n int_p inn s1 vss sg13_lv_nmos w=280u l=0.13u ng=56
+* gm1 62 mS at 4.4 mA (gm/Id 14). The width is set for noise and low-range IIP3 against S11:
+* at 280 um gm1 held 0.53 of the noise factor at ss_hot. 5 um fingers keep gate resistance low
+xm1p int_n inp s1 vss sg13_lv_nmos w=600u l=0.13u ng=120
+xm1n int_p inn s1 vss sg13_lv_nmos w=600u l=0.13u ng=120
 
 * COMMON-MODE DEGENERATION
 * 12 ohm shared by both sources degenerates gm1 in common mode only, and lifts vb1 by 100 mV
@@ -21,9 +22,12 @@ xrintn vdd int_n vss rppd w=10u l=7.5u b=0
 * Its gates take three quarters of int's common mode through the divider that xrsh makes with
 * the 5 kOhm senses, so M5 stays on while vdd passes below the supply range; a plain diode
 * turned off there and let the common-mode boost loop oscillate on a slow power-up.
-* 80 um at 0.13 um sets int near vdd - 0.52 V at tt and carries about 1.9 mA
-xm5p int_p cm_int vdd vdd sg13_lv_pmos w=80u l=0.13u ng=16
-xm5n int_n cm_int vdd vdd sg13_lv_pmos w=80u l=0.13u ng=16
+* 160 um at 0.13 um carries about 1.8 mA at tt. 50 ohm in each source (gm R_s 0.85) cuts M5's
+* noise current, which only the source resistor's degeneration can do at 1 GHz
+xm5p int_p cm_int s5p vdd sg13_lv_pmos w=160u l=0.13u ng=32
+xrs5p vdd s5p vss rppd w=10u l=1.65u b=0
+xm5n int_n cm_int s5n vdd sg13_lv_pmos w=160u l=0.13u ng=32
+xrs5n vdd s5n vss rppd w=10u l=1.65u b=0
 * 5 kOhm sense, 25 times R_int so differential gain is not loaded
 xrcmp int_p cm_int vss rppd w=1u l=19u b=0
 xrcmn int_n cm_int vss rppd w=1u l=19u b=0

@@ -17,34 +17,36 @@ xtgcn vcmfb range_hi vcm_b vss sg13_lv_nmos w=2u l=0.13u
 xtgcp vcmfb range_lo vcm_b vdd sg13_lv_pmos w=2u l=0.13u
 xoffc vcm_b range_hi vdd vdd sg13_lv_pmos w=2u l=0.13u
 
-* BRANCH A, 10 UNITS
-* the gm_fb unit repeated 10 times, so G3/G2 = 2.5 a branch
+* BRANCH A, 12 UNITS
+* the gm_fb unit repeated 12 times, so G3/G2 = 3 a branch; the two extra units cut the noise
+* of gm3 and its loads at the input by a sixth for 1.7 mW
 * outp carries the drain of the n-side pair, so its current is in phase with inp
-xmap outn g_p sap vss sg13_lv_nmos w=50u l=0.13u ng=20
-xman outp g_n san vss sg13_lv_nmos w=50u l=0.13u ng=20
-xrdega sap san vss rppd w=5u l=2.5u b=0
-xmtap sap vbt vss vss sg13_lv_nmos w=400u l=0.5u ng=80
-xmtan san vbt vss vss sg13_lv_nmos w=400u l=0.5u ng=80
-* load unit 66 um at 0.5 um, three quarters on vbp and one on vcmfb. R_s 480 ohm a unit drops
-* 0.1 V and cuts the loads' noise conductance to about half their gm. At 0.15 V the loads sat
-* 18 mV from triode at ss_hot once the CMFB held the outputs at vb1.
-xmlap outn vbp lap vdd sg13_lv_pmos w=495u l=0.5u ng=86
-xmcap outn vcmfb lap vdd sg13_lv_pmos w=165u l=0.5u ng=29
-xrlap vdd lap vss rppd w=39u l=7u b=0
-xmlan outp vbp lan vdd sg13_lv_pmos w=495u l=0.5u ng=86
-xmcan outp vcmfb lan vdd sg13_lv_pmos w=165u l=0.5u ng=29
-xrlan vdd lan vss rppd w=39u l=7u b=0
+xmap outn g_p sap vss sg13_lv_nmos w=60u l=0.13u ng=24
+xman outp g_n san vss sg13_lv_nmos w=60u l=0.13u ng=24
+xrdega sap san vss rppd w=6u l=1.95u b=0
+xmtap sap vbt vss vss sg13_lv_nmos w=480u l=0.5u ng=96
+xmtan san vbt vss vss sg13_lv_nmos w=480u l=0.5u ng=96
+* Load unit 33 um at 0.25 um, three quarters on vbp and one on vcmfb. At 0.5 um the gate
+* capacitance shunted R_s at 1 GHz, so the shorter unit keeps the degeneration working there.
+* R_s 560 ohm a unit drops 0.1 V at tt; at 0.12 V, with vcmfb below vbp, the vcmfb loads fell to
+* 21 mV above saturation on mismatch samples at ss_hot.
+xmlap outn vbp lap vdd sg13_lv_pmos w=296.4u l=0.25u ng=52
+xmcap outn vcmfb lap vdd sg13_lv_pmos w=96.9u l=0.25u ng=17
+xrlap vdd lap vss rppd w=39u l=6.69u b=0
+xmlan outp vbp lan vdd sg13_lv_pmos w=296.4u l=0.25u ng=52
+xmcan outp vcmfb lan vdd sg13_lv_pmos w=96.9u l=0.25u ng=17
+xrlan vdd lan vss rppd w=39u l=6.69u b=0
 
-* BRANCH B, 10 UNITS
-xmbp outn g_p sbp vss sg13_lv_nmos w=50u l=0.13u ng=20
-xmbn outp g_n sbn vss sg13_lv_nmos w=50u l=0.13u ng=20
-xrdegb sbp sbn vss rppd w=5u l=2.5u b=0
-xmtbp sbp vbt_b vss vss sg13_lv_nmos w=400u l=0.5u ng=80
-xmtbn sbn vbt_b vss vss sg13_lv_nmos w=400u l=0.5u ng=80
-xmlbp outn vbp_b lbp vdd sg13_lv_pmos w=495u l=0.5u ng=86
-xmcbp outn vcm_b lbp vdd sg13_lv_pmos w=165u l=0.5u ng=29
-xrlbp vdd lbp vss rppd w=39u l=7u b=0
-xmlbn outp vbp_b lbn vdd sg13_lv_pmos w=495u l=0.5u ng=86
-xmcbn outp vcm_b lbn vdd sg13_lv_pmos w=165u l=0.5u ng=29
-xrlbn vdd lbn vss rppd w=39u l=7u b=0
+* BRANCH B, 12 UNITS
+xmbp outn g_p sbp vss sg13_lv_nmos w=60u l=0.13u ng=24
+xmbn outp g_n sbn vss sg13_lv_nmos w=60u l=0.13u ng=24
+xrdegb sbp sbn vss rppd w=6u l=1.95u b=0
+xmtbp sbp vbt_b vss vss sg13_lv_nmos w=480u l=0.5u ng=96
+xmtbn sbn vbt_b vss vss sg13_lv_nmos w=480u l=0.5u ng=96
+xmlbp outn vbp_b lbp vdd sg13_lv_pmos w=296.4u l=0.25u ng=52
+xmcbp outn vcm_b lbp vdd sg13_lv_pmos w=96.9u l=0.25u ng=17
+xrlbp vdd lbp vss rppd w=39u l=6.69u b=0
+xmlbn outp vbp_b lbn vdd sg13_lv_pmos w=296.4u l=0.25u ng=52
+xmcbn outp vcm_b lbn vdd sg13_lv_pmos w=96.9u l=0.25u ng=17
+xrlbn vdd lbn vss rppd w=39u l=6.69u b=0
 .ends

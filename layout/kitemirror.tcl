@@ -36,7 +36,7 @@ set rail_tab 0.3           ;# half height of a rail's stretch to its spine
 set neck_overlap 0.1
 set rf_nets {inp inn int_p int_n g_p g_n outp outn}
 set rf_space 1.5           ;# RF tracks keep their coupling to neighbours low
-set pairs {{inp inn} {int_p int_n} {g_p g_n} {outp outn} {sp sn} {sap san} {sbp sbn} {lp ln}
+set pairs {{inp inn} {int_p int_n} {g_p g_n} {outp outn} {sp sn} {sap san} {sbp sbn} {lp ln} {s5p s5n}
     {lap lan} {lbp lbn} {da db}}
 set block_margin 1.0
 set res_pad_offset 0.24    ;# rppd contact pad centre beyond l/2
@@ -502,7 +502,7 @@ proc centroid {type finger length fingers order a b} {
 # GM_IN
 proc gm_in {} {
     begin_row
-    centroid nmos 5 0.13 14 abbaabba {xm1p int_n inp s1} {xm1n int_p inn s1}
+    centroid nmos 5 0.13 30 abbaabba {xm1p int_n inp s1} {xm1n int_p inn s1}
     end_row
 
     begin_row
@@ -512,15 +512,17 @@ proc gm_in {} {
     res xrcmp 1 19 int_p cm_int
     res xrcmn 1 19 int_n cm_int
     res xrsh 0.5 15 cm_int vss
+    res xrs5p 10 1.65 vdd s5p
+    res xrs5n 10 1.65 vdd s5n
     res xrbp 1 5.6 inp vbi
     res xrbn 1 5.6 inn vbi
     end_row
 
     begin_row
-    mos xm5p pmos 40 0.13 8 int_p cm_int vdd
-    mos xm5n pmos 40 0.13 8 int_n cm_int vdd
-    mos xm5n pmos 40 0.13 8 int_n cm_int vdd
-    mos xm5p pmos 40 0.13 8 int_p cm_int vdd
+    mos xm5p pmos 80 0.13 16 int_p cm_int s5p
+    mos xm5n pmos 80 0.13 16 int_n cm_int s5n
+    mos xm5n pmos 80 0.13 16 int_n cm_int s5n
+    mos xm5p pmos 80 0.13 16 int_p cm_int s5p
     end_row
 
     begin_row
@@ -533,8 +535,8 @@ proc gm_fb {} {
     begin_row
     centroid nmos 2.5 0.13 2 abbabaab {xm2p inp g_p sp} {xm2n inn g_n sn}
     mos xmst nmos 5 0.5 1 stail vbt2 vss
-    mos xmsa nmos 4 1 1 dsa vbi stail
-    mos xmsb nmos 4 1 1 vsrv vb1 stail
+    mos xmsa nmos 8 1 1 dsa vbi stail
+    mos xmsb nmos 8 1 1 vsrv vb1 stail
     end_row
 
     begin_row
@@ -550,7 +552,7 @@ proc gm_fb {} {
     end_row
 
     begin_row
-    res xrdeg 2 2.5 sp sn
+    res xrdeg 2 1.94 sp sn
     res xrgp 0.5 1.5 g_p vg23
     res xrgn 0.5 1.5 g_n vg23
     res xrbt2 0.5 5.7 vbt vbt2
@@ -561,10 +563,10 @@ proc gm_fb {} {
     end_row
 
     begin_row
-    mos xmcp pmos 175 0.5 30 inp vsrv_ld lp
-    mos xmcn pmos 175 0.5 30 inn vsrv_ld ln
-    mos xmcn pmos 175 0.5 30 inn vsrv_ld ln
-    mos xmcp pmos 175 0.5 30 inp vsrv_ld lp
+    mos xmcp pmos 87.5 0.25 15 inp vsrv_ld lp
+    mos xmcn pmos 87.5 0.25 15 inn vsrv_ld ln
+    mos xmcn pmos 87.5 0.25 15 inn vsrv_ld ln
+    mos xmcp pmos 87.5 0.25 15 inp vsrv_ld lp
     mos xmsda pmos 5 1 1 dsa dsa vdd
     mos xmsdb pmos 5 1 1 vsrv dsa vdd
     mos xcsv pmos 30 29 2 vdd vsrv vdd
@@ -579,19 +581,19 @@ proc gm_fb {} {
 # GM_OUT
 proc gm_out_branch {side tail load gate_b gate_c source_p source_n load_p load_n} {
     begin_row
-    mos xmt${side}p nmos 200 0.5 40 $source_p $tail vss
-    mos xmt${side}n nmos 200 0.5 40 $source_n $tail vss
-    mos xmt${side}n nmos 200 0.5 40 $source_n $tail vss
-    mos xmt${side}p nmos 200 0.5 40 $source_p $tail vss
+    mos xmt${side}p nmos 240 0.5 48 $source_p $tail vss
+    mos xmt${side}n nmos 240 0.5 48 $source_n $tail vss
+    mos xmt${side}n nmos 240 0.5 48 $source_n $tail vss
+    mos xmt${side}p nmos 240 0.5 48 $source_p $tail vss
     end_row
 
     begin_row
-    mos xml${side}p pmos 247.5 0.5 43 outn $gate_b $load_p
-    mos xmc${side}p pmos 165 0.5 29 outn $gate_c $load_p
-    mos xml${side}p pmos 247.5 0.5 43 outn $gate_b $load_p
-    mos xml${side}n pmos 247.5 0.5 43 outp $gate_b $load_n
-    mos xmc${side}n pmos 165 0.5 29 outp $gate_c $load_n
-    mos xml${side}n pmos 247.5 0.5 43 outp $gate_b $load_n
+    mos xml${side}p pmos 148.2 0.25 26 outn $gate_b $load_p
+    mos xmc${side}p pmos 96.9 0.25 17 outn $gate_c $load_p
+    mos xml${side}p pmos 148.2 0.25 26 outn $gate_b $load_p
+    mos xml${side}n pmos 148.2 0.25 26 outp $gate_b $load_n
+    mos xmc${side}n pmos 96.9 0.25 17 outp $gate_c $load_n
+    mos xml${side}n pmos 148.2 0.25 26 outp $gate_b $load_n
     end_row
 }
 
@@ -602,8 +604,8 @@ proc gm_out {} {
     mos xoffn nmos 2 0.13 1 vbt_b range_lo vss
     mos xtgpn nmos 2 0.13 1 vbp range_hi vbp_b
     mos xtgcn nmos 2 0.13 1 vcmfb range_hi vcm_b
-    res xrdega 5 2.5 sap san
-    res xrdegb 5 2.5 sbp sbn
+    res xrdega 6 1.95 sap san
+    res xrdegb 6 1.95 sbp sbn
     end_row
 
     begin_row
@@ -616,18 +618,18 @@ proc gm_out {} {
     end_row
 
     begin_row
-    centroid nmos 2.5 0.13 5 abbabaab {xmap outn g_p sap} {xman outp g_n san}
-    centroid nmos 2.5 0.13 5 abbabaab {xmbp outn g_p sbp} {xmbn outp g_n sbn}
+    centroid nmos 2.5 0.13 6 abbabaab {xmap outn g_p sap} {xman outp g_n san}
+    centroid nmos 2.5 0.13 6 abbabaab {xmbp outn g_p sbp} {xmbn outp g_n sbn}
     end_row
 
     gm_out_branch a vbt vbp vbp vcmfb sap san lap lan
     gm_out_branch b vbt_b vbp_b vbp_b vcm_b sbp sbn lbp lbn
 
     begin_row
-    res xrlap 39 7 vdd lap
-    res xrlan 39 7 vdd lan
-    res xrlbp 39 7 vdd lbp
-    res xrlbn 39 7 vdd lbn
+    res xrlap 39 6.69 vdd lap
+    res xrlan 39 6.69 vdd lan
+    res xrlbp 39 6.69 vdd lbp
+    res xrlbn 39 6.69 vdd lbn
     end_row
 }
 
@@ -642,14 +644,14 @@ proc cmfb {} {
     res xrsp 0.5 19 outp cm
     res xrsn 0.5 19 outn cm
     res xrz 0.5 5 db zc
-    res xrdr 4.7 8.5 vdd sd
+    res xrdr 4.7 9.82 vdd sd
     end_row
 
     begin_row
     mos xmma pmos 6 0.35 2 da da vdd
     mos xmmb pmos 6 0.35 2 db da vdd
     mos xmsp pmos 12 0.35 4 dn db vdd
-    mos xmdr pmos 62 0.5 10 vcmfb vcmfb sd
+    mos xmdr pmos 31 0.25 10 vcmfb vcmfb sd
     end_row
 
     begin_row
@@ -673,10 +675,10 @@ proc bias {} {
     mos xmrt nmos 10 2 1 srt fr vss
     res xrbt 0.5 3.8 iref vbt
     res xrbp 0.5 3.8 dbp vbp
-    res xrpb 2.35 8.5 vdd sbp
-    res xrd1r 0.5 1.9 vb1 d1r
-    res xrs1r 1 2.2 s1r vss
-    res xrt 0.5 2 srep srt
+    res xrpb 2.35 9.82 vdd sbp
+    res xrd1r 0.5 4.29 vb1 d1r
+    res xrs1r 1 4.97 s1r vss
+    res xrt 0.5 2.5 srep srt
     end_row
 
     begin_row
@@ -687,10 +689,10 @@ proc bias {} {
     end_row
 
     begin_row
-    mos xmpb pmos 31 0.5 5 dbp dbp sbp
+    mos xmpb pmos 13.5 0.25 5 dbp dbp sbp
     mos xmfr pmos 240 0.3 24 fr fr vdd
     mos xmfv pmos 80 1 8 fv fv vdd
-    mos xmpv1 pmos 117 1 13 vb1 fv vdd
+    mos xmpv1 pmos 51.6 1 12 vb1 fv vdd
     mos xmpv2 pmos 220 0.3 22 vg23 fr vdd
     end_row
 
