@@ -7,7 +7,8 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 .PHONY: sim test check layout picture datasheet signoff pending crossings crossings-drawn records records-source records-linearity records-iip3 clean
 
 # MAIN JOB
-sim:
+# The benches simulate the extracted blocks, so the drawing comes first.
+sim: layout
 	signoff sim signoff/kitemirror.toml func sparam --corner tt --samples 0
 
 # OUTSIDE CI
