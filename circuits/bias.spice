@@ -59,6 +59,6 @@ xmr23 vg23 vg23 srep vss sg13_lv_nmos w=3u l=0.13u ng=1
 xrt srep srt vss rppd w=0.5u l=2.5u b=0
 * 0.95 kOhm at tt, 2.0 kOhm at ss and 85 C, 0.89 kOhm at ff, 85 C and 1.32 V
 xmrt srt fr vss vss sg13_lv_nmos w=10u l=2u ng=1
-* 15 pF of gate oxide; Rg is only 800 ohm, so vg23 takes the g nodes' common-mode current
+* 15 pF of gate oxide; Rg is only 600 ohm, so vg23 takes the g nodes' common-mode current
 xcg23 vss vg23 vss vss sg13_lv_nmos w=38u l=38u ng=4
 .ends

@@ -1,13 +1,13 @@
 .subckt gm_fb int_p int_n g_p g_n inp inn vbi vb1 vg23 vbt vbp vsrv vsrv_ld vdd vss
 
 * GATE COUPLING
-* Cc 1.2 pF is ten times the gate load of gm2 and gm3 on g. Rg 800 ohm puts the corner at
-* 165 MHz, which keeps the common-mode boost loop below unity from 10 to 100 MHz down to the
-* supply at which the bias starts.
+* Cc 1.2 pF is ten times the gate load of gm2 and gm3 on g. Rg 600 ohm puts the corner near
+* 220 MHz, which holds the common-mode boost loop's peak near 3 dB at 0.7 to 0.76 V, below the
+* supply range, where M5 is off; at 800 ohm it reached 5 dB there and a slow power-up oscillated.
 xccp int_p g_p cap_cmim w=28u l=28u
 xccn int_n g_n cap_cmim w=28u l=28u
-xrgp g_p vg23 vss rppd w=0.5u l=1.5u b=0
-xrgn g_n vg23 vss rppd w=0.5u l=1.5u b=0
+xrgp g_p vg23 vss rppd w=0.5u l=1.1u b=0
+xrgn g_n vg23 vss rppd w=0.5u l=1.1u b=0
 
 * PAIR, 4 UNITS
 * unit: 200 uA a side at gm/Id 8, 2.5 um fingers
@@ -34,13 +34,14 @@ xcbt2 vss vbt2 vss vss sg13_lv_nmos w=40u l=24u ng=4
 * R_L 1.4 kOhm supplies half of the tail current with a noise conductance of 0.7 mS, and damps
 * the inputs' common mode, which the source leaves floating. The servo drives the PMOS part,
 * lightly degenerated so that it can carry the rest at ss and 1.08 V. At 0.5 um the PMOS gate
-* capacitance shunted R_s at 1 GHz, so 0.25 um at half the width keeps its noise degenerated;
-* a larger R_s ran the servo out of range at ss.
+* capacitance shunted R_s at 1 GHz; 0.35 um at 0.7 times the width keeps most of its noise
+* degenerated, where 0.25 um let the common-mode boost loop reach 5 dB below the supply range.
+* A larger R_s ran the servo out of range at ss.
 xrlp vdd inp vss rppd w=2u l=10.6u b=0
 xrln vdd inn vss rppd w=2u l=10.6u b=0
-xmcp inp vsrv_ld lp vdd sg13_lv_pmos w=175u l=0.25u ng=30
+xmcp inp vsrv_ld lp vdd sg13_lv_pmos w=245u l=0.35u ng=42
 xrsp vdd lp vss rppd w=6u l=4.5u b=0
-xmcn inn vsrv_ld ln vdd sg13_lv_pmos w=175u l=0.25u ng=30
+xmcn inn vsrv_ld ln vdd sg13_lv_pmos w=245u l=0.35u ng=42
 xrsn vdd ln vss rppd w=6u l=4.5u b=0
 
 * INPUT COMMON-MODE SERVO

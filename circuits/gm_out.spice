@@ -26,15 +26,17 @@ xman outp g_n san vss sg13_lv_nmos w=60u l=0.13u ng=24
 xrdega sap san vss rppd w=6u l=1.95u b=0
 xmtap sap vbt vss vss sg13_lv_nmos w=480u l=0.5u ng=96
 xmtan san vbt vss vss sg13_lv_nmos w=480u l=0.5u ng=96
-* Load unit 33 um at 0.25 um, three quarters on vbp and one on vcmfb. At 0.5 um the gate
+* Load unit 33 um at 0.25 um, two thirds on vbp and one on vcmfb. At 0.5 um the gate
 * capacitance shunted R_s at 1 GHz, so the shorter unit keeps the degeneration working there.
+* The loads on vbp carry 15 % more than the tails at ff_cold, because both parts share R_s; with
+* a quarter on vcmfb the CMFB ran out of range on 2 of 30 mismatch samples there.
 * R_s 560 ohm a unit drops 0.1 V at tt; at 0.12 V, with vcmfb below vbp, the vcmfb loads fell to
 * 21 mV above saturation on mismatch samples at ss_hot.
-xmlap outn vbp lap vdd sg13_lv_pmos w=296.4u l=0.25u ng=52
-xmcap outn vcmfb lap vdd sg13_lv_pmos w=96.9u l=0.25u ng=17
+xmlap outn vbp lap vdd sg13_lv_pmos w=262.2u l=0.25u ng=46
+xmcap outn vcmfb lap vdd sg13_lv_pmos w=131.1u l=0.25u ng=23
 xrlap vdd lap vss rppd w=39u l=6.69u b=0
-xmlan outp vbp lan vdd sg13_lv_pmos w=296.4u l=0.25u ng=52
-xmcan outp vcmfb lan vdd sg13_lv_pmos w=96.9u l=0.25u ng=17
+xmlan outp vbp lan vdd sg13_lv_pmos w=262.2u l=0.25u ng=46
+xmcan outp vcmfb lan vdd sg13_lv_pmos w=131.1u l=0.25u ng=23
 xrlan vdd lan vss rppd w=39u l=6.69u b=0
 
 * BRANCH B, 12 UNITS
@@ -43,10 +45,10 @@ xmbn outp g_n sbn vss sg13_lv_nmos w=60u l=0.13u ng=24
 xrdegb sbp sbn vss rppd w=6u l=1.95u b=0
 xmtbp sbp vbt_b vss vss sg13_lv_nmos w=480u l=0.5u ng=96
 xmtbn sbn vbt_b vss vss sg13_lv_nmos w=480u l=0.5u ng=96
-xmlbp outn vbp_b lbp vdd sg13_lv_pmos w=296.4u l=0.25u ng=52
-xmcbp outn vcm_b lbp vdd sg13_lv_pmos w=96.9u l=0.25u ng=17
+xmlbp outn vbp_b lbp vdd sg13_lv_pmos w=262.2u l=0.25u ng=46
+xmcbp outn vcm_b lbp vdd sg13_lv_pmos w=131.1u l=0.25u ng=23
 xrlbp vdd lbp vss rppd w=39u l=6.69u b=0
-xmlbn outp vbp_b lbn vdd sg13_lv_pmos w=296.4u l=0.25u ng=52
-xmcbn outp vcm_b lbn vdd sg13_lv_pmos w=96.9u l=0.25u ng=17
+xmlbn outp vbp_b lbn vdd sg13_lv_pmos w=262.2u l=0.25u ng=46
+xmcbn outp vcm_b lbn vdd sg13_lv_pmos w=131.1u l=0.25u ng=23
 xrlbn vdd lbn vss rppd w=39u l=6.69u b=0
 .ends

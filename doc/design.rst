@@ -22,7 +22,7 @@ feedback cell gm2 (4 units) and the output cell gm3 (two branches of 10 units). 
 gm2's drains are the inputs. Its tail current comes half from R_L, a 1.4 kOhm resistor to vdd,
 and half from a PMOS that the input servo drives, so that the inputs' common mode (vbi, the far
 end of Rb) equals vb1. vb1 is the gate voltage of a two-finger replica of gm1 on a scaled source
-resistor. gm3's loads are PMOS, three quarters on the bias gate vbp and a quarter on vcmfb from
+resistor. gm3's loads are PMOS, two thirds on the bias gate vbp and a third on vcmfb from
 the output CMFB, which holds the outputs at vb1. The bias block mirrors 100 uA of iref into the
 tails and the load gate, and feeds the two replicas (vb1 and vg23) from a PMOS reference of their
 own on vbt. No bias loop is left that could rest at zero current, so the bias needs no start-up

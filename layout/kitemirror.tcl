@@ -553,8 +553,8 @@ proc gm_fb {} {
 
     begin_row
     res xrdeg 2 1.94 sp sn
-    res xrgp 0.5 1.5 g_p vg23
-    res xrgn 0.5 1.5 g_n vg23
+    res xrgp 0.5 1.1 g_p vg23
+    res xrgn 0.5 1.1 g_n vg23
     res xrbt2 0.5 5.7 vbt vbt2
     res xrlp 2 10.6 vdd inp
     res xrln 2 10.6 vdd inn
@@ -563,10 +563,10 @@ proc gm_fb {} {
     end_row
 
     begin_row
-    mos xmcp pmos 87.5 0.25 15 inp vsrv_ld lp
-    mos xmcn pmos 87.5 0.25 15 inn vsrv_ld ln
-    mos xmcn pmos 87.5 0.25 15 inn vsrv_ld ln
-    mos xmcp pmos 87.5 0.25 15 inp vsrv_ld lp
+    mos xmcp pmos 122.5 0.35 21 inp vsrv_ld lp
+    mos xmcn pmos 122.5 0.35 21 inn vsrv_ld ln
+    mos xmcn pmos 122.5 0.35 21 inn vsrv_ld ln
+    mos xmcp pmos 122.5 0.35 21 inp vsrv_ld lp
     mos xmsda pmos 5 1 1 dsa dsa vdd
     mos xmsdb pmos 5 1 1 vsrv dsa vdd
     mos xcsv pmos 30 29 2 vdd vsrv vdd
@@ -588,12 +588,12 @@ proc gm_out_branch {side tail load gate_b gate_c source_p source_n load_p load_n
     end_row
 
     begin_row
-    mos xml${side}p pmos 148.2 0.25 26 outn $gate_b $load_p
-    mos xmc${side}p pmos 96.9 0.25 17 outn $gate_c $load_p
-    mos xml${side}p pmos 148.2 0.25 26 outn $gate_b $load_p
-    mos xml${side}n pmos 148.2 0.25 26 outp $gate_b $load_n
-    mos xmc${side}n pmos 96.9 0.25 17 outp $gate_c $load_n
-    mos xml${side}n pmos 148.2 0.25 26 outp $gate_b $load_n
+    mos xml${side}p pmos 131.1 0.25 23 outn $gate_b $load_p
+    mos xmc${side}p pmos 131.1 0.25 23 outn $gate_c $load_p
+    mos xml${side}p pmos 131.1 0.25 23 outn $gate_b $load_p
+    mos xml${side}n pmos 131.1 0.25 23 outp $gate_b $load_n
+    mos xmc${side}n pmos 131.1 0.25 23 outp $gate_c $load_n
+    mos xml${side}n pmos 131.1 0.25 23 outp $gate_b $load_n
     end_row
 }
 

@@ -15,7 +15,7 @@ Every device is the kit's sg13_lv_nmos, sg13_lv_pmos, rppd or cap_cmim, on one 1
        |                                                          vg23 --Rg--+-> gm_out A, B (gm3) --> outn
        +-- Rb -- vbi      input servo (gm_fb): vbi against vb1, drives the PMOS half of each gm2 load
        +-- R_L -- vdd     the other half of gm2's load, which also damps the inputs' common mode
- iref --> bias: vb1, vg23, tail and load gates   cmfb: outp/outn against vb1, drives a quarter of each gm3 load
+ iref --> bias: vb1, vg23, tail and load gates   cmfb: outp/outn against vb1, drives a third of each gm3 load
 ```
 
 The other side is the mirror image. The design, its derivation and the prediction against ngspice
