@@ -22,12 +22,12 @@ xbias iref vb1 vg23 vbt vbp vdd vss bias
 * The routes between the drawn blocks: each is its drawn length (layout/kitemirror.tcl writes
 * them to build/layout/routes.txt) at 0.073 fF/um, the mean that the extracted macro shows
 * on these eight routes beyond what its blocks' own extractions hold.
-xwinp inp vss cparasitic c=11.8f
-xwinn inn vss cparasitic c=11.5f
-xwintp int_p vss cparasitic c=11.8f
-xwintn int_n vss cparasitic c=11.6f
-xwgp g_p vss cparasitic c=19.0f
-xwgn g_n vss cparasitic c=18.8f
-xwoutp outp vss cparasitic c=34.4f
-xwoutn outn vss cparasitic c=34.2f
+xwinp inp vss cparasitic c=16.6f
+xwinn inn vss cparasitic c=16.3f
+xwintp int_p vss cparasitic c=16.0f
+xwintn int_n vss cparasitic c=15.8f
+xwgp g_p vss cparasitic c=16.4f
+xwgn g_n vss cparasitic c=16.2f
+xwoutp outp vss cparasitic c=32.9f
+xwoutn outn vss cparasitic c=32.6f
 .ends
