@@ -7,7 +7,7 @@ voltage on two die pads into a differential current that drives a current-mode p
 directly. The core is a gm-boosted current mirror: an input cell and a feedback cell close a loop
 that sets the input impedance, and an output cell of two branches copies the feedback cell's V-I
 curve into the mixer. One branch is switched off in the low range, which lowers Gm by about
-6 dB. The macro measures 708 um by 168 um, runs from one 1.2 V rail and uses only the kit's
+6 dB. The macro measures 689 um by 171 um, runs from one 1.2 V rail and uses only the kit's
 sg13_lv_nmos, sg13_lv_pmos, rppd and cap_cmim.
 
 Pins
@@ -25,11 +25,11 @@ the left edge, and outp, outn and iref on the right edge.
      - Function
    * - inp, inn
      - input
-     - DC near 0.6 V (vb1), set inside the macro
+     - DC at vb1, set inside the macro: 0.61 V at tt, 0.59 to 0.69 V over the corners
      - RF inputs, bonded to the die pads
    * - outp, outn
      - output
-     - DC held at vb1 by the output CMFB
+     - DC held at vb1 by the output CMFB, within 10 mV over mismatch
      - RF output currents into the mixer
    * - range_hi
      - input
@@ -37,12 +37,15 @@ the left edge, and outp, outn and iref on the right edge.
      - high range (both output branches) when asserted
    * - iref
      - input
-     - 100 uA sunk, near 0.4 V
+     - 100 uA sunk, 0.38 V at tt, 0.36 to 0.46 V over the corners
      - reference current of the bias block
    * - vdd, vss
      - supply
      - 1.2 V
      - the only rail
+
+The DC levels are the schematic's operating point at the four signoff corners, in the sparam
+bench's fixture, and the outputs' spread is the vout_offset row over 30 mismatch samples a corner.
 
 Operating conditions
 --------------------
@@ -170,4 +173,4 @@ and reads the model's records from build/records.
 
 .. figure:: layout.png
 
-   The drawn macro, 708 um by 168 um (layout/picture.py from build/layout/kitemirror.gds).
+   The drawn macro, 689 um by 171 um (layout/picture.py from build/layout/kitemirror.gds).

@@ -4,8 +4,8 @@ Design
 Kitemirror is a gm-boosted current mirror, after "Analysis and Design of a 0.6- to 10.5-GHz
 LNTA for Wideband Receivers" (IEEE TCAS-II, 2015, Section II). We derive the input impedance and
 the noise factor, size from them, and compare the prediction with ngspice. Every small-signal
-value below is the kit's model at the typical corner, read from the operating point of the
-sparam bench (schematic, tt, 1.2 V, 27 C). Figures named by a bench come from
+value below is the kit's model, read from the operating point of the schematic in the sparam
+bench's fixture (tt, 1.2 V, 27 C, unless a corner is named). Figures named by a bench come from
 ``signoff sim signoff/kitemirror.toml BENCH --corner tt --schematic`` unless they are marked as
 extracted; the layout section gives the extracted figures.
 
@@ -14,27 +14,31 @@ Circuit
 
 gm1 is an NMOS pair at L = 0.13 um whose drains are crossed onto int_n and int_p, loaded by
 R_int and by a PMOS pair (M5) whose gates sit at the midpoint of int_p and int_n. M5 is a current
-source in differential mode and a diode in common mode. Both gm1 sources share a 12 ohm resistor,
-which degenerates gm1 in common mode only. int is coupled through Cc to g, which drives the
-feedback cell gm2 (4 units) and the output cell gm3 (two branches of 10 units). A unit is a pair at
-200 uA a side with one tail a side and R_d between the sources.
+source in differential mode and a diode in common mode, and 50 ohm in each of its sources cuts
+its noise current. Both gm1 sources share a 12 ohm resistor, which degenerates gm1 in common mode
+only. int is coupled through Cc to g, which drives the feedback cell gm2 (4 units) and the output
+cell gm3 (two branches of 12 units). A unit is a pair at 180 uA a side with one tail a side and
+R_d between the sources.
 
-gm2's drains are the inputs. Its tail current comes half from R_L, a 1.4 kOhm resistor to vdd,
-and half from a PMOS that the input servo drives, so that the inputs' common mode (vbi, the far
+gm2's drains are the inputs. Its tail current comes in part from R_L, a 1.4 kOhm resistor to vdd,
+and in part from a PMOS that the input servo drives, so that the inputs' common mode (vbi, the far
 end of Rb) equals vb1. vb1 is the gate voltage of a two-finger replica of gm1 on a scaled source
-resistor. gm3's loads are PMOS, two thirds on the bias gate vbp and a third on vcmfb from
-the output CMFB, which holds the outputs at vb1. The bias block mirrors 100 uA of iref into the
-tails and the load gate, and feeds the two replicas (vb1 and vg23) from a PMOS reference of their
-own on vbt. No bias loop is left that could rest at zero current, so the bias needs no start-up
-circuit.
+resistor. gm3's loads are PMOS on a shared source resistor, two thirds on the bias gate vbp and a
+third on vcmfb from the output CMFB, which holds the outputs at vb1. The bias block mirrors 100 uA
+of iref into the tails and the load gate, and feeds the two replicas (vb1 and vg23) from a PMOS
+reference of their own on vbt. No bias loop is left that could rest at zero current, so the bias
+needs no start-up circuit.
 
 M5's gates take three quarters of int's common mode through a divider, so M5 stays on while the
-supply ramps up through values below its range. vg23's replica sits on R_t, two thirds rppd and one
-third an NMOS in triode, so that the tails' drain voltage rises where their saturation voltage
+supply ramps up through values below its range. vg23's replica sits on R_t, about half rppd and
+half an NMOS in triode, so that the tails' drain voltage rises where their saturation voltage
 does (slow and hot) and falls where vb1 is lowest (fast and hot).
 
 Operating point
 ---------------
+
+The simulated column is the schematic at tt (1.2 V, 27 C) in the fixture of the sparam bench:
+device values from ngspice's operating point, A_V and C_in from an AC run of the same netlist.
 
 .. list-table::
    :header-rows: 1
@@ -44,37 +48,37 @@ Operating point
      - Simulated, tt
    * - gm1, a side
      - 50 mS at 4.2 mA
-     - 50.2 mS at 4.49 mA (gm/Id 11.2)
+     - 62.3 mS at 4.42 mA (gm/Id 14.1)
    * - R_eff = R_int || ro1 || ro5 || R_cm
      - 90 ohm
-     - 109 ohm (R_int 197, ro1 336, ro5 968, R_cm 5 k)
+     - 101 ohm (R_int 200, ro1 248, ro5 1.53 k with its source resistor, R_cm 5 k)
    * - A_V = gm1 R_eff
      - 4.5
-     - 5.5
+     - 6.29 at 50 MHz, 5.33 at 1 GHz with 22.5 deg of lag
    * - gm2, a side (4 units)
      - 7.8 mS
-     - 6.05 mS at 0.74 mA, gmb 0.67 mS
-   * - G2 = gm2 / (1 + (gm2 + gmb) R_d/2)
+     - 5.95 mS at 0.72 mA, gmb 0.67 mS
+   * - G2 = gm2 / (1 + x), x = (gm2 + gmb) R_d/2
      - 4.4 mS
-     - 2.74 mS, with (gm2 + gmb) R_d/2 = 1.2
-   * - G3, both branches
+     - 3.11 mS, with R_d 275 ohm and x = 0.91
+   * - G3, both branches (24 units)
      - 15.6 mS
-     - 13.7 mS
+     - 18.7 mS, with R_d 92 ohm a branch and x = 0.91
    * - C_in a side, pad excluded, boost loop open
      - 0.9 pF
-     - 1.17 pF at 1 GHz (before the bias changes of the corner repairs)
-   * - f_int = 1 / (2 pi R_eff C_int)
+     - 2.23 pF at 1 GHz
+   * - f_int, from the phase of A_V at 1 GHz
      -
-     - 4.8 GHz, from the phase of A_V at 1 GHz (before the corner repairs)
+     - 2.4 GHz
    * - Supply current
      - 18.3 mA
-     - 18.7 mA (22.5 mW in func)
+     - 19.7 mA
 
 The kit's sg13_lv_nmos gives gm/Id of 12 at 11.8 uA/um and L = 0.13 um (Vgs 0.56 V at Vds
-0.6 V), and 8 at 41 uA/um, close to the plan. Its gate-drain capacitance is 0.53 fF/um at 5 um
-fingers, about twice what the plan assumed. The drain resistance of gm1 (336 ohm) is a third of
-R_eff's budget. The pairs' degeneration is heavier than planned (1.2 instead of 0.75), because
-low-range IIP3 at ss needed it, so G2 and G3 are lower for the same current.
+0.6 V), and 8 at 41 uA/um, close to the plan. gm1 is 600 um wide for noise and low-range IIP3, so
+it runs at 7.4 uA/um and gm/Id 14, and its gate-drain capacitance, multiplied by the gain to the
+crossed drain, makes C_in more than twice the plan's. The drain resistance of gm1 (248 ohm) is
+the largest load on int after R_int.
 
 Input impedance
 ---------------
@@ -83,21 +87,23 @@ With the pole of gm1 at int, the single-ended input admittance is
 
 .. math::
 
-   Y_{in}(s) = s C_{in} + \frac{1}{R_b} + \frac{1}{R_L} + \frac{G_2 A_V}{1 + s/\omega_{int}},
-   \qquad \omega_{int} = \frac{1}{R_{eff} C_{int}}
+   Y_{in}(s) = s C_{in} + \frac{1}{R_b} + \frac{1}{R_L}
+             + \frac{G_2 A_V k_c H(s)}{1 + s/\omega_{int}},
+   \qquad H(s) = \frac{s R_g C_c}{1 + s R_g C_c}
 
-which, without R_b and R_L, is equation (1) of the reference with
-:math:`\omega_A^2 = g_{m1} G_2 / (C_{int} C_{in})`. The loop alone synthesises
-:math:`1/(A_V G_2) = 69` ohm, and R_b and R_L bring the DC input to 63 ohm a side. The pad (200 fF)
-adds to C_in, and the bench sees each side through 1 ohm and 1.6 nH:
+which, without R_b, R_L and the Cc-Rg high pass H, is equation (1) of the reference with
+:math:`\omega_A^2 = g_{m1} G_2 / (C_{int} C_{in})`. k_c = v(g)/v(int) is the Cc divider (0.845
+at 1 GHz, sparam), and the high pass has its corner at 225 MHz (Rg 600 ohm, Cc 1.18 pF). The loop
+alone synthesises :math:`1/(A_V G_2) = 51` ohm, and R_b and R_L bring that to 48 ohm a side. The
+pad (200 fF) adds to C_in, and the bench sees each side through 1 ohm and 1.6 nH:
 
 .. math::
 
    Z_{port} = 2\,(1 + s L_{bw} + Z_{in} \,||\, 1/(s C_{pad})), \qquad
    S_{11} = \frac{Z_{port} - 100}{Z_{port} + 100}
 
-The lag of A_V makes :math:`G_2 A_V / (1 + s/\omega_{int})` a conductance in series with an
-inductance, which cancels part of C_in, and the bond wire resonates with what is left.
+The lag of A_V makes the loop term a conductance in series with an inductance, which cancels
+part of C_in, and the bond wire resonates with what is left.
 
 .. list-table::
    :header-rows: 1
@@ -109,31 +115,40 @@ inductance, which cancels part of C_in, and the bond wire resonates with what is
      - 2.5 GHz
      - 3 GHz
    * - Prediction
-     - -18.2 dB
-     - -17.8 dB
-     - -14.4 dB
-     - -11.6 dB
-     - -8.8 dB
-   * - ngspice (sparam, tt)
-     -
-     -
-     -
-     - worst -15.1 dB from 0.4 to 2.5 GHz
-     - worst -14.8 dB to 3 GHz
+     - -10.7 dB
+     - -12.0 dB
+     - -6.0 dB
+     - -3.7 dB
+     - -2.2 dB
+   * - ngspice (sparam, schematic, tt)
+     - -12.7 dB
+     - -14.7 dB
+     - -11.7 dB
+     - -9.8 dB
+     - -8.3 dB
+   * - Prediction less ngspice
+     - +2.0 dB
+     - +2.7 dB
+     - +5.7 dB
+     - +6.1 dB
+     - +6.1 dB
 
-The prediction is pessimistic by 3 to 6 dB at the band edge, because it holds C_in at its 1 GHz
-value with the loop open and leaves out the drain capacitance of gm2, whose current leads its
-gate.
+The prediction is pessimistic at every frequency, by 2 to 3 dB in the band and by about 6 dB at
+its edge and above. It holds C_in at its 1 GHz value with the loop open, while the measured
+loop-open C_in falls from 2.35 pF at 0.4 GHz to 1.93 pF at 2 GHz, and it leaves out the drain
+capacitance of gm2, whose current leads its gate. The worst S11 from 0.4 to 2.5 GHz is -10.3 dB
+on the schematic at tt and -14.0 dB on the extracted blocks (signoff run), whose wiring
+capacitance at the inputs and at int moves the resonance.
 
 Transconductance
 ----------------
 
-:math:`G_m = A_V G_3 = (G_3/G_2)/R_0`, and the unit counts fix G3/G2 at 5 in the high range and
-2.5 in the low range. At DC, A_V G3 gives 75 mS at tt. At 1 GHz four losses apply, the first two
-printed by the sparam bench: the Cc divider (v(g)/v(int) = 0.87), the output node, where 19 % of
-the drain current stays in the drain capacitance of gm3 and its loads (load over drain current
-0.81), the Cc-Rg high-pass at 165 MHz (0.99) and the lag of A_V (0.98 on the earlier sizing). The
-product, 51 mS, is 5 % above the simulated 48.5 mS.
+:math:`G_m = A_V G_3 = (G_3/G_2)/R_0`, and the unit counts fix G3/G2 at 6 in the high range and
+3 in the low range. At 50 MHz, A_V G3 gives 118 mS at tt. At 1 GHz four losses apply, the first
+two printed by the sparam bench: the Cc divider (0.845), the output node, where 18 % of the drain
+current stays in the drain capacitance of gm3 and its loads (load over drain current 0.815), the
+Cc-Rg high pass at 225 MHz (0.976) and the lag of A_V (5.33 against 6.29, 0.848). The product,
+66.9 mS, is 4 % below the simulated 69.5 mS (sparam, schematic, tt).
 
 Noise factor
 ------------
@@ -144,23 +159,46 @@ a side:
 
 .. math::
 
-   F = 1 + \frac{\gamma}{A_V} + (g_{n,L2} + g_{n,T2}) R_S + \frac{\gamma}{g_{m1} R_S}
-       + \frac{R_{eff}^2}{A_V^2 R_S}\left(\frac{1}{R_{int}} + \gamma g_{m5}\right)
-       + \frac{4\,(\gamma G_3 + g_{n,L3} + g_{n,T3})}{G_{m,d}^2 R_S}
-       + \frac{R_S}{R_b} + \frac{1}{R_S}
+   F = 1 + \frac{\gamma}{g_{m1} R_S}
+       + \frac{1/R_{int} + g_{n,5} + 1/R_{cm}}{g_{m1}^2 R_S}
+       + \frac{R_S}{R_b}
+       + (g_{n,2} + g_{n,d2} + g_{n,T2} + g_{n,L2}) R_S
+       + \frac{|Z_g|^2}{(A_V k_c)^2 R_g R_S}
+       + \frac{4\,(g_{n,3} + g_{n,d3} + g_{n,T3} + g_{n,L3})}{G_{m,d}^2 R_S}
+       + \frac{R_{bw}}{R_S}
 
-:math:`g_{n,L}` is the noise conductance of a cell's loads, with R_L and each degenerated PMOS
-counted as :math:`\gamma g_m/(1+g_m R_s)^2 + (g_m R_s)^2/((1+g_m R_s)^2 R_s)`, and
-:math:`g_{n,T}` that of its tails, of which a fraction :math:`x/(1+x)` of each noise current
-reaches the drain, with :math:`x = (g_m + g_{mb}) R_d/2 = 1.2`. :math:`G_{m,d}` is the
-transconductance at the gm3 drains, before the output node's loss. The last two terms are Rb
-(with Rg, referred through gm1) and the bond wires' loss. At a corner every device term is scaled
-by T/290 K, because the source is held at 290 K.
+Each g_n is a noise conductance at a cell's drain, a side, and the gm3 terms add both branches.
+With :math:`x = (g_m + g_{mb}) R_d/2` for a cell's pair:
 
-The table works the formula term by term with the operating point of each corner (sparam's
-operating point, schematic, gamma = 1) beside the noise_shares bench's shares times F. The small-signal
-values at ss_hot are gm1 43.9 mS at 3.95 mA, R_eff 115 ohm, A_V 5.06, G2 2.51 mS, G3 12.6 mS and
-G_m,d 51.7 mS, against 50.2 mS, 109 ohm, 5.48, 2.74 mS, 13.7 mS and 60.0 mS at tt.
+- the pair, :math:`g_n = \gamma g_m/(1+x)^2`, because its noise current is degenerated as its
+  signal is;
+- R_d, :math:`g_n = x (g_m + g_{mb})/(1+x)^2`, which is as large as the pair's own term when x is
+  near one;
+- the tails, :math:`g_n = \gamma g_{mT} x^2/(1+x)^2`, the fraction :math:`x/(1+x)` of each tail's
+  noise current that reaches the drains, squared;
+- a PMOS load with a source resistor R_s and its gate held at AC ground,
+  :math:`g_n = \gamma g_m/|1+g_m Z_s|^2 + |g_m Z_s/(1+g_m Z_s)|^2/R_s`, with
+  :math:`Z_s = R_s \,||\, 1/(j\omega C_{gs})` at 1 GHz. R_L adds :math:`1/R_L` to gm2's loads.
+
+The gate capacitance decides whether a load's degeneration works at 1 GHz. The gm3 loads (393 um
+a side and branch at 0.25 um) have about 1.1 pF, 145 ohm at 1 GHz against R_s of 46 ohm, so
+:math:`|1 + g_m Z_s|` is 1.86 against 1.93 at DC. The servo-driven PMOS of gm2's load (245 um at
+0.35 um) has about 0.93 pF, 171 ohm against 200 ohm, so the factor is 1.46 instead of 1.90. As
+first drawn at 0.5 um (the gm3 loads at twice their width, the servo PMOS at 350 um), their gates
+were two to four times larger and shunted R_s for the most part, which is why both were
+shortened. M5 (160 um at 0.13 um, about 0.26 pF
+against 50 ohm) keeps its degeneration. The Cgs figures are estimates from
+:math:`\frac{2}{3} W L C_{ox}` with about 15 fF/um^2 and the overlap. Z_g is the impedance at g
+(Rg against Cc in series with R_eff). :math:`G_{m,d}` is the transconductance at the gm3 drains,
+before the output node's loss. At a corner every device term is scaled by T/290 K, because the
+source is held at 290 K.
+
+The table works the formula term by term with the operating point of each corner (schematic,
+gamma = 1) beside the shares that the noise_shares bench prints for its device groups, times F
+(``signoff sim signoff/kitemirror_schematic.toml noise_shares``). The small-signal values at
+ss_hot are gm1 55.3 mS at 3.95 mA, A_V 5.74 (4.87 at 1 GHz), G2 2.85 mS, G3 17.1 mS and G_m,d
+73.0 mS, against 62.3 mS, 6.29 (5.33), 3.11 mS, 18.7 mS and 85.3 mS at tt, with every rppd 11 %
+higher (wcs).
 
 .. list-table::
    :header-rows: 1
@@ -170,65 +208,85 @@ G_m,d 51.7 mS, against 50.2 mS, 109 ohm, 5.48, 2.74 mS, 13.7 mS and 60.0 mS at t
      - noise_shares, tt
      - Prediction, ss_hot
      - noise_shares, ss_hot
-   * - gm2 pair and R_d
-     - 0.19
-     - 0.15
-     - 0.24
-     - 0.17
-   * - gm2 loads (R_L and servo PMOS) and tails
-     - 0.32
-     - 0.44
-     - 0.34
-     - 0.51
    * - gm1
+     - 0.33
+     - 0.32
+     - 0.45
      - 0.41
-     - 0.40
-     - 0.56
-     - 0.53
-   * - R_int, M5 and R_cm
-     - 0.15
-     - 0.24
-     - 0.19
-     - 0.30
-   * - gm3 pairs, R_d, tails and loads
-     - 1.09
-     - 0.91
-     - 1.54
-     - 1.20
-   * - Rb, Rg and bond wires
-     - 0.06
-     - 0.10
+   * - R_int
+     - 0.03
+     - 0.03
+     - 0.04
+     - 0.04
+   * - M5 with its source resistors, and R_cm
+     - 0.05
      - 0.07
+     - 0.06
+     - 0.09
+   * - Rb
+     - 0.03
+     - 0.04
+     - 0.04
+     - 0.04
+   * - gm2 pair and R_d
+     - 0.17
+     - 0.17
+     - 0.19
+     - 0.19
+   * - gm2 tails
      - 0.11
+     - 0.10
+     - 0.12
+     - 0.10
+   * - gm2 loads (R_L and servo PMOS)
+     - 0.19
+     - 0.22
+     - 0.23
+     - 0.27
+   * - Cc and Rg
+     - 0.03
+     - 0.05
+     - 0.04
+     - 0.06
+   * - gm3 pairs, R_d and tails
+     - 0.37 (0.11, 0.11, 0.15)
+     - 0.31
+     - 0.55 (0.16, 0.17, 0.21)
+     - 0.40
+   * - gm3 loads
+     - 0.24
+     - 0.28
+     - 0.36
+     - 0.37
+   * - Bond wires
+     - 0.02
+     - 0.02
+     - 0.02
+     - 0.02
    * - NF
-     - 5.08 dB
-     - 5.10 dB
-     - 5.96 dB
-     - 5.81 dB
+     - 4.13 dB
+     - 4.16 dB
+     - 4.90 dB
+     - 4.76 dB
 
-The sum agrees within 0.15 dB at both corners, and no term is off by more than half. The loads at
-the inputs and M5 are noisier than square-law gamma, because they sit near the edge of saturation,
-and the gm3 term is pessimistic, because the tails' noise is partly shunted by the pairs' source
-capacitance at 1 GHz.
+The sum agrees within 0.15 dB at both corners, and no group is off by more than 40 %. The gm3 group
+is predicted high, most likely because the tails' noise current is partly returned through the
+pairs' source capacitance at 1 GHz, which the formula leaves out. M5 and the servo PMOS are
+noisier than gamma = 1 gives. R_d is a term as large as the pair in both cells, and the tails
+are larger than either in gm3, so a lighter R_d and more gm3 units both lower F, which the sizing
+used (doc/design_notes.rst).
 
-Three things raise NF from tt to ss_hot: the temperature (T/290 rises from 1.035 to 1.235, which
-alone gives 5.65 dB from the tt terms), gm1's current, 12 % lower, and the output terms, which
-grow with 1/A_V^2 as A_V falls 8 %. Meeting 4.8 dB at ss_hot, where the extracted core is to hold
-5 dB, needs an excess noise factor of 2.0 there, and so about 1.7 at tt (4.3 dB) even with equal
-small-signal values at both corners. The excess at tt is 2.24. The largest term, gm3 with its
-loads and tails, falls only as the inverse of gm3's current at a fixed A_V, and the 1.5 mW left
-under the power row buys 18 % more of it (0.2 off the excess at ss_hot). A_V would cut it with its
-square, but low-range IIP3 at ss_cold, 0.7 dB from its row, allows about 8 % more (0.2). gm1 and
-the input loads cost power in both halves. Together this leaves NF near 5.3 dB at ss_hot, so the
-nf row is out of reach within 24 mW at tt with the other rows held. A sizing with gm3 at 12 units
-a branch measured 5.60 dB at ss_hot and 24.09 mW at tt.
+From tt to ss_hot, the temperature alone (T/290 from 1.035 to 1.235) takes the tt terms to
+4.65 dB, and the lower gm1 current (3.95 against 4.42 mA) and the lower Gm add the rest. NF on
+the extracted blocks is 4.17 dB at tt and 4.78 dB at ss_hot, 0.22 dB inside the 5 dB row
+(signoff run signoff/kitemirror.toml).
 
 Layout
 ------
 
 .. figure:: layout.png
 
-   The drawn macro, 708 um by 168 um (layout/picture.py from build/layout/kitemirror.gds).
+   The drawn macro, 689 um by 171 um (layout/picture.py from build/layout/kitemirror.gds).
 
 layout/kitemirror.tcl draws the five blocks with the kit's Magic generators and assembles them
 into the macro. Every device sits in a row with its own guard ring, which is its bulk tie, and
@@ -239,7 +297,7 @@ block rise on Metal4 into a channel of Metal5 tracks above the blocks. The block
 right as gm_in, gm_fb, gm_out, cmfb and bias, so that int and g join neighbours. The inputs,
 range_hi and the supplies leave at the left edge, and the outputs and iref at the right edge.
 
-- The input pair is one row of eight 14-finger units in the order ABBAABBA, and gm2 and both
+- The input pair is one row of eight 30-finger units in the order ABBAABBA, and gm2 and both
   gm3 branches are rows of eight units in the order ABBABAAB. Every array has a two-finger dummy
   at each end, with gate, source and drain on vss.
 - M5, the gm2 tails and loads, and the gm3 tails are split in two and placed ABBA.
@@ -251,12 +309,12 @@ range_hi and the supplies leave at the left edge, and the outputs and iref at th
 Magic extracts each finger as its own device. The kit's model divides the gate fringe
 capacitance by ng, so N one-finger devices carry N times the fringe of the drawn N-finger device.
 make layout therefore merges the fingers of each device (layout/merge.py) before signoff
-simulates the netlist. At tt the finger-by-finger netlist gave 43.0 mS of Gm against 45.9 mS merged,
-and it ran about ten times slower.
+simulates the netlist. On the first drawing the finger-by-finger netlist gave 43.0 mS of Gm at tt against 45.9 mS
+merged, and it ran about ten times slower.
 
 The extracted wiring capacitance of the three RF nodes is far above the schematic's first
 estimates, which counted only the routes between blocks (20, 15 and 25 fF). Most of it sits
-inside the blocks. At int the gm1 fingers alone couple 48 fF to s1.
+inside the blocks, where the devices' own wiring grows with their width.
 
 .. list-table:: Wiring capacitance, extracted macro (signoff extract, capacitance only)
    :header-rows: 1
@@ -267,36 +325,34 @@ inside the blocks. At int the gm1 fingers alone couple 48 fF to s1.
      - Routes between blocks
      - Route length
    * - inp / inn
-     - 160.5 / 147.9 fF
-     - 146.7 / 136.8 fF
-     - 13.8 / 11.1 fF
-     - 161 / 158 um
+     - 198.3 / 189.8 fF
+     - 181.4 / 174.4 fF
+     - 16.8 / 15.3 fF
+     - 227 / 224 um
    * - int_p / int_n
-     - 120.7 / 128.5 fF
-     - 110.1 / 115.6 fF
-     - 10.6 / 12.9 fF
-     - 162 / 158 um
+     - 198.3 / 202.9 fF
+     - 184.3 / 187.4 fF
+     - 14.0 / 15.6 fF
+     - 219 / 216 um
    * - g_p / g_n
-     - 147.4 / 130.8 fF
-     - 126.2 / 114.1 fF
-     - 21.2 / 16.7 fF
-     - 261 / 257 um
+     - 154.9 / 133.5 fF
+     - 134.8 / 119.4 fF
+     - 20.1 / 14.1 fF
+     - 225 / 221 um
    * - outp / outn
-     - 267.7 / 276.7 fF
-     - 234.7 / 242.9 fF
-     - 33.0 / 33.8 fF
-     - 471 / 468 um
+     - 223.2 / 227.6 fF
+     - 191.8 / 196.0 fF
+     - 31.4 / 31.6 fF
+     - 451 / 447 um
 
 The routes between blocks come to 0.073 fF/um on average, and circuits/kitemirror.spice now
 estimates each of them as its drawn length (build/layout/routes.txt) at that figure, so the
 benches of signoff/kitemirror.toml, which simulate the extracted blocks, still see them.
 
 The table sets each row on the extracted blocks (signoff run signoff/kitemirror.toml) beside the
-schematic (the same run before the drawing), at tt and at the worst corner of tt, ss_hot, ss_cold
-and ff_cold. Both columns were run before the repair of the tails' drain voltage at the fast, hot
-crossings (design notes), which moved the tt figures by up to 0.3 dB; doc/datasheet.rst gives
-the present design's figures. gm_drawn is the whole macro extracted, routes included (signoff run
-signoff/kitemirror_core.toml, tt, ss_hot and ff_cold).
+schematic (signoff sim of the same benches with --schematic, gm_mismatch on 30 samples at tt and
+ss_hot), at tt and at the worst of tt, ss_hot, ss_cold and ff_cold. gm_drawn is the whole macro
+extracted, routes included (signoff run signoff/kitemirror_core.toml, tt, ss_hot and ff_cold).
 
 .. list-table::
    :header-rows: 1
@@ -307,59 +363,61 @@ signoff/kitemirror_core.toml, tt, ss_hot and ff_cold).
      - Extracted, tt
      - Extracted, worst
    * - gm (mS)
-     - 48.5
-     - 40.2, ss_hot
-     - 45.9
-     - 38.1, ss_hot
+     - 69.6
+     - 58.1, ss_hot
+     - 65.2
+     - 54.3, ss_hot
    * - gm_drawn, macro (mS)
      -
      -
-     - 45.5
-     - 37.8, ss_hot
+     - 64.6
+     - 54.0, ss_hot
    * - gm_mismatch, 30 samples (mS)
-     - 47.1
-     - 39.6, ss_hot
-     - 44.2
-     - 37.3, ss_hot
+     - 67.7
+     - 57.1, ss_hot
+     - 63.8
+     - 53.5, ss_hot
    * - function, from power-up (mS)
-     - 48.5
-     - 40.2, ss_hot
-     - 45.9
-     - 38.1, ss_hot
+     - 69.6
+     - 58.1, ss_hot
+     - 65.2
+     - 54.3, ss_hot
    * - s11 (dB)
-     - -12.5
-     - -11.1, ss_hot
-     - -12.4
-     - -10.9, ss_hot
+     - -10.3
+     - -9.5, ff_cold
+     - -14.0
+     - -12.9, ss_hot
    * - nf (dB)
-     - 5.10
-     - 5.81, ss_hot
-     - 5.15
-     - 5.86, ss_hot (pending)
+     - 4.16
+     - 4.76, ss_hot
+     - 4.17
+     - 4.78, ss_hot
    * - pm_cmfb (deg)
-     - 77.2
-     - 70.7, ff_cold
-     - 69.8
-     - 61.7, ff_cold
+     - 82.2
+     - 80.6, ff_cold
+     - 78.9
+     - 76.3, ff_cold
    * - range_step (dB)
-     - 5.61
-     - 5.48, ss_hot
-     - 5.72
-     - 5.60, ss_hot
+     - 5.45
+     - 5.37, ss_hot
+     - 5.57
+     - 5.49, ss_hot
    * - iip3_low (dBm)
-     - -0.75
-     - -1.30, ss_cold
-     - -0.88
-     - -1.66, ss_cold
+     - -0.53
+     - -0.88, ff_cold
+     - -0.97
+     - -1.54, ss_cold
    * - power (mW)
-     - 22.5
+     - 23.65
      - tt only
-     - 22.5
+     - 23.65
      - tt only
 
-Gm loses 5 % to the wiring at int and g, and pm_cmfb 9 degrees to the output nodes. iip3_low and
-range_step lie within 1 dB of their limits, so their benches were rerun on the extracted blocks at
-the three crossings that no corner holds (make crossings-drawn, design notes).
+Gm loses 6 % to the wiring at int and g, pm_cmfb 3 to 4 degrees to the output nodes and low-range
+IIP3 0.4 to 1.0 dB. S11 is 2.6 to 4 dB better extracted, because the wiring at the inputs and at
+int moves the resonance of the bond wire with C_in. NF moves by 0.03 dB at most. iip3_low and
+range_step were rerun on the extracted blocks at the crossings that no corner holds (make
+crossings-drawn, design notes).
 
 
 Model

@@ -253,11 +253,16 @@ and the 1.25 mA left under the power row buys 17 % of it. A_V, which reduces it 
 held by the low-range IIP3 row, 0.7 dB from its limit at ss_cold. Those two levers together take
 about 0.4 off the excess at ss_hot, which leaves NF near 5.3 dB. The row stays pending.
 
+A later review found this analysis wrong in its load and R_d terms, and the fifth attempt below
+meets the row.
+
 Crossings
 ---------
 
 ``make crossings`` runs the sparam, headroom, func, loop and ramp benches, outside CI, at the
-crossings that no signoff corner holds. Every figure met its row there (schematic, after the corner repairs):
+crossings that no signoff corner holds. Every figure met its row there (schematic, after the corner
+repairs, on the design of that time; the present design's figures are under "Crossings of the
+present design"):
 
 .. list-table::
    :header-rows: 1
@@ -481,7 +486,7 @@ Crossings on the drawn blocks
 
 ``make crossings-drawn`` reruns sparam, ranges and the low-range IIP3 bench on the extracted
 blocks at the same three crossings, because range_step and iip3_low lie within 1 dB of their
-limits there.
+limits there, on the design of that time.
 
 .. list-table::
    :header-rows: 1
@@ -854,3 +859,248 @@ slope turns negative and then large.
 Fix: each cubic stage holds its peak value beyond that point, as a saturating stage does
 (model/kitemirror.sv, the cubic function). The test is kept in tests/test_model.py, and the
 compression records were made after the fix.
+
+Noise figure at ss_hot, fifth attempt
+-------------------------------------
+
+A review of the design as built measured the noise shares in 21 device groups and found the
+analysis of the fourth attempt wrong in two places: the PMOS loads' degeneration does not work at
+1 GHz at 0.5 um, because their gate capacitance shunts R_s, and R_d and the tails of gm3 are
+larger terms than its pairs. doc/design.rst now carries the corrected noise factor. The review's
+seven single changes (schematic, nominal, from 5.80 dB at ss_hot and 5.07 dB at tt) together gave
+4.74 dB at ss_hot but left low-range IIP3 near -2 dBm after extraction, so each was taken on and
+then sized further, one bench at one corner:
+
+- gm1 at 600 um (120 fingers of 5 um) at the same 4.4 mA, with its replica alike. This lowers
+  gm1's own term and, less expected, raises low-range IIP3. A run of the iip3_lo bench with the
+  tones read at each node showed the third-order products in the drain currents of gm2 and gm3
+  (-47 dBc) while int and g stayed clean (-60 dBc), and the pad at -51 dBc, so the intercept is
+  set in gm2 and gm3 and at the pads rather than in gm_in. 104 fingers gave less of both gains,
+  at a smaller S11 cost.
+- M5 at 160 um with 50 ohm in each source.
+- gm3 at 12 units a branch, its loads at 0.25 um and half the width, and their replicas alike.
+- R_d of gm2 and gm3 at 0.8 of the earlier value. At 0.75, low-range IIP3 fell below -1.8 dBm
+  at ss_cold after extraction.
+- The servo-driven PMOS of gm2's load shortened. At 0.25 um and half the width it let the
+  common-mode boost loop oscillate on a slow power-up (below), and it is now 245 um at 0.35 um.
+- The gm2 loads' R_s at 1.5 times was tried and dropped: the servo ran out of range at ss
+  (inputs 12 mV from vb1) and NF rose.
+
+With the headroom repairs and the two repairs below, the extracted blocks give NF 4.17 dB at tt,
+4.78 dB at ss_hot, 3.44 dB at ss_cold and 3.43 dB at ff_cold, 0.22 dB inside the row, and
+low-range IIP3 of -0.97, -1.38, -1.54 and -1.31 dBm, 0.46 dB inside its row (signoff run
+signoff/kitemirror.toml). Power at tt is 23.65 mW. The nf row is met, and signoff/pending is
+empty.
+
+Headroom on mismatch samples
+----------------------------
+
+The headroom bench read one device of each pair in branch A only, and the row was judged at
+nominal only. It now takes the worst of both sides of every pair, of both gm3 branches and of both
+ranges, and prints the outputs' differential DC beside it. On 30 samples at every corner it found
+three devices short of 50 mV, each repaired by sizing:
+
+- The gm3 loads on vcmfb, 21 mV at ss_hot in the low range. vcmfb sat well below vbp there, so
+  that quarter of the load carried more than its share at a larger saturation voltage. The bias
+  block's load gate diode (xmpb) went from 15.5 to 13.5 um, which centres vcmfb near vbp, and the
+  loads' R_s went back to 0.1 V of drop.
+- The input servo's tail, 47 mV at ss_hot, because the pair's Vgs at 4 um was large. The pair is
+  now 8 um, and the tail keeps 100 mV nominal at ss_hot.
+- The tails of gm2 and gm3, 55 mV nominal at tt, so samples fell under 50 mV. R_t's rppd went
+  from 2 to 2.5 um.
+
+The outputs' differential DC has a sigma of 15 to 22 mV in the high range and 22 to 37 mV in the
+low range, and their offset current comes from the loads against the tails. A larger CMFB sense
+resistor barely moved it, because the outputs' differential resistance is already low. The
+least headroom is now 57.6 mV (tt, a gm3 tail), 59.3 mV at ss_hot, 63.2 mV at ss_cold and
+64.9 mV at ff_cold over 30 samples (signoff run signoff/kitemirror_schematic.toml).
+
+CMFB out of range on mismatch samples at ff_cold
+-----------------------------------------------
+
+The first whole run after the noise sizing failed cmfb_gain_1m at -78.4 dB and vout_offset at
++49.5 mV on sample 10 at ff_cold, and sample 27 gave 8.5 dB (extracted blocks).
+
+Cause: vcmfb had reached 1.18 V, so the quarter of each gm3 load on it was off, and the three
+quarters on vbp alone carried the tails' current. The two parts share R_s, so the drop across it
+holds their sum, not the split, and the vbp part follows vbp without degeneration. At ff_cold and
+1.32 V, where the loads' Vsd is largest, the vbp part carried 87 % of the tails' current on a
+typical sample. On sample 10 the bias diode's threshold sat 2.5 mV above the loads' and its sink
+carried 2 % more, and the vbp part alone carried the whole tail current.
+
+Fix: a third of each load on vcmfb (131 um) and two thirds on vbp (262 um), which gives the CMFB a
+third of the current to work with. Over 30 samples at every corner cmfb_gain_1m is now at least
+28.1 dB and the outputs sit within 10.0 mV of vb1 (extracted blocks), and NF did not move.
+
+Oscillation on a slow power-up, again
+-------------------------------------
+
+The same run failed ramp_ripple at ss_cold with 2.98 mA, a burst near 75 MHz while vdd passed 0.71
+to 0.76 V (extracted blocks). The schematic gave 0.012 mA at the same corner.
+
+Cause: the loop bench at ss_cold and 0.70 to 0.76 V gave a common-mode boost loop peak of +4.5 to
++5.2 dB on the extracted blocks and +4.3 to +4.9 dB on the schematic, against +1.1 to +3.3 dB on
+the design before the noise sizing. M5 is off at that supply, so its new source resistors changed
+nothing. Single changes at 0.72 V, schematic:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Peak at 0.72 V
+   * - none
+     - +4.9 dB
+   * - servo-driven PMOS at 0.5 um and 350 um, as before
+     - +2.6 dB
+   * - servo-driven PMOS at 0.35 um and 245 um
+     - +4.3 dB
+   * - Rg 600 instead of 800 ohm
+     - +3.7 dB
+   * - gm1's shared source resistor 1.5 times
+     - +3.6 dB
+   * - R_L 1.2 instead of 1.4 kOhm
+     - +4.6 dB
+
+Fix: the servo-driven PMOS at 0.35 um and 245 um, and Rg at 600 ohm. The peak is now +2.0 to
++3.5 dB from 0.70 to 0.76 V on the schematic, and the ramp bench reads 0.008 to 0.029 mA at the
+four corners (extracted blocks). The two cost 0.11 dB of NF at ss_hot on the schematic (0.045
+and 0.066 dB) and gave 0.1 dB of low-range IIP3. The larger source resistor would also have
+lifted vb1 by 60 mV, which the gm3 loads cannot spare at ss_hot (below).
+
+Crossings of the present design
+-------------------------------
+
+``make crossings`` and ``make crossings-drawn`` were rerun on the present design. The tables of
+the earlier crossings sections hold the figures of the design at that time. Schematic
+(benches/crossings.sh):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - S11
+     - Gm (sparam)
+     - Gm from power-up (func)
+     - Least headroom
+     - CM loop peak
+     - CMFB gain at 1 MHz
+     - pm_cmfb
+     - pm_servo
+     - Ramp ripple
+     - iip3_low
+   * - ff, typical passives, 85 C, 1.08 V
+     - -9.8 dB
+     - 58.1 mS
+     - 58.1 mS
+     - 37 mV (gm3 pair)
+     - -13.2 dB
+     - 31.0 dB
+     - 80.6 deg
+     - 83.5 deg
+     - 0.012 mA
+     - -3.58 dBm (missed)
+   * - ss, low (bcs) passives, 85 C, 1.08 V
+     - -10.7 dB
+     - 58.0 mS
+     - 58.0 mS
+     - 50 mV (CMFB tail)
+     - -13.5 dB
+     - 31.2 dB
+     - 76.7 deg
+     - 86.6 deg
+     - 0.014 mA
+     - -0.69 dBm
+   * - ff, high (wcs) passives, -40 C, 1.32 V
+     - -9.6 dB
+     - 84.5 mS
+     - 84.5 mS
+     - 108 mV (gm3 tail)
+     - -10.1 dB
+     - 37.2 dB
+     - 84.5 deg
+     - 74.0 deg
+     - 0.016 mA
+     - -0.88 dBm
+   * - ff, high (wcs) passives, 85 C, 1.32 V
+     - -10.1 dB
+     - 65.1 mS
+     - 65.1 mS
+     - 28 mV (gm3 pair)
+     - -12.1 dB
+     - 30.9 dB
+     - 80.1 deg
+     - 81.4 deg
+     - 0.019 mA
+     - -4.19 dBm (missed)
+
+The extracted blocks (make crossings-drawn) give:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - S11
+     - Gm
+     - range_step
+     - iip3_low
+   * - ff, typical passives, 85 C, 1.08 V
+     - -12.3 dB
+     - 54.7 mS
+     - 5.46 dB
+     - -3.95 dBm (missed)
+   * - ss, low (bcs) passives, 85 C, 1.08 V
+     - -11.6 dB
+     - 54.1 mS
+     - 5.53 dB
+     - -1.12 dBm
+   * - ff, high (wcs) passives, -40 C, 1.32 V
+     - -14.2 dB
+     - 79.4 mS
+     - 5.58 dB
+     - -1.38 dBm
+   * - ff, high (wcs) passives, 85 C, 1.32 V
+     - -13.9 dB
+     - 61.3 mS
+     - 5.51 dB
+     - -4.59 dBm (missed)
+
+Every figure meets its row except low-range IIP3 at ff and 85 C, which misses by 1.6 to 2.6 dB,
+as it did before the R_t repair above. The pairs of gm2 and gm3 keep only 37 mV above saturation
+at 1.08 V and 28 mV at 1.32 V there.
+
+Cause: the pairs' drains sit at vb1, gm1's gate voltage, which follows gm1's threshold. With gm1
+at 600 um for noise, gm1 runs at 7.4 uA/um and vb1 is 0.53 V at ff, 85 C and 1.08 V, against
+0.61 V at tt and 0.64 V at ss_hot. The stack under it needs the pair's saturation voltage
+(0.25 V, hot), the tail's (0.18 V) and their margins, about 0.59 V for 110 mV on the pair, which
+the intercept needs there. Above the outputs the gm3 loads need 1.08 V less their R_s drop
+(0.11 V), their saturation voltage (0.23 V at ss_hot) and margin, so vb1 cannot rise at ss_hot by
+more than about 25 mV before the headroom row fails on samples. Three attempts were recorded on
+the schematic, with ff, bcs passives, 85 C and 1.08 V standing in for the crossing. The first two
+were made on the design before the CMFB and power-up repairs above, which gave -3.41 dBm there and
+4.65 dB of NF at ss_hot, and the third on the present design (-3.58 dBm at the crossing itself,
+4.76 dB at ss_hot):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - iip3_low at the stand-in
+     - NF at ss_hot
+     - Headroom row at ss_hot, 30 samples
+   * - Pairs of gm2 and gm3 and vg23's replica at twice the width
+     - -2.53 dBm
+     - 4.78 dB
+     - not run
+   * - gm1's shared source resistor at 1.25 times, which lifts vb1 by about 25 mV
+     - not run (the pairs kept 80 mV at 1.5 times)
+     - not run
+     - 47.5 mV (missed)
+   * - Both, the source resistor at 1.15 times, on the present design
+     - -1.78 dBm
+     - 4.89 dB
+     - 44.5 mV (missed)
+
+Each lever that lifts the pairs at fast and hot either costs the gm3 loads at ss_hot or takes
+0.13 dB of NF, which leaves less than 0.1 dB of the nf row after extraction. The miss stays
+listed here: meeting it needs a bias that sets the tails' drain voltage from vb1 rather than from
+ground, or a narrower gm1 with another noise lever.

@@ -3,8 +3,10 @@ Design review
 
 The plan was reviewed before any design work by reviewers who had no part in it (findings R1 to
 R12), and read again later against the specification (cases 1 to 5). Each line gives the failing
-case, its severity, what was done, and the bench, row or run that covers it with its figure at tt
-(schematic, ngspice, ``signoff sim signoff/kitemirror.toml BENCH --corner tt``).
+case, its severity, what was done, and the bench, row or run that covers it with its figure at tt.
+The figures come from the last whole runs of the present design: ``signoff run
+signoff/kitemirror.toml`` on the five blocks extracted, unless the schematic configuration
+(signoff/kitemirror_schematic.toml) or the crossings (make crossings, schematic) are named.
 
 First review
 ------------
@@ -22,59 +24,62 @@ First review
      - Output noise counted once instead of four times in the noise factor
      - serious
      - Noise factor derived with the output terms counted four times (doc/design.rst)
-     - noise bench shares; nf row, 4.94 dB
+     - noise bench shares; nf row, 4.17 dB
    * - R2
      - NF referred to the circuit temperature at ss_hot
      - serious
      - Source resistors held at 290 K with dtemp after an operating point, tested at 27, 85 and
        -40 C on a stand-in
-     - noise bench; nf row, 5.64 dB at ss_hot (missed, pending)
+     - noise bench; nf row, 4.78 dB at ss_hot
    * - R3
      - Gm losses not budgeted
      - serious
      - Cc ten times the g-node load; losses printed and budgeted in doc/design.rst
-     - sparam: v(g)/v(int) 0.88, load over drain current 0.80; gm row 50.2 mS
+     - sparam: v(g)/v(int) 0.80, load over drain current 0.82; gm row 65.2 mS
    * - R4
      - Low-range IIP3 of an undegenerated pair
      - serious
-     - One tail a side with R_d between the sources, (gm + gmb) R_d/2 = 1.2 in gm2 and gm3
-     - iip3_low row, -0.54 dBm (-1.85 dBm at ss_cold)
+     - One tail a side with R_d between the sources, (gm + gmb) R_d/2 = 0.91 in gm2 and gm3
+     - iip3_low row, -0.97 dBm (-1.54 dBm at ss_cold)
    * - R5
      - Power budget cannot absorb the repairs
      - serious
      - gm1 current set by a replica on a scaled source resistor; budget closed at 24 mW
-     - power row, 21.54 mW (func)
+     - power row, 23.65 mW (func)
    * - R6
      - CMFB loop near 29 deg of margin
      - serious
      - A quarter of each gm3 load on vcmfb, diode-loaded error pair, 10 kOhm sense bypassed by
-       150 fF
-     - pm_cmfb row, 63.1 deg (55.0 at ff_cold)
+       150 fF. Later a third of each load, and the two-stage amplifier of C2
+     - pm_cmfb row, 78.9 deg (76.3 at ff_cold)
    * - R7
      - Low range starves the feedback cell's loads
      - serious
      - Branch B's tail and load gates switched off through transmission gates; gm2's load no
        longer follows vcmfb at all, it is R_L and the input servo's PMOS
-     - ranges: input common mode -1.3 mV from vb1 in both ranges; range_step row 5.59 dB (5.44 at
+     - ranges: input common mode 2.6 mV from vb1 in both ranges; range_step row 5.57 dB (5.49 at
        ss_hot)
    * - R8
      - Pair headroom worst when fast and hot
      - serious
-     - gm1's shared source resistor lifts vb1 by 100 mV; vg23 from a replica pair on R_t
-     - sparam headroom: gm2 pair 205 mV, tail 90 mV; 123 and 47 mV at ff, 85 C, 1.08 V
+     - gm1's shared source resistor lifts vb1 by 100 mV; vg23 from a replica pair on R_t. With
+       gm1 at 600 um for noise, vb1 is 0.53 V at ff, 85 C, 1.08 V, and the pairs are short there
+       again (design notes)
+     - headroom (schematic configuration): gm2 pair 159 mV, tail 75 mV; pair 38 mV and tail 69 mV
+       at ff, 85 C, 1.08 V (crossings), where low-range IIP3 misses its row
    * - R9
      - Common-mode boost loop gain near one
      - serious
      - Confirmed in simulation, worse than planned (+18 dB, oscillation near 40 MHz). Fixed by R_L,
        a decoupled gate for gm2's tails, gm1's shared source resistor, Rg of 2.5 kOhm and M5 (see
        the design notes)
-     - loop: common-mode peak -9.6 dB (-5.1 dB at ss_cold); pm_boost row
+     - loop: common-mode peak -11.7 dB (-9.4 dB on a sample at ss_cold); pm_boost row
    * - R10
      - Input common mode follows the load-to-tail ratio
      - minor
      - Confirmed, worse than planned: the first cut latched with vb1 at 0.2 V. An input
        common-mode servo in gm_fb trims gm2's load
-     - sparam input offset -1.3 mV; gm_mismatch row, 49.5 mS worst of 30 samples
+     - sparam input offset 2.6 mV; gm_mismatch row, 53.5 mS worst of 120 samples (ss_hot)
    * - R11
      - Pad drawn on the source side of the bond wire
      - minor
@@ -84,7 +89,7 @@ First review
      - Miller capacitance of gm1
      - minor
      - None needed: the second-order input impedance and the bond wire hold S11
-     - s11 row -15.1 dB; s11_3g_stretch -14.8 dB
+     - s11 row -14.0 dB; s11_3g_stretch -11.3 dB
 
 Second reading
 --------------
@@ -103,7 +108,7 @@ Second reading
      - serious
      - Held, and the tails' Cgd onto their shared gate made it worse. Fixed as R9; the tails stay
        at 0.5 um
-     - loop: cm_loop_peak_db -9.6 dB
+     - loop: cm_loop_peak_db -11.7 dB
    * - 2
      - pm_boost can pass an unstable common-mode loop
      - serious
@@ -116,20 +121,22 @@ Second reading
      - Fixed. signoff/kitemirror.toml runs s11, gm, gm_mismatch, nf and every other row at all
        four corners on the extracted blocks, and signoff/kitemirror_core.toml runs DRC, LVS and
        gm_drawn on the whole macro extracted
-     - gm 38.1 mS, gm_mismatch 37.3 mS, s11 -10.9 dB (ss_hot, blocks extracted); gm_drawn
-       37.8 mS (ss_hot, macro extracted)
+     - gm 54.3 mS, gm_mismatch 53.5 mS, s11 -12.9 dB (ss_hot, blocks extracted); gm_drawn
+       54.0 mS (ss_hot, macro extracted)
    * - 4
      - Noise budget omits the split tails
      - moderate
-     - Held. The derivation counts the tails (a fraction x/(1+x) of their noise reaches the drain);
-       ss_hot misses the nf row
-     - noise shares: gm2 tails 3.8 %, gm3 cell with its tails 12.3 %; nf 5.64 dB at ss_hot
+     - Held. The derivation counts the tails (a fraction x/(1+x) of their noise current reaches
+       the drains), and R_d as a term of its own (doc/design.rst)
+     - noise shares (schematic configuration): gm2 tails 3.7 %, gm3 pairs, R_d and tails 11.8 %;
+       nf 4.78 dB at ss_hot
    * - 5
      - Nothing in the vg23 replica sets the gate voltage
      - serious
      - Held for the plan. The replica pair is a diode on R_t fed from the load mirror, so
        vg23 = V(R_t) + Vgs and the tails' drain voltage is set by R_t
-     - sparam headroom: tails 90 mV at tt, -6 mV at ss with low passives (crossings)
+     - headroom row (schematic configuration): tails 75 mV at tt, 57.6 mV on the worst of 30
+       samples; 66 mV at ss with low passives (crossings)
 
 Review of the design as built
 -----------------------------
@@ -152,15 +159,17 @@ reviewed again by a reviewer who had no part in it, with hand arithmetic and sho
        vb1 rests at 0.42 V in that state; with 15 mV (2.2 sigma) on the load gate replica at
        ss_cold it was still stuck after 12 us, the inputs at 1.07 V
      - serious
-     - The release now senses vbp, which sits at 0.70 V in that state and 0.34 V in operation.
-       With the same 15 mV the bias is up 0.5 us after a 1 us ramp at ss_cold, ss_hot and tt
-     - startup_mismatch row (project), 8 samples at ss_cold: 45.2 mS worst
+     - The release then sensed vbp, which sits at 0.70 V in that state and 0.34 V in operation.
+       With the same 15 mV the bias was up 0.5 us after a 1 us ramp at ss_cold, ss_hot and tt.
+       The release and its start-up device were removed later, when the bias lost the last loop
+       that could rest at zero current (design notes)
+     - startup_mismatch row (project), 8 samples at ss_cold: 68.1 mS worst
    * - A2
      - NF at ss_hot above 5 dB, with gm1's current 15 % low there
      - serious
      - Not fixed at the time. Three sizings were tried (design notes); each cost low-range IIP3 at
-       ss. The fourth attempt and the analysis are C4
-     - nf row, 5.64 dB at ss_hot, in signoff/pending
+       ss. The fourth attempt is C4, and the fifth, which meets the row, is D1
+     - nf row, 4.78 dB at ss_hot
    * - A3
      - The CMFB error pair is in triode at ss and 1.08 V (Vds 54 mV against Vdsat 194 mV), so
        the loop gain at 1 MHz is near 0 dB and a common-mode current imbalance is hardly cut
@@ -168,14 +177,15 @@ reviewed again by a reviewer who had no part in it, with hand arithmetic and sho
      - Left open at the time, because the pair's drain sits at vcmfb, which equals vbp at balance
        (vdd - 0.73 V at ss), so no pair width gives both the pair and its tail their saturation
        voltage. Fixed later by the two-stage amplifier of C2
-     - loop prints cmfb_hi_1m_db, 18.4 dB at tt, 0.1 dB at ss_hot and 2.8 dB at ss_cold
+     - cmfb_gain_1m row, 34.4 dB at tt, 28.1 dB worst of 120 samples (ss_hot)
    * - A4
      - The vg23 replica's PMOS is in triode at every corner, so vg23 and the tails' drain voltage
        fall with the supply; the tails sit at the edge of saturation at ss_hot
      - minor
      - Left at the time, because vg23 (0.94 V) leaves the PMOS no room at 1.08 V. Fixed later as
        C3
-     - sparam hr_gm2_tail_mv; iip3_low row, -1.38 dBm at ss_hot
+     - headroom row (schematic configuration), gm2 tails 75 mV at ss_hot; iip3_low row,
+       -1.38 dBm at ss_hot
    * - A5
      - Switching range_hi from low to high shares charge between the bias nets and branch B's
        gates; the outputs swing from 0.34 to 0.89 V and settle in 0.5 us
@@ -207,7 +217,7 @@ are the worst over the four corners, on 30 mismatch samples where the row runs t
      - serious
      - M5 kept on at low supply by a divider on its gates, vg23 and vb1 fed from a reference on
        vbt instead of the load gate, Rg of 800 ohm (design notes)
-     - rows cm_loop_peak, -9.1 dB (ss_cold sample); ramp_ripple, 0.04 mA (ss_cold)
+     - rows cm_loop_peak, -9.4 dB (ss_cold sample); ramp_ripple, 0.029 mA (ss_cold)
    * - C2
      - The CMFB has no loop gain at the slow corners or on mismatch. cmfb_hi_1m_db was 0.1 dB at
        ss_hot and -17.8 dB on one sample at ss_cold, and the outputs sat -50 to +40 mV from vb1
@@ -216,25 +226,71 @@ are the worst over the four corners, on 30 mismatch samples where the row runs t
      - A two-stage error amplifier: the pair drives a PMOS mirror, a lag network sets the gain at
        1 MHz, and a second stage draws from a replica of the load gate's diode at vcmfb. The gm3
        loads' degeneration was cut to 0.1 V for headroom with the outputs at vb1
-     - rows cmfb_gain_1m, 26.2 dB (ss_hot sample); vout_offset, -10.3 to +8.5 mV; pm_cmfb, 70.7 deg (ff_cold)
+     - rows cmfb_gain_1m, 28.1 dB (ss_hot sample); vout_offset, -8.8 to +10.0 mV; pm_cmfb,
+       76.3 deg (ff_cold)
    * - C3
      - The tails were 6 mV above saturation at ss_hot and -6 mV at ss with low rppd, because the
        vg23 replica's feed was in triode
      - serious
      - vg23 fed from a reference through a wide PMOS near weak inversion, R_t split between rppd
        and an NMOS in triode so that it tracks the tails' saturation voltage
-     - row headroom (hr_least_mv), 68.6 mV (ss_cold); 55 mV at ss with low rppd (crossings)
+     - row headroom (schematic configuration), 57.6 mV (tt sample); 66 mV at ss with low rppd
+       (crossings)
    * - C4
      - NF 5.64 dB at ss_hot, with gm1 15 % under its tt current
      - serious
      - gm1's feed from a cascoded reference and a narrow servo, gm1 at ss_hot 3.95 mA against
-       4.49 mA at tt. The noise factor worked at ss_hot term by term shows 5 dB out of reach
-       within 24 mW with the other rows held (doc/design.rst)
-     - nf row, 5.81 dB at ss_hot, pending
+       4.49 mA at tt. The noise factor worked then put 5 dB out of reach; D1 found that analysis
+       wrong, and the fifth attempt meets the row
+     - nf row, 4.78 dB at ss_hot
    * - C5
      - No bench showed the stability of the input common-mode servo, whose loop closed inside
        gm_fb
      - serious
      - The servo's loop is brought out as vsrv and vsrv_ld, joined in kitemirror, and broken by
        the loop bench
-     - row pm_servo, 84.8 deg (ss_cold sample)
+     - row pm_servo, 75.0 deg (ss_cold sample)
+
+Review of noise, headroom and the main job
+------------------------------------------
+
+The design as built was read again by a reviewer who had no part in it, with single changes run
+on the schematic and a new user's first run. Figures are from the runs named in the opening
+paragraph.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 32 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, figure
+   * - D1
+     - The noise figure is within reach. The noise factor of doc/design.rst counted the PMOS loads'
+       DC degeneration, which their gate capacitance shunts at 1 GHz at 0.5 um, and left out R_d
+       of gm2 and gm3 as a term of its own. Seven single changes took NF at ss_hot from 5.80 to
+       4.74 dB on the schematic
+     - serious
+     - Fifth attempt (design notes): gm1 at 600 um, M5 degenerated, gm3 at 12 units a branch with
+       its loads at 0.25 um, R_d at 0.8, the servo-driven PMOS at 0.35 um. The noise factor is
+       corrected and agrees with noise_shares group by group (doc/design.rst)
+     - nf row, 4.17 dB at tt and 4.78 dB at ss_hot, 0.22 dB inside the row; iip3_low row,
+       -1.54 dBm worst (ss_cold), 0.46 dB inside; noise_groups row (schematic configuration)
+   * - D3
+     - Nothing sets the outputs' differential DC. Its sigma over 30 samples was 18 to 34 mV in the
+       high range and 25 to 45 mV in the low range, the gm3 loads fell to 38.5 mV at ss_hot, and
+       the headroom bench read one side of branch A only, at nominal
+     - moderate
+     - The headroom bench takes the worst of both sides, both branches and both ranges and prints
+       the differential DC (tests/test_headroom.py holds a case whose worst lies on the n side).
+       No new loop: the short devices it found were sized (design notes)
+     - headroom row (schematic configuration, 30 samples at every corner), 57.6 mV worst (tt);
+       differential DC sigma 15 to 22 mV high range, 22 to 37 mV low range
+   * - D5
+     - ``make sim`` on a fresh clone stopped because the extracted blocks were missing
+     - serious
+     - ``make sim`` draws and extracts the blocks first, and the README says what it prints and
+       how long it takes
+     - ``make sim`` on a fresh clone (README, Getting started)

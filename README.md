@@ -50,15 +50,18 @@ report or record stops it with an error that names the file.
 
 | Pin | Direction | Level | Function |
 |---|---|---|---|
-| inp, inn | in | DC at vb1, about 0.6 V, set inside | RF inputs, on the die pads |
-| outp, outn | out | DC held at vb1 by the CMFB | RF current outputs to the mixer |
+| inp, inn | in | DC at vb1, set inside: 0.61 V at tt, 0.59 to 0.69 V over the corners | RF inputs, on the die pads |
+| outp, outn | out | DC held at vb1 by the CMFB: 0.61 V at tt, within 10 mV of vb1 over mismatch | RF current outputs to the mixer |
 | range_hi | in | static CMOS, 0 or vdd | 1 selects both output branches (high range); the bias settled within 0.5 us of a change on the design before the corner repairs, not rerun since |
-| iref | in | 100 uA sunk, about 0.4 V | bench reference current |
+| iref | in | 100 uA sunk, 0.38 V at tt, 0.36 to 0.46 V over the corners | bench reference current |
 | vdd, vss | supply | 1.2 V | one rail |
 
-Every pin is a Metal5 label on the edge of the macro (708 um by 168 um): inp, inn, range_hi, vdd
-and vss on the left, outp, outn and iref on the right. The IP draws 18.2 mA at tt. Gm is the differential load current over the differential pad
-voltage; S11 is taken at the source side of the bond wires against 100 ohm.
+Every pin is a Metal5 label on the edge of the macro (689 um by 171 um): inp, inn, range_hi, vdd
+and vss on the left, outp, outn and iref on the right. The IP draws 19.7 mA at tt (23.65 mW in
+the func bench). The DC levels are the schematic's operating point at the signoff corners, in the
+sparam bench's fixture, and the outputs' spread is the vout_offset row over 30 mismatch samples a
+corner. Gm is the differential load current over the differential pad voltage. S11 is taken at
+the source side of the bond wires against 100 ohm.
 
 ## Operating conditions
 
@@ -84,14 +87,23 @@ doc/datasheet.rst holds the results at every corner, generated from the reports 
 (doc/results.rst), with the curves of S11, Gm and NF and the model's linearity records.
 doc/design.rst sets each extracted figure beside the schematic's.
 
-Every row but one holds at every corner. The noise figure at 1 GHz misses its limit of 5 dB at
-ss_hot (5.86 dB) and at tt (5.13 dB) on the extracted blocks (noise bench), so `signoff run` of
-signoff/kitemirror.toml ends in SIGNOFF OPEN, with the row in signoff/pending. That row is all
-that stands between the project and SIGNOFF PASS. Four attempts and the noise factor worked term
-by term at ss_hot (doc/design_notes.rst, doc/design.rst) put the best reachable figure near
-5.3 dB within the power limit, so `signoff run --release` fails on it. The locked limits carry
-no `out_of_reach` for it. The stretch row for high-range IIP3 (+6 dBm) is missed, at -2.3 dBm
-worst, and gates nothing.
+Every row holds at every corner, and `signoff run` ends in SIGNOFF PASS for all three
+configurations, with signoff/pending empty. The rows closest to their limits, on the extracted
+blocks:
+
+| Row | Limit | Worst figure | Margin |
+|---|---|---|---|
+| nf | at most 5 dB | 4.78 dB at ss_hot (4.17 dB at tt) | 0.22 dB |
+| iip3_low | at least -2 dBm | -1.54 dBm at ss_cold | 0.46 dB |
+| range_step | 5 to 7 dB | 5.49 dB at ss_hot | 0.49 dB |
+| power | at most 24 mW, tt | 23.65 mW | 0.35 mW |
+| headroom (project, schematic) | at least 50 mV | 57.6 mV, tt, worst of 30 samples | 7.6 mV |
+
+The stretch row for high-range IIP3 (+6 dBm) is missed, at -1.90 dBm worst, and gates nothing,
+and the stretch row for S11 to 3 GHz is met (-10.84 dB worst). Outside the signoff corners, at
+the crossing of fast transistors, 85 C and 1.08 V, low-range IIP3 misses its row (-3.58 dBm on
+the schematic, make crossings): vb1 sits lowest there and leaves the pairs of gm2 and gm3 38 mV
+above saturation. doc/design_notes.rst gives the cause and the attempts.
 
 The real-number model (model/kitemirror.sv, doc/design.rst) runs in Icarus Verilog. The model
 bench (benches/model.py, a command bench of signoff/kitemirror.toml) simulates the blocks at each
@@ -102,7 +114,7 @@ corners.
 Two planted circuit faults and one layout fault run in CI as [[fault]] entries, each a patch
 applied to a copy that rebuilds the drawing: the input servo's inputs swapped (caught by gm), the
 degeneration resistor of gm_out's branch B with w and l swapped, which moves the model's G3 of
-branch B from 7.0 to 3.5 mS and its range step from 5.7 to 3.3 dB (caught by range_step), and one
+branch B from 9.2 to 3.0 mS and the range step from 5.5 to 2.3 dB at tt (caught by range_step), and one
 input-pair unit drawn on the other side (caught by LVS).
 
 The IP has no synthesised logic. range_hi is a static pin decoded by one inverter in gm_out, so
