@@ -10,7 +10,7 @@ xrgp g_p vg23 vss rppd w=0.5u l=1.1u b=0
 xrgn g_n vg23 vss rppd w=0.5u l=1.1u b=0
 
 * PAIR, 4 UNITS
-* unit: 200 uA a side at gm/Id 8, 2.5 um fingers
+* unit: 180 uA a side at gm/Id 8, 2.5 um fingers
 xm2p inp g_p sp vss sg13_lv_nmos w=20u l=0.13u ng=8
 xm2n inn g_n sn vss sg13_lv_nmos w=20u l=0.13u ng=8
 * R_d 1.1 kOhm a unit, four fifths of the first sizing: less degeneration lowers the noise of
@@ -31,12 +31,12 @@ xrbt2 vbt vbt2 vss rppd w=0.5u l=5.7u b=0
 xcbt2 vss vbt2 vss vss sg13_lv_nmos w=40u l=24u ng=4
 
 * LOADS
-* R_L 1.4 kOhm supplies half of the tail current with a noise conductance of 0.7 mS, and damps
-* the inputs' common mode, which the source leaves floating. The servo drives the PMOS part,
-* lightly degenerated so that it can carry the rest at ss and 1.08 V. At 0.5 um the PMOS gate
-* capacitance shunted R_s at 1 GHz; 0.35 um at 0.7 times the width keeps most of its noise
-* degenerated, where 0.25 um let the common-mode boost loop reach 5 dB below the supply range.
-* A larger R_s ran the servo out of range at ss.
+* R_L 1.4 kOhm supplies 0.42 of the 0.72 mA tail current with a noise conductance of 0.7 mS,
+* and damps the inputs' common mode, which the source leaves floating. The servo drives the
+* PMOS part, lightly degenerated so that it can carry the rest at ss and 1.08 V. At 0.5 um the
+* PMOS gate capacitance shunted R_s at 1 GHz; 0.35 um at 0.7 times the width keeps most of its
+* noise degenerated, where 0.25 um let the common-mode boost loop reach 5 dB below the supply
+* range. A larger R_s ran the servo out of range at ss.
 xrlp vdd inp vss rppd w=2u l=10.6u b=0
 xrln vdd inn vss rppd w=2u l=10.6u b=0
 xmcp inp vsrv_ld lp vdd sg13_lv_pmos w=245u l=0.35u ng=42

@@ -11,8 +11,8 @@ xm1n int_p inn s1 vss sg13_lv_nmos w=600u l=0.13u ng=120
 xrs1 s1 vss vss rppd w=40u l=1.6u b=0
 
 * LOAD
-* R_int 200 ohm sets A_V near 5.3 with ro of gm1 and the CM load; a higher A_V costs low-range
-* IIP3 at ss and -40 C. 10 um wide for 3 mA
+* R_int 200 ohm sets A_V near 6.3 (5.3 at 1 GHz) with ro of gm1 and the CM load; a higher A_V
+* costs low-range IIP3 at ss and -40 C. 10 um wide for 3 mA
 xrintp vdd int_p vss rppd w=10u l=7.5u b=0
 xrintn vdd int_n vss rppd w=10u l=7.5u b=0
 

@@ -26,10 +26,17 @@ the way in doc/design_notes.rst.
 
 ```
 export PDK_ROOT=/opt/pdk     # the folder that holds ihp-sg13g2
-make sim                     # the main job: func and sparam at tt, with their figures
+make sim                     # the main job: draws and extracts the blocks, then func and sparam at tt on them
 make test                    # what CI runs: the project's tests, then signoff run on each configuration
 make datasheet               # the plots and results table of doc/datasheet.rst (doc/plots.py)
 ```
+
+On a fresh clone `make sim` first runs `make layout` (Magic draws the macro, signoff extracts the
+five blocks, layout/merge.py merges their fingers), then simulates the func and sparam benches at
+tt on the extracted blocks. It took 2 minutes 4 seconds here, on one core for the simulations,
+and ends with the benches' figures and one line a row, for example `row gm, met: 65.17071 mS (at
+least 30) at tt`, `row s11, met: -13.96214 dB (at most -7) at tt` and `row power, met: 23.64772 mW
+(at most 24) at tt`. It is not a sign-off, and it says so in its last line.
 
 The project needs ngspice 45, Magic 8.3, Icarus Verilog 13 (for the model's tests), Python 3
 with the KLayout module (klayout, from PyPI where Python lacks it), GNU make, the IHP SG13G2 kit
