@@ -95,8 +95,8 @@ doc/datasheet.rst holds the results at every corner, generated from the reports 
 doc/design.rst sets each extracted figure beside the schematic's.
 
 Every row holds at every corner, and `signoff run` ends in SIGNOFF PASS for all three
-configurations, with signoff/pending empty. The rows closest to their limits, on the extracted
-blocks:
+configurations, with signoff/pending empty. The rows closest to their limits, from the whole
+`signoff run` of each configuration (the extracted blocks unless marked):
 
 | Row | Limit | Worst figure | Margin |
 |---|---|---|---|
@@ -109,7 +109,7 @@ blocks:
 The stretch row for high-range IIP3 (+6 dBm) is missed, at -1.90 dBm worst, and gates nothing,
 and the stretch row for S11 to 3 GHz is met (-10.84 dB worst). Outside the signoff corners, at
 the crossing of fast transistors, 85 C and 1.08 V, low-range IIP3 misses its row (-3.58 dBm on
-the schematic, make crossings): vb1 sits lowest there and leaves the pairs of gm2 and gm3 38 mV
+the schematic and -3.95 dBm on the extracted blocks, make crossings and make crossings-drawn): vb1 sits lowest there and leaves the pairs of gm2 and gm3 38 mV
 above saturation. doc/design_notes.rst gives the cause and the attempts.
 
 The real-number model (model/kitemirror.sv, doc/design.rst) runs in Icarus Verilog. The model
