@@ -835,7 +835,7 @@ Model's A_V from a single pole
 ------------------------------
 
 The first fit of the model took A_V at 50 MHz (5.41 at tt) and the pole of int from the phase of
-A_V at 1 GHz (18 deg). That pole puts |A_V| at 5.13 at 1 GHz, where the block bench reads 4.83.
+A_V at 1 GHz (18 deg). That pole puts the magnitude of A_V at 5.13 at 1 GHz, where the block bench reads 4.83.
 
 Cause: int is loaded by Cc in series with Rg, whose impedance falls from the Cc-Rg corner up, so
 A_V falls faster between 50 MHz and 1 GHz than one pole does, and its phase at 50 MHz (-2.6 deg)
@@ -916,7 +916,7 @@ least headroom is now 57.6 mV (tt, a gm3 tail), 59.3 mV at ss_hot, 63.2 mV at ss
 64.9 mV at ff_cold over 30 samples (signoff run signoff/kitemirror_schematic.toml).
 
 CMFB out of range on mismatch samples at ff_cold
------------------------------------------------
+------------------------------------------------
 
 The first whole run after the noise sizing failed cmfb_gain_1m at -78.4 dB and vout_offset at
 +49.5 mV on sample 10 at ff_cold, and sample 27 gave 8.5 dB (extracted blocks).
