@@ -126,8 +126,8 @@ The real-number model (model/kitemirror.sv) gives the IIP3 against tone spacing 
 compression plots, from ``make records-linearity`` at tt. Its parameters come from the blocks
 extracted, simulated by the model bench at the same corner, and the model_gm row compares its Gm
 at 1 GHz with the transistors' at every corner. The model's intercept at the specification's
-tones reads 0.5 to 1.5 dB below the transistors' (doc/records.rst), so its linearity plots are
-pessimistic by about that much.
+tones reads 0.2 to 0.5 dB below the transistors' at tt (doc/records.rst), so its linearity plots
+are pessimistic by about that much, though at ss_hot it reads up to 0.8 dB above them.
 
 .. include:: results.rst
 
@@ -168,8 +168,8 @@ and reads the model's records from build/records.
 .. figure:: compression.png
 
    Gm at 1 GHz (-40 dBm tone) against the power of a blocker at offsets from 20 MHz to 1 GHz
-   above it, in both ranges (model at tt, make records-linearity). Gm falls 1 dB at -15.5 dBm of
-   blocker, and at -12.4 dBm of the tone alone.
+   above it, in both ranges (model at tt, make records-linearity). Gm falls 1 dB at -15.2 to
+   -14.6 dBm of blocker, and at -12.3 dBm of the tone alone.
 
 .. figure:: layout.png
 

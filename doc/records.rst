@@ -20,7 +20,7 @@ merged) and joined by circuits/kitemirror.spice, as in CI. ``make records-source
        --at rsource=1e9,1e-3,50 --out build/records/source
 
 and benches/records_source.py then writes the figures to build/records/source.csv. The whole run
-takes 10 minutes on two cores, about 95 s for each func run and 12 s for each loop run.
+takes 12 minutes on two cores, about 110 s for each func run and 5 s for each loop run.
 
 Points to keep in mind when reading the tables:
 
@@ -28,7 +28,7 @@ Points to keep in mind when reading the tables:
   impedance at the pads. The common-mode boost loop, the CMFB and the servo read the same in all
   three cases, to the printed digits. A source with a grounded centre tap is not covered here.
 - With the source open, the tone reaches the pads through 2 GOhm, well under a nanovolt. The Gm
-  that func prints there (25.8 to 49.9 mS) is a ratio of solver residue, so it is not taken. What
+  that func prints there (34.1 to 75.3 mS) is a ratio of solver residue, so it is not taken. What
   func can tell with the source open is that the macro powers up to the same supply power and
   common modes as with the matched source, and that it then holds still.
 - Three figures judge that stillness over the 100 ns before the tone (700 to 800 ns), when nothing
@@ -37,32 +37,32 @@ Points to keep in mind when reading the tables:
   matched source is their reference.
 - loop_margin.py prints a phase margin of 180 deg for a loop that stays below 0 dB.
 - Power is limited at tt only. signoff sim judges its rows at every corner given by ``--corner``
-  and at every ``rsource``, so its own row lines report ``power`` missed at ff_cold and
-  ``function`` missed with the source open (the Gm that is not taken), and it exits non-zero.
-  records_source.py judges the log on its own terms and fails on every figure that a run did not
-  print.
+  and at every ``rsource``, so its own row lines report ``power`` missed at ff_cold, and it exits
+  non-zero. Its ``function`` row reads met, but its worst value (34.08 mS at ss_cold) is the Gm
+  with the source open, which is not taken. records_source.py judges the log on its own terms and
+  fails on every figure that a run did not print.
 
 .. table:: Source open, rsource = 1 GOhm a side
 
    ====================  ==============================  =========  =========  =========  =========
    Figure                Limit in CI                     tt         ss_hot     ss_cold    ff_cold
    ====================  ==============================  =========  =========  =========  =========
-   ``boost_dm_peak_db``  none                            13.10      12.86      14.56      13.05
-   ``pm_boost_dm_deg``   at least 45 deg (pm_boost)      90.5       91.2       87.4       90.2
-   ``cm_loop_peak_db``   at most -6 dB (cm_loop_peak)    -12.39     -11.41     -9.63      -13.12
-   ``pm_boost_deg``      at least 45 deg (pm_boost)      90.5       91.2       87.4       90.2
-   ``pm_cmfb_hi_deg``    at least 45 deg (pm_cmfb)       69.8       83.4       69.0       61.7
-   ``pm_cmfb_lo_deg``    at least 45 deg (pm_cmfb)       74.5       82.2       77.6       69.3
-   ``cmfb_1m_db``        at least 20 dB (cmfb_gain_1m)   34.25      28.14      33.15      38.73
-   ``pm_servo_deg``      at least 45 deg (pm_servo)      86.5       89.8       84.7       86.3
-   ``servo_peak_db``     none                            14.70      12.70      16.30      15.71
+   ``boost_dm_peak_db``  none                            11.72      11.69      13.36      11.60
+   ``pm_boost_dm_deg``   at least 45 deg (pm_boost)      93.9       93.9       90.1       93.9
+   ``cm_loop_peak_db``   at most -6 dB (cm_loop_peak)    -11.73     -11.45     -9.70      -12.07
+   ``pm_boost_deg``      at least 45 deg (pm_boost)      93.9       93.9       90.1       93.9
+   ``pm_cmfb_hi_deg``    at least 45 deg (pm_cmfb)       85.7       94.0       78.3       79.6
+   ``pm_cmfb_lo_deg``    at least 45 deg (pm_cmfb)       78.9       84.2       84.3       76.3
+   ``cmfb_1m_db``        at least 20 dB (cmfb_gain_1m)   34.35      29.36      33.98      38.54
+   ``pm_servo_deg``      at least 45 deg (pm_servo)      81.3       83.9       76.3       83.1
+   ``servo_peak_db``     none                            17.09      15.68      19.12      17.44
    ``gm_tran_ms``        at least 30 mS (function)       not taken  not taken  not taken  not taken
-   ``power_mw``          at most 24 mW, tt only (power)  22.49      18.87      17.28      25.85
-   ``vout_cm_mv``        none                            0.19       -1.30      -1.07      0.84
-   ``vin_cm_mv``         none                            1.90       -0.94      -1.30      3.44
-   ``iout_pp_ua``        none                            7.7e-05    8.9e-05    2.8e-04    2.2e-05
-   ``vout_cm_pp_mv``     none                            0.12       0.30       0.64       0.04
-   ``vin_cm_pp_mv``      none                            0.31       0.63       0.98       0.15
+   ``power_mw``          at most 24 mW, tt only (power)  23.65      20.36      18.65      26.80
+   ``vout_cm_mv``        none                            0.44       -1.20      -1.07      1.07
+   ``vin_cm_mv``         none                            2.68       -0.08      -1.14      4.10
+   ``iout_pp_ua``        none                            6.2e-05    9.5e-05    2.9e-04    1.1e-05
+   ``vout_cm_pp_mv``     none                            0.10       0.28       0.54       0.02
+   ``vin_cm_pp_mv``      none                            0.22       0.59       0.74       0.07
    ====================  ==============================  =========  =========  =========  =========
 
 .. table:: Source shorted, rsource = 1 mOhm a side
@@ -70,22 +70,22 @@ Points to keep in mind when reading the tables:
    ====================  ==============================  =======  =======  =======  =======
    Figure                Limit in CI                     tt       ss_hot   ss_cold  ff_cold
    ====================  ==============================  =======  =======  =======  =======
-   ``boost_dm_peak_db``  none                            -0.12    -1.07    -0.36    0.61
-   ``pm_boost_dm_deg``   at least 45 deg (pm_boost)      180.0    180.0    180.0    124.4
-   ``cm_loop_peak_db``   at most -6 dB (cm_loop_peak)    -12.39   -11.41   -9.63    -13.12
-   ``pm_boost_deg``      at least 45 deg (pm_boost)      180.0    180.0    180.0    124.4
-   ``pm_cmfb_hi_deg``    at least 45 deg (pm_cmfb)       69.8     83.4     69.0     61.7
-   ``pm_cmfb_lo_deg``    at least 45 deg (pm_cmfb)       74.5     82.2     77.6     69.3
-   ``cmfb_1m_db``        at least 20 dB (cmfb_gain_1m)   34.25    28.14    33.15    38.73
-   ``pm_servo_deg``      at least 45 deg (pm_servo)      86.5     89.8     84.7     86.3
-   ``servo_peak_db``     none                            14.70    12.70    16.30    15.71
-   ``gm_tran_ms``        at least 30 mS (function)       45.88    38.08    47.62    52.88
-   ``power_mw``          at most 24 mW, tt only (power)  22.49    18.87    17.28    25.85
-   ``vout_cm_mv``        none                            0.18     -1.34    -1.10    0.84
-   ``vin_cm_mv``         none                            1.86     -0.97    -1.35    3.40
-   ``iout_pp_ua``        none                            6.6e-05  8.6e-05  2.3e-04  1.8e-05
-   ``vout_cm_pp_mv``     none                            0.12     0.30     0.64     0.04
-   ``vin_cm_pp_mv``      none                            0.31     0.63     0.98     0.15
+   ``boost_dm_peak_db``  none                            -4.10    -4.97    -4.24    -3.28
+   ``pm_boost_dm_deg``   at least 45 deg (pm_boost)      180.0    180.0    180.0    180.0
+   ``cm_loop_peak_db``   at most -6 dB (cm_loop_peak)    -11.73   -11.45   -9.70    -12.07
+   ``pm_boost_deg``      at least 45 deg (pm_boost)      180.0    180.0    180.0    180.0
+   ``pm_cmfb_hi_deg``    at least 45 deg (pm_cmfb)       85.7     94.0     78.3     79.6
+   ``pm_cmfb_lo_deg``    at least 45 deg (pm_cmfb)       78.9     84.2     84.3     76.3
+   ``cmfb_1m_db``        at least 20 dB (cmfb_gain_1m)   34.35    29.36    33.98    38.54
+   ``pm_servo_deg``      at least 45 deg (pm_servo)      81.3     83.9     76.3     83.1
+   ``servo_peak_db``     none                            17.09    15.68    19.12    17.44
+   ``gm_tran_ms``        at least 30 mS (function)       65.11    54.30    69.31    77.00
+   ``power_mw``          at most 24 mW, tt only (power)  23.65    20.36    18.65    26.80
+   ``vout_cm_mv``        none                            0.43     -1.23    -1.11    1.06
+   ``vin_cm_mv``         none                            2.64     -0.11    -1.18    4.04
+   ``iout_pp_ua``        none                            5.1e-05  7.8e-05  2.3e-04  8.6e-06
+   ``vout_cm_pp_mv``     none                            0.10     0.28     0.54     0.02
+   ``vin_cm_pp_mv``      none                            0.22     0.59     0.74     0.07
    ====================  ==============================  =======  =======  =======  =======
 
 .. table:: Matched source, rsource = 50 ohm a side
@@ -93,45 +93,46 @@ Points to keep in mind when reading the tables:
    ====================  ==============================  =======  =======  =======  =======
    Figure                Limit in CI                     tt       ss_hot   ss_cold  ff_cold
    ====================  ==============================  =======  =======  =======  =======
-   ``boost_dm_peak_db``  none                            -5.56    -6.72    -4.91    -4.57
+   ``boost_dm_peak_db``  none                            -4.39    -5.51    -3.50    -3.31
    ``pm_boost_dm_deg``   at least 45 deg (pm_boost)      180.0    180.0    180.0    180.0
-   ``cm_loop_peak_db``   at most -6 dB (cm_loop_peak)    -12.39   -11.41   -9.63    -13.12
+   ``cm_loop_peak_db``   at most -6 dB (cm_loop_peak)    -11.73   -11.45   -9.70    -12.07
    ``pm_boost_deg``      at least 45 deg (pm_boost)      180.0    180.0    180.0    180.0
-   ``pm_cmfb_hi_deg``    at least 45 deg (pm_cmfb)       69.8     83.4     69.0     61.7
-   ``pm_cmfb_lo_deg``    at least 45 deg (pm_cmfb)       74.5     82.2     77.6     69.3
-   ``cmfb_1m_db``        at least 20 dB (cmfb_gain_1m)   34.25    28.14    33.15    38.73
-   ``pm_servo_deg``      at least 45 deg (pm_servo)      86.5     89.8     84.7     86.3
-   ``servo_peak_db``     none                            14.70    12.70    16.30    15.71
-   ``gm_tran_ms``        at least 30 mS (function)       45.90    38.10    47.65    52.92
-   ``power_mw``          at most 24 mW, tt only (power)  22.49    18.87    17.28    25.85
-   ``vout_cm_mv``        none                            0.18     -1.31    -1.08    0.84
-   ``vin_cm_mv``         none                            1.88     -0.96    -1.32    3.43
-   ``iout_pp_ua``        none                            6.7e-05  8.6e-05  2.3e-04  1.8e-05
-   ``vout_cm_pp_mv``     none                            0.12     0.30     0.64     0.04
-   ``vin_cm_pp_mv``      none                            0.31     0.63     0.98     0.15
+   ``pm_cmfb_hi_deg``    at least 45 deg (pm_cmfb)       85.7     94.0     78.3     79.6
+   ``pm_cmfb_lo_deg``    at least 45 deg (pm_cmfb)       78.9     84.2     84.3     76.3
+   ``cmfb_1m_db``        at least 20 dB (cmfb_gain_1m)   34.35    29.36    33.98    38.54
+   ``pm_servo_deg``      at least 45 deg (pm_servo)      81.3     83.9     76.3     83.1
+   ``servo_peak_db``     none                            17.09    15.68    19.12    17.44
+   ``gm_tran_ms``        at least 30 mS (function)       65.15    54.34    69.37    77.07
+   ``power_mw``          at most 24 mW, tt only (power)  23.65    20.36    18.65    26.80
+   ``vout_cm_mv``        none                            0.43     -1.21    -1.08    1.07
+   ``vin_cm_mv``         none                            2.66     -0.09    -1.15    4.08
+   ``iout_pp_ua``        none                            5.2e-05  7.9e-05  2.3e-04  8.7e-06
+   ``vout_cm_pp_mv``     none                            0.10     0.28     0.54     0.02
+   ``vin_cm_pp_mv``      none                            0.22     0.59     0.74     0.07
    ====================  ==============================  =======  =======  =======  =======
 
 Every run printed every figure (188 in build/records/source.csv), and no loop is unstable in
 either case. Every figure meets the limit it would be held to in CI.
 
-With the source open, the differential boost loop rises 17.6 to 19.6 dB above the matched case, to a
-peak of 12.86 to 14.56 dB near 130 to 180 MHz at a phase within 2.5 deg of zero, where its
-feedback is negative. It crosses 0 dB twice, and the worse crossing lies near 1.3 to 1.6 GHz
-with a phase of -89 to -93 deg, so the least margin is 87.4 deg (ss_cold). The servo and the CMFB
-keep the margins they have with the matched source, at least 84.7 and 61.7 deg.
+With the source open, the differential boost loop rises 14.9 to 17.2 dB above the matched case, to a
+peak of 11.60 to 13.36 dB near 110 to 150 MHz at a phase within 3 deg of zero, where its
+feedback is negative. It crosses 0 dB twice, and the worse crossing lies near 0.96 to 1.15 GHz
+with a phase of -86 to -90 deg, so the least margin is 90.1 deg (ss_cold). The servo and the CMFB
+keep the margins they have with the matched source, at least 76.3 deg (servo at ss_cold, CMFB at
+ff_cold).
 
-With the source shorted, the differential boost loop peaks near 4 GHz between -1.07 dB (ss_hot)
-and +0.61 dB (ff_cold), at a phase of -30 to -37 deg. It crosses 0 dB only at ff_cold, with
-124.4 deg of margin, and at the other corners it stays within 1.1 dB of unity. Its phase reaches
--180 deg only near 16 to 19 GHz, where the gain is -26 to -28 dB at every corner and in every
-case (read from loop_boost_dm.txt of each run), so about 26 dB of gain margin is left. Gm stays
-within 0.1 % of the matched case (45.88 against 45.90 mS at tt, least 38.08 mS at ss_hot),
-because the pads are driven harder but Gm is read against the pad voltage.
+With the source shorted, the differential boost loop peaks near 3.2 to 3.4 GHz between -4.97 dB
+(ss_hot) and -3.28 dB (ff_cold), at a phase of -34 to -43 deg. It crosses 0 dB at no corner and
+stays at least 3.2 dB below unity. Its phase reaches -180 deg only near 14 to 16 GHz, where the
+gain is -28 to -29 dB at every corner and in every case (read from loop_boost_dm.txt of each
+run), so about 28 dB of gain margin is left. Gm stays within 0.1 % of the matched case (65.11
+against 65.15 mS at tt, least 54.30 mS at ss_hot), because the pads are driven harder but Gm is
+read against the pad voltage.
 
-Supply power does not depend on the source (22.49 mW at tt). The outputs' and the pads' common
-modes settle within 3.5 mV of vb1. Before the tone the differential output current moves by
+Supply power does not depend on the source (23.65 mW at tt). The outputs' and the pads' common
+modes settle within 4.1 mV of vb1. Before the tone the differential output current moves by
 less than 0.3 nA in every case. The common modes drift by the same amount in all three cases to
-two digits, at most 0.64 mV (outputs) and 0.98 mV (pads) at ss_cold, which is the end of the
+two digits, at most 0.54 mV (outputs) and 0.74 mV (pads) at ss_cold, which is the end of the
 power-up settling and does not depend on the source.
 
 Model linearity
@@ -157,25 +158,27 @@ Two-tone IIP3 against tone spacing, tones at 1 GHz and 1 GHz plus the spacing:
      - 200 MHz
      - 500 MHz
    * - High range
-     - -1.12 dBm
-     - -1.13 dBm
-     - -1.14 dBm
-     - -1.15 dBm
-     - -1.17 dBm
-     - -1.24 dBm
+     - -0.90 dBm
+     - -0.91 dBm
+     - -0.96 dBm
+     - -1.03 dBm
+     - -1.18 dBm
+     - -1.61 dBm
    * - Low range
-     - -1.12 dBm
-     - -1.13 dBm
-     - -1.14 dBm
-     - -1.15 dBm
-     - -1.17 dBm
-     - -1.25 dBm
+     - -0.90 dBm
+     - -0.91 dBm
+     - -0.96 dBm
+     - -1.03 dBm
+     - -1.18 dBm
+     - -1.61 dBm
 
-At the specification's tones (2.0 and 2.5 GHz) the model gives -2.00 dBm in both ranges. The
-intercept hardly depends on the spacing, because the model's only memory is the pole of int and
-the Cc-Rg high pass, both far from the spacings that matter. The two ranges agree because gm2
-and gm3 have the same cubic term (-0.32 /V^2 at tt), so the gm3 current of either range is
-predistorted by the loop alike, and what remains is gm_in's cubic (-3.8 /V^2).
+At the specification's tones (2.0 and 2.5 GHz) the model gives -1.47 dBm in both ranges. The
+intercept moves by less than 0.1 dB up to a spacing of 50 MHz and falls by 0.7 dB at 500 MHz.
+The model's only memory is the pole of int (2.1 GHz at tt) and the Cc-Rg high pass (160 MHz in
+the model bench's fit).
+The two ranges agree because gm2 and gm3 have nearly the same cubic term (-0.45 and -0.44 /V^2
+at tt), so the gm3 current of either range is predistorted by the loop alike, and what remains
+is gm_in's cubic (-2.1 /V^2).
 
 Compression by a blocker at an offset above the 1 GHz tone, in input power of the blocker, and by
 the tone alone:
@@ -184,23 +187,24 @@ the tone alone:
    :header-rows: 1
 
    * - Case
-     - High range (Gm 45.8 mS)
-     - Low range (Gm 23.7 mS)
+     - High range (Gm 65.3 mS)
+     - Low range (Gm 34.5 mS)
    * - Tone alone, 1 dB compression
-     - -12.4 dBm
-     - -12.4 dBm
+     - -12.3 dBm
+     - -12.3 dBm
    * - Blocker 20 MHz above
-     - -15.5 dBm
-     - -15.5 dBm
+     - -15.2 dBm
+     - -15.2 dBm
    * - Blocker 200 MHz above
-     - -15.5 dBm
-     - -15.5 dBm
+     - -15.2 dBm
+     - -15.2 dBm
    * - Blocker 1 GHz above
-     - -15.6 dBm
-     - -15.6 dBm
+     - -14.6 dBm
+     - -14.6 dBm
 
-A blocker costs 1 dB of Gm 3 dB below the tone's own 1 dB point, as a cubic gives. The model's
-cubic stages saturate at their peak, so beyond these points Gm falls but never folds back
+A blocker up to 200 MHz above costs 1 dB of Gm about 3 dB below the tone's own 1 dB point, as a
+cubic gives, and a blocker 1 GHz above does so 2.3 dB below it. The model's cubic stages
+saturate at their peak, so beyond these points Gm falls but never folds back
 (doc/design_notes.rst). The model holds no supply or headroom limit, so it cannot show where a
 stack leaves saturation under a strong blocker. The section below shows how far its intercept
 can be trusted.
@@ -222,49 +226,50 @@ iip3_hi and iip3_lo benches on the extracted blocks (signoff sim, -25 dBm tones 
      - Model less transistors
    * - tt
      - high
-     - -1.02 dBm
-     - -2.00 dBm
-     - -0.98 dB
+     - -1.25 dBm
+     - -1.47 dBm
+     - -0.22 dB
    * - tt
      - low
-     - -0.69 dBm
-     - -2.00 dBm
-     - -1.31 dB
+     - -0.97 dBm
+     - -1.47 dBm
+     - -0.50 dB
    * - ss_hot
      - high
-     - -2.03 dBm
-     - -2.55 dBm
-     - -0.52 dB
+     - -1.73 dBm
+     - -0.90 dBm
+     - +0.84 dB
    * - ss_hot
      - low
-     - -1.08 dBm
-     - -2.54 dBm
-     - -1.46 dB
+     - -1.38 dBm
+     - -0.89 dBm
+     - +0.49 dB
    * - ss_cold
      - high
-     - -2.25 dBm
-     - -2.86 dBm
-     - -0.61 dB
+     - -1.90 dBm
+     - -2.13 dBm
+     - -0.23 dB
    * - ss_cold
      - low
-     - -1.66 dBm
-     - -2.87 dBm
-     - -1.21 dB
+     - -1.54 dBm
+     - -2.13 dBm
+     - -0.58 dB
    * - ff_cold
      - high
-     - -1.36 dBm
-     - -2.86 dBm
-     - -1.50 dB
+     - -1.60 dBm
+     - -2.74 dBm
+     - -1.14 dB
    * - ff_cold
      - low
-     - -1.19 dBm
-     - -2.86 dBm
-     - -1.68 dB
+     - -1.31 dBm
+     - -2.73 dBm
+     - -1.42 dB
 
-The model's intercept reads 0.5 to 1.7 dB below the transistors' at every corner, so its
-linearity records are pessimistic by about that much. The model puts the same intercept on both
-ranges, where the transistors' low range is 0.2 to 1 dB better than their high range. Its cubic
-terms come from DC sweeps that hold the pads and the outputs still. They leave out what the
+The model's intercept reads 0.2 to 1.4 dB below the transistors' at tt, ss_cold and ff_cold, and
+0.5 to 0.8 dB above them at ss_hot. Its linearity records, made at tt, are pessimistic by 0.2 to
+0.5 dB, but at ss_hot the model overstates the intercept. The model puts the same intercept on
+both ranges, where the transistors' low range is 0.3 to 0.4 dB better than their high range. Its
+cubic terms come from DC sweeps that hold the pads and the outputs still. They leave out what the
 stacks' headroom does under swing (the cause of the fast, hot miss in doc/design_notes.rst) and
 the part of gm_in's distortion that the boost loop returns to the pads, so the model is not a
 substitute for the transistor benches on the IIP3 row.
