@@ -28,8 +28,9 @@ xmtap sap vbt vss vss sg13_lv_nmos w=480u l=0.5u ng=96
 xmtan san vbt vss vss sg13_lv_nmos w=480u l=0.5u ng=96
 * Load unit 33 um at 0.25 um, two thirds on vbp and one on vcmfb. At 0.5 um the gate
 * capacitance shunted R_s at 1 GHz, so the shorter unit keeps the degeneration working there.
-* The loads on vbp carry 15 % more than the tails at ff_cold, because both parts share R_s; with
-* a quarter on vcmfb the CMFB ran out of range on 2 of 30 mismatch samples there.
+* At ff_cold a whole load on vbp would carry 15 % more than the tails, and the drop on the shared
+* R_s holds only the sum of its parts; with a quarter on vcmfb the CMFB ran out of range on 2 of
+* 30 mismatch samples there.
 * R_s 560 ohm a unit drops 0.1 V at tt; at 0.12 V, with vcmfb below vbp, the vcmfb loads fell to
 * 21 mV above saturation on mismatch samples at ss_hot.
 xmlap outn vbp lap vdd sg13_lv_pmos w=262.2u l=0.25u ng=46
