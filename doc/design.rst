@@ -148,7 +148,7 @@ Transconductance
 two printed by the sparam bench: the Cc divider (0.845), the output node, where 18 % of the drain
 current stays in the drain capacitance of gm3 and its loads (load over drain current 0.815), the
 Cc-Rg high pass at 225 MHz (0.976) and the lag of A_V (5.33 against 6.29, 0.848). The product,
-66.9 mS, is 4 % below the simulated 69.5 mS (sparam, schematic, tt).
+66.9 mS, is 4 % below the simulated 69.6 mS (sparam, schematic, tt).
 
 Noise factor
 ------------
