@@ -35,8 +35,9 @@ xmsn dn dn vss vss sg13_lv_nmos w=2u l=0.25u ng=1
 xmso vcmfb dn vss vss sg13_lv_nmos w=18u l=0.25u ng=9
 
 * REPLICA
-* Twice the bias block's load gate diode, with the same degeneration, so vcmfb sits at vbp when
-* the pair is balanced. At twice the current its impedance is halved, which moves the pole of
+* Twice a load unit scaled to the bias block's 100 uA (31 um against the 15.5 um that the bias
+* diode narrows to 13.5 um), with the same degeneration, so vcmfb sits near vbp when the pair is
+* balanced. At twice the current its impedance is halved, which moves the pole of
 * vcmfb and the load gates up, near 40 MHz.
 xmdr vcmfb vcmfb sd vdd sg13_lv_pmos w=31u l=0.25u ng=10
 xrdr vdd sd vss rppd w=4.7u l=9.82u b=0

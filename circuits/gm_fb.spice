@@ -50,7 +50,7 @@ xrsn vdd ln vss rppd w=6u l=4.5u b=0
 * A mirror-loaded pair at 12 uA a side holds the inputs within a few mV of vb1; vsrv rises when
 * the inputs sit high. vsrv must reach vdd - 0.8 V at ss, and the mirror is narrow so that the
 * balanced output lies near that level. At 4 um the pair's Vgs left its tail 47 mV on mismatch
-* samples at ss_hot; at 8 um the tail keeps 114 mV nominal. The crossover lies near 6 MHz.
+* samples at ss_hot; at 8 um the tail keeps 100 mV there nominal. The crossover lies near 6 MHz.
 xmsa dsa vbi stail vss sg13_lv_nmos w=8u l=1u ng=1
 xmsb vsrv vb1 stail vss sg13_lv_nmos w=8u l=1u ng=1
 xmst stail vbt2 vss vss sg13_lv_nmos w=5u l=0.5u ng=1
