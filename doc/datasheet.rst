@@ -116,8 +116,10 @@ row does not run. The figures come from three netlists.
   their capacitance and merged fingers, joined by circuits/kitemirror.spice with its estimates of
   the routes between them. Every row but gm_drawn, headroom and noise_groups runs on them, and so
   do the S11, Gm and NF plots.
-- Macro extracted (signoff/kitemirror_core.toml) is the whole macro extracted, routes included.
-  gm_drawn runs on it, and DRC and LVS check it.
+- Macro extracted (signoff/kitemirror_core.toml) is the whole macro extracted, routes included,
+  with capacitance only. gm_drawn runs on it, and DRC and LVS check it. With the wiring's
+  resistance extracted too, the present drawing does not bias up (Gm 1.4 to 2.5 mS at tt, ss_hot
+  and ff_cold, sparam), because its supply network is not built yet (doc/design.rst, Layout).
 - The schematic (signoff/kitemirror_schematic.toml) serves headroom and noise_groups, whose
   benches read transistor parameters and per-device noise by instance path, which an extracted
   netlist renumbers.

@@ -419,6 +419,13 @@ int moves the resonance of the bond wire with C_in. NF moves by 0.03 dB at most.
 range_step were rerun on the extracted blocks at the crossings that no corner holds (make
 crossings-drawn, design notes).
 
+These figures hold with the wiring's capacitance only. The same sparam bench on the macro
+extracted with resistance (signoff/kitemirror_core.toml with parasitics = "rc" and no
+``extracted`` key, tt, ss_hot and ff_cold) gives Gm of 2.3, 1.4 and 2.5 mS, S11 of -4.0 to
+-4.7 dB and the inputs 43 to 101 mV below vb1: the macro does not bias up, because each block's
+vdd and vss reach the Metal5 channel through one Metal4 spine 0.28 um wide with one cut a via.
+The supply network that the drawing needs is not built yet.
+
 
 Model
 -----

@@ -87,7 +87,7 @@ configurations, each run whole in CI:
 | Configuration | Netlist | Rows |
 |---|---|---|
 | signoff/kitemirror.toml | the five blocks extracted (capacitance only, fingers merged), joined by circuits/kitemirror.spice with its route estimates | every row of the specification but gm_drawn, and the project rows below but headroom and noise_groups |
-| signoff/kitemirror_core.toml | the whole macro extracted, routes included | DRC (the kit's KLayout deck), LVS and gm_drawn, at tt, ss_hot and ff_cold |
+| signoff/kitemirror_core.toml | the whole macro extracted, routes included, capacitance only | DRC (the kit's KLayout deck), LVS and gm_drawn, at tt, ss_hot and ff_cold |
 | signoff/kitemirror_schematic.toml | the schematic | headroom and noise_groups, whose benches read transistor parameters and per-device noise by instance path, which an extracted netlist renumbers |
 
 doc/datasheet.rst holds the results at every corner, generated from the reports of these runs
@@ -111,6 +111,12 @@ and the stretch row for S11 to 3 GHz is met (-10.84 dB worst). Outside the signo
 the crossing of fast transistors, 85 C and 1.08 V, low-range IIP3 misses its row (-3.58 dBm on
 the schematic and -3.95 dBm on the extracted blocks, make crossings and make crossings-drawn): vb1 sits lowest there and leaves the pairs of gm2 and gm3 38 mV
 above saturation. doc/design_notes.rst gives the cause and the attempts.
+
+The drawn macro holds its rows only with its wiring's capacitance extracted. With its resistance
+extracted as well (signoff/kitemirror_core.toml with parasitics = "rc" and no `extracted` key, so
+that signoff extracts the macro itself; sparam at tt, ss_hot and ff_cold) it does not bias up:
+Gm is 2.3, 1.4 and 2.5 mS and the inputs sit 43 to 101 mV below vb1, because every block's supply
+reaches the pins through one narrow Metal4 spine. The drawing's supply network is not built yet.
 
 The real-number model (model/kitemirror.sv, doc/design.rst) runs in Icarus Verilog. The model
 bench (benches/model.py, a command bench of signoff/kitemirror.toml) simulates the blocks at each
