@@ -13,11 +13,11 @@ vrange range_hi 0 {vdd}
 
 * BLOCKS
 * Wired as kitemirror_core, with gm2's and gm3's gates reachable. Wire loads do not matter at DC.
-xin padp padn int_p int_n vbi vdd 0 gm_in
+xin padp padn int_p int_n vbi en vdd 0 gm_in
 xfb int_p int_n g_p g_n padp padn vbi vb1 vg23 vbt vbp vsrv vsrv vdd 0 gm_fb
 xout g_p g_n outp outn range_hi vbt vbp vcmfb vdd 0 gm_out
 xcmfb outp outn vb1 vcmfb vbt vdd 0 cmfb
-xbias iref vb1 vg23 vbt vbp vdd 0 bias
+xbias iref vb1 vg23 vbt vbp en vdd 0 bias
 
 * DIFFERENTIAL DRIVES
 * Each source sets one differential voltage and leaves the common mode to the servo, the CMFB and

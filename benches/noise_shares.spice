@@ -34,7 +34,7 @@ setplot noise1
 * DEVICE GROUPS
 * Each group name is followed by instance paths under xdut.xcore. A path counts with whichever
 * kit device it holds (MOS, the rppd's nr1, or the cmim's r1).
-set groups = ( gm1 xin.xm1p xin.xm1n xin.xrs1
+set groups = ( gm1 xin.xm1p xin.xm1n xin.xrs1 xin.xmfoot
 + rint xin.xrintp xin.xrintn
 + cmload xin.xm5p xin.xm5n xin.xrs5p xin.xrs5n xin.xrcmp xin.xrcmn xin.xrsh
 + rb xin.xrbp xin.xrbn xin.xcbi
@@ -49,7 +49,8 @@ set groups = ( gm1 xin.xm1p xin.xm1n xin.xrs1
 + xcmfb.xmsp xcmfb.xmsn xcmfb.xmso xcmfb.xmdr xcmfb.xrdr
 + bias xbias.xmref xbias.xcbt xbias.xrbt xbias.xmsc xbias.xmsink xbias.xmpb xbias.xrpb xbias.xcbp xbias.xrbp
 + xbias.xmfs xbias.xmfr xbias.xcfr xbias.xmfs1 xbias.xmfc xbias.xmfv xbias.xmpv1 xbias.xrd1r xbias.xm1r xbias.xrs1r xbias.xcb1
-+ xbias.xmpv2 xbias.xmr23 xbias.xrt xbias.xmrt xbias.xcg23
++ xbias.xmpv2 xbias.xmr23 xbias.xrt xbias.xmrt xbias.xcg23 xbias.xmfootr xbias.xmdet xbias.xmhys xbias.xmhyss xbias.xmpull
++ xbias.xcidle xbias.xmi1n xbias.xmi1p xbias.xmi2n xbias.xmi2p xbias.xmi3n xbias.xmi3p
 + xout.xinvn xout.xinvp xout.xtgtn xout.xtgtp xout.xoffn xout.xtgpn xout.xtgpp xout.xoffp xout.xtgcn xout.xtgcp xout.xoffc )
 
 * A name that the noise plot lacks falls back to the const plot, where it reads -1, so that

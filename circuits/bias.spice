@@ -1,4 +1,4 @@
-.subckt bias iref vb1 vg23 vbt vbp vdd vss
+.subckt bias iref vb1 vg23 vbt vbp en vdd vss
 
 * REFERENCE
 * 100 uA at 5 uA/um, the density of every tail
@@ -42,7 +42,9 @@ xmfv fv fv vdd vdd sg13_lv_pmos w=80u l=1u ng=8
 xmpv1 vb1 fv vdd vdd sg13_lv_pmos w=51.6u l=1u ng=12
 xrd1r vb1 d1r vss rppd w=0.5u l=4.29u b=0
 xm1r d1r vb1 s1r vss sg13_lv_nmos w=10u l=0.13u ng=2
-xrs1r s1r vss vss rppd w=1u l=4.97u b=0
+xrs1r s1r sfr vss rppd w=1u l=4.14u b=0
+* one finger of the footswitch
+xmfootr sfr en vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1
 * 2.4 pF keeps vb1 quiet for the servo and the CMFB, which both compare against it
 xcb1 vb1 vss cap_cmim w=40u l=40u
 
@@ -61,4 +63,24 @@ xrt srep srt vss rppd w=0.5u l=2.5u b=0
 xmrt srt fr vss vss sg13_lv_nmos w=10u l=2u ng=1
 * 15 pF of gate oxide; Rg is only 600 ohm, so vg23 takes the g nodes' common-mode current
 xcg23 vss vg23 vss vss sg13_lv_nmos w=38u l=38u ng=4
+
+* REFERENCE DETECTOR
+* A tenth of the reference pulls idle down against a 2 uA PMOS whose gate is at vss, so en rises
+* at 21 to 39 uA of iref over the corners and is low without it. Once en is high a second leg adds half again,
+* and 0.6 pF to vdd holds idle through the dip of vbt when gm1 turns on. Without both, en chattered
+* near the trip point. The capacitor goes to vdd so that idle rises with the supply at power-up.
+xmdet idle vbt vss vss sg13_lv_nmos w=2u l=0.5u ng=1
+xmhys hys vbt vss vss sg13_lv_nmos w=1u l=0.5u ng=1
+xmhyss idle en hys vss sg13_lv_nmos w=1u l=0.13u ng=1
+xmpull idle vss vdd vdd sg13_lv_pmos w=1u l=12u ng=1
+xcidle vdd idle cap_cmim w=20u l=20u
+
+* ENABLE DRIVER
+* three stages, each three times the last, into the footswitch's 0.5 pF of gate
+xmi1n en1 idle vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xmi1p en1 idle vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xmi2n en2 en1 vss vss sg13_lv_nmos w=3u l=0.13u ng=1
+xmi2p en2 en1 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1
+xmi3n en en2 vss vss sg13_lv_nmos w=9u l=0.13u ng=1
+xmi3p en en2 vdd vdd sg13_lv_pmos w=18u l=0.13u ng=1
 .ends

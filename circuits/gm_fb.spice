@@ -31,18 +31,21 @@ xrbt2 vbt vbt2 vss rppd w=0.5u l=5.7u b=0
 xcbt2 vss vbt2 vss vss sg13_lv_nmos w=40u l=24u ng=4
 
 * LOADS
-* R_L 1.4 kOhm supplies 0.42 of the 0.72 mA tail current with a noise conductance of 0.7 mS,
-* and damps the inputs' common mode, which the source leaves floating. The servo drives the
-* PMOS part, lightly degenerated so that it can carry the rest at ss and 1.08 V. At 0.5 um the
-* PMOS gate capacitance shunted R_s at 1 GHz; 0.35 um at 0.7 times the width keeps most of its
-* noise degenerated, where 0.25 um let the common-mode boost loop reach 5 dB below the supply
-* range. A larger R_s ran the servo out of range at ss.
-xrlp vdd inp vss rppd w=2u l=10.6u b=0
-xrln vdd inn vss rppd w=2u l=10.6u b=0
-xmcp inp vsrv_ld lp vdd sg13_lv_pmos w=245u l=0.35u ng=42
-xrsp vdd lp vss rppd w=6u l=4.5u b=0
-xmcn inn vsrv_ld ln vdd sg13_lv_pmos w=245u l=0.35u ng=42
-xrsn vdd ln vss rppd w=6u l=4.5u b=0
+* R_L 1.7 kOhm supplies 0.35 of the 0.72 mA tail current with a noise conductance of 0.6 mS,
+* and damps the inputs' common mode, which the source leaves floating. R_L's current does not
+* follow iref, so it must stay below the tails' at 80 uA of iref, 1.32 V and fast resistors,
+* where the servo can no longer help. At 1.4 kOhm the inputs sat 65 mV above vb1 there. The
+* servo drives the PMOS part, lightly degenerated so that it can carry the rest at ss and 1.08 V.
+* At 0.5 um the PMOS gate capacitance shunted R_s at 1 GHz. 0.35 um keeps most of its noise
+* degenerated, where 0.25 um let the common-mode boost loop reach 5 dB below the supply range.
+* A larger R_s ran the servo out of range at ss. 300 um and R_s scaled with it carry 0.65 mA at
+* 120 uA of iref, ss and 1.08 V, with the servo's output above its floor.
+xrlp vdd inp vss rppd w=2u l=12.85u b=0
+xrln vdd inn vss rppd w=2u l=12.85u b=0
+xmcp inp vsrv_ld lp vdd sg13_lv_pmos w=300u l=0.35u ng=50
+xrsp vdd lp vss rppd w=7.35u l=4.5u b=0
+xmcn inn vsrv_ld ln vdd sg13_lv_pmos w=300u l=0.35u ng=50
+xrsn vdd ln vss rppd w=7.35u l=4.5u b=0
 
 * INPUT COMMON-MODE SERVO
 * R_L and the tails differ by tens of percent over supply and corners, and that difference would

@@ -1,4 +1,4 @@
-.subckt gm_in inp inn int_p int_n vbi vdd vss
+.subckt gm_in inp inn int_p int_n vbi en vdd vss
 
 * INPUT PAIR, DRAINS CROSSED
 * gm1 62 mS at 4.4 mA (gm/Id 14). The width is set for noise and low-range IIP3 against S11:
@@ -6,9 +6,13 @@
 xm1p int_n inp s1 vss sg13_lv_nmos w=600u l=0.13u ng=120
 xm1n int_p inn s1 vss sg13_lv_nmos w=600u l=0.13u ng=120
 
-* COMMON-MODE DEGENERATION
-* 12 ohm shared by both sources degenerates gm1 in common mode only, and lifts vb1 by 100 mV
-xrs1 s1 vss vss rppd w=40u l=1.6u b=0
+* COMMON-MODE DEGENERATION AND FOOTSWITCH
+* 10 ohm and the footswitch's 2 ohm, shared by both sources, degenerate gm1 in common mode only
+* and lift vb1 by 100 mV. The switch opens gm1's path when iref is absent, since the inputs
+* then rise to vdd. It carries common-mode current only, so its noise stays out of the signal.
+xrs1 s1 sf vss rppd w=40u l=1.33u b=0
+* 120 fingers of 2.5 um, so that one finger in the bias replica is exactly its 1/120
+xmfoot sf en vss vss sg13_lv_nmos w=300u l=0.13u ng=120
 
 * LOAD
 * R_int 200 ohm sets A_V near 6.3 (5.3 at 1 GHz) with ro of gm1 and the CM load; a higher A_V

@@ -12,22 +12,22 @@ xcore inp inn outp outn range_hi iref vdd vss int_p int_n int_p int_n vcmfb vcmf
 * output common-mode loop at vcmfb (cmfb side vcmfb, load side vcm_ld) and the input servo at
 * vsrv (amplifier side vsrv, load side vsrv_ld); kitemirror closes all three.
 .subckt kitemirror_core inp inn outp outn range_hi iref vdd vss int_p int_n int_fb_p int_fb_n vcmfb vcm_ld vsrv vsrv_ld
-xin inp inn int_p int_n vbi vdd vss gm_in
+xin inp inn int_p int_n vbi en vdd vss gm_in
 xfb int_fb_p int_fb_n g_p g_n inp inn vbi vb1 vg23 vbt vbp vsrv vsrv_ld vdd vss gm_fb
 xout g_p g_n outp outn range_hi vbt vbp vcm_ld vdd vss gm_out
 xcmfb outp outn vb1 vcmfb vbt vdd vss cmfb
-xbias iref vb1 vg23 vbt vbp vdd vss bias
+xbias iref vb1 vg23 vbt vbp en vdd vss bias
 
 * WIRE LOADS
 * The routes between the drawn blocks: each is its drawn length (layout/kitemirror.tcl writes
 * them to build/layout/routes.txt) at 0.073 fF/um, the mean that the extracted macro shows
 * on these eight routes beyond what its blocks' own extractions hold.
-xwinp inp vss cparasitic c=16.6f
-xwinn inn vss cparasitic c=16.3f
-xwintp int_p vss cparasitic c=16.0f
-xwintn int_n vss cparasitic c=15.8f
-xwgp g_p vss cparasitic c=16.4f
-xwgn g_n vss cparasitic c=16.2f
-xwoutp outp vss cparasitic c=32.9f
-xwoutn outn vss cparasitic c=32.6f
+xwinp inp vss cparasitic c=16.3f
+xwinn inn vss cparasitic c=16.0f
+xwintp int_p vss cparasitic c=15.8f
+xwintn int_n vss cparasitic c=15.5f
+xwgp g_p vss cparasitic c=17.7f
+xwgn g_n vss cparasitic c=17.4f
+xwoutp outp vss cparasitic c=35.2f
+xwoutn outn vss cparasitic c=34.9f
 .ends

@@ -506,7 +506,12 @@ proc gm_in {} {
     end_row
 
     begin_row
-    res xrs1 40 1.6 s1 vss
+    mos xmfoot nmos 150 0.13 60 sf en vss
+    mos xmfoot nmos 150 0.13 60 sf en vss
+    end_row
+
+    begin_row
+    res xrs1 40 1.33 s1 sf
     res xrintp 10 7.5 vdd int_p
     res xrintn 10 7.5 vdd int_n
     res xrcmp 1 19 int_p cm_int
@@ -556,17 +561,17 @@ proc gm_fb {} {
     res xrgp 0.5 1.1 g_p vg23
     res xrgn 0.5 1.1 g_n vg23
     res xrbt2 0.5 5.7 vbt vbt2
-    res xrlp 2 10.6 vdd inp
-    res xrln 2 10.6 vdd inn
-    res xrsp 6 4.5 vdd lp
-    res xrsn 6 4.5 vdd ln
+    res xrlp 2 12.85 vdd inp
+    res xrln 2 12.85 vdd inn
+    res xrsp 7.35 4.5 vdd lp
+    res xrsn 7.35 4.5 vdd ln
     end_row
 
     begin_row
-    mos xmcp pmos 122.5 0.35 21 inp vsrv_ld lp
-    mos xmcn pmos 122.5 0.35 21 inn vsrv_ld ln
-    mos xmcn pmos 122.5 0.35 21 inn vsrv_ld ln
-    mos xmcp pmos 122.5 0.35 21 inp vsrv_ld lp
+    mos xmcp pmos 150 0.35 25 inp vsrv_ld lp
+    mos xmcn pmos 150 0.35 25 inn vsrv_ld ln
+    mos xmcn pmos 150 0.35 25 inn vsrv_ld ln
+    mos xmcp pmos 150 0.35 25 inp vsrv_ld lp
     mos xmsda pmos 5 1 1 dsa dsa vdd
     mos xmsdb pmos 5 1 1 vsrv dsa vdd
     mos xcsv pmos 30 29 2 vdd vsrv vdd
@@ -673,11 +678,18 @@ proc bias {} {
     mos xm1r nmos 10 0.13 2 d1r vb1 s1r
     mos xmr23 nmos 3 0.13 1 vg23 vg23 srep
     mos xmrt nmos 10 2 1 srt fr vss
+    mos xmfootr nmos 2.5 0.13 1 sfr en vss
+    mos xmdet nmos 2 0.5 1 idle vbt vss
+    mos xmhys nmos 1 0.5 1 hys vbt vss
+    mos xmhyss nmos 1 0.13 1 idle en hys
+    mos xmi1n nmos 1 0.13 1 en1 idle vss
+    mos xmi2n nmos 3 0.13 1 en2 en1 vss
+    mos xmi3n nmos 9 0.13 1 en en2 vss
     res xrbt 0.5 3.8 iref vbt
     res xrbp 0.5 3.8 dbp vbp
     res xrpb 2.35 9.82 vdd sbp
     res xrd1r 0.5 4.29 vb1 d1r
-    res xrs1r 1 4.97 s1r vss
+    res xrs1r 1 4.14 s1r sfr
     res xrt 0.5 2.5 srep srt
     end_row
 
@@ -694,6 +706,10 @@ proc bias {} {
     mos xmfv pmos 80 1 8 fv fv vdd
     mos xmpv1 pmos 51.6 1 12 vb1 fv vdd
     mos xmpv2 pmos 220 0.3 22 vg23 fr vdd
+    mos xmpull pmos 1 12 1 idle vss vdd
+    mos xmi1p pmos 2 0.13 1 en1 idle vdd
+    mos xmi2p pmos 6 0.13 1 en2 en1 vdd
+    mos xmi3p pmos 18 0.13 1 en en2 vdd
     end_row
 
     begin_row
@@ -701,6 +717,7 @@ proc bias {} {
     cmim xcbp 20 20 vdd vbp
     cmim xcfr 20 20 vdd fr
     cmim xcb1 40 40 vb1 vss
+    cmim xcidle 20 20 vdd idle
     end_row
 }
 
@@ -710,11 +727,11 @@ if {[catch {
     set out build/layout
     file mkdir $out
     set blocks {
-        gm_in {inp inn int_p int_n vbi vdd vss}
+        gm_in {inp inn int_p int_n vbi en vdd vss}
         gm_fb {int_p int_n g_p g_n inp inn vbi vb1 vg23 vbt vbp vsrv vsrv_ld vdd vss}
         gm_out {g_p g_n outp outn range_hi vbt vbp vcmfb vdd vss}
         cmfb {outp outn vb1 vcmfb vbt vdd vss}
-        bias {iref vb1 vg23 vbt vbp vdd vss}
+        bias {iref vb1 vg23 vbt vbp en vdd vss}
     }
     foreach {block ports} $blocks {
         load $block
