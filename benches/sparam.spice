@@ -1,12 +1,12 @@
-* kitemirror S11 and Gm, high range unless range_on=0
+* kitemirror S11 and Gm, high range unless range_on=0, at 100 uA of iref unless iref is set
 .include ../circuits/kitemirror.spice
 .include fixture.spice
 xdut padp padn outp outn range_hi iref vdd 0 kitemirror
 
 .param vdd=1.2
-.param range_on=1
+.param range_on=1 iref=100u
 vdd vdd 0 {vdd}
-iiref 0 iref 100u
+iiref 0 iref {iref}
 vrange range_hi 0 {range_on*vdd}
 vsig ep en dc 0 ac 1
 

@@ -274,10 +274,11 @@ def load_run(folder):
         where = f"{shown(values_path)}, line {count}"
         if len(words) != 5:
             raise DataError(f"{where}: {len(words)} fields instead of 5")
-        place = re.fullmatch(r"(\w+)(?: sample (\d+))?", words[1])
+        # a row with at = {...} names its point after the corner, as in "tt iref=80u"
+        place = re.fullmatch(r"(\w+)(?: sample (\d+))?((?: \w+=[^\s=]+)*)", words[1])
         if not place:
-            raise DataError(f"{where}: '{words[1]}' is not a corner or a corner's sample")
-        sample = int(place[2]) if place[2] else None
+            raise DataError(f"{where}: '{words[1]}' is not a corner, a corner's sample or a corner's point")
+        sample = int(place[2]) if place[2] else place[3].strip() or None
         values.setdefault(words[0], []).append((place[1], sample, number(words[2], where), words[4]))
     return report, values
 
@@ -355,7 +356,8 @@ def cell(result, corner):
     if corner not in result.cells:
         return ""
     value, sample = result.cells[corner]
-    text = f"{value:.4g}" + (f" (sample {sample})" if sample is not None else "")
+    label = f"sample {sample}" if isinstance(sample, int) else sample
+    text = f"{value:.4g}" + (f" ({label})" if label else "")
     margins = {result.row.margin(value) for value, _ in result.cells.values()}
     return f"**{text}**" if len(margins) > 1 and result.row.margin(value) == min(margins) else text
 

@@ -252,3 +252,74 @@ class FuncBench(BenchCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+# OFF STATE, WAKE AND RANGE CHANGE
+# The stand-ins' Gm follows range_hi at once and ignores iref, so both settling times read as zero
+# and each event's settled Gm is the stand-in's own.
+DETECT_LINE = "bdetect en vss v = v(vdd)*(0.5 + 0.5*tanh(2000*(v(iref) - {ideal_trip})))"
+IREF_PIN_PARALLEL_OHM = IREF_PIN_OHM * IREF_FIXTURE_OHM / (IREF_PIN_OHM + IREF_FIXTURE_OHM)
+
+
+class WakeBench(BenchCase):
+
+    def check(self, case, stand_in):
+        found = self.run_deck("wake.spice", stand_in, post="settle.py")
+        self.assertRelative(found, "off_idd_ma", case["idd_ma"], 0.01)
+        self.assertRelative(found, "wake_gm_ms", abs(case["gm_hi_ms"]), 0.02)
+        self.assertAbsolute(found, "wake_us", 0, 0.001)
+        self.assertAbsolute(found, "settle_us", 0, 0.001)
+
+    def test_ideal(self):
+        self.check(IDEAL, "ideal_lnta.spice")
+
+    def test_swapped(self):
+        self.check(SWAPPED, "ideal_lnta_swapped.spice")
+
+    def test_deck_without_its_waveform_fails(self):
+        deck = self.variant("wake.spice", BENCHES / "wake.spice", "wrdata settle_wave.txt", "wrdata settle_moved.txt")
+        with self.assertRaises(RuntimeError):
+            self.run_deck(deck, "ideal_lnta.spice", post="settle.py")
+
+
+class SwitchBench(BenchCase):
+
+    def check(self, case, stand_in):
+        found = self.run_deck("switch.spice", stand_in, post="settle.py")
+        self.assertRelative(found, "range_up_gm_ms", abs(case["gm_hi_ms"]), 0.02)
+        self.assertRelative(found, "range_down_gm_ms", abs(case["gm_lo_ms"]), 0.02)
+        for name in ("range_up_us", "range_down_us", "settle_us"):
+            self.assertAbsolute(found, name, 0, 0.001)
+
+    def test_ideal(self):
+        self.check(IDEAL, "ideal_lnta.spice")
+
+    def test_swapped_ranges(self):
+        self.check(SWAPPED, "ideal_lnta_swapped.spice")
+
+
+class TripBench(BenchCase):
+
+    def check(self, stand_in, trip_volts):
+        found = self.run_deck("trip.spice", stand_in)
+        trip_ua = trip_volts / IREF_PIN_PARALLEL_OHM * 1e6
+        self.assertRelative(found, "trip_on_ua", trip_ua, 0.01)
+        self.assertRelative(found, "trip_off_ua", trip_ua, 0.01)
+        self.assertEqual(self.value(found, "en_edges"), 2)
+
+    def test_ideal(self):
+        self.check("ideal_lnta.spice", 0.3)
+
+    def test_later_trip(self):
+        self.check("ideal_lnta_swapped.spice", 0.5)
+
+    def test_chatter_counts_every_edge(self):
+        # 20 mV of 50 MHz on the detector's input makes en cross many times near each trip point
+        chatter = DETECT_LINE.replace("{ideal_trip})", "{ideal_trip} + 0.02*sin(2*pi*50e6*time))")
+        stand_in = self.variant("chatter.spice", CASES / "ideal_lnta.spice", DETECT_LINE, chatter)
+        self.assertGreater(self.value(self.run_deck("trip.spice", stand_in), "en_edges"), 10)
+
+    def test_missing_enable_fails(self):
+        stand_in = self.variant("no_en.spice", CASES / "ideal_lnta.spice", "bdetect en vss", "bdetect en_moved vss")
+        with self.assertRaises(RuntimeError):
+            self.run_deck("trip.spice", stand_in)

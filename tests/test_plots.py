@@ -72,6 +72,19 @@ class Table(unittest.TestCase):
             low, high = plots.judge("kitemirror", corners, rows, report, values)
             self.assertEqual((low.worst, high.worst), ("ss_hot", "tt"), f"order {order}")
 
+    def test_worst_point_of_each_corner_in_either_order(self):
+        """A row run at two iref points keeps the worse point at each corner, printed beside its value."""
+        corners = ["tt", "ss_hot"]
+        report = {"checks": {"spec": {"items": [{"name": "window", "status": "pass"}]}}, "figures": {"spec.window": -12.0}}
+        rows = [plots.Row("window", "", "sparam", least=-20, most=20)]
+        points = [("tt", "iref=80u", 5.0, "configured"), ("tt", "iref=120u", -3.0, "configured"),
+                  ("ss_hot", "iref=80u", 2.0, "configured"), ("ss_hot", "iref=120u", -12.0, "configured")]
+        for order in (1, -1):
+            (window,) = plots.judge("kitemirror", corners, rows, report, {"window": points[::order]})
+            self.assertEqual(window.cells, {"tt": (5.0, "iref=80u"), "ss_hot": (-12.0, "iref=120u")}, f"order {order}")
+            self.assertEqual(window.worst, "ss_hot")
+            self.assertEqual(plots.cell(window, "ss_hot"), "**-12 (iref=120u)**")
+
     def test_bold_only_among_unequal_values(self):
         row = plots.Row("margin", "", "loop", least=45)
         equal = plots.Result(row, "kitemirror", "", "met", {"tt": (180.0, None), "ss_hot": (180.0, None)}, "tt")
@@ -197,3 +210,28 @@ class Curves(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class PointsOfARow(unittest.TestCase):
+
+    def setUp(self):
+        self.folder = Path(tempfile.mkdtemp(prefix="plots_points_"))
+        self.addCleanup(shutil.rmtree, self.folder, ignore_errors=True)
+        report = {"verdict": "PASS", "checks": {"spec": {"items": []}}, "figures": {}}
+        (self.folder / "report.json").write_text(json.dumps(report))
+        (self.folder / "spec").mkdir()
+
+    def load(self, where):
+        (self.folder / "spec" / "values.csv").write_text(f"row,where,value,unit,netlist\nwindow,{where},5.0,mV,configured\n")
+        return plots.load_run(self.folder)[1]
+
+    def test_point_is_read(self):
+        self.assertEqual(self.load("ff_cold iref=80u"), {"window": [("ff_cold", "iref=80u", 5.0, "configured")]})
+
+    def test_sample_is_still_a_number(self):
+        self.assertEqual(self.load("tt sample 3"), {"window": [("tt", 3, 5.0, "configured")]})
+
+    def test_garbled_point_fails(self):
+        with self.assertRaises(plots.DataError):
+            self.load("ff_cold iref80u")
+

@@ -7,6 +7,8 @@
 .param ideal_vb1=0.5 ideal_vin_hi=0.55 ideal_vin_lo=0.53 ideal_vout=0.58
 * 2 mA from vdd, and 10 kOhm on the iref pin
 .param ideal_idd=2m ideal_riref=10k
+* en turns at 0.3 V on the iref pin, about 30 uA, both ways
+.param ideal_trip=0.3
 * noise cell n gives first + step*(n - 1) units of 1.6576e-17*(2*0.3m)^2 A^2/Hz at 27 C
 .param ideal_noise=0.3m ideal_noise_first=1 ideal_noise_step=1
 
@@ -39,6 +41,7 @@ ron outn vout_dc 100k noisy=0
 * SUPPLY AND REFERENCE
 isup vdd vss {ideal_idd}
 riref_pin iref vss {ideal_riref} noisy=0
+bdetect en vss v = v(vdd)*(0.5 + 0.5*tanh(2000*(v(iref) - {ideal_trip})))
 
 * LOOP PORTS
 rintp int_p vss 1meg noisy=0

@@ -12,3 +12,7 @@
 * SUPPLY AND NOISE
 * 5 mA, and the noise cells in reverse order (cell n gives 14 - n units)
 .param ideal_idd=5m ideal_noise_first=13 ideal_noise_step=-1
+
+* REFERENCE DETECTOR
+* en turns at 0.5 V on the iref pin, about 50 uA
+.param ideal_trip=0.5
