@@ -33,12 +33,12 @@ the left edge, and outp, outn and iref on the right edge.
      - RF output currents into the mixer
    * - range_hi
      - input
-     - static CMOS, 0 or vdd
-     - high range (both output branches) when asserted
+     - CMOS, 0 or vdd
+     - high range (both output branches) when asserted; may change while running (range_settle row)
    * - iref
      - input
-     - 100 uA sunk, 0.38 V at tt, 0.36 to 0.46 V over the corners
-     - reference current of the bias block
+     - 100 uA sunk (80 to 120 uA), 0.38 V at tt, 0.36 to 0.46 V over the corners
+     - reference current of the bias block; the macro is off without it (off_idd row)
    * - vdd, vss
      - supply
      - 1.2 V
@@ -118,8 +118,8 @@ row does not run. The figures come from three netlists.
   do the S11, Gm and NF plots.
 - Macro extracted (signoff/kitemirror_core.toml) is the whole macro extracted, routes included,
   with capacitance only. gm_drawn runs on it, and DRC and LVS check it. With the wiring's
-  resistance extracted too, the present drawing does not bias up (Gm 1.4 to 2.5 mS at tt, ss_hot
-  and ff_cold, sparam), because its supply network is not built yet (doc/design.rst, Layout).
+  resistance extracted too, the drawing does not bias up (Gm 1.4 to 2.5 mS at tt, ss_hot
+  and ff_cold, sparam, on the design before the footswitch), because its supply network is not built yet (doc/design.rst, Layout).
 - The schematic (signoff/kitemirror_schematic.toml) serves headroom and noise_groups, whose
   benches read transistor parameters and per-device noise by instance path, which an extracted
   netlist renumbers.
@@ -136,7 +136,8 @@ are pessimistic by about that much, though at ss_hot it reads up to 0.8 dB above
 pm_boost reads 180 deg because neither the differential nor the common-mode boost loop reaches
 0 dB, so it has no crossing to measure.
 
-The IP has no synthesised logic. range_hi is a static pin that one inverter in gm_out decodes, so
+The IP has no synthesised logic. range_hi is decoded by one inverter in gm_out, and the
+reference detector drives the footswitch through three inverters in bias, so
 the specification's logic checks (the self-checking logic bench, the reset test, and the OpenROAD
 flow with its slack) have nothing to judge here.
 

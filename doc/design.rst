@@ -15,12 +15,12 @@ Circuit
 gm1 is an NMOS pair at L = 0.13 um whose drains are crossed onto int_n and int_p, loaded by
 R_int and by a PMOS pair (M5) whose gates sit at the midpoint of int_p and int_n. M5 is a current
 source in differential mode and a diode in common mode, and 50 ohm in each of its sources cuts
-its noise current. Both gm1 sources share a 12 ohm resistor, which degenerates gm1 in common mode
-only. int is coupled through Cc to g, which drives the feedback cell gm2 (4 units) and the output
+its noise current. Both gm1 sources share a 10 ohm resistor and a footswitch of about 2 ohm,
+which degenerate gm1 in common mode only. int is coupled through Cc to g, which drives the feedback cell gm2 (4 units) and the output
 cell gm3 (two branches of 12 units). A unit is a pair at 180 uA a side with one tail a side and
 R_d between the sources.
 
-gm2's drains are the inputs. Its tail current comes in part from R_L, a 1.4 kOhm resistor to vdd,
+gm2's drains are the inputs. Its tail current comes in part from R_L, a 1.7 kOhm resistor to vdd,
 and in part from a PMOS that the input servo drives, so that the inputs' common mode (vbi, the far
 end of Rb) equals vb1. vb1 is the gate voltage of a two-finger replica of gm1 on a scaled source
 resistor. gm3's loads are PMOS on a shared source resistor, two thirds on the bias gate vbp and a
@@ -33,6 +33,36 @@ M5's gates take three quarters of int's common mode through a divider, so M5 sta
 supply ramps up through values below its range. vg23's replica sits on R_t, about half rppd and
 half an NMOS in triode, so that the tails' drain voltage rises where their saturation voltage
 does (slow and hot) and falls where vb1 is lowest (fast and hot).
+
+Off state and reference window
+------------------------------
+
+The macro is powered down by removing iref. A detector in the bias block sets a tenth of the
+reference (an NMOS on vbt) against a PMOS of about 2 uA whose gate is at vss, and three inverters
+turn its node (idle) into en, the gate of the footswitch under gm1's shared source resistor. Once
+en is high a second leg adds half again to the detector's pull-down, and 0.6 pF from idle to vdd
+holds it through the dip of vbt when gm1 turns on, so en switches once each way: on at 21 to
+39 uA and off at 5 to 22 uA (trip bench on the extracted blocks, en_edges row).
+
+With iref at 0 every mirror is off, R_L pulls the inputs to vdd, and the open footswitch keeps
+gm1 from running fully on, as it did at 16 to 34 mA before. What remains is the divider that
+senses int's common mode, vdd over 10.4 kOhm: 0.097 to 0.145 mA (off_idd row). When iref returns,
+the inputs fall from vdd to about 0.2 V before the servo brings them to vb1, and Gm is within
+0.5 dB of its settled value 0.30 to 0.38 us after iref's edge (wake_time row). The footswitch is
+120 fingers of 2.5 um, 1.7 to 3.1 ohm over the corners, and vb1's replica stands on one of its
+fingers under 120 times the shared resistor, so vb1 follows the switch.
+
+R_L's current does not follow iref, and the servo can only add PMOS current to it. R_L must
+therefore carry less than the tails at 80 uA of iref, 1.32 V and fast rppd, while the PMOS must
+carry the rest at 120 uA, 1.08 V and slow devices. At 1.7 kOhm and 300 um the PMOS carries 55 uA
+at the first and 655 uA at the second (schematic), and the inputs stay within 5.4 mV of vb1 with
+Gm at least 48.6 mS (iref_window_cm and iref_window_gm rows, extracted). Between the trip point
+and about 72 uA at ff_cold the macro is on but its inputs sit high and it draws up to 29 mA, so
+the reference window is 80 to 120 uA.
+
+A range change while running settles quickly. From low to high, branch B's tail gates charge from
+vbt, which dips and pulls every tail with it, and Gm is within 0.5 dB of its final value after
+0.15 to 0.19 us. From high to low it settles within the first 10 ns window (range_settle row).
 
 Operating point
 ---------------
@@ -48,7 +78,7 @@ device values from ngspice's operating point, A_V and C_in from an AC run of the
      - Simulated, tt
    * - gm1, a side
      - 50 mS at 4.2 mA
-     - 62.3 mS at 4.42 mA (gm/Id 14.1)
+     - 62.1 mS at 4.41 mA (gm/Id 14.1)
    * - R_eff = R_int || ro1 || ro5 || R_cm
      - 90 ohm
      - 101 ohm (R_int 200, ro1 248, ro5 1.53 k with its source resistor, R_cm 5 k)
@@ -72,7 +102,10 @@ device values from ngspice's operating point, A_V and C_in from an AC run of the
      - 2.4 GHz
    * - Supply current
      - 18.3 mA
-     - 19.7 mA
+     - 19.6 mA
+
+gm1 and the supply current are from the present design. A_V, C_in, f_int and the resistances
+were taken before the footswitch and the window sizes, which moved gm1 by 0.3 %.
 
 The kit's sg13_lv_nmos gives gm/Id of 12 at 11.8 uA/um and L = 0.13 um (Vgs 0.56 V at Vds
 0.6 V), and 8 at 41 uA/um, close to the plan. gm1 is 600 um wide for noise and low-range IIP3, so
@@ -137,7 +170,7 @@ The prediction is pessimistic at every frequency, by 2 to 3 dB in the band and b
 its edge and above. It holds C_in at its 1 GHz value with the loop open, while the measured
 loop-open C_in falls from 2.35 pF at 0.4 GHz to 1.93 pF at 2 GHz, and it leaves out the drain
 capacitance of gm2, whose current leads its gate. The worst S11 from 0.4 to 2.5 GHz is -10.3 dB
-on the schematic at tt and -14.0 dB on the extracted blocks (signoff run), whose wiring
+on the schematic at tt and -13.8 dB on the extracted blocks (signoff run), whose wiring
 capacitance at the inputs and at int moves the resonance.
 
 Transconductance
@@ -182,8 +215,8 @@ With :math:`x = (g_m + g_{mb}) R_d/2` for a cell's pair:
 
 The gate capacitance decides whether a load's degeneration works at 1 GHz. The gm3 loads (393 um
 a side and branch at 0.25 um) have about 1.1 pF, 145 ohm at 1 GHz against R_s of 46 ohm, so
-:math:`|1 + g_m Z_s|` is 1.86 against 1.93 at DC. The servo-driven PMOS of gm2's load (245 um at
-0.35 um) has about 0.93 pF, 171 ohm against 200 ohm, so the factor is 1.46 instead of 1.90. As
+:math:`|1 + g_m Z_s|` is 1.86 against 1.93 at DC. The servo-driven PMOS of gm2's load (300 um at
+0.35 um) has about 1.14 pF, 140 ohm against 163 ohm, so the factor is 1.46 instead of 1.91. As
 first drawn at 0.5 um (the gm3 loads at twice their width, the servo PMOS at 350 um), their gates
 were two to four times larger and shunted R_s for the most part, which is why both were
 shortened. M5 (160 um at 0.13 um, about 0.26 pF
@@ -193,12 +226,16 @@ against 50 ohm) keeps its degeneration. The Cgs figures are estimates from
 before the output node's loss. At a corner every device term is scaled by T/290 K, because the
 source is held at 290 K.
 
+The shared source resistor and the footswitch carry the sum of both gm1 currents, so their noise
+moves both halves alike and leaves F, apart from mismatch. noise_shares counts the footswitch in
+the gm1 group, and the detector and its inverters in the bias group, where they read zero.
+
 The table works the formula term by term with the operating point of each corner (schematic,
 gamma = 1) beside the shares that the noise_shares bench prints for its device groups, times F
 (``signoff sim signoff/kitemirror_schematic.toml noise_shares``). The small-signal values at
-ss_hot are gm1 55.3 mS at 3.95 mA, A_V 5.74 (4.87 at 1 GHz), G2 2.85 mS, G3 17.1 mS and G_m,d
-73.0 mS, against 62.3 mS, 6.29 (5.33), 3.11 mS, 18.7 mS and 85.3 mS at tt, with every rppd 11 %
-higher (wcs).
+ss_hot are gm1 55.4 mS at 3.96 mA, A_V 5.74 (4.87 at 1 GHz), G2 2.85 mS, G3 17.1 mS and G_m,d
+73.0 mS, against 62.1 mS, 6.29 (5.33), 3.11 mS, 18.7 mS and 85.3 mS at tt, with every rppd 11 %
+higher (wcs). The servo PMOS has gm 5.60 mS at 375 uA at tt and 5.86 mS at 495 uA at ss_hot.
 
 .. list-table::
    :header-rows: 1
@@ -239,10 +276,10 @@ higher (wcs).
      - 0.12
      - 0.10
    * - gm2 loads (R_L and servo PMOS)
-     - 0.19
      - 0.22
-     - 0.23
-     - 0.27
+     - 0.26
+     - 0.26
+     - 0.30
    * - Cc and Rg
      - 0.03
      - 0.05
@@ -264,10 +301,10 @@ higher (wcs).
      - 0.02
      - 0.02
    * - NF
-     - 4.13 dB
-     - 4.16 dB
-     - 4.90 dB
-     - 4.76 dB
+     - 4.18 dB
+     - 4.21 dB
+     - 4.94 dB
+     - 4.80 dB
 
 The sum agrees within 0.15 dB at both corners, and no group is off by more than 40 %. The gm3 group
 is predicted high, most likely because the tails' noise current is partly returned through the
@@ -277,8 +314,8 @@ are larger than either in gm3, so a lighter R_d and more gm3 units both lower F,
 used (doc/design_notes.rst).
 
 From tt to ss_hot, the temperature alone (T/290 from 1.035 to 1.235) takes the tt terms to
-4.65 dB, and the lower gm1 current (3.95 against 4.42 mA) and the lower Gm add the rest. NF on
-the extracted blocks is 4.17 dB at tt and 4.78 dB at ss_hot, 0.22 dB inside the 5 dB row
+4.67 dB, and the lower gm1 current (3.96 against 4.41 mA) and the lower Gm add the rest. NF on
+the extracted blocks is 4.22 dB at tt and 4.82 dB at ss_hot, 0.18 dB inside the 5 dB row
 (signoff run signoff/kitemirror.toml).
 
 Layout
@@ -350,8 +387,8 @@ estimates each of them as its drawn length (build/layout/routes.txt) at that fig
 benches of signoff/kitemirror.toml, which simulate the extracted blocks, still see them.
 
 The table sets each row on the extracted blocks (signoff run signoff/kitemirror.toml) beside the
-schematic (signoff sim of the same benches with --schematic, gm_mismatch on 30 samples at tt and
-ss_hot), at tt and at the worst of tt, ss_hot, ss_cold and ff_cold. gm_drawn is the whole macro
+schematic (signoff sim of the same benches with --schematic, gm_mismatch on 30 samples at every
+corner), at tt and at the worst of tt, ss_hot, ss_cold and ff_cold. gm_drawn is the whole macro
 extracted, routes included (signoff run signoff/kitemirror_core.toml, tt, ss_hot and ff_cold).
 
 .. list-table::
@@ -363,65 +400,65 @@ extracted, routes included (signoff run signoff/kitemirror_core.toml, tt, ss_hot
      - Extracted, tt
      - Extracted, worst
    * - gm (mS)
-     - 69.6
-     - 58.1, ss_hot
-     - 65.2
-     - 54.3, ss_hot
+     - 69.4
+     - 57.8, ss_hot
+     - 64.9
+     - 54.1, ss_hot
    * - gm_drawn, macro (mS)
      -
      -
-     - 64.6
-     - 54.0, ss_hot
+     - 64.3
+     - 53.6, ss_hot
    * - gm_mismatch, 30 samples (mS)
-     - 67.7
-     - 57.1, ss_hot
-     - 63.8
-     - 53.5, ss_hot
+     - 66.4
+     - 56.1, ss_hot
+     - 62.4
+     - 52.7, ss_hot
    * - function, from power-up (mS)
-     - 69.6
-     - 58.1, ss_hot
-     - 65.2
-     - 54.3, ss_hot
+     - 69.4
+     - 57.8, ss_hot
+     - 64.9
+     - 54.1, ss_hot
    * - s11 (dB)
-     - -10.3
-     - -9.5, ff_cold
-     - -14.0
-     - -12.9, ss_hot
+     - -10.1
+     - -9.4, ff_cold
+     - -13.8
+     - -12.6, ss_hot
    * - nf (dB)
-     - 4.16
-     - 4.76, ss_hot
-     - 4.17
-     - 4.78, ss_hot
+     - 4.21
+     - 4.80, ss_hot
+     - 4.22
+     - 4.82, ss_hot
    * - pm_cmfb (deg)
      - 82.2
      - 80.6, ff_cold
      - 78.9
-     - 76.3, ff_cold
+     - 76.2, ff_cold
    * - range_step (dB)
      - 5.45
      - 5.37, ss_hot
      - 5.57
-     - 5.49, ss_hot
+     - 5.48, ss_hot
    * - iip3_low (dBm)
-     - -0.53
-     - -0.88, ff_cold
-     - -0.97
-     - -1.54, ss_cold
+     - -0.45
+     - -0.86, ff_cold
+     - -0.91
+     - -1.57, ss_cold
    * - power (mW)
-     - 23.65
+     - 23.62
      - tt only
-     - 23.65
+     - 23.61
      - tt only
 
-Gm loses 6 % to the wiring at int and g, pm_cmfb 3 to 4 degrees to the output nodes and low-range
-IIP3 0.4 to 1.0 dB. S11 is 2.6 to 4 dB better extracted, because the wiring at the inputs and at
+Gm loses 6 to 7 % to the wiring at int and g, pm_cmfb 3 to 4 degrees to the output nodes and
+low-range IIP3 0.4 to 1.1 dB. S11 is 2.1 to 4.1 dB better extracted, because the wiring at the inputs and at
 int moves the resonance of the bond wire with C_in. NF moves by 0.03 dB at most. iip3_low and
 range_step were rerun on the extracted blocks at the crossings that no corner holds (make
 crossings-drawn, design notes).
 
 These figures hold with the wiring's capacitance only. The same sparam bench on the macro
 extracted with resistance (signoff/kitemirror_core.toml with parasitics = "rc" and no
-``extracted`` key, tt, ss_hot and ff_cold) gives Gm of 2.3, 1.4 and 2.5 mS, S11 of -4.0 to
+``extracted`` key, tt, ss_hot and ff_cold, on the design before the footswitch) gives Gm of 2.3, 1.4 and 2.5 mS, S11 of -4.0 to
 -4.7 dB and the inputs 43 to 101 mV below vb1: the macro does not bias up, because each block's
 vdd and vss reach the Metal5 channel through one Metal4 spine 0.28 um wide with one cut a via.
 The supply network that the drawing needs is not built yet.

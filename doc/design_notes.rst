@@ -967,6 +967,62 @@ four corners (extracted blocks). The two cost 0.11 dB of NF at ss_hot on the sch
 and 0.066 dB) and gave 0.1 dB of low-range IIP3. The larger source resistor would also have
 lifted vb1 by 60 mV, which the gm3 loads cannot spare at ss_hot (below).
 
+No off state, and a narrow window of iref
+-----------------------------------------
+
+With iref at 0 from power-up the macro drew 23.8 mA at tt and 33.9 mA at ff_cold (extracted
+blocks), and at 80 uA and ff_cold the inputs sat 65 mV above vb1 (schematic).
+
+Cause: without iref every tail is off, R_L pulls the inputs to vdd, and gm1 runs fully on with
+its gates there. R_L's current is fixed by vdd, while the tails follow iref, and the servo can
+only add PMOS current to R_L's. At 80 uA, 1.32 V and fast rppd, R_L alone (557 uA) carried all the
+tail current and the servo's PMOS was off.
+
+Fix: a reference detector and a footswitch under gm1's shared source resistor, reviewed before
+it was designed (doc/design_review.rst, W1 to W8), and R_L at 1.7 kOhm with the servo PMOS at
+300 um. NF at ss_hot rose from 4.78 to 4.82 dB on the extracted blocks and low-range IIP3 at
+ss_cold fell from -1.54 to -1.57 dBm.
+
+Enable chattering near the trip point
+-------------------------------------
+
+The proposal's detector had no hysteresis. On a slow iref ramp at ff_cold a reviewer saw en switch
+37 times in 40 ns near 41.7 uA, with the supply swinging from 4.4 to 30.2 mA.
+
+Cause: each time the footswitch closes, gm1's current step pulls vbt down by about 30 mV through
+the gate-drain capacitance of the tails on it, so the detector's current falls back below the
+pull-up's.
+
+Fix: a second detector leg of half the first, switched in by en, and 0.6 pF from idle to vdd. The
+trip bench now reads one rise and one fall at every corner, on at 21 to 39 uA and off at 5 to
+22 uA. The capacitor goes to vdd rather than vss, so that idle rises with the supply and en stays
+low during a power-up without iref (en at most 0.16 V in a scratch run of a 50 ns ramp).
+
+Servo on its floor at 120 uA
+----------------------------
+
+With R_L at 1.7 kOhm and the servo PMOS at 300 um on its old source resistor, the inputs sat
+15.8 mV below vb1 at ss_hot and 120 uA, with the servo's output at 0.38 V and its pair in triode.
+
+Cause: the unchanged R_s absorbed most of the extra width (g_m R_s near 1.5), so the PMOS gained
+only the 51 uA that R_L gave up.
+
+Fix: R_s scaled with the width (7.35 um). The inputs sit 5.0 mV below vb1 there and 5.4 mV at
+ss_cold, and NF at ss_hot moved by 0.01 dB on the schematic.
+
+Narrow devices not joined in the drawing
+----------------------------------------
+
+The first drawing of the detector and inverters (devices of 0.3 to 0.6 um) failed LVS in the bias
+block: idle, en1 and en2 were joined to vss, and two source-drain nets of a narrow device were
+left open.
+
+Cause: not isolated. Every device narrower than 1 um was new, and the block's channels had never
+joined one.
+
+Fix: every new device at least 1 um wide (inverters of 1/2, 3/6 and 9/18 um, the pull-up at 1 um
+by 12 um, the same ratio), and LVS matches.
+
 Crossings of the present design
 -------------------------------
 
@@ -989,49 +1045,49 @@ the earlier crossings sections hold the figures of the design at that time. Sche
      - Ramp ripple
      - iip3_low
    * - ff, typical passives, 85 C, 1.08 V
-     - -9.8 dB
-     - 58.1 mS
-     - 58.1 mS
-     - 37 mV (gm3 pair)
-     - -13.2 dB
-     - 31.0 dB
-     - 80.6 deg
-     - 83.5 deg
-     - 0.012 mA
-     - -3.58 dBm (missed)
-   * - ss, low (bcs) passives, 85 C, 1.08 V
-     - -10.7 dB
-     - 58.0 mS
-     - 58.0 mS
-     - 50 mV (CMFB tail)
-     - -13.5 dB
-     - 31.2 dB
-     - 76.7 deg
-     - 86.6 deg
-     - 0.014 mA
-     - -0.69 dBm
-   * - ff, high (wcs) passives, -40 C, 1.32 V
      - -9.6 dB
-     - 84.5 mS
-     - 84.5 mS
+     - 58.1 mS
+     - 58.1 mS
+     - 46 mV (gm3 pair)
+     - -13.3 dB
+     - 31.1 dB
+     - 80.8 deg
+     - 77.1 deg
+     - 0.009 mA
+     - -3.40 dBm (missed)
+   * - ss, low (bcs) passives, 85 C, 1.08 V
+     - -10.4 dB
+     - 57.7 mS
+     - 57.7 mS
+     - 61 mV (CMFB tail)
+     - -13.9 dB
+     - 31.0 dB
+     - 77.3 deg
+     - 81.2 deg
+     - 0.011 mA
+     - -0.36 dBm
+   * - ff, high (wcs) passives, -40 C, 1.32 V
+     - -9.5 dB
+     - 84.4 mS
+     - 84.3 mS
      - 108 mV (gm3 tail)
-     - -10.1 dB
+     - -9.1 dB
      - 37.2 dB
-     - 84.5 deg
-     - 74.0 deg
-     - 0.016 mA
-     - -0.88 dBm
+     - 84.6 deg
+     - 63.5 deg
+     - 0.013 mA
+     - -0.93 dBm
    * - ff, high (wcs) passives, 85 C, 1.32 V
-     - -10.1 dB
-     - 65.1 mS
-     - 65.1 mS
-     - 28 mV (gm3 pair)
-     - -12.1 dB
-     - 30.9 dB
+     - -9.9 dB
+     - 65.0 mS
+     - 65.0 mS
+     - 30 mV (gm3 pair)
+     - -12.0 dB
+     - 31.0 dB
      - 80.1 deg
-     - 81.4 deg
-     - 0.019 mA
-     - -4.19 dBm (missed)
+     - 73.5 deg
+     - 0.015 mA
+     - -4.18 dBm (missed)
 
 The extracted blocks (make crossings-drawn) give:
 
@@ -1044,32 +1100,33 @@ The extracted blocks (make crossings-drawn) give:
      - range_step
      - iip3_low
    * - ff, typical passives, 85 C, 1.08 V
-     - -12.3 dB
+     - -12.1 dB
      - 54.7 mS
-     - 5.46 dB
-     - -3.95 dBm (missed)
+     - 5.44 dB
+     - -3.76 dBm (missed)
    * - ss, low (bcs) passives, 85 C, 1.08 V
-     - -11.6 dB
-     - 54.1 mS
+     - -11.3 dB
+     - 53.7 mS
      - 5.53 dB
-     - -1.12 dBm
+     - -0.89 dBm
    * - ff, high (wcs) passives, -40 C, 1.32 V
-     - -14.2 dB
-     - 79.4 mS
+     - -13.8 dB
+     - 79.3 mS
      - 5.58 dB
-     - -1.38 dBm
+     - -1.44 dBm
    * - ff, high (wcs) passives, 85 C, 1.32 V
-     - -13.9 dB
-     - 61.3 mS
+     - -13.5 dB
+     - 61.2 mS
      - 5.51 dB
-     - -4.59 dBm (missed)
+     - -4.58 dBm (missed)
 
-Every figure meets its row except low-range IIP3 at ff and 85 C, which misses by 1.6 to 2.6 dB,
-as it did before the R_t repair above. The pairs of gm2 and gm3 keep only 37 mV above saturation
-at 1.08 V and 28 mV at 1.32 V there.
+Every figure meets its row except low-range IIP3 at ff and 85 C, which misses by 1.4 to 2.6 dB,
+as it did before the R_t repair above. The pairs of gm2 and gm3 keep only 46 mV above saturation
+at 1.08 V and 30 mV at 1.32 V there. The pairs gained 9 mV and the intercept 0.2 dB there with the
+footswitch, most likely from its resistance, which is highest when hot and lifts vb1.
 
 Cause: the pairs' drains sit at vb1, gm1's gate voltage, which follows gm1's threshold. With gm1
-at 600 um for noise, gm1 runs at 7.4 uA/um and vb1 is 0.53 V at ff, 85 C and 1.08 V, against
+at 600 um for noise, gm1 runs at 7.4 uA/um and vb1 was 0.53 V at ff, 85 C and 1.08 V, against
 0.61 V at tt and 0.64 V at ss_hot. The stack under it needs the pair's saturation voltage
 (0.25 V, hot), the tail's (0.18 V) and their margins, about 0.59 V for 110 mV on the pair, which
 the intercept needs there. Above the outputs the gm3 loads need 1.08 V less their R_s drop
@@ -1077,8 +1134,8 @@ the intercept needs there. Above the outputs the gm3 loads need 1.08 V less thei
 more than about 25 mV before the headroom row fails on samples. Three attempts were recorded on
 the schematic, with ff, bcs passives, 85 C and 1.08 V standing in for the crossing. The first two
 were made on the design before the CMFB and power-up repairs above, which gave -3.41 dBm there and
-4.65 dB of NF at ss_hot, and the third on the present design (-3.58 dBm at the crossing itself,
-4.76 dB at ss_hot):
+4.65 dB of NF at ss_hot, and the third on the design before the footswitch (-3.58 dBm at the
+crossing itself, 4.76 dB at ss_hot):
 
 .. list-table::
    :header-rows: 1

@@ -33,10 +33,11 @@ make datasheet               # the plots and results table of doc/datasheet.rst 
 
 On a fresh clone `make sim` first runs `make layout` (Magic draws the macro, signoff extracts the
 five blocks, layout/merge.py merges their fingers), then simulates the func and sparam benches at
-tt on the extracted blocks. It took 2 minutes 4 seconds here, on one core for the simulations,
-and ends with the benches' figures and one line a row, for example `row gm, met: 65.17071 mS (at
-least 30) at tt`, `row s11, met: -13.96214 dB (at most -7) at tt` and `row power, met: 23.64772 mW
-(at most 24) at tt`. It is not a sign-off, and it says so in its last line.
+tt on the extracted blocks. It took 2 minutes 0 seconds here, on one core for the simulations,
+and ends with the benches' figures (sparam also at 80 and 120 uA of iref, for the window rows)
+and one line a row, for example `row gm, met: 64.92674 mS (at least 30) at tt`, `row s11, met:
+-13.75869 dB (at most -7) at tt` and `row power, met: 23.61451 mW (at most 24) at tt`. It is not
+a sign-off, and it says so in its last line.
 
 The project needs ngspice 45, Magic 8.3, Icarus Verilog 13 (for the model's tests), Python 3
 with the KLayout module (klayout, from PyPI where Python lacks it), GNU make, the IHP SG13G2 kit
@@ -59,16 +60,24 @@ report or record stops it with an error that names the file.
 |---|---|---|---|
 | inp, inn | in | DC at vb1, set inside: 0.61 V at tt, 0.59 to 0.69 V over the corners | RF inputs, on the die pads |
 | outp, outn | out | DC held at vb1 by the CMFB: 0.61 V at tt, within 10 mV of vb1 over mismatch | RF current outputs to the mixer |
-| range_hi | in | static CMOS, 0 or vdd | 1 selects both output branches (high range); the bias settled within 0.5 us of a change on the design before the corner repairs, not rerun since |
-| iref | in | 100 uA sunk, 0.38 V at tt, 0.36 to 0.46 V over the corners | bench reference current |
+| range_hi | in | CMOS, 0 or vdd | 1 selects both output branches (high range); after a change while running, Gm is within 0.5 dB of its final value in 0.19 us at most (low to high, ss_cold) and within 10 ns from high to low (switch bench, range_settle row) |
+| iref | in | 100 uA sunk (80 to 120 uA), 0.38 V at tt, 0.36 to 0.46 V over the corners | bench reference current; at 0 the macro is off (0.145 mA at most, off_idd row), and it is on from 21 to 39 uA rising and off from 22 to 5 uA falling (trip bench) |
 | vdd, vss | supply | 1.2 V | one rail |
 
 Every pin is a Metal5 label on the edge of the macro (689 um by 171 um): inp, inn, range_hi, vdd
-and vss on the left, outp, outn and iref on the right. The IP draws 19.7 mA at tt (23.65 mW in
+and vss on the left, outp, outn and iref on the right. The IP draws 19.6 mA at tt (23.61 mW in
 the func bench). The DC levels are the schematic's operating point at the signoff corners, in the
 sparam bench's fixture, and the outputs' spread is the vout_offset row over 30 mismatch samples a
 corner. Gm is the differential load current over the differential pad voltage. S11 is taken at
 the source side of the bond wires against 100 ohm.
+
+The macro is powered down by removing iref. A detector in the bias block then opens a footswitch
+under the input pair, and every mirror is off. With iref at 0 after power-up it draws 0.097 to
+0.145 mA (off_idd row), and when iref returns Gm is within 0.5 dB of its settled value after
+0.30 to 0.38 us (wake_time row). Between the detector's trip point and about 72 uA (ff_cold) the
+macro is on but its inputs sit high and it draws up to 29 mA, so iref must stay within 80 to
+120 uA, where Gm is at least 48.6 mS and the inputs stay within 5.4 mV of vb1 (iref_window_gm and
+iref_window_cm rows). These figures are from the blocks extracted at the four corners.
 
 ## Operating conditions
 
@@ -100,23 +109,23 @@ configurations, with signoff/pending empty. The rows closest to their limits, fr
 
 | Row | Limit | Worst figure | Margin |
 |---|---|---|---|
-| nf | at most 5 dB | 4.78 dB at ss_hot (4.17 dB at tt) | 0.22 dB |
-| iip3_low | at least -2 dBm | -1.54 dBm at ss_cold | 0.46 dB |
-| range_step | 5 to 7 dB | 5.49 dB at ss_hot | 0.49 dB |
-| power | at most 24 mW, tt | 23.65 mW | 0.35 mW |
-| headroom (project, schematic) | at least 50 mV | 57.6 mV, tt, worst of 30 samples | 7.6 mV |
+| nf | at most 5 dB | 4.82 dB at ss_hot (4.22 dB at tt) | 0.18 dB |
+| iip3_low | at least -2 dBm | -1.57 dBm at ss_cold | 0.43 dB |
+| range_step | 5 to 7 dB | 5.48 dB at ss_hot | 0.48 dB |
+| power | at most 24 mW, tt | 23.61 mW | 0.39 mW |
+| headroom (project, schematic) | at least 50 mV | 56.9 mV, tt, worst of 30 samples | 6.9 mV |
 
-The stretch row for high-range IIP3 (+6 dBm) is missed, at -1.90 dBm worst, and gates nothing,
-and the stretch row for S11 to 3 GHz is met (-10.84 dB worst). Outside the signoff corners, at
-the crossing of fast transistors, 85 C and 1.08 V, low-range IIP3 misses its row (-3.58 dBm on
-the schematic and -3.95 dBm on the extracted blocks, make crossings and make crossings-drawn): vb1 sits lowest there and leaves the pairs of gm2 and gm3 38 mV
-above saturation. doc/design_notes.rst gives the cause and the attempts.
+The stretch row for high-range IIP3 (+6 dBm) is missed, at -1.94 dBm worst, and gates nothing,
+and the stretch row for S11 to 3 GHz is met (-10.56 dB worst). Outside the signoff corners, at
+the crossing of fast transistors, 85 C and 1.08 V, low-range IIP3 misses its row (-3.40 dBm on
+the schematic and -3.76 dBm on the extracted blocks, make crossings and make crossings-drawn): vb1
+sits lowest there and leaves the pairs of gm2 and gm3 46 mV above saturation. doc/design_notes.rst gives the cause and the attempts.
 
 The drawn macro holds its rows only with its wiring's capacitance extracted. With its resistance
 extracted as well (signoff/kitemirror_core.toml with parasitics = "rc" and no `extracted` key, so
 that signoff extracts the macro itself; sparam at tt, ss_hot and ff_cold) it does not bias up:
-Gm is 2.3, 1.4 and 2.5 mS and the inputs sit 43 to 101 mV below vb1, because every block's supply
-reaches the pins through one narrow Metal4 spine. The drawing's supply network is not built yet.
+Gm is 2.3, 1.4 and 2.5 mS and the inputs sit 43 to 101 mV below vb1 (run on the design before the
+footswitch), because every block's supply reaches the pins through one narrow Metal4 spine. The drawing's supply network is not built yet.
 
 The real-number model (model/kitemirror.sv, doc/design.rst) runs in Icarus Verilog. The model
 bench (benches/model.py, a command bench of signoff/kitemirror.toml) simulates the blocks at each
@@ -130,8 +139,8 @@ degeneration resistor of gm_out's branch B with w and l swapped, which moves the
 branch B from 9.2 to 3.0 mS and the range step from 5.5 to 2.3 dB at tt (caught by range_step), and one
 input-pair unit drawn on the other side (caught by LVS).
 
-The IP has no synthesised logic. range_hi is a static pin decoded by one inverter in gm_out, so
-the specification's logic checks (a self-checking logic bench, a reset test in Icarus, the
+The IP has no synthesised logic. range_hi is decoded by one inverter in gm_out, and the reference
+detector drives the footswitch through three inverters in bias, so the specification's logic checks (a self-checking logic bench, a reset test in Icarus, the
 OpenROAD flow and its slack) have nothing to judge.
 
 ### Outside CI
@@ -149,7 +158,7 @@ OpenROAD flow and its slack) have nothing to judge.
 | Folder | Contents |
 |---|---|
 | circuits/ | one subcircuit a block (gm_in, gm_fb, gm_out, cmfb, bias) and kitemirror.spice, which wires them |
-| benches/ | ngspice decks, the shared fixture, the post scripts that compute loop margins, IIP3 and power-up ripple, and records_source.py, which tabulates `make records-source` |
+| benches/ | ngspice decks, the shared fixture, the post scripts that compute loop margins, IIP3, power-up ripple and settling times (settle.py, for the wake and switch benches), and records_source.py, which tabulates `make records-source` |
 | benches/headroom.spice, benches/noise_shares.spice | the decks that read devices inside the macro: gm1's current, the headroom of every stack device on both sides and in both ranges with the differential output DC, and the noise share of each device group |
 | layout/ | kitemirror.tcl, the Magic script that draws the blocks and the macro; finish.py (EXTBlock, block GDS), merge.py (fingers merged), extract.toml (for `signoff extract`) and picture.py (doc/layout.png) |
 | signoff/ | the three configurations, the locked limits and the list of open items (pending) |
