@@ -7,7 +7,7 @@ voltage on two die pads into a differential current that drives a current-mode p
 directly. The core is a gm-boosted current mirror: an input cell and a feedback cell close a loop
 that sets the input impedance, and an output cell of two branches copies the feedback cell's V-I
 curve into the mixer. One branch is switched off in the low range, which lowers Gm by about
-6 dB. The macro measures 689 um by 171 um, runs from one 1.2 V rail and uses only the kit's
+6 dB. The macro measures 724 um by 175 um, runs from one 1.2 V rail and uses only the kit's
 sg13_lv_nmos, sg13_lv_pmos, rppd and cap_cmim.
 
 Pins
@@ -176,4 +176,4 @@ and reads the model's records from build/records.
 
 .. figure:: layout.png
 
-   The drawn macro, 689 um by 171 um (layout/picture.py from build/layout/kitemirror.gds).
+   The drawn macro, 724 um by 175 um (layout/picture.py from build/layout/kitemirror.gds).

@@ -323,7 +323,7 @@ Layout
 
 .. figure:: layout.png
 
-   The drawn macro, 689 um by 171 um (layout/picture.py from build/layout/kitemirror.gds).
+   The drawn macro, 724 um by 175 um (layout/picture.py from build/layout/kitemirror.gds).
 
 layout/kitemirror.tcl draws the five blocks with the kit's Magic generators and assembles them
 into the macro. Every device sits in a row with its own guard ring, which is its bulk tie, and
@@ -353,7 +353,7 @@ The extracted wiring capacitance of the three RF nodes is far above the schemati
 estimates, which counted only the routes between blocks (20, 15 and 25 fF). Most of it sits
 inside the blocks, where the devices' own wiring grows with their width.
 
-.. list-table:: Wiring capacitance, extracted macro (signoff extract, capacitance only)
+.. list-table:: Wiring capacitance, extracted macro as drawn before the footswitch (signoff extract, capacitance only)
    :header-rows: 1
 
    * - Net

@@ -28,7 +28,7 @@ Points to keep in mind when reading the tables:
   impedance at the pads. The common-mode boost loop, the CMFB and the servo read the same in all
   three cases, to the printed digits. A source with a grounded centre tap is not covered here.
 - With the source open, the tone reaches the pads through 2 GOhm, well under a nanovolt. The Gm
-  that func prints there (34.1 to 75.3 mS) is a ratio of solver residue, so it is not taken. What
+  that func prints there (32.1 to 75.1 mS) is a ratio of solver residue, so it is not taken. What
   func can tell with the source open is that the macro powers up to the same supply power and
   common modes as with the matched source, and that it then holds still.
 - Three figures judge that stillness over the 100 ns before the tone (700 to 800 ns), when nothing
@@ -38,7 +38,7 @@ Points to keep in mind when reading the tables:
 - loop_margin.py prints a phase margin of 180 deg for a loop that stays below 0 dB.
 - Power is limited at tt only. signoff sim judges its rows at every corner given by ``--corner``
   and at every ``rsource``, so its own row lines report ``power`` missed at ff_cold, and it exits
-  non-zero. Its ``function`` row reads met, but its worst value (34.08 mS at ss_cold) is the Gm
+  non-zero. Its ``function`` row reads met, but its worst value (32.09 mS at ss_cold) is the Gm
   with the source open, which is not taken. records_source.py judges the log on its own terms and
   fails on every figure that a run did not print.
 
@@ -47,22 +47,22 @@ Points to keep in mind when reading the tables:
    ====================  ==============================  =========  =========  =========  =========
    Figure                Limit in CI                     tt         ss_hot     ss_cold    ff_cold
    ====================  ==============================  =========  =========  =========  =========
-   ``boost_dm_peak_db``  none                            11.72      11.69      13.36      11.60
-   ``pm_boost_dm_deg``   at least 45 deg (pm_boost)      93.9       93.9       90.1       93.9
-   ``cm_loop_peak_db``   at most -6 dB (cm_loop_peak)    -11.73     -11.45     -9.70      -12.07
-   ``pm_boost_deg``      at least 45 deg (pm_boost)      93.9       93.9       90.1       93.9
-   ``pm_cmfb_hi_deg``    at least 45 deg (pm_cmfb)       85.7       94.0       78.3       79.6
-   ``pm_cmfb_lo_deg``    at least 45 deg (pm_cmfb)       78.9       84.2       84.3       76.3
-   ``cmfb_1m_db``        at least 20 dB (cmfb_gain_1m)   34.35      29.36      33.98      38.54
-   ``pm_servo_deg``      at least 45 deg (pm_servo)      81.3       83.9       76.3       83.1
-   ``servo_peak_db``     none                            17.09      15.68      19.12      17.44
+   ``boost_dm_peak_db``  none                            11.93      11.91      13.57      11.79
+   ``pm_boost_dm_deg``   at least 45 deg (pm_boost)      93.3       93.5       89.7       93.3
+   ``cm_loop_peak_db``   at most -6 dB (cm_loop_peak)    -11.70     -11.65     -9.56      -11.96
+   ``pm_boost_deg``      at least 45 deg (pm_boost)      93.3       93.5       89.7       93.3
+   ``pm_cmfb_hi_deg``    at least 45 deg (pm_cmfb)       85.7       94.5       78.4       79.5
+   ``pm_cmfb_lo_deg``    at least 45 deg (pm_cmfb)       78.9       84.7       84.4       76.2
+   ``cmfb_1m_db``        at least 20 dB (cmfb_gain_1m)   34.36      29.12      33.85      38.55
+   ``pm_servo_deg``      at least 45 deg (pm_servo)      73.6       76.9       68.1       74.0
+   ``servo_peak_db``     none                            19.93      18.20      21.69      21.06
    ``gm_tran_ms``        at least 30 mS (function)       not taken  not taken  not taken  not taken
-   ``power_mw``          at most 24 mW, tt only (power)  23.65      20.36      18.65      26.80
-   ``vout_cm_mv``        none                            0.44       -1.20      -1.07      1.07
-   ``vin_cm_mv``         none                            2.68       -0.08      -1.14      4.10
-   ``iout_pp_ua``        none                            6.2e-05    9.5e-05    2.9e-04    1.1e-05
-   ``vout_cm_pp_mv``     none                            0.10       0.28       0.54       0.02
-   ``vin_cm_pp_mv``      none                            0.22       0.59       0.74       0.07
+   ``power_mw``          at most 24 mW, tt only (power)  23.61      20.38      18.67      26.73
+   ``vout_cm_mv``        none                            0.44       -1.24      -1.09      1.07
+   ``vin_cm_mv``         none                            2.57       1.15       -0.40      3.14
+   ``iout_pp_ua``        none                            7.4e-05    1.0e-04    3.0e-04    1.4e-05
+   ``vout_cm_pp_mv``     none                            0.11       0.28       0.52       0.03
+   ``vin_cm_pp_mv``      none                            0.20       0.53       0.64       0.07
    ====================  ==============================  =========  =========  =========  =========
 
 .. table:: Source shorted, rsource = 1 mOhm a side
@@ -70,22 +70,22 @@ Points to keep in mind when reading the tables:
    ====================  ==============================  =======  =======  =======  =======
    Figure                Limit in CI                     tt       ss_hot   ss_cold  ff_cold
    ====================  ==============================  =======  =======  =======  =======
-   ``boost_dm_peak_db``  none                            -4.10    -4.97    -4.24    -3.28
+   ``boost_dm_peak_db``  none                            -3.95    -4.74    -4.08    -3.14
    ``pm_boost_dm_deg``   at least 45 deg (pm_boost)      180.0    180.0    180.0    180.0
-   ``cm_loop_peak_db``   at most -6 dB (cm_loop_peak)    -11.73   -11.45   -9.70    -12.07
+   ``cm_loop_peak_db``   at most -6 dB (cm_loop_peak)    -11.70   -11.65   -9.56    -11.96
    ``pm_boost_deg``      at least 45 deg (pm_boost)      180.0    180.0    180.0    180.0
-   ``pm_cmfb_hi_deg``    at least 45 deg (pm_cmfb)       85.7     94.0     78.3     79.6
-   ``pm_cmfb_lo_deg``    at least 45 deg (pm_cmfb)       78.9     84.2     84.3     76.3
-   ``cmfb_1m_db``        at least 20 dB (cmfb_gain_1m)   34.35    29.36    33.98    38.54
-   ``pm_servo_deg``      at least 45 deg (pm_servo)      81.3     83.9     76.3     83.1
-   ``servo_peak_db``     none                            17.09    15.68    19.12    17.44
-   ``gm_tran_ms``        at least 30 mS (function)       65.11    54.30    69.31    77.00
-   ``power_mw``          at most 24 mW, tt only (power)  23.65    20.36    18.65    26.80
-   ``vout_cm_mv``        none                            0.43     -1.23    -1.11    1.06
-   ``vin_cm_mv``         none                            2.64     -0.11    -1.18    4.04
-   ``iout_pp_ua``        none                            5.1e-05  7.8e-05  2.3e-04  8.6e-06
-   ``vout_cm_pp_mv``     none                            0.10     0.28     0.54     0.02
-   ``vin_cm_pp_mv``      none                            0.22     0.59     0.74     0.07
+   ``pm_cmfb_hi_deg``    at least 45 deg (pm_cmfb)       85.7     94.5     78.4     79.5
+   ``pm_cmfb_lo_deg``    at least 45 deg (pm_cmfb)       78.9     84.7     84.4     76.2
+   ``cmfb_1m_db``        at least 20 dB (cmfb_gain_1m)   34.36    29.12    33.85    38.55
+   ``pm_servo_deg``      at least 45 deg (pm_servo)      73.6     76.9     68.1     74.0
+   ``servo_peak_db``     none                            19.93    18.20    21.69    21.06
+   ``gm_tran_ms``        at least 30 mS (function)       64.86    54.02    69.08    76.64
+   ``power_mw``          at most 24 mW, tt only (power)  23.61    20.38    18.67    26.73
+   ``vout_cm_mv``        none                            0.43     -1.27    -1.13    1.07
+   ``vin_cm_mv``         none                            2.54     1.12     -0.43    3.10
+   ``iout_pp_ua``        none                            6.0e-05  8.0e-05  2.3e-04  1.1e-05
+   ``vout_cm_pp_mv``     none                            0.11     0.28     0.52     0.03
+   ``vin_cm_pp_mv``      none                            0.20     0.53     0.64     0.07
    ====================  ==============================  =======  =======  =======  =======
 
 .. table:: Matched source, rsource = 50 ohm a side
@@ -93,46 +93,46 @@ Points to keep in mind when reading the tables:
    ====================  ==============================  =======  =======  =======  =======
    Figure                Limit in CI                     tt       ss_hot   ss_cold  ff_cold
    ====================  ==============================  =======  =======  =======  =======
-   ``boost_dm_peak_db``  none                            -4.39    -5.51    -3.50    -3.31
+   ``boost_dm_peak_db``  none                            -4.38    -5.50    -3.48    -3.30
    ``pm_boost_dm_deg``   at least 45 deg (pm_boost)      180.0    180.0    180.0    180.0
-   ``cm_loop_peak_db``   at most -6 dB (cm_loop_peak)    -11.73   -11.45   -9.70    -12.07
+   ``cm_loop_peak_db``   at most -6 dB (cm_loop_peak)    -11.70   -11.65   -9.56    -11.96
    ``pm_boost_deg``      at least 45 deg (pm_boost)      180.0    180.0    180.0    180.0
-   ``pm_cmfb_hi_deg``    at least 45 deg (pm_cmfb)       85.7     94.0     78.3     79.6
-   ``pm_cmfb_lo_deg``    at least 45 deg (pm_cmfb)       78.9     84.2     84.3     76.3
-   ``cmfb_1m_db``        at least 20 dB (cmfb_gain_1m)   34.35    29.36    33.98    38.54
-   ``pm_servo_deg``      at least 45 deg (pm_servo)      81.3     83.9     76.3     83.1
-   ``servo_peak_db``     none                            17.09    15.68    19.12    17.44
-   ``gm_tran_ms``        at least 30 mS (function)       65.15    54.34    69.37    77.07
-   ``power_mw``          at most 24 mW, tt only (power)  23.65    20.36    18.65    26.80
-   ``vout_cm_mv``        none                            0.43     -1.21    -1.08    1.07
-   ``vin_cm_mv``         none                            2.66     -0.09    -1.15    4.08
-   ``iout_pp_ua``        none                            5.2e-05  7.9e-05  2.3e-04  8.7e-06
-   ``vout_cm_pp_mv``     none                            0.10     0.28     0.54     0.02
-   ``vin_cm_pp_mv``      none                            0.22     0.59     0.74     0.07
+   ``pm_cmfb_hi_deg``    at least 45 deg (pm_cmfb)       85.7     94.5     78.4     79.5
+   ``pm_cmfb_lo_deg``    at least 45 deg (pm_cmfb)       78.9     84.7     84.4     76.2
+   ``cmfb_1m_db``        at least 20 dB (cmfb_gain_1m)   34.36    29.12    33.85    38.55
+   ``pm_servo_deg``      at least 45 deg (pm_servo)      73.6     76.9     68.1     74.0
+   ``servo_peak_db``     none                            19.93    18.20    21.69    21.06
+   ``gm_tran_ms``        at least 30 mS (function)       64.91    54.05    69.14    76.72
+   ``power_mw``          at most 24 mW, tt only (power)  23.61    20.38    18.67    26.73
+   ``vout_cm_mv``        none                            0.43     -1.25    -1.10    1.07
+   ``vin_cm_mv``         none                            2.55     1.14     -0.41    3.13
+   ``iout_pp_ua``        none                            6.1e-05  8.2e-05  2.3e-04  1.1e-05
+   ``vout_cm_pp_mv``     none                            0.11     0.28     0.52     0.03
+   ``vin_cm_pp_mv``      none                            0.20     0.53     0.64     0.07
    ====================  ==============================  =======  =======  =======  =======
 
 Every run printed every figure (188 in build/records/source.csv), and no loop is unstable in
 either case. Every figure meets the limit it would be held to in CI.
 
-With the source open, the differential boost loop rises 14.9 to 17.2 dB above the matched case, to a
-peak of 11.60 to 13.36 dB near 110 to 150 MHz at a phase within 3 deg of zero, where its
-feedback is negative. It crosses 0 dB twice, and the worse crossing lies near 0.96 to 1.15 GHz
-with a phase of -86 to -90 deg, so the least margin is 90.1 deg (ss_cold). The servo and the CMFB
-keep the margins they have with the matched source, at least 76.3 deg (servo at ss_cold, CMFB at
-ff_cold).
+With the source open, the differential boost loop rises 15.1 to 17.4 dB above the matched case, to a
+peak of 11.79 to 13.57 dB near 110 to 140 MHz at a phase within 3 deg of zero, where its
+feedback is negative. It crosses 0 dB twice, and the worse crossing lies near 1.00 to 1.19 GHz
+with a phase of -87 to -91 deg, so the least margin is 89.7 deg (ss_cold). The servo and the CMFB
+keep the margins they have with the matched source, at least 68.1 deg (servo at ss_cold) and
+76.2 deg (CMFB at ff_cold).
 
-With the source shorted, the differential boost loop peaks near 3.2 to 3.4 GHz between -4.97 dB
-(ss_hot) and -3.28 dB (ff_cold), at a phase of -34 to -43 deg. It crosses 0 dB at no corner and
-stays at least 3.2 dB below unity. Its phase reaches -180 deg only near 14 to 16 GHz, where the
-gain is -28 to -29 dB at every corner and in every case (read from loop_boost_dm.txt of each
-run), so about 28 dB of gain margin is left. Gm stays within 0.1 % of the matched case (65.11
-against 65.15 mS at tt, least 54.30 mS at ss_hot), because the pads are driven harder but Gm is
+With the source shorted, the differential boost loop peaks near 3.2 to 3.4 GHz between -4.74 dB
+(ss_hot) and -3.14 dB (ff_cold), at a phase of -36 to -46 deg. It crosses 0 dB at no corner and
+stays at least 3.2 dB below unity. Its phase reaches -180 deg only near 14 to 17 GHz, where the
+gain is -28 to -30 dB at every corner and in every case (read from loop_boost_dm.txt of each
+run), so about 28 dB of gain margin is left. Gm stays within 0.1 % of the matched case (64.86
+against 64.91 mS at tt, least 54.02 mS at ss_hot), because the pads are driven harder but Gm is
 read against the pad voltage.
 
-Supply power does not depend on the source (23.65 mW at tt). The outputs' and the pads' common
-modes settle within 4.1 mV of vb1. Before the tone the differential output current moves by
-less than 0.3 nA in every case. The common modes drift by the same amount in all three cases to
-two digits, at most 0.54 mV (outputs) and 0.74 mV (pads) at ss_cold, which is the end of the
+Supply power does not depend on the source (23.61 mW at tt). The outputs' and the pads' common
+modes settle within 3.2 mV of vb1. Before the tone the differential output current moves by
+0.3 nA at most in every case. The common modes drift by the same amount in all three cases to
+two digits, at most 0.52 mV (outputs) and 0.64 mV (pads) at ss_cold, which is the end of the
 power-up settling and does not depend on the source.
 
 Model linearity
@@ -160,19 +160,19 @@ Two-tone IIP3 against tone spacing, tones at 1 GHz and 1 GHz plus the spacing:
    * - High range
      - -0.90 dBm
      - -0.91 dBm
-     - -0.96 dBm
-     - -1.03 dBm
-     - -1.18 dBm
-     - -1.61 dBm
+     - -0.97 dBm
+     - -1.04 dBm
+     - -1.19 dBm
+     - -1.63 dBm
    * - Low range
      - -0.90 dBm
      - -0.91 dBm
-     - -0.96 dBm
-     - -1.03 dBm
-     - -1.18 dBm
-     - -1.61 dBm
+     - -0.97 dBm
+     - -1.04 dBm
+     - -1.19 dBm
+     - -1.63 dBm
 
-At the specification's tones (2.0 and 2.5 GHz) the model gives -1.47 dBm in both ranges. The
+At the specification's tones (2.0 and 2.5 GHz) the model gives -1.44 dBm in both ranges. The
 intercept moves by less than 0.1 dB up to a spacing of 50 MHz and falls by 0.7 dB at 500 MHz.
 The model's only memory is the pole of int (2.1 GHz at tt) and the Cc-Rg high pass (160 MHz in
 the model bench's fit).
@@ -187,8 +187,8 @@ the tone alone:
    :header-rows: 1
 
    * - Case
-     - High range (Gm 65.3 mS)
-     - Low range (Gm 34.5 mS)
+     - High range (Gm 65.1 mS)
+     - Low range (Gm 34.4 mS)
    * - Tone alone, 1 dB compression
      - -12.3 dBm
      - -12.3 dBm
@@ -196,8 +196,8 @@ the tone alone:
      - -15.2 dBm
      - -15.2 dBm
    * - Blocker 200 MHz above
-     - -15.2 dBm
-     - -15.2 dBm
+     - -15.1 dBm
+     - -15.1 dBm
    * - Blocker 1 GHz above
      - -14.6 dBm
      - -14.6 dBm
@@ -226,49 +226,49 @@ iip3_hi and iip3_lo benches on the extracted blocks (signoff sim, -25 dBm tones 
      - Model less transistors
    * - tt
      - high
-     - -1.25 dBm
-     - -1.47 dBm
-     - -0.22 dB
+     - -1.21 dBm
+     - -1.44 dBm
+     - -0.23 dB
    * - tt
      - low
-     - -0.97 dBm
-     - -1.47 dBm
+     - -0.91 dBm
+     - -1.44 dBm
+     - -0.53 dB
+   * - ss_hot
+     - high
+     - -1.69 dBm
+     - -0.94 dBm
+     - +0.75 dB
+   * - ss_hot
+     - low
+     - -1.23 dBm
+     - -0.94 dBm
+     - +0.29 dB
+   * - ss_cold
+     - high
+     - -1.94 dBm
+     - -2.07 dBm
+     - -0.13 dB
+   * - ss_cold
+     - low
+     - -1.57 dBm
+     - -2.07 dBm
      - -0.50 dB
-   * - ss_hot
-     - high
-     - -1.73 dBm
-     - -0.90 dBm
-     - +0.84 dB
-   * - ss_hot
-     - low
-     - -1.38 dBm
-     - -0.89 dBm
-     - +0.49 dB
-   * - ss_cold
-     - high
-     - -1.90 dBm
-     - -2.13 dBm
-     - -0.23 dB
-   * - ss_cold
-     - low
-     - -1.54 dBm
-     - -2.13 dBm
-     - -0.58 dB
    * - ff_cold
      - high
-     - -1.60 dBm
-     - -2.74 dBm
-     - -1.14 dB
+     - -1.61 dBm
+     - -2.72 dBm
+     - -1.11 dB
    * - ff_cold
      - low
-     - -1.31 dBm
-     - -2.73 dBm
-     - -1.42 dB
+     - -1.32 dBm
+     - -2.72 dBm
+     - -1.40 dB
 
-The model's intercept reads 0.2 to 1.4 dB below the transistors' at tt, ss_cold and ff_cold, and
-0.5 to 0.8 dB above them at ss_hot. Its linearity records, made at tt, are pessimistic by 0.2 to
+The model's intercept reads 0.1 to 1.4 dB below the transistors' at tt, ss_cold and ff_cold, and
+0.3 to 0.8 dB above them at ss_hot. Its linearity records, made at tt, are pessimistic by 0.2 to
 0.5 dB, but at ss_hot the model overstates the intercept. The model puts the same intercept on
-both ranges, where the transistors' low range is 0.3 to 0.4 dB better than their high range. Its
+both ranges, where the transistors' low range is 0.3 to 0.5 dB better than their high range. Its
 cubic terms come from DC sweeps that hold the pads and the outputs still. They leave out what the
 stacks' headroom does under swing (the cause of the fast, hot miss in doc/design_notes.rst) and
 the part of gm_in's distortion that the boost loop returns to the pads, so the model is not a

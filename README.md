@@ -64,7 +64,7 @@ report or record stops it with an error that names the file.
 | iref | in | 100 uA sunk (80 to 120 uA), 0.38 V at tt, 0.36 to 0.46 V over the corners | bench reference current; at 0 the macro is off (0.145 mA at most, off_idd row), and it is on from 21 to 39 uA rising and off from 22 to 5 uA falling (trip bench) |
 | vdd, vss | supply | 1.2 V | one rail |
 
-Every pin is a Metal5 label on the edge of the macro (689 um by 171 um): inp, inn, range_hi, vdd
+Every pin is a Metal5 label on the edge of the macro (724 um by 175 um): inp, inn, range_hi, vdd
 and vss on the left, outp, outn and iref on the right. The IP draws 19.6 mA at tt (23.61 mW in
 the func bench). The DC levels are the schematic's operating point at the signoff corners, in the
 sparam bench's fixture, and the outputs' spread is the vout_offset row over 30 mismatch samples a
