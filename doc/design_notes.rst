@@ -998,6 +998,12 @@ trip bench now reads one rise and one fall at every corner, on at 21 to 39 uA an
 22 uA. The capacitor goes to vdd rather than vss, so that idle rises with the supply and en stays
 low during a power-up without iref (en at most 0.16 V in a scratch run of a 50 ns ramp).
 
+The hysteresis makes the operating point harder for ngspice to find. In the first whole run of
+signoff/kitemirror.toml with the detector, the loop bench's sample 11 at ss_cold converged only
+through ngspice's transient fallback, which signoff notes, and sample 4 at ss_hot only by source
+stepping. Sample 11's figures lie between those of samples 10 and 12 (differential boost loop
+peak -3.73 dB, CMFB gain at 1 MHz 33.7 dB).
+
 Servo on its floor at 120 uA
 ----------------------------
 
