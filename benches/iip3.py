@@ -2,12 +2,11 @@
 import cmath
 import math
 
-from postproc import Unusable, read_table, read_values, report, run, run_folder
+from postproc import Unusable, fixed_step, read_table, read_values, report, run, run_folder
 
 TONES = ("tone_dbm", "f1", "f2")
 HEADER = ["time", "iout_diff", "vpad_diff"]
 SAMPLES_PER_CYCLE = 16  # of the highest frequency read
-STEP_TOLERANCE = 1e-4  # relative, on each time step as printed by wrdata
 CYCLE_TOLERANCE = 1e-6  # on the number of periods in the window
 FEWEST_PERIODS = 2
 SETTLED = 0.01  # largest rms change from the first period to the last, against the rms output
@@ -40,11 +39,7 @@ def grid_period(f1, f2):
 
 def check_window(times, period, highest):
     """The number of samples in one common period."""
-    if len(times) < 3:
-        raise Unusable(f"too few samples: iip3_wave.txt holds {len(times)}")
-    step = (times[-1] - times[0]) / (len(times) - 1)
-    if step <= 0 or any(abs(later - earlier - step) > STEP_TOLERANCE * step for earlier, later in zip(times, times[1:])):
-        raise Unusable("iip3_wave.txt does not have a fixed, rising time step")
+    step = fixed_step(times, "iip3_wave.txt")
     if step * SAMPLES_PER_CYCLE * highest > 1:
         raise Unusable(f"too few samples: a {step * 1e12:g} ps step gives fewer than {SAMPLES_PER_CYCLE} a cycle at {highest / 1e9:g} GHz")
     periods = (times[-1] - times[0]) / period

@@ -38,6 +38,19 @@ def read_table(path, width, header=None):
     return lines[0], rows
 
 
+STEP_TOLERANCE = 1e-4  # relative, on each time step as printed by wrdata
+
+
+def fixed_step(times, name):
+    """The fixed, rising time step of a wrdata grid of at least three samples."""
+    if len(times) < 3:
+        raise Unusable(f"too few samples: {name} holds {len(times)}")
+    step = (times[-1] - times[0]) / (len(times) - 1)
+    if step <= 0 or any(abs(later - earlier - step) > STEP_TOLERANCE * step for earlier, later in zip(times, times[1:])):
+        raise Unusable(f"{name} does not have a fixed, rising time step")
+    return step
+
+
 def report(figures):
     """Print each figure as 'name = number', after checking that every one is finite."""
     for name, value in figures.items():

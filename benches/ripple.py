@@ -3,7 +3,7 @@ import bisect
 import math
 from collections import deque
 
-from postproc import Unusable, read_table, read_values, report, run, run_folder
+from postproc import STEP_TOLERANCE, Unusable, fixed_step, read_table, read_values, report, run, run_folder
 
 HEADER = ["time", "idd_ma", "vdd_v"]
 TIMES = ("t_ramp", "t_hold")
@@ -23,7 +23,6 @@ WINDOW = 400e-9
 PASSES = 2
 FASTEST = 500e6  # highest oscillation that the grid must resolve
 SAMPLES_PER_PERIOD = 4  # at FASTEST
-STEP_TOLERANCE = 1e-4  # relative, on each time step as printed by wrdata
 
 
 def read_wave(folder):
@@ -34,11 +33,7 @@ def read_wave(folder):
 
 def check_grid(times, stop):
     """The fixed time step of a grid that covers 0 to stop finely enough."""
-    if len(times) < 3:
-        raise Unusable(f"too few samples: ramp_wave.txt holds {len(times)}")
-    step = (times[-1] - times[0]) / (len(times) - 1)
-    if step <= 0 or any(abs(later - earlier - step) > STEP_TOLERANCE * step for earlier, later in zip(times, times[1:])):
-        raise Unusable("ramp_wave.txt does not have a fixed, rising time step")
+    step = fixed_step(times, "ramp_wave.txt")
     if step * SAMPLES_PER_PERIOD * FASTEST > 1 + STEP_TOLERANCE:
         raise Unusable(f"the {step * 1e9:g} ns step gives fewer than {SAMPLES_PER_PERIOD} samples a cycle at {FASTEST / 1e6:g} MHz")
     if abs(times[0]) > step / 2 or times[-1] < stop - step / 2:

@@ -3,7 +3,7 @@ import cmath
 import math
 import re
 
-from postproc import Unusable, read_table, read_values, report, run, run_folder
+from postproc import STEP_TOLERANCE, Unusable, fixed_step, read_table, read_values, report, run, run_folder
 
 HEADER = ["time", "iout_ma", "vpad_mv"]
 
@@ -18,7 +18,6 @@ FINAL = 400e-9
 SPREAD = 0.1  # dB
 TOLERANCE = 0.5  # dB
 SAMPLES_PER_CYCLE = 16
-STEP_TOLERANCE = 1e-4  # relative, on each time step as printed by wrdata
 
 
 def read_wave(folder):
@@ -50,11 +49,7 @@ def read_events(folder):
 
 def check_grid(times, frequency, events):
     """The fixed time step of a grid fine enough for the tone that covers every event."""
-    if len(times) < 3:
-        raise Unusable(f"too few samples: settle_wave.txt holds {len(times)}")
-    step = (times[-1] - times[0]) / (len(times) - 1)
-    if step <= 0 or any(abs(later - earlier - step) > STEP_TOLERANCE * step for earlier, later in zip(times, times[1:])):
-        raise Unusable("settle_wave.txt does not have a fixed, rising time step")
+    step = fixed_step(times, "settle_wave.txt")
     if step * SAMPLES_PER_CYCLE * frequency > 1 + STEP_TOLERANCE:
         raise Unusable(f"the {step * 1e12:g} ps step gives fewer than {SAMPLES_PER_CYCLE} samples a cycle of the tone")
     for name, (start, stop) in events.items():
