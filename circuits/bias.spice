@@ -66,9 +66,10 @@ xcg23 vss vg23 vss vss sg13_lv_nmos w=38u l=38u ng=4
 
 * REFERENCE DETECTOR
 * A tenth of the reference pulls idle down against a 2 uA PMOS whose gate is at vss, so en rises
-* at 21 to 39 uA of iref over the corners and is low without it. Once en is high a second leg adds half again,
-* and 0.6 pF to vdd holds idle through the dip of vbt when gm1 turns on. Without both, en chattered
-* near the trip point. The capacitor goes to vdd so that idle rises with the supply at power-up.
+* at 21 to 39 uA of iref over the corners and is low without it. Once en is high a second leg
+* adds half again, and 0.6 pF to vdd holds idle through the dip of vbt when gm1 turns on. Without
+* both, en chattered near the trip point. The capacitor goes to vdd so that idle rises with the
+* supply at power-up.
 xmdet idle vbt vss vss sg13_lv_nmos w=2u l=0.5u ng=1
 xmhys hys vbt vss vss sg13_lv_nmos w=1u l=0.5u ng=1
 xmhyss idle en hys vss sg13_lv_nmos w=1u l=0.13u ng=1
