@@ -19,7 +19,8 @@ itest outn outp dc 0 ac 0
 op
 let vin_offset_mv = ((v(padp)+v(padn))/2 - v(xdut.xcore.vb1))*1e3
 let vout_offset_mv = ((v(outp)+v(outn))/2 - v(xdut.xcore.vb1))*1e3
-print vin_offset_mv vout_offset_mv
+let idd_ma = -i(vdd)*1e3
+print vin_offset_mv vout_offset_mv idd_ma
 
 ac dec 40 1e8 4e9
 let zin = (v(srcp)-v(srcn))/i(vsig)

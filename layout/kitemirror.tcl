@@ -1,49 +1,53 @@
 # Run from the project root:
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/kitemirror.tcl
-# Every length is in um (the rc file sets units microns).
+# Lengths are in um (the rc file sets units microns). Currents are in mA, each the DC current
+# at ff_cold (ff, 1.32 V, -40 C, high range), the corner of most current.
 
 # RULES AND PITCHES
 set grid 0.005
 set cut 0.2                ;# painted via square, one 0.19 cut
+set cut_pitch 0.42         ;# via array pitch, 0.22 between cuts
+set top_cut 0.62           ;# painted TopVia1 square, one 0.42 cut
+set top_cut_pitch 0.92
+set enclosure 0.06         ;# metal beyond a via array
 set end 0.15               ;# line end beyond its last via centre
-set landing 0.4            ;# square on each middle layer of a via stack
-set line 0.28              ;# signal strap, exit and spine width
+set landing 0.4            ;# square on each middle layer of a one-cut stack
+set line 0.28              ;# signal strap, exit, track and spine width
 set line_space 0.26
 set pitch [expr {$line + $line_space}]
-set supply_line 0.8        ;# vdd and vss tracks
-set supply_space 0.3       ;# wide-line spacing
+set wide_space 0.6         ;# beside supply and high-current lines
+set rf_space 1.5           ;# RF tracks keep their coupling to neighbours low
 set finger_extra 0.38      ;# finger pitch is l plus this
 set column_inset 0.07      ;# M1 column end inside the finger
 set strap_inset 0.30       ;# lowest strap centre above the column's lower end
 set bar_offset 0.22        ;# gate bar centre beyond the finger end
 set bar_height 0.29
-set gate_exit 0.55         ;# gate exit left of the first column
+set gate_exit 0.55         ;# gate exit beyond the outer column
 set strap_min 0.45         ;# a one-via strap is stretched by this for Metal2's area
 set bar_patch 0.3          ;# half width of the patch on a single finger's upper gate bar
 set ring_inset 0.38        ;# guard ring M1 inside Magic's cell box
-set ring_width 0.16
 set gap_n 0.0              ;# Magic's box of an NMOS or rppd holds 0.28 of margin
 set gap_p 0.0              ;# PMOS wells abut and merge
 set gap_cap 2.0            ;# between MIM cells
 set rail_height 0.6
-set rail_gap 0.3           ;# the wide rail keeps 0.22 from the gate bars through necks
+set rail_gap 0.3           ;# the rail keeps 0.22 from the gate bars through necks
 set neck 0.2
-set channel_margin 0.5     ;# rail or row to the nearest track
-set spine_pitch 0.6
-set spine_min_x 0.5        ;# a spine keeps inside the block's left edge
-set pin_length 2.0         ;# spine of a port that no device uses
-set rail_tab 0.3           ;# half height of a rail's stretch to its spine
 set neck_overlap 0.1
-set rf_nets {inp inn int_p int_n g_p g_n outp outn}
-set rf_space 1.5           ;# RF tracks keep their coupling to neighbours low
-set pairs {{inp inn} {int_p int_n} {g_p g_n} {outp outn} {sp sn} {sap san} {sbp sbn} {lp ln} {s5p s5n}
-    {lap lan} {lbp lbn} {da db}}
+set channel_margin 0.5     ;# rail or row to the nearest track
+set spine_gap 0.6          ;# between spines at a block's edge
+set edge_gap 1.5           ;# innermost spine to the widest row
 set block_margin 1.0
+set link_margin 0.8        ;# a link to the cells beside it
+set pin_length 2.0         ;# spine of a port that no device uses
+set supply_min 1.2         ;# a supply spine holds the TopVia1 of its stack to a bus
 set res_pad_offset 0.24    ;# rppd contact pad centre beyond l/2
-set res_exit 0.3           ;# top pad exit right of the body
+set res_pad_half 0.185     ;# half height of the generator's Metal2 pad
+set res_pad_inset 0.07     ;# pad end inside the body's width
+set res_exit 0.3           ;# top pad exit beside a narrow body
 set res_pad 0.18           ;# half width of the generator's Metal2 pad on a 0.5 um rppd
-set res_pad_low 0.185      ;# the lower pad's lower edge below its centre
-set res_pad_stretch 0.4    ;# the lower pad is stretched up to this for Metal2's area
+set res_pad_stretch 0.4    ;# a narrow body's lower pad is stretched up to this for Metal2's area
+set res_slot 0.5           ;# exit pitch along a wide pad
+set narrow_res 2.0         ;# narrower bodies take one exit at each end
 set cap_margin 0.6         ;# Metal5 plate beyond the MIM
 set cap_stub 1.2           ;# bottom-plate stub below the plate
 set cap_stub_width 1.0
@@ -54,12 +58,24 @@ set cap_top_drop 3.4       ;# TopMetal1 stub below the plate
 set cap_island 1.0         ;# Metal5 island under TopVia1
 set top_enclosure 0.3      ;# TopMetal1 stub beyond the island, for TopVia1's enclosure
 set cap_top_overlap 1.0    ;# TopMetal1 stub into the top plate
-set top_pad 0.62           ;# painted TopVia1 square
+
+# CURRENT DENSITY
+# The kit's process specification (current density, 11 years at 105 C). TopMetal1 is held
+# to the Metal2 to Metal5 figure.
+set density 2.0            ;# Metal2 to TopMetal1, mA per um of width
+set narrow_current 0.6     ;# a line 0.2 to 0.3 um wide
+set cut_current 0.4        ;# Via1 to Via4, a cut
+set top_cut_current 1.4    ;# TopVia1, a cut
 
 # PRIMITIVES
 proc snap {value} {
     global grid
     return [expr {round($value / $grid) * $grid}]
+}
+
+proc snap_up {value} {
+    global grid
+    return [expr {ceil($value / $grid - 1e-6) * $grid}]
 }
 
 proc rect {layer x1 y1 x2 y2} {
@@ -92,21 +108,133 @@ proc vline {layer x y1 y2 {width 0}} {
     rect $layer [expr {$x - $h}] [expr {$y1 - $::end}] [expr {$x + $h}] [expr {$y2 + $::end}]
 }
 
-# Metal2 to Metal3 and Metal3 to Metal4, each cut with its own landing
-proc stack {x y from to} {
-    if {$from eq "m3" && $to eq "m5"} {lappend ::m4 [list $x $y $y]}
-    set layers {m1 m2 m3 m4 m5}
-    set cuts {via1 via2 via3 via4}
-    set i [lsearch $layers $from]
-    set j [lsearch $layers $to]
+# Width of a Metal2 to TopMetal1 line for its current, and wide enough that a square of it
+# holds the cuts of that current where it crosses another such line
+proc width_for {current} {
+    global line density narrow_current cut cut_pitch enclosure
+    if {$current <= $::cut_current} {return $line}
+    set side [expr {int(ceil(sqrt([cuts_for $current])))}]
+    set square [expr {2 * $enclosure + $cut + ($side - 1) * $cut_pitch}]
+    set least [expr {$current <= $narrow_current ? $line : $current / $density}]
+    return [snap_up [expr {max($least, $square)}]]
+}
+
+proc cuts_for {current {limit 0}} {
+    if {$limit == 0} {set limit $::cut_current}
+    return [expr {max(1, int(ceil($current / $limit - 1e-9)))}]
+}
+
+# k of n positions, symmetric about the middle
+proc spread {n k} {
+    if {$k > $n} {error "$k exits on $n columns"}
+    set picked {}
+    for {set j 0} {$j < $k} {incr j} {
+        set mirror [expr {$k - 1 - $j}]
+        if {$j < $mirror} {
+            lappend picked [expr {int(floor(($j + 0.5) * $n / double($k)))}]
+        } elseif {$j == $mirror} {
+            lappend picked [expr {($n - 1) / 2}]
+        } else {
+            set i [lindex $picked $mirror]
+            lappend picked [expr {$n - 1 - $i}]
+        }
+    }
+    return $picked
+}
+
+# A row of cuts across a vertical line, centred on x
+proc cut_row {layer x y count} {
+    global cut_pitch
+    set x1 [expr {$x - ($count - 1) * $cut_pitch / 2.0}]
+    for {set i 0} {$i < $count} {incr i} {
+        cut $layer [expr {$x1 + $i * $cut_pitch}] $y
+    }
+}
+
+# Width of an exit that holds count cuts side by side
+proc exit_width {count} {
+    global line cut cut_pitch enclosure
+    if {$count == 1} {return $line}
+    return [expr {($count - 1) * $cut_pitch + $cut + 2 * $enclosure}]
+}
+
+# An array of count cuts of one via layer inside a rectangle; fails if they don't fit
+proc cut_array {layer x1 y1 x2 y2 count {size 0} {pitch 0}} {
+    global cut cut_pitch enclosure
+    if {$size == 0} {set size $cut}
+    if {$pitch == 0} {set pitch $cut_pitch}
+    set ex [expr {max(0.0, min($enclosure, ($x2 - $x1 - $size) / 2.0))}]
+    set ey [expr {max(0.0, min($enclosure, ($y2 - $y1 - $size) / 2.0))}]
+    set columns [expr {int(floor(($x2 - $x1 - 2 * $ex - $size) / $pitch + 1e-6)) + 1}]
+    set rows [expr {int(floor(($y2 - $y1 - 2 * $ey - $size) / $pitch + 1e-6)) + 1}]
+    if {$columns < 1 || $rows < 1 || $columns * $rows < $count} {
+        error "$count cuts of $layer don't fit in [format %.2f [expr {$x2 - $x1}]] x [format %.2f [expr {$y2 - $y1}]]"
+    }
+    set rows [expr {int(ceil($count / double($columns)))}]
+    set columns [expr {int(ceil($count / double($rows)))}]
+    set cx [expr {($x1 + $x2) / 2.0}]
+    set cy [expr {($y1 + $y2) / 2.0}]
+    set placed 0
+    for {set r 0} {$r < $rows} {incr r} {
+        for {set c 0} {$c < $columns} {incr c} {
+            if {$placed == $count} break
+            cut $layer [expr {$cx + ($c - ($columns - 1) / 2.0) * $pitch}] [expr {$cy + ($r - ($rows - 1) / 2.0) * $pitch}] $size
+            incr placed
+        }
+    }
+}
+
+# A stack between two metals over a rectangle, with the cuts for a current at each level
+set metals {m1 m2 m3 m4 m5 m6}
+set vias {via1 via2 via3 via4 via5}
+proc stack {x1 y1 x2 y2 from to current} {
+    global metals vias landing top_cut top_cut_pitch top_cut_current
+    set i [lsearch $metals $from]
+    set j [lsearch $metals $to]
+    set one [expr {$x2 - $x1 < $landing || $y2 - $y1 < $landing}]
     for {set k $i} {$k < $j} {incr k} {
-        cut [lindex $cuts $k] $x $y
-        if {$k > $i} {cut [lindex $layers $k] $x $y $::landing}
+        set layer [lindex $vias $k]
+        if {$layer eq "via5"} {
+            cut_array via5 $x1 $y1 $x2 $y2 [cuts_for $current $top_cut_current] $top_cut $top_cut_pitch
+        } elseif {$one} {
+            if {$current > $::cut_current} {error "one cut of $layer for $current mA"}
+            cut $layer [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]
+        } else {
+            cut_array $layer $x1 $y1 $x2 $y2 [cuts_for $current]
+        }
+        if {$k > $i} {
+            if {$one} {
+                cut [lindex $metals $k] [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}] $landing
+            } else {
+                rect [lindex $metals $k] $x1 $y1 $x2 $y2
+            }
+        }
     }
 }
 
 # DEVICES
-# Each placed item is a list: kind name nets x y and its geometry, kept in ::items.
+# A row item is a list: kind name nets cell type finger length fingers current.
+
+# Magic names a generated cell by a 30-bit hash of its parameters. Two devices of the macro
+# shared a name, and the second was drawn into the first's cell, so each parameter set gets a
+# cell of its own here, numbered in order.
+proc device_cell {gencell args} {
+    set key [list $gencell {*}$args]
+    if {[info exists ::device_cells($key)]} {return $::device_cells($key)}
+    set parameters [magic::gencell_defaults $gencell sg13g2 [dict create {*}$args]]
+    set name ${gencell}_[incr ::device_count]
+    suspendall
+    cellname create $name
+    pushstack $name
+    sg13g2::${gencell}_draw $parameters
+    property library sg13g2
+    property gencell $gencell
+    property parameters $parameters
+    popstack
+    resumeall
+    set ::device_cells($key) $name
+    return $name
+}
 
 proc cell_size {cell} {
     if {![info exists ::sizes($cell)]} {
@@ -118,11 +246,11 @@ proc cell_size {cell} {
     return $::sizes($cell)
 }
 
-proc mos {name type width length fingers drain gate source} {
+proc mos {name type width length fingers drain gate source {current 0}} {
     set finger [snap [expr {$width / double($fingers)}]]
-    set cell [magic::gencell_makecell sg13g2::sg13_lv_$type w $finger l $length nf $fingers \
+    set cell [device_cell sg13_lv_$type w $finger l $length nf $fingers \
         conn_gates 1 guard 1 viasrc 0 viadrn 0 doports 0]
-    lappend ::row [list mos $name [list $drain $gate $source] $cell $type $finger $length $fingers]
+    lappend ::row [list mos $name [list $drain $gate $source] $cell $type $finger $length $fingers $current]
 }
 
 proc dummy {type finger length fingers} {
@@ -130,43 +258,54 @@ proc dummy {type finger length fingers} {
     mos dummy $type [expr {$finger * $fingers}] $length $fingers $rail $rail $rail
 }
 
-proc res {name width length a b} {
-    set cell [magic::gencell_makecell sg13g2::rppd w $width l $length bar 0 doports 0]
-    lappend ::row [list res $name [list $a $b] $cell nmos $width $length 1]
+proc res {name width length a b {current 0}} {
+    set cell [device_cell rppd w $width l $length bar 0 doports 0]
+    lappend ::row [list res $name [list $a $b] $cell nmos $width $length 1 $current]
 }
 
 proc cmim {name width length top bottom} {
-    set cell [magic::gencell_makecell sg13g2::cap_cmim w $width l $length doports 0]
-    lappend ::row [list cap $name [list $top $bottom] $cell cap $width $length 1]
+    set cell [device_cell cap_cmim w $width l $length doports 0]
+    lappend ::row [list cap $name [list $top $bottom] $cell cap $width $length 1 0]
 }
 
 proc space {width} {
     lappend ::row [list space $width]
 }
 
-# ROWS
-# A row is filled by the device commands between begin_row and end_row. Rows are stacked
-# upwards, each over its own channel of Metal2 tracks, which its exits reach on Metal3.
-proc begin_row {} {
-    set ::row {}
+# A vertical Metal4 link through a gap in the row, joining a net's tracks below and above it
+proc link {net {current 0}} {
+    set width [width_for $current]
+    lappend ::row [list link $net [expr {$width + 2 * $::link_margin}] $current $width]
 }
 
-proc end_row {} {
-    lappend ::rows $::row
+# Units of two devices in the order given (a or b), between one dummy unit at each end
+proc centroid {type finger length fingers order a b {current 0}} {
+    dummy $type $finger $length 2
+    foreach unit [split $order ""] {
+        lassign [set $unit] name drain gate source
+        mos $name $type [expr {$finger * $fingers}] $length $fingers $drain $gate $source $current
+    }
+    dummy $type $finger $length 2
 }
 
-# Place one item with its lower left at (x, base); return its width and record its pins.
-proc place {item x base} {
-    global ring_inset ring_width finger_extra column_inset strap_inset \
-        bar_offset bar_height gate_exit pitch line res_pad_offset res_exit cap_margin \
-        cap_stub cap_top_stub cap_top_drop cap_island top_pad end strap_min bar_patch res_pad \
-        res_pad_low res_pad_stretch cap_stub_width cap_via_rise cap_overlap top_enclosure \
-        cap_top_overlap
-    lassign $item kind name nets cell type finger length fingers
+# Place one item with its lower left at (x, base); return its width and record its pins as
+# {net x y cuts}. An item right of the block's axis is drawn mirrored.
+proc place {item x base axis} {
+    global ring_inset finger_extra column_inset strap_inset bar_offset bar_height gate_exit \
+        pitch line res_pad_offset res_exit cap_margin cap_stub cap_top_stub cap_top_drop \
+        cap_island top_pad end strap_min bar_patch res_pad res_pad_half res_pad_inset \
+        res_pad_stretch res_slot narrow_res cap_stub_width cap_via_rise cap_overlap \
+        top_enclosure cap_top_overlap top_cut
+    lassign $item kind name nets cell type finger length fingers current
     if {$kind eq "space"} {return [lindex $item 1]}
+    if {$kind eq "link"} {
+        lappend ::row_links [list $name [snap [expr {$x + $nets / 2.0}]] $type $cell]
+        return $nets
+    }
     lassign [cell_size $cell] width height
     set cx [snap [expr {$x + $width / 2.0}]]
     set cy [snap [expr {$base + $height / 2.0}]]
+    set side [expr {$cx > $axis + 0.01 ? -1 : 1}]
     getcell $cell child 0 0 parent $cx $cy
     lappend ::necks $cx
     set pins {}
@@ -175,15 +314,16 @@ proc place {item x base} {
         lassign $nets drain gate source
         set p [expr {$length + $finger_extra}]
         set x0 [expr {$cx - $fingers * $p / 2.0}]
+        set xn [expr {$cx + $fingers * $p / 2.0}]
         set ys [expr {$cy - $finger / 2.0 + $column_inset + $strap_inset}]
         set yd [expr {$fingers == 1 ? $ys : max($ys + $pitch, $cy)}]
         set ybar [expr {$cy - $finger / 2.0 - $bar_offset}]
 
-        # source and drain straps
+        # columns counted from the outer side, sources on the even ones
         set xs {}
         set xd {}
         for {set i 0} {$i <= $fingers} {incr i} {
-            set xc [expr {$x0 + $i * $p}]
+            set xc [expr {$side > 0 ? $x0 + $i * $p : $xn - $i * $p}]
             if {$i % 2 == 0} {
                 cut via1 $xc $ys
                 lappend xs $xc
@@ -192,18 +332,44 @@ proc place {item x base} {
                 lappend xd $xc
             }
         }
-        hline m2 $ys [expr {min([lindex $xs 0], [lindex $xs end] - $strap_min)}] [lindex $xs end]
-        hline m2 $yd [lindex $xd 0] [expr {max([lindex $xd end], [lindex $xd 0] + $strap_min)}]
-        cut via2 [lindex $xs 0] $ys
-        cut via2 [lindex $xd 0] $yd
-        lappend pins [list $source [lindex $xs 0] $ys]
-        lappend pins [list $drain [lindex $xd 0] $yd]
+        set xs [lsort -real $xs]
+        set xd [lsort -real $xd]
+        set s_lo [lindex $xs 0]
+        set s_hi [lindex $xs end]
+        set d_lo [lindex $xd 0]
+        set d_hi [lindex $xd end]
+        if {[llength $xs] == 1} {
+            if {$side > 0} {set s_lo [expr {$s_hi - $strap_min}]} else {set s_hi [expr {$s_lo + $strap_min}]}
+        }
+        if {[llength $xd] == 1} {
+            if {$side > 0} {set d_hi [expr {$d_lo + $strap_min}]} else {set d_lo [expr {$d_hi - $strap_min}]}
+        }
+        hline m2 $ys $s_lo $s_hi
+        hline m2 $yd $d_lo $d_hi
+        set count [cuts_for $current]
+        foreach {net columns y} [list $source $xs $ys $drain $xd $yd] {
+            set n [llength $columns]
+            foreach i [spread $n [expr {min($count, $n)}]] {
+                if {$side < 0} {set i [expr {$n - 1 - $i}]}
+                set xc [lindex $columns $i]
+                cut via2 $xc $y
+                lappend pins [list $net $xc $y 1]
+            }
+            if {$current > [llength $columns] * $::cut_current} {
+                error "$name: $current mA on [llength $columns] columns"
+            }
+        }
 
-        # gate, from the lower bar through a stub left of the first column
-        set xg [expr {$x0 - $gate_exit}]
-        rect m2 [expr {$xg - $end}] [expr {$ybar - $bar_height / 2.0}] [expr {$x0 + $p / 2.0}] [expr {$ybar + $bar_height / 2.0}]
+        # gate, from the lower bar through a stub beyond the outer column
+        if {$side > 0} {
+            set xg [expr {$x0 - $gate_exit}]
+            rect m2 [expr {$xg - $end}] [expr {$ybar - $bar_height / 2.0}] [expr {$x0 + $p / 2.0}] [expr {$ybar + $bar_height / 2.0}]
+        } else {
+            set xg [expr {$xn + $gate_exit}]
+            rect m2 [expr {$xn - $p / 2.0}] [expr {$ybar - $bar_height / 2.0}] [expr {$xg + $end}] [expr {$ybar + $bar_height / 2.0}]
+        }
         cut via2 $xg $ybar
-        lappend pins [list $gate $xg $ybar]
+        lappend pins [list $gate $xg $ybar 1]
 
         # the upper bar of a single finger is too small alone
         if {$fingers == 1} {
@@ -213,34 +379,59 @@ proc place {item x base} {
     } elseif {$kind eq "res"} {
         lassign $nets a b
         set ypad [expr {$length / 2.0 + $res_pad_offset}]
-        set xt [expr {$cx + $finger / 2.0 + $res_exit}]
-        rect m2 $cx [expr {$cy + $ypad - $end}] [expr {$xt + $end}] [expr {$cy + $ypad + $end}]
-        cut via2 $xt [expr {$cy + $ypad}]
-        cut via2 $cx [expr {$cy - $ypad}]
-        rect m2 [expr {$cx - $res_pad}] [expr {$cy - $ypad - $res_pad_low}] [expr {$cx + $res_pad}] [expr {$cy - $ypad + $res_pad_stretch}]
-        lappend pins [list $a $xt [expr {$cy + $ypad}]]
-        lappend pins [list $b $cx [expr {$cy - $ypad}]]
+        set count [cuts_for $current]
+        if {$finger < $narrow_res} {
+            # top exit beside the body, bottom exit under its centre
+            if {$count > 1} {error "$name: $current mA through a narrow body"}
+            set xt [expr {$cx + $side * ($finger / 2.0 + $res_exit)}]
+            rect m2 [expr {min($cx, $xt - $end)}] [expr {$cy + $ypad - $end}] \
+                [expr {max($cx, $xt + $end)}] [expr {$cy + $ypad + $end}]
+            cut via2 $xt [expr {$cy + $ypad}]
+            cut via2 $cx [expr {$cy - $ypad}]
+            rect m2 [expr {$cx - $res_pad}] [expr {$cy - $ypad - $res_pad_half}] [expr {$cx + $res_pad}] [expr {$cy - $ypad + $res_pad_stretch}]
+            lappend pins [list $a $xt [expr {$cy + $ypad}] 1]
+            lappend pins [list $b $cx [expr {$cy - $ypad}] 1]
+        } else {
+            # exits alternate between the two pads along the width, so that those of one
+            # pad cross the other between its cuts
+            set span [expr {$finger - 2 * $res_pad_inset}]
+            set x1 [expr {$cx - $span / 2.0}]
+            set slots [expr {2 * $count}]
+            set cuts 1
+            if {$span / $slots < $res_slot} {
+                set slots 2
+                set cuts $count
+                if {$span / 2.0 < [exit_width $cuts] + $::line_space} {error "$name: $current mA on a $finger um pad"}
+            }
+            for {set i 0} {$i < $slots} {incr i} {
+                set xc [expr {$x1 + ($i + 0.5) * $span / $slots}]
+                set top [expr {($i % 2 == 0) == ($side < 0)}]
+                set y [expr {$top ? $cy + $ypad : $cy - $ypad}]
+                cut_row via2 $xc $y $cuts
+                lappend pins [list [expr {$top ? $a : $b}] $xc $y $cuts]
+            }
+        }
     } else {
         # bottom plate: Metal5 stub below the plate, down to Metal3
         lassign $nets top bottom
         set left [expr {$cx - $width / 2.0}]
         set right [expr {$cx + $width / 2.0}]
-        set xb [expr {$left + $cap_stub_width / 2.0}]
+        set xb [expr {$side > 0 ? $left + $cap_stub_width / 2.0 : $right - $cap_stub_width / 2.0}]
         set yb [expr {$base - $cap_stub + $cap_via_rise}]
-        rect m5 $left [expr {$base - $cap_stub}] [expr {$left + $cap_stub_width}] [expr {$base + $cap_overlap}]
-        stack $xb $yb m3 m5
-        lappend pins [list $bottom $xb $yb]
+        rect m5 [expr {$xb - $cap_stub_width / 2.0}] [expr {$base - $cap_stub}] [expr {$xb + $cap_stub_width / 2.0}] [expr {$base + $cap_overlap}]
+        stack [expr {$xb - 0.1}] [expr {$yb - 0.1}] [expr {$xb + 0.1}] [expr {$yb + 0.1}] m3 m5 0
+        lappend pins [list $bottom $xb $yb 1]
 
         # top plate: TopMetal1 stub past the lower plate edge, TopVia1 to a Metal5 island
-        set xt [expr {$right - $cap_margin - $cap_top_stub / 2.0}]
+        set xt [expr {$side > 0 ? $right - $cap_margin - $cap_top_stub / 2.0 : $left + $cap_margin + $cap_top_stub / 2.0}]
         set yt [expr {$base - $cap_top_drop + $cap_island / 2.0}]
         rect m6 [expr {$xt - $cap_top_stub / 2.0}] [expr {$yt - $cap_island / 2.0 - $top_enclosure}] \
             [expr {$xt + $cap_top_stub / 2.0}] [expr {$base + $cap_margin + $cap_top_overlap}]
         rect m5 [expr {$xt - $cap_island / 2.0}] [expr {$yt - $cap_island / 2.0}] \
             [expr {$xt + $cap_island / 2.0}] [expr {$yt + $cap_island / 2.0}]
-        cut via5 $xt $yt $top_pad
-        stack $xt $yt m3 m5
-        lappend pins [list $top $xt $yt]
+        cut via5 $xt $yt $top_cut
+        stack [expr {$xt - 0.1}] [expr {$yt - 0.1}] [expr {$xt + 0.1}] [expr {$yt + 0.1}] m3 m5 0
+        lappend pins [list $top $xt $yt 1]
     }
     lappend ::pins {*}$pins
     return $width
@@ -256,90 +447,152 @@ proc rail_of {row} {
     return {}
 }
 
-proc track_width {net} {
-    global line supply_line
-    return [expr {$net in {vdd vss} ? $supply_line : $line}]
-}
-
-# Space on either side of a track: wide for supplies, wider still beside an RF net
-proc track_space {net} {
-    global line_space supply_space rf_nets rf_space
-    if {$net in $rf_nets} {return $rf_space}
-    if {$net in {vdd vss}} {return $supply_space}
-    return $line_space
-}
-
-# Occupancy of Metal3 and Metal4 as vertical segments {x y1 y2}, so that a spine and its
-# landings keep clear of exits, cap stacks and other spines
-proc clear_of {segments x y1 y2 distance} {
-    foreach segment $segments {
-        lassign $segment sx sy1 sy2
-        if {abs($sx - $x) < $distance && $sy1 < $y2 + $distance && $sy2 > $y1 - $distance} {
-            return 0
+proc row_width {row} {
+    set width 0.0
+    set rail [rail_of $row]
+    set gap [expr {$rail eq "" ? $::gap_cap : ([lindex $rail 1] eq "pmos" ? $::gap_p : $::gap_n)}]
+    foreach item $row {
+        set kind [lindex $item 0]
+        if {$kind eq "space"} {
+            set width [expr {$width + [lindex $item 1]}]
+        } elseif {$kind eq "link"} {
+            set width [expr {$width + [lindex $item 2]}]
+        } else {
+            set width [expr {$width + [lindex [cell_size [lindex $item 3]] 0]}]
         }
+        set width [expr {$width + $gap}]
     }
-    return 1
+    return [list [expr {$width - $gap}] $gap]
 }
 
-proc spine_x {want y1 y2 landings} {
-    global spine_pitch
-    for {set i 0} {$i < 2000} {incr i} {
-        set step [expr {($i + 1) / 2 * ($i % 2 ? 1 : -1)}]
-        set x [snap [expr {$want + $step * $spine_pitch / 2.0}]]
-        if {$x < $::spine_min_x} continue
-        if {![clear_of $::m4 $x $y1 $y2 $spine_pitch]} continue
-        set free 1
-        foreach y $landings {
-            if {![clear_of $::m3 $x $y $y $spine_pitch]} {set free 0; break}
-        }
-        if {$free} {return $x}
+proc row_height {row} {
+    set height 0.0
+    foreach item $row {
+        if {[lindex $item 0] in {space link}} continue
+        set height [expr {max($height, [lindex [cell_size [lindex $item 3]] 1])}]
     }
-    error "no room for a spine near $want"
-}
-
-proc median {values} {
-    set values [lsort -real $values]
-    return [lindex $values [expr {[llength $values] / 2}]]
+    return $height
 }
 
 # BLOCK
-# Draws the rows of ::rows in the current cell with their channels, joins each net's tracks
-# through a Metal4 spine near its pins, and labels the ports on their spines at the top edge.
+# A block is drawn from the rows that begin_row and end_row collect, each over a channel of
+# Metal2 tracks in the order given (bottom to top, each NET or {NET current}). Every exit
+# drops on Metal3 from a pin to its net's track in the channel under its row. Links through a
+# row and spines on Metal4 at the block's edges (outer first) join a net's channels; spines
+# also carry ports, supplies and shields. vss spines reach the block's lower edge and the
+# others its upper edge. A row is centred on the block's axis, so that mirrored halves face
+# each other.
+proc begin_row {tracks} {
+    set ::row {}
+    set ::channel {}
+    foreach track $tracks {
+        lassign $track net current
+        if {$current eq ""} {set current 0}
+        lappend ::channel [list $net $current]
+    }
+}
+
+proc end_row {} {
+    lappend ::rows [list $::channel $::row]
+}
+
+# Spines at the block's left and right edges, outer first, and the current each carries
+proc spines {left right currents} {
+    set ::left $left
+    set ::right $right
+    set ::spine_current $currents
+}
+
+proc track_space {net current} {
+    global line_space wide_space rf_space
+    if {$net in {inp inn int_p int_n g_p g_n outp outn}} {return $rf_space}
+    if {$net in {vdd vss} || $current > $::narrow_current} {return $wide_space}
+    return $line_space
+}
+
+proc track_width_at {channels c ty} {
+    foreach track [lindex $channels $c] {
+        if {abs([lindex $track 1] - $ty) < 0.001} {return [lindex $track 2]}
+    }
+    error "no track at $ty in channel $c"
+}
+
+# A spine's entry is its current, or its current and a wider width that holds its drop down
+proc spine_width {net} {
+    if {![dict exists $::spine_current $net]} {return $::line}
+    lassign [dict get $::spine_current $net] current width
+    set least [width_for $current]
+    if {$net in {vdd vss}} {set least [expr {max($least, $::supply_min)}]}
+    if {$width eq ""} {return $least}
+    if {$width < $least} {error "spine $net narrower than its current needs"}
+    return $width
+}
+
+proc spine_amps {net} {
+    if {![dict exists $::spine_current $net]} {return 0}
+    return [lindex [dict get $::spine_current $net] 0]
+}
+
 proc draw_block {ports} {
-    global gap_n gap_p gap_cap rail_height channel_margin line block_margin ring_inset \
-        ring_width rail_gap neck cap_top_drop
-    set ::m3 {}
-    set ::m4 {}
-    set y 0.0
-    set right 0.0
-    set tracks {}
+    global block_margin spine_gap edge_gap channel_margin rail_height rail_gap ring_inset \
+        neck neck_overlap cap_top_drop end
+    set ::pins_all {}
+    set ::links {}
+    set link_rects {}
+    set exits {}
+    set sides [dict create]
+
+    # spine positions from the left edge; the right ones mirror them
+    set x $block_margin
+    set left_x [dict create]
+    foreach net $::left {
+        set w [spine_width $net]
+        dict set left_x $net [expr {$x + $w / 2.0}]
+        set x [expr {$x + $w + $spine_gap}]
+    }
+    set inner [expr {$x - $spine_gap + $edge_gap}]
+    set widest 0.0
+    foreach entry $::rows {
+        set widest [expr {max($widest, [lindex [row_width [lindex $entry 1]] 0])}]
+    }
+    set right_inner 0.0
+    foreach net $::right {set right_inner [expr {$right_inner + [spine_width $net] + $spine_gap}]}
+    set right_inner [expr {$right_inner - $spine_gap + $edge_gap + $block_margin}]
+    set inner [expr {max($inner, $right_inner)}]
+    set axis [snap [expr {$inner + $widest / 2.0}]]
+    set block_width [expr {2 * $axis}]
+    set right_x [dict create]
+    set x [expr {$block_width - $block_margin}]
+    foreach net $::right {
+        set w [spine_width $net]
+        dict set right_x $net [expr {$x - $w / 2.0}]
+        set x [expr {$x - $w - $spine_gap}]
+    }
+
+    # channels and rows, bottom up
+    set y $block_margin
+    set channels {}
     set rails {}
-    set pins_of [dict create]
-    foreach row $::rows {
+    set index 0
+    foreach entry $::rows {
+        lassign $entry channel row
         set ::pins {}
+        set ::row_links {}
         set ::necks {}
         set rail [rail_of $row]
-
-        # place the row a channel's height up, once its nets are known
-        set gap [expr {$rail eq "" ? $gap_cap : ([lindex $rail 1] eq "pmos" ? $gap_p : $gap_n)}]
-        set nets {}
-        foreach item $row {
-            foreach net [lindex $item 2] {
-                if {$net ni $nets} {lappend nets $net}
-            }
-        }
+        set tracks {}
         set height $channel_margin
-        set offsets {}
-        set last ""
-        foreach net [lsort $nets] {
-            set width [track_width $net]
+        set last {}
+        foreach track $channel {
+            lassign $track net current
+            set w [width_for $current]
             if {$last ne ""} {
-                set height [expr {$height + max([track_space $last], [track_space $net])}]
+                set height [expr {$height + max([track_space {*}$last], [track_space $net $current])}]
             }
-            set height [expr {$height + $width / 2.0}]
-            lappend offsets $net $height
-            set height [expr {$height + $width / 2.0}]
-            set last $net
+            set height [expr {$height + $w / 2.0}]
+            lappend tracks [list $net [snap [expr {$y + $height}]] $w $current]
+            set height [expr {$height + $w / 2.0}]
+            set last [list $net $current]
         }
         set height [expr {$height + $channel_margin}]
         if {$rail eq ""} {
@@ -348,272 +601,444 @@ proc draw_block {ports} {
             set height [expr {$height + $rail_height + $rail_gap}]
         }
         set base [snap [expr {$y + $height}]]
-
-        set x $block_margin
+        lassign [row_width $row] row_w gap
+        set x [snap [expr {$axis - $row_w / 2.0}]]
         foreach item $row {
-            set x [expr {$x + [place $item $x $base] + $gap}]
+            set x [expr {$x + [place $item $x $base $axis] + $gap}]
         }
-        set row_right [expr {$x - $gap}]
-        if {$row_right > $right} {set right $row_right}
+        foreach pin $::pins {lappend ::pins_all [linsert $pin 0 $index]}
+        foreach entry $::row_links {lappend ::links [concat $entry $index]}
 
         # supply rail under the row, with a neck up to every guard ring
         if {$rail ne ""} {
             set ring [expr {$base + $ring_inset}]
             set top [expr {$ring - $rail_gap}]
             set rail_y [snap [expr {$top - $rail_height / 2.0}]]
-            rect m1 $block_margin [expr {$top - $rail_height}] $row_right $top
+            set net [lindex $rail 0]
+            set x1 [expr {$axis - $row_w / 2.0}]
+            set x2 [expr {$axis + $row_w / 2.0}]
+            if {[dict exists $left_x $net]} {set x1 [expr {min($x1, [dict get $left_x $net])}]}
+            if {[dict exists $right_x $net]} {set x2 [expr {max($x2, [dict get $right_x $net])}]}
+            rect m1 [expr {$x1 - $end}] [expr {$top - $rail_height}] [expr {$x2 + $end}] $top
             foreach neck_x $::necks {
-                rect m1 [expr {$neck_x - $neck / 2.0}] [expr {$top - $::neck_overlap}] [expr {$neck_x + $neck / 2.0}] [expr {$ring + $::neck_overlap}]
+                rect m1 [expr {$neck_x - $neck / 2.0}] [expr {$top - $neck_overlap}] [expr {$neck_x + $neck / 2.0}] [expr {$ring + $neck_overlap}]
             }
-            lappend rails [list [lindex $rail 0] $rail_y $block_margin $row_right]
-            dict lappend pins_of [lindex $rail 0] [expr {($block_margin + $row_right) / 2.0}]
+            lappend rails [list $net $rail_y]
         }
-
-        # tracks and exits
-        foreach {net offset} $offsets {
-            set ty [snap [expr {$y + $offset}]]
-            set xs {}
-            foreach pin $::pins {
-                lassign $pin pnet px py
-                if {$pnet ne $net} continue
-                vline m3 $px $ty $py
-                cut via2 $px $ty
-                lappend ::m3 [list $px [expr {min($ty, $py)}] [expr {max($ty, $py)}]]
-                lappend xs $px
-                dict lappend pins_of $net $px
-            }
-            lappend tracks [list $net $ty [lindex [lsort -real $xs] 0] [lindex [lsort -real $xs] end]]
-        }
-
-        # the two tracks of a matched pair span the same length
-        foreach pair $::pairs {
-            set ends {}
-            foreach track [lrange $tracks end-[expr {[llength $offsets] / 2 - 1}] end] {
-                if {[lindex $track 0] in $pair} {lappend ends [lindex $track 2] [lindex $track 3]}
-            }
-            if {[llength $ends] < 4} continue
-            set ends [lsort -real $ends]
-            set first [expr {[llength $tracks] - [llength $offsets] / 2}]
-            for {set i $first} {$i < [llength $tracks]} {incr i} {
-                set track [lindex $tracks $i]
-                if {[lindex $track 0] in $pair} {
-                    lset tracks $i [list [lindex $track 0] [lindex $track 1] [lindex $ends 0] [lindex $ends end]]
-                }
-            }
-        }
-
-        # the next row starts above this one
-        set top_of_row 0
-        foreach item $row {
-            if {[lindex $item 0] eq "space"} continue
-            set h [lindex [cell_size [lindex $item 3]] 1]
-            if {$h > $top_of_row} {set top_of_row $h}
-        }
-        set y [expr {$base + $top_of_row}]
+        lappend channels $tracks
+        set y [expr {$base + [row_height $row]}]
+        incr index
     }
     set top [snap [expr {$y + $block_margin}]]
 
-    # spines for ports, rails and nets of several channels, placed by their pins' median
-    set count [dict create]
-    foreach track $tracks {dict incr count [lindex $track 0]}
-    foreach rail $rails {dict incr count [lindex $rail 0] 2}
-    set spines {}
-    foreach net [lsort [dict keys $count]] {
-        if {$net in $ports || [dict get $count $net] > 1} {lappend spines $net}
-    }
-    set spine_of [dict create]
-    foreach net $spines {
-        set landings {}
-        foreach track $tracks {
-            if {[lindex $track 0] eq $net} {lappend landings [lindex $track 1]}
+    # An exit drops to the nearest track of its net under its row; a pin whose net has no track
+    # there rises to the channel above. No exit may cross another net's exit or landing.
+    set reach [dict create]
+    set segments [dict create]
+    foreach pin $::pins_all {
+        lassign $pin index net px py cuts
+        set ty ""
+        foreach track [lindex $channels $index] {
+            if {[lindex $track 0] eq $net && ($ty eq "" || [lindex $track 1] > $ty)} {set ty [lindex $track 1]}
         }
-        foreach rail $rails {
-            if {[lindex $rail 0] eq $net} {lappend landings [lindex $rail 1]}
+        set c $index
+        if {$ty eq ""} {
+            set c [expr {$index + 1}]
+            foreach track [lindex $channels $c] {
+                if {[lindex $track 0] eq $net && ($ty eq "" || [lindex $track 1] < $ty)} {set ty [lindex $track 1]}
+            }
         }
-        set y1 [lindex [lsort -real $landings] 0]
-        set y2 [expr {$net in $ports ? $top : [lindex [lsort -real $landings] end]}]
-        set sx [spine_x [median [dict get $pins_of $net]] $y1 $y2 $landings]
-        dict set spine_of $net [list $sx $y1 $y2]
-        lappend ::m4 [list $sx $y1 $y2]
-        foreach landing $landings {lappend ::m3 [list $sx $landing $landing]}
-        if {$sx > $right} {set right $sx}
+        if {$ty eq ""} {error "no track of $net beside row $index"}
+        lappend exits [list $c $net $px $py $ty $cuts]
+        dict set sides "$c $ty" [expr {$py > $ty ? "above" : "below"}] 1
+        dict lappend reach "$c $net $ty" $px
     }
 
-    # a port that no device uses still gets its pin
-    foreach net $ports {
-        if {$net ni $spines} {
-            set y1 [expr {$top - $::pin_length}]
-            set sx [spine_x [expr {$right + $::spine_pitch}] $y1 $top {}]
-            dict set spine_of $net [list $sx $y1 $top]
-            lappend ::m4 [list $sx $y1 $top]
-            lappend spines $net
+    # on a track reached from both sides, exits from below land on its lower half and those
+    # from above on its upper half, so that their cuts keep apart
+    set landed {}
+    foreach exit $exits {
+        lassign $exit c net px py ty cuts
+        set w [track_width_at $channels $c $ty]
+        if {[dict size [dict get $sides "$c $ty"]] == 2} {
+            if {$w < 1.0} {error "track $net in channel $c is reached from both sides and too narrow"}
+            set ty [expr {$py > $ty ? $ty + $w / 4.0 : $ty - $w / 4.0}]
+        }
+        set h [expr {[exit_width $cuts] / 2.0}]
+        dict lappend segments $c [list $net [expr {$px - $h}] [expr {min($ty, $py) - $end}] [expr {$px + $h}] [expr {max($ty, $py) + $end}]]
+        lappend landed [list $net $px $py $ty $cuts $c]
+    }
+    foreach entry $::links {
+        lassign $entry net lx lw current lrow
+        foreach c [list $lrow [expr {$lrow + 1}]] {
+            foreach track [lindex $channels $c] {
+                lassign $track tnet ty tw
+                if {$tnet ne $net} continue
+                set hx [expr {max($lw, $::landing) / 2.0}]
+                set hy [expr {max($tw, $::landing) / 2.0}]
+                dict lappend segments $c [list $net [expr {$lx - $hx}] [expr {$ty - $hy}] [expr {$lx + $hx}] [expr {$ty + $hy}]]
+            }
+        }
+    }
+    dict for {c list} $segments {
+        set n [llength $list]
+        for {set i 0} {$i < $n} {incr i} {
+            lassign [lindex $list $i] net1 ax1 ay1 ax2 ay2
+            for {set j [expr {$i + 1}]} {$j < $n} {incr j} {
+                lassign [lindex $list $j] net2 bx1 by1 bx2 by2
+                if {$net1 eq $net2} continue
+                if {$ax1 < $bx2 + 0.21 && $bx1 < $ax2 + 0.21 && $ay1 < $by2 + 0.21 && $by1 < $ay2 + 0.21} {
+                    error "exits of $net1 and $net2 meet in channel $c near ([format %.2f $ax1], [format %.2f $ay1])"
+                }
+            }
+        }
+    }
+    # An exit that lands on or within a space of a link's stack of its own net joins the
+    # stack's Metal3 instead of taking cuts of its own.
+    foreach exit $landed {
+        lassign $exit net px py ty cuts c
+        set he [expr {[exit_width $cuts] / 2.0}]
+        vline m3 $px $ty $py [expr {2 * $he}]
+        set joined 0
+        foreach entry $::links {
+            lassign $entry lnet lx lw lcurrent lrow
+            if {$lnet ne $net || ($c != $lrow && $c != $lrow + 1)} continue
+            set hx [expr {max($lw, $::landing) / 2.0}]
+            if {abs($px - $lx) < $hx + $he + 0.21} {
+                set joined 1
+                set half [expr {$::landing / 2.0}]
+                rect m3 [expr {min($px - $he, $lx - $hx)}] [expr {$ty - $half}] [expr {max($px + $he, $lx + $hx)}] [expr {$ty + $half}]
+            }
+        }
+        if {!$joined} {cut_row via2 $px $ty $cuts}
+    }
+
+    # tracks, with their spines and links
+    set spine_ys [dict create]
+    for {set c 0} {$c < [llength $channels]} {incr c} {
+        foreach track [lindex $channels $c] {
+            lassign $track net ty w current
+            set xs {}
+            if {[dict exists $reach "$c $net $ty"]} {set xs [dict get $reach "$c $net $ty"]}
+            foreach entry $::links {
+                lassign $entry lnet lx lw lcurrent lrow
+                if {$lnet eq $net && ($lrow == $c || $lrow + 1 == $c)} {
+                    lappend xs [expr {$lx - $lw / 2.0}] [expr {$lx + $lw / 2.0}]
+                    set h [expr {$w / 2.0}]
+                    stack [expr {$lx - $lw / 2.0}] [expr {$ty - $h}] [expr {$lx + $lw / 2.0}] [expr {$ty + $h}] m2 m4 $lcurrent
+                }
+            }
+            foreach sides [list $left_x $right_x] {
+                if {[dict exists $sides $net]} {
+                    set sx [dict get $sides $net]
+                    set sw [spine_width $net]
+                    lappend xs [expr {$sx - $sw / 2.0}] [expr {$sx + $sw / 2.0}]
+                    set h [expr {$w / 2.0}]
+                    set into [expr {min($current, [spine_amps $net])}]
+                    stack [expr {$sx - $sw / 2.0}] [expr {$ty - $h}] [expr {$sx + $sw / 2.0}] [expr {$ty + $h}] m2 m4 $into
+                    dict lappend spine_ys $net [expr {$ty - $h}] [expr {$ty + $h}]
+                }
+            }
+            if {[llength $xs] < 2} {error "track $net in channel $c has one end"}
+            set xs [lsort -real $xs]
+            hline m2 $ty [lindex $xs 0] [lindex $xs end] $w
+        }
+    }
+    foreach entry $::links {
+        lassign $entry net lx lw current lrow
+        set ys {}
+        foreach c [list $lrow [expr {$lrow + 1}]] {
+            foreach track [lindex $channels $c] {
+                if {[lindex $track 0] eq $net} {
+                    lappend ys [expr {[lindex $track 1] - [lindex $track 2] / 2.0}] [expr {[lindex $track 1] + [lindex $track 2] / 2.0}]
+                }
+            }
+        }
+        if {[llength $ys] != 4} {error "link of $net in row $lrow needs a track on each side"}
+        set ys [lsort -real $ys]
+        vline m4 $lx [lindex $ys 0] [lindex $ys end] $lw
+        lappend link_rects [list $net [expr {$lx - $lw / 2.0}] [lindex $ys 0] [expr {$lx + $lw / 2.0}] [lindex $ys end]]
+    }
+
+    # links of different nets in rows next to each other must not meet on Metal4
+    for {set i 0} {$i < [llength $link_rects]} {incr i} {
+        lassign [lindex $link_rects $i] net1 ax1 ay1 ax2 ay2
+        foreach other [lrange $link_rects [expr {$i + 1}] end] {
+            lassign $other net2 bx1 by1 bx2 by2
+            if {$net1 ne $net2 && $ax1 < $bx2 + 0.21 && $bx1 < $ax2 + 0.21 && $ay1 < $by2 + 0.21 && $by1 < $ay2 + 0.21} {
+                error "links of $net1 and $net2 meet near ([format %.2f $ax1], [format %.2f $ay1])"
+            }
         }
     }
 
-    foreach track $tracks {
-        lassign $track net ty xmin xmax
-        set width [track_width $net]
-        if {[dict exists $spine_of $net]} {
-            set sx [lindex [dict get $spine_of $net] 0]
-            hline m2 $ty [expr {min($xmin, $sx)}] [expr {max($xmax, $sx)}] $width
-            stack $sx $ty m2 m4
-        } else {
-            hline m2 $ty $xmin $xmax $width
-        }
-    }
+    # rails to their supply spines
     foreach rail $rails {
-        lassign $rail net ry x1 x2
-        set sx [lindex [dict get $spine_of $net] 0]
-        set tab $::rail_tab
-        if {$sx > $x2 - $tab} {
-            rect m1 $x2 [expr {$ry - $tab}] [expr {$sx + $tab}] [expr {$ry + $tab}]
+        lassign $rail net ry
+        foreach sides [list $left_x $right_x] {
+            if {![dict exists $sides $net]} {error "no $net spine for a rail"}
+            set sx [dict get $sides $net]
+            stack [expr {$sx - 0.1}] [expr {$ry - 0.1}] [expr {$sx + 0.1}] [expr {$ry + 0.1}] m1 m4 0
+            dict lappend spine_ys $net $ry
         }
-        if {$sx < $x1 + $tab} {
-            rect m1 [expr {$sx - $tab}] [expr {$ry - $tab}] $x1 [expr {$ry + $tab}]
-        }
-        stack $sx $ry m1 m4
     }
-    foreach net $spines {
-        lassign [dict get $spine_of $net] sx y1 y2
-        vline m4 $sx $y1 $y2
-        if {$net in $ports} {
-            box values [expr {$sx - 0.1}] [expr {$top - 0.1}] [expr {$sx + 0.1}] $top
-            label $net c m4
-            port make
+
+    # spines: vss down to the lower edge, the others up to the upper edge
+    set pins [dict create]
+    foreach sides [list $left_x $right_x] {
+        dict for {net sx} $sides {
+            if {![dict exists $spine_ys $net]} {
+                if {$net ni $ports} {error "spine $net joins nothing"}
+                dict set spine_ys $net [expr {$top - $::pin_length}]
+            }
+            set ys [lsort -real [dict get $spine_ys $net]]
+            set sw [spine_width $net]
+            if {$net eq "vss"} {
+                set y1 0.0
+                set y2 [lindex $ys end]
+            } elseif {$net in $ports} {
+                set y1 [lindex $ys 0]
+                set y2 $top
+            } else {
+                set y1 [lindex $ys 0]
+                set y2 [lindex $ys end]
+            }
+            vline m4 $sx $y1 $y2 $sw
+            if {$net in $ports} {dict lappend pins $net $sx}
         }
+    }
+    foreach net $ports {
+        if {![dict exists $pins $net]} {error "port $net has no spine"}
+        set sx [lindex [dict get $pins $net] 0]
+        set ly [expr {$net eq "vss" ? 0.1 : $top - 0.1}]
+        box values [expr {$sx - 0.1}] [expr {$ly - 0.1}] [expr {$sx + 0.1}] [expr {$ly + 0.1}]
+        label $net c m4
+        port make
     }
     set ::rows {}
-    set pins [dict create]
-    foreach net $ports {dict set pins $net [lindex [dict get $spine_of $net] 0]}
-    return [list [snap [expr {$right + $block_margin}]] $top $pins]
-}
-
-# COMMON-CENTROID ROW
-# Units of two devices in the order given (a or b), between one dummy unit at each end.
-proc centroid {type finger length fingers order a b} {
-    dummy $type $finger $length 2
-    foreach unit [split $order ""] {
-        lassign [set $unit] name drain gate source
-        mos $name $type [expr {$finger * $fingers}] $length $fingers $drain $gate $source
-    }
-    dummy $type $finger $length 2
+    set widths [dict create]
+    dict for {net entry} $::spine_current {dict set widths $net [list [spine_amps $net] [spine_width $net]]}
+    return [list $block_width $top $pins $widths]
 }
 
 # GM_IN
+# xm1p's side (inp, int_n) is on the left, its mirror on the right.
 proc gm_in {} {
-    begin_row
-    centroid nmos 5 0.13 30 abbaabba {xm1p int_n inp s1} {xm1n int_p inn s1}
+    # vdd rises about 90 um from R_int's channel to the macro's vdd bus
+    spines {vss vdd en vbi int_n inp} {vss vdd en vbi int_p inn} {vss 4.73 vdd {4.73 6.0}}
+
+    # footswitch, 9.45 mA in all; its drains rise to the source resistor's channel
+    begin_row {{vss 4.73} en}
+    mos xmfoot nmos 150 0.13 60 sf en vss 4.73
+    mos xmfoot nmos 150 0.13 60 sf en vss 4.73
     end_row
 
-    begin_row
-    mos xmfoot nmos 150 0.13 60 sf en vss
-    mos xmfoot nmos 150 0.13 60 sf en vss
+    # gm1's common source resistor under the pair, its upper pad rising into gm1's channel
+    begin_row {{sf 4.73}}
+    res xrs1 40 1.33 s1 sf 9.45
     end_row
 
-    begin_row
-    res xrs1 40 1.33 s1 sf
-    res xrintp 10 7.5 vdd int_p
-    res xrintn 10 7.5 vdd int_n
-    res xrcmp 1 19 int_p cm_int
-    res xrcmn 1 19 int_n cm_int
+    # gm1 between its loads; the links carry M5's current up to its row
+    begin_row {{s1 4.73} vss inp {int_n 4.73} {s5n 2.1} {vdd 4.73} cm_int vbi vdd {s5p 2.1} {int_p 4.73} inn vss}
+    res xrbp 1 5.6 vbi inp
+    res xrcmn 1 19 cm_int int_n
+    res xrs5n 10 1.65 vdd s5n 2.1
+    link cm_int
+    link s5n 2.1
+    link int_n 2.1
+    res xrintn 10 7.5 vdd int_n 2.63
+    dummy nmos 5 0.13 2
+    mos xm1p nmos 150 0.13 30 int_n inp s1 1.18
+    mos xm1n nmos 150 0.13 30 int_p inn s1 1.18
+    mos xm1n nmos 150 0.13 30 int_p inn s1 1.18
+    mos xm1p nmos 150 0.13 30 int_n inp s1 1.18
     res xrsh 0.5 15 cm_int vss
-    res xrs5p 10 1.65 vdd s5p
-    res xrs5n 10 1.65 vdd s5n
-    res xrbp 1 5.6 inp vbi
-    res xrbn 1 5.6 inn vbi
+    mos xm1n nmos 150 0.13 30 int_p inn s1 1.18
+    mos xm1p nmos 150 0.13 30 int_n inp s1 1.18
+    mos xm1p nmos 150 0.13 30 int_n inp s1 1.18
+    mos xm1n nmos 150 0.13 30 int_p inn s1 1.18
+    dummy nmos 5 0.13 2
+    res xrintp 10 7.5 vdd int_p 2.63
+    link int_p 2.1
+    link s5p 2.1
+    link cm_int
+    res xrs5p 10 1.65 vdd s5p 2.1
+    res xrcmp 1 19 cm_int int_p
+    res xrbn 1 5.6 vbi inn
     end_row
 
-    begin_row
-    mos xm5p pmos 80 0.13 16 int_p cm_int s5p
-    mos xm5n pmos 80 0.13 16 int_n cm_int s5n
-    mos xm5n pmos 80 0.13 16 int_n cm_int s5n
-    mos xm5p pmos 80 0.13 16 int_p cm_int s5p
+    begin_row {vdd {int_n 2.1} {s5n 2.1} cm_int {s5p 2.1} {int_p 2.1} vdd}
+    dummy pmos 5 0.13 2
+    mos xm5n pmos 40 0.13 8 int_n cm_int s5n 0.53
+    mos xm5p pmos 40 0.13 8 int_p cm_int s5p 0.53
+    mos xm5p pmos 40 0.13 8 int_p cm_int s5p 0.53
+    mos xm5n pmos 40 0.13 8 int_n cm_int s5n 0.53
+    mos xm5p pmos 40 0.13 8 int_p cm_int s5p 0.53
+    mos xm5n pmos 40 0.13 8 int_n cm_int s5n 0.53
+    mos xm5n pmos 40 0.13 8 int_n cm_int s5n 0.53
+    mos xm5p pmos 40 0.13 8 int_p cm_int s5p 0.53
+    dummy pmos 5 0.13 2
     end_row
 
-    begin_row
+    begin_row {vss vbi}
     cmim xcbi 32 32 vbi vss
     end_row
 }
 
 # GM_FB
+# xm2p's side (inp, g_p, int_p) is on the left, its mirror on the right. Currents are a side:
+# 0.711 mA through each tail and gm2 half, 0.233 in xmc and R_s, 0.478 in R_L, which is
+# drawn as two halves because a 2 um pad holds only one exit.
 proc gm_fb {} {
-    begin_row
-    centroid nmos 2.5 0.13 2 abbabaab {xm2p inp g_p sp} {xm2n inn g_n sn}
-    mos xmst nmos 5 0.5 1 stail vbt2 vss
-    mos xmsa nmos 8 1 1 dsa vbi stail
-    mos xmsb nmos 8 1 1 vsrv vb1 stail
-    end_row
+    set unit 0.18                  ;# a tail or gm2 unit of four
+    set load 0.047                 ;# an xmc unit of five
+    spines {vss vdd vbt2 vbt vbi vg23 vsrv vsrv_ld int_p g_p inp} \
+        {vss vdd vbt2 vbp vb1 vg23 vsrv vsrv_ld int_n g_n inn} \
+        {vss 1.5 vdd 1.5 inp 0.711 inn 0.711}
 
-    begin_row
-    mos xmtp nmos 80 0.5 16 sp vbt2 vss
-    mos xmtn nmos 80 0.5 16 sn vbt2 vss
-    mos xmtn nmos 80 0.5 16 sn vbt2 vss
-    mos xmtp nmos 80 0.5 16 sp vbt2 vss
-    end_row
-
-    begin_row
-    mos xcbt2 nmos 20 24 2 vss vbt2 vss
-    mos xcbt2 nmos 20 24 2 vss vbt2 vss
-    end_row
-
-    begin_row
-    res xrdeg 2 1.94 sp sn
-    res xrgp 0.5 1.1 g_p vg23
-    res xrgn 0.5 1.1 g_n vg23
+    # TAILS
+    begin_row {vbt vss {sp 0.711} vbt2 {sn 0.711} {vss 1.5}}
+    link sp 0.711
+    dummy nmos 5 0.5 2
+    foreach side {p n n p} {mos xmt$side nmos 40 0.5 8 s$side vbt2 vss $unit}
     res xrbt2 0.5 5.7 vbt vbt2
-    res xrlp 2 12.85 vdd inp
-    res xrln 2 12.85 vdd inn
-    res xrsp 7.35 4.5 vdd lp
-    res xrsn 7.35 4.5 vdd ln
+    foreach side {n p p n} {mos xmt$side nmos 40 0.5 8 s$side vbt2 vss $unit}
+    dummy nmos 5 0.5 2
+    link sn 0.711
     end_row
 
-    begin_row
-    mos xmcp pmos 150 0.35 25 inp vsrv_ld lp
-    mos xmcn pmos 150 0.35 25 inn vsrv_ld ln
-    mos xmcn pmos 150 0.35 25 inn vsrv_ld ln
-    mos xmcp pmos 150 0.35 25 inp vsrv_ld lp
+    # GM2
+    begin_row {vss {sp 0.711} g_p {inp 0.711} vg23 {inn 0.711} g_n {sn 0.711} vss}
+    res xrgp 0.5 1.1 vg23 g_p
+    dummy nmos 2.5 0.13 2
+    foreach side {p n n p} {mos xm2$side nmos 5 0.13 2 in$side g_$side s$side $unit}
+    res xrdeg 2 1.94 sn sp
+    foreach side {n p p n} {mos xm2$side nmos 5 0.13 2 in$side g_$side s$side $unit}
+    dummy nmos 2.5 0.13 2
+    res xrgn 0.5 1.1 vg23 g_n
+    end_row
+
+    # R_L, R_S, TAIL GATE CAP AND SERVO PAIR
+    begin_row {{vdd 1.5} {lp 0.233} {inp 0.711} vbi dsa vbt2 stail vss vsrv vb1 {inn 0.711} {ln 0.233}}
+    res xrsp 7.35 4.5 lp vdd 0.233
+    link lp 0.233
+    res xrlp 1 12.85 inp vdd 0.239
+    res xrlp 1 12.85 inp vdd 0.239
+    mos xcbt2 nmos 20 24 2 vss vbt2 vss
+    link dsa
+    mos xmsa nmos 8 1 1 dsa vbi stail
+    mos xmst nmos 5 0.5 1 stail vbt2 vss
+    mos xmsb nmos 8 1 1 vsrv vb1 stail
+    link vsrv
+    mos xcbt2 nmos 20 24 2 vss vbt2 vss
+    res xrln 1 12.85 inn vdd 0.239
+    res xrln 1 12.85 inn vdd 0.239
+    link ln 0.233
+    res xrsn 7.35 4.5 ln vdd 0.233
+    end_row
+
+    # LOADS, SERVO MIRROR AND SERVO CAP
+    begin_row {vdd {lp 0.233} {inp 0.711} dsa vsrv_ld vsrv {inn 0.711} {ln 0.233} vdd}
+    mos xcsv pmos 15 29 1 vdd vsrv vdd
+    dummy pmos 6 0.35 2
+    foreach side {p n n p n} {mos xmc$side pmos 60 0.35 10 in$side vsrv_ld l$side $load}
     mos xmsda pmos 5 1 1 dsa dsa vdd
     mos xmsdb pmos 5 1 1 vsrv dsa vdd
-    mos xcsv pmos 30 29 2 vdd vsrv vdd
+    foreach side {p n p p n} {mos xmc$side pmos 60 0.35 10 in$side vsrv_ld l$side $load}
+    dummy pmos 6 0.35 2
+    mos xcsv pmos 15 29 1 vdd vsrv vdd
     end_row
 
-    begin_row
+    # COUPLING CAPS
+    begin_row {int_p g_p vss g_n int_n}
     cmim xccp 28 28 int_p g_p
     cmim xccn 28 28 int_n g_n
     end_row
 }
 
 # GM_OUT
-proc gm_out_branch {side tail load gate_b gate_c source_p source_n load_p load_n} {
-    begin_row
-    mos xmt${side}p nmos 240 0.5 48 $source_p $tail vss
-    mos xmt${side}n nmos 240 0.5 48 $source_n $tail vss
-    mos xmt${side}n nmos 240 0.5 48 $source_n $tail vss
-    mos xmt${side}p nmos 240 0.5 48 $source_p $tail vss
-    end_row
-
-    begin_row
-    mos xml${side}p pmos 131.1 0.25 23 outn $gate_b $load_p
-    mos xmc${side}p pmos 131.1 0.25 23 outn $gate_c $load_p
-    mos xml${side}p pmos 131.1 0.25 23 outn $gate_b $load_p
-    mos xml${side}n pmos 131.1 0.25 23 outp $gate_b $load_n
-    mos xmc${side}n pmos 131.1 0.25 23 outp $gate_c $load_n
-    mos xml${side}n pmos 131.1 0.25 23 outp $gate_b $load_n
-    end_row
-}
-
+# Branch A is drawn below branch B and xmap's side (g_p, outn) is on the left. Currents are
+# a side and a branch: 2.134 mA through each tail, gm3 half and R_L, 1.713 in xml, 0.421 in xmc.
 proc gm_out {} {
-    begin_row
+    set tail 0.534                 ;# a unit of four
+    set half 1.067                 ;# an R_L half
+    set side 2.134
+    set row_vss [expr {4 * $tail}] ;# half a tail row, to each spine
+    spines {vss vdd vbt vbp vcmfb vbt_b vbp_b vcm_b range_hi g_p outn} \
+        {vss vdd vbt vbp vcmfb vbt_b vbp_b vcm_b range_hi g_n outp} \
+        [list vss [expr {2 * $side}] vdd [expr {2 * $side}]]
+
+    # TAILS
+    begin_row [list vbt [list vss $row_vss]]
+    centroid nmos 5 0.5 24 abbabaab {xmtap sap vbt vss} {xmtan san vbt vss} $tail
+    end_row
+
+    begin_row [list [list sap $side] [list san $side] vbt_b [list vss $row_vss]]
+    link sap $side
+    centroid nmos 5 0.5 24 abbabaab {xmtbp sbp vbt_b vss} {xmtbn sbn vbt_b vss} $tail
+    link san $side
+    end_row
+
+    # GM3
+    set out [expr {2 * $side}]
+    begin_row [list [list sbp $side] [list sbn $side] [list sap $side] g_p [list outn $out] vss [list outp $out] g_n [list san $side]]
+    link outn $out
+    res xrdega 6 1.95 sap san
+    centroid nmos 2.5 0.13 6 abbabaab {xmap outn g_p sap} {xman outp g_n san} $tail
+    centroid nmos 2.5 0.13 6 abbabaab {xmbp outn g_p sbp} {xmbn outp g_n sbn} $tail
+    res xrdegb 6 1.95 sbn sbp
+    link outp $out
+    end_row
+
+    # LOADS
+    # xml halves and xmc units alternate, so each side's vbp and vcmfb parts share its gradient
+    begin_row [list vdd [list outn $out] vbp vcmfb vbp [list outp $out] vdd]
+    link outn $side
+    dummy pmos 5.7 0.25 2
+    mos xmlap pmos 131.1 0.25 23 outn vbp lap 0.857
+    mos xmlan pmos 131.1 0.25 23 outp vbp lan 0.857
+    mos xmcap pmos 131.1 0.25 23 outn vcmfb lap 0.421
+    mos xmcan pmos 131.1 0.25 23 outp vcmfb lan 0.421
+    mos xmlap pmos 131.1 0.25 23 outn vbp lap 0.857
+    mos xmlan pmos 131.1 0.25 23 outp vbp lan 0.857
+    dummy pmos 5.7 0.25 2
+    link outp $side
+    end_row
+
+    begin_row [list [list lap $side] vdd [list outn $side] vbp_b vcm_b vbp_b [list outp $side] vdd [list lan $side]]
+    # outside the outn and outp links of the row below
+    link lap $side
+    space 4
+    dummy pmos 5.7 0.25 2
+    mos xmlbp pmos 131.1 0.25 23 outn vbp_b lbp 0.857
+    mos xmlbn pmos 131.1 0.25 23 outp vbp_b lbn 0.857
+    mos xmcbp pmos 131.1 0.25 23 outn vcm_b lbp 0.421
+    mos xmcbn pmos 131.1 0.25 23 outp vcm_b lbn 0.421
+    mos xmlbp pmos 131.1 0.25 23 outn vbp_b lbp 0.857
+    mos xmlbn pmos 131.1 0.25 23 outp vbp_b lbn 0.857
+    dummy pmos 5.7 0.25 2
+    space 4
+    link lan $side
+    end_row
+
+    # R_L
+    # each R_L in two halves, the branches interleaved
+    begin_row [list [list lbp $side] [list lap $side] [list lan $side] [list lbn $side]]
+    foreach net {lap lan lbp lbn lbp lbn lap lan} {
+        res xrl$net 19.5 6.69 vdd $net $half
+    }
+    end_row
+
+    # RANGE DECODE
+    begin_row [list [list vdd [expr {2 * $side}]] vss range_lo range_hi vbt vbt_b vbp vbp_b vcmfb vcm_b]
+    link range_lo
     mos xinvn nmos 1 0.13 1 range_lo range_hi vss
     mos xtgtn nmos 2 0.13 1 vbt range_hi vbt_b
     mos xoffn nmos 2 0.13 1 vbt_b range_lo vss
     mos xtgpn nmos 2 0.13 1 vbp range_hi vbp_b
     mos xtgcn nmos 2 0.13 1 vcmfb range_hi vcm_b
-    res xrdega 6 1.95 sap san
-    res xrdegb 6 1.95 sbp sbn
     end_row
 
-    begin_row
+    begin_row {range_hi range_lo vbt vbt_b vbp vbp_b vcmfb vcm_b vdd}
     mos xinvp pmos 2 0.13 1 range_lo range_hi vdd
     mos xtgtp pmos 2 0.13 1 vbt range_lo vbt_b
     mos xtgpp pmos 2 0.13 1 vbp range_lo vbp_b
@@ -621,104 +1046,152 @@ proc gm_out {} {
     mos xtgcp pmos 2 0.13 1 vcmfb range_lo vcm_b
     mos xoffc pmos 2 0.13 1 vcm_b range_hi vdd
     end_row
-
-    begin_row
-    centroid nmos 2.5 0.13 6 abbabaab {xmap outn g_p sap} {xman outp g_n san}
-    centroid nmos 2.5 0.13 6 abbabaab {xmbp outn g_p sbp} {xmbn outp g_n sbn}
-    end_row
-
-    gm_out_branch a vbt vbp vbp vcmfb sap san lap lan
-    gm_out_branch b vbt_b vbp_b vbp_b vcm_b sbp sbn lbp lbn
-
-    begin_row
-    res xrlap 39 6.69 vdd lap
-    res xrlan 39 6.69 vdd lan
-    res xrlbp 39 6.69 vdd lbp
-    res xrlbn 39 6.69 vdd lbn
-    end_row
 }
 
 # CMFB
+# The outp side of the sense network and xmea are on the left, their mirrors on the right.
 proc cmfb {} {
-    begin_row
-    mos xmet nmos 4 0.5 1 tail vbt vss
+    spines {vss vdd outp vbt} {vss vdd outn vb1 vcmfb} {vss 0.5 vdd 0.5}
+
+    # PAIR, SECOND STAGE AND RESISTORS
+    # cm, zc, outp and outn have no track here, so their exits rise to the mirror's channel.
+    begin_row {vss vbt vdd sd vcmfb dn da tail db vb1}
+    res xrsp 0.5 19 outp cm
+    space 0.9                  ;# puts xrsp and xrsn at the same distance from the axis
+    res xrz 0.5 5 zc db
+    link sd
+    res xrdr 4.7 9.82 vdd sd
+    link da
     mos xmea nmos 4 1 1 da cm tail
+    mos xmet nmos 4 0.5 1 tail vbt vss
     mos xmeb nmos 4 1 1 db vb1 tail
     mos xmsn nmos 2 0.25 1 dn dn vss
+    link db
+    link dn
     mos xmso nmos 18 0.25 9 vcmfb dn vss
-    res xrsp 0.5 19 outp cm
     res xrsn 0.5 19 outn cm
-    res xrz 0.5 5 db zc
-    res xrdr 4.7 9.82 vdd sd
     end_row
 
-    begin_row
+    # MIRROR, SECOND STAGE LOAD AND REPLICA
+    begin_row {vdd outp cm outn vdd zc sd vcmfb dn db da vdd}
+    link zc
+    mos xmdr pmos 31 0.25 10 vcmfb vcmfb sd
     mos xmma pmos 6 0.35 2 da da vdd
+    link cm
     mos xmmb pmos 6 0.35 2 db da vdd
     mos xmsp pmos 12 0.35 4 dn db vdd
-    mos xmdr pmos 31 0.25 10 vcmfb vcmfb sd
+    space 5.26                 ;# keeps the cm link on the axis
     end_row
 
-    begin_row
+    # SENSE AND LAG CAPACITORS
+    begin_row {zc vdd outp cm outn vdd}
     cmim xcsp 10 10 outp cm
-    cmim xcsn 10 10 outn cm
     cmim xcz 60 60 vdd zc
+    cmim xcsn 10 10 outn cm
     end_row
 }
 
 # BIAS
+# xcg23 is drawn as two units of two fingers, one in each NMOS row, so that no row outgrows
+# the capacitor row.
 proc bias {} {
-    begin_row
-    mos xmref nmos 20 0.5 4 iref iref vss
-    mos xmsink nmos 20 0.5 4 ssink vbt vss
-    mos xmsc nmos 2.5 0.13 1 dbp vg23 ssink
-    mos xmfs nmos 20 0.5 4 fr vbt vss
-    mos xmfs1 nmos 20 0.5 4 fc vbt vss
-    mos xmfc nmos 20 0.5 4 fv vg23 fc
-    mos xm1r nmos 10 0.13 2 d1r vb1 s1r
+    # about 0.7 mA of supply current
+    spines {vss vdd vg23 vbt fr vb1 vbp} {vss vdd iref en idle en1 en2} {vss 0.8 vdd 0.8}
+
+    # PAIR GATE VOLTAGE, DETECTOR, ENABLE DRIVER
+    begin_row {vss vg23 fr srt srep vbt hys idle en1 en2 en}
+    mos xcg23 nmos 19 38 2 vss vg23 vss
     mos xmr23 nmos 3 0.13 1 vg23 vg23 srep
+    res xrt 0.5 2.5 srep srt
     mos xmrt nmos 10 2 1 srt fr vss
-    mos xmfootr nmos 2.5 0.13 1 sfr en vss
     mos xmdet nmos 2 0.5 1 idle vbt vss
     mos xmhys nmos 1 0.5 1 hys vbt vss
     mos xmhyss nmos 1 0.13 1 idle en hys
     mos xmi1n nmos 1 0.13 1 en1 idle vss
     mos xmi2n nmos 3 0.13 1 en2 en1 vss
     mos xmi3n nmos 9 0.13 1 en en2 vss
+    end_row
+
+    # REFERENCE, LOAD GATE, REPLICA FEED, INPUT GATE VOLTAGE
+    # the quad's and the footswitch's sources, 0.5 mA
+    begin_row {{vss 0.5} vg23 iref vbt ssink vbp dbp vdd sbp fr fc fv vb1 d1r s1r sfr en}
+    mos xcg23 nmos 19 38 2 vss vg23 vss
     res xrbt 0.5 3.8 iref vbt
+    mos xmref nmos 20 0.5 4 iref iref vss
+    mos xmsink nmos 20 0.5 4 ssink vbt vss
+    mos xmfs nmos 20 0.5 4 fr vbt vss
+    mos xmfs1 nmos 20 0.5 4 fc vbt vss
+    mos xmsc nmos 2.5 0.13 1 dbp vg23 ssink
     res xrbp 0.5 3.8 dbp vbp
+    link dbp
     res xrpb 2.35 9.82 vdd sbp
+    link sbp
+    mos xmfc nmos 20 0.5 4 fv vg23 fc
+    link fv
     res xrd1r 0.5 4.29 vb1 d1r
+    mos xm1r nmos 10 0.13 2 d1r vb1 s1r
     res xrs1r 1 4.14 s1r sfr
-    res xrt 0.5 2.5 srep srt
+    mos xmfootr nmos 2.5 0.13 1 sfr en vss
     end_row
 
-    begin_row
-    mos xcg23 nmos 19 38 2 vss vg23 vss
-    end_row
-    begin_row
-    mos xcg23 nmos 19 38 2 vss vg23 vss
-    end_row
-
-    begin_row
+    # PMOS LOADS, FEEDS AND INVERTERS
+    # the four feeds' sources, 0.45 mA
+    begin_row {{vdd 0.45} dbp sbp fr vg23 fv vb1 vss idle en1 en2 en}
     mos xmpb pmos 13.5 0.25 5 dbp dbp sbp
     mos xmfr pmos 240 0.3 24 fr fr vdd
+    mos xmpv2 pmos 220 0.3 22 vg23 fr vdd
     mos xmfv pmos 80 1 8 fv fv vdd
     mos xmpv1 pmos 51.6 1 12 vb1 fv vdd
-    mos xmpv2 pmos 220 0.3 22 vg23 fr vdd
     mos xmpull pmos 1 12 1 idle vss vdd
     mos xmi1p pmos 2 0.13 1 en1 idle vdd
     mos xmi2p pmos 6 0.13 1 en2 en1 vdd
     mos xmi3p pmos 18 0.13 1 en en2 vdd
     end_row
 
-    begin_row
+    # FILTER CAPACITORS
+    begin_row {vss vbt vdd vbp fr idle vb1}
     cmim xcbt 20 20 vbt vss
     cmim xcbp 20 20 vdd vbp
     cmim xcfr 20 20 vdd fr
-    cmim xcb1 40 40 vb1 vss
     cmim xcidle 20 20 vdd idle
+    cmim xcb1 40 40 vb1 vss
     end_row
+}
+
+# MACRO
+# The blocks sit side by side on the TopMetal1 vss bus, which runs under their lower rows and
+# takes every vss spine at the blocks' lower edge. Above the blocks, a channel of Metal5
+# tracks joins their ports, with each pair side by side between vdd shields, and above it
+# runs the TopMetal1 vdd bus, which the vdd spines reach on Metal4 through the channel. A
+# substrate ring with its own ties to the vss bus surrounds the input section (gm_in, gm_fb)
+# and another the output section.
+set macro_current 20.2     ;# the macro's supply current
+set bus_drop_width 20.0    ;# holds the vss drop between gm_in and bias near 2 mV
+set bus_width [expr {max([width_for $macro_current], $bus_drop_width)}]
+set bus_below 6.0          ;# vss bus below the blocks' lower edge
+set junction 4.0           ;# height of a vss spine's stack to the bus
+set block_gap 4.0
+set section_gap 8.0        ;# two rings between the input and output sections
+set ring_clear 2.5         ;# ring to the blocks
+set ring_diff 0.5
+set ring_contact 0.16
+set ring_metal 0.3
+set ring_tie_pitch 20.0
+set tie 1.0                ;# ring tie stack, one cut each level
+set channel_clear 2.0      ;# upper ring side to the lowest track
+set bus_clear 2.0          ;# highest track to the vdd bus
+set track_gap 0.6
+set edge_inset 0.15        ;# a macro pin's track ends this far inside the edge
+
+proc ring {x1 y1 x2 y2} {
+    global ring_diff ring_contact ring_metal
+    foreach {layer width} [list psd $ring_diff psc $ring_contact m1 $ring_metal] {
+        set h [expr {$width / 2.0}]
+        rect $layer [expr {$x1 - $h}] [expr {$y1 - $h}] [expr {$x2 + $h}] [expr {$y1 + $h}]
+        rect $layer [expr {$x1 - $h}] [expr {$y2 - $h}] [expr {$x2 + $h}] [expr {$y2 + $h}]
+        rect $layer [expr {$x1 - $h}] [expr {$y1 - $h}] [expr {$x1 + $h}] [expr {$y2 + $h}]
+        rect $layer [expr {$x2 - $h}] [expr {$y1 - $h}] [expr {$x2 + $h}] [expr {$y2 + $h}]
+    }
 }
 
 # BUILD
@@ -733,6 +1206,7 @@ if {[catch {
         cmfb {outp outn vb1 vcmfb vbt vdd vss}
         bias {iref vb1 vg23 vbt vbp en vdd vss}
     }
+    set sections {{gm_in gm_fb} {gm_out cmfb bias}}
     foreach {block ports} $blocks {
         load $block
         box values 0 0 0 0
@@ -740,73 +1214,139 @@ if {[catch {
         set drawn($block) [draw_block $ports]
     }
 
-    # MACRO
-    # The blocks sit side by side, gm_fb between its two neighbours on int and g. Their pins
-    # rise on Metal4 into a channel of Metal5 tracks above them, which also carries the
-    # macro's pins to its edges: the outputs and iref to the right, beside cmfb and bias.
-    set macro_pins {inp inn outp outn range_hi iref vdd vss}
-    set right_pins {outp outn iref}
-    set block_gap 4.0
-    set macro_channel 2.0
-    set aliases {vsrv_ld vsrv}
+    # blocks
     load kitemirror
     box values 0 0 0 0
-    set x $block_gap
+    set x [expr {$ring_clear + $block_gap}]
     set height 0
     set points [dict create]
+    set supplies {}
+    set aliases {vsrv_ld vsrv}
     foreach {block ports} $blocks {
-        lassign $drawn($block) width top pins
+        lassign $drawn($block) width top pins widths
+        if {$block eq [lindex $sections 1 0]} {set x [expr {$x - $block_gap + $section_gap}]}
         getcell $block child 0 0 parent $x 0
-        dict for {net px} $pins {
+        set place($block) [list $x [expr {$x + $width}] $top]
+        dict for {net xs} $pins {
             if {[dict exists $aliases $net]} {set net [dict get $aliases $net]}
-            dict lappend points $net [list [expr {$x + $px}] $top]
+            foreach px $xs {
+                if {$net in {vdd vss}} {
+                    lappend supplies [list $net [expr {$x + $px}] $top [dict get $widths $net]]
+                } else {
+                    dict lappend points $net [list [expr {$x + $px}] $top]
+                }
+            }
         }
         set x [expr {$x + $width + $block_gap}]
         if {$top > $height} {set height $top}
     }
-    set macro_width $x
-    set y [expr {$height + $macro_channel}]
+    set macro_width [expr {$x - $block_gap + $ring_clear + $block_gap}]
+
+    # channel of Metal5 tracks, bottom up: pairs between vdd shields, then single nets
+    set order {vdd inp inn vdd int_n int_p vdd g_p g_n vdd outp outn vdd vbi en vb1 vg23 vbt vbp vcmfb vsrv range_hi iref}
+    set left_pins {inp inn range_hi}
+    set right_pins {outp outn iref}
+    set rf_nets {inp inn int_p int_n g_p g_n outp outn}
+    set pairs {{inp inn} {int_p int_n} {g_p g_n} {outp outn}}
+    set y [expr {$height + $ring_clear + $channel_clear}]
     set last ""
+    set tracks {}
+    foreach net $order {
+        if {$last ne ""} {
+            set space [expr {$net in $rf_nets || $last in $rf_nets ? $rf_space : $track_gap}]
+            set y [expr {$y + $space}]
+        }
+        set ty [snap [expr {$y + $line / 2.0}]]
+        lappend tracks [list $net $ty]
+        set y [expr {$y + $line}]
+        set last $net
+    }
+    set bus_y [expr {$y + $bus_clear}]
+
+    # pair tracks span the same length
+    set spans [dict create]
+    foreach track $tracks {
+        lassign $track net ty
+        if {$net eq "vdd"} continue
+        set xs {}
+        foreach point [dict get $points $net] {lappend xs [lindex $point 0]}
+        if {$net in $left_pins} {lappend xs $edge_inset}
+        if {$net in $right_pins} {lappend xs [expr {$macro_width - $edge_inset}]}
+        dict set spans $net [lsort -real $xs]
+    }
+    foreach pair $pairs {
+        set xs [concat [dict get $spans [lindex $pair 0]] [dict get $spans [lindex $pair 1]]]
+        set xs [lsort -real $xs]
+        foreach net $pair {dict set spans $net [list [lindex $xs 0] [lindex $xs end]]}
+    }
+
     set routes [open $out/routes.txt w]
     puts $routes "# net  drawn length between the blocks, um (Metal4 risers and Metal5 track)"
-    foreach net [lsort [dict keys $points]] {
-        if {[llength [dict get $points $net]] < 2 && $net ni $macro_pins} continue
-        if {$last ne ""} {set y [expr {$y + max([track_space $last], [track_space $net])}]}
-        set width [track_width $net]
-        set ty [snap [expr {$y + $width / 2.0}]]
-        set xs {}
+    puts $routes "# generated by layout/kitemirror.tcl"
+    foreach track $tracks {
+        lassign $track net ty
+        if {$net eq "vdd"} {
+            hline m5 $ty $edge_inset [expr {$macro_width - $edge_inset}]
+            continue
+        }
         set length 0.0
         foreach point [dict get $points $net] {
             lassign $point px top
             vline m4 $px $top $ty
             cut via4 $px $ty
-            lappend xs $px
             set length [expr {$length + $ty - $top}]
         }
-        foreach pair $pairs {
-            if {$net ni $pair} continue
-            foreach other $pair {
-                foreach point [dict get $points $other] {lappend xs [lindex $point 0]}
-            }
-        }
-        set xs [lsort -real $xs]
-        set x1 [lindex $xs 0]
-        set x2 [lindex $xs end]
-        if {$net in $macro_pins} {
-            if {$net in $right_pins} {set x2 [expr {$macro_width - 0.15}]} else {set x1 0.15}
-        }
-        hline m5 $ty $x1 $x2 $width
-        puts $routes [format "%-10s %7.1f" $net [expr {$length + $x2 - $x1}]]
-        if {$net in $macro_pins} {
+        set xs [dict get $spans $net]
+        hline m5 $ty [lindex $xs 0] [lindex $xs end]
+        if {$net in $rf_nets} {puts $routes [format "%-10s %7.1f" $net [expr {$length + [lindex $xs end] - [lindex $xs 0]}]]}
+        if {$net in $left_pins || $net in $right_pins} {
             set edge [expr {$net in $right_pins ? $macro_width - 0.2 : 0}]
             box values $edge [expr {$ty - 0.1}] [expr {$edge + 0.2}] [expr {$ty + 0.1}]
             label $net c m5
             port make
         }
-        set y [expr {$y + $width}]
-        set last $net
     }
     close $routes
+
+    # supply buses; every vdd spine rises through the channel, tied to each shield on its way
+    set vss_top [expr {$junction + 1.0}]
+    rect m6 0 [expr {-$bus_below}] $macro_width $vss_top
+    rect m6 0 $bus_y $macro_width [expr {$bus_y + $bus_width}]
+    foreach supply $supplies {
+        lassign $supply net sx top entry
+        lassign $entry current sw
+        set x1 [expr {$sx - $sw / 2.0}]
+        set x2 [expr {$sx + $sw / 2.0}]
+        if {$net eq "vss"} {
+            stack $x1 0.2 $x2 $junction m4 m6 $current
+        } else {
+            rect m4 $x1 $top $x2 [expr {$bus_y + $bus_width}]
+            foreach track $tracks {
+                if {[lindex $track 0] eq "vdd"} {cut via4 $sx [lindex $track 1]}
+            }
+            stack $x1 $bus_y $x2 [expr {$bus_y + $bus_width}] m4 m6 $current
+        }
+    }
+    box values 0 [expr {-$bus_below}] 1.0 [expr {-$bus_below + 1.0}]
+    label vss c m6
+    port make
+    box values 0 $bus_y 1.0 [expr {$bus_y + 1.0}]
+    label vdd c m6
+    port make
+
+    # substrate rings around the two sections, tied to the vss bus along their lower sides
+    foreach section $sections {
+        set x1 [expr {[lindex $place([lindex $section 0]) 0] - $ring_clear}]
+        set x2 [expr {[lindex $place([lindex $section end]) 1] + $ring_clear}]
+        set ring_top 0
+        foreach block $section {set ring_top [expr {max($ring_top, [lindex $place($block) 2])}]}
+        set y1 [expr {-$ring_clear}]
+        set y2 [expr {$ring_top + $ring_clear}]
+        ring $x1 $y1 $x2 $y2
+        for {set tx [expr {$x1 + $ring_tie_pitch / 2.0}]} {$tx < $x2} {set tx [expr {$tx + $ring_tie_pitch}]} {
+            stack [expr {$tx - $tie / 2.0}] [expr {$y1 - $tie / 2.0}] [expr {$tx + $tie / 2.0}] [expr {$y1 + $tie / 2.0}] m1 m6 0
+        }
+    }
     gds write $out/kitemirror.gds
 } message]} {
     puts stderr "layout: $message"
