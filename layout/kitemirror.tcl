@@ -7,13 +7,21 @@
 set grid 0.005
 set cut 0.2                ;# painted via square, one 0.19 cut
 set cut_pitch 0.42         ;# via array pitch, 0.22 between cuts
+set array_pitch 0.49       ;# row pitch of an array of more than three rows and columns
 set top_cut 0.62           ;# painted TopVia1 square, one 0.42 cut
 set top_cut_pitch 0.92
+set top_around 0.32        ;# TopMetal1 beyond a TopVia1 array
+set top2_cut 1.9           ;# painted TopVia2 square, one 0.9 cut
+set top2_cut_pitch 1.96
 set enclosure 0.06         ;# metal beyond a via array
 set end 0.15               ;# line end beyond its last via centre
 set landing 0.4            ;# square on each middle layer of a one-cut stack
+set landing_gap 0.15       ;# between the two halves of a track reached from both sides
 set line 0.28              ;# signal strap, exit, track and spine width
 set line_space 0.26
+set m3_space 0.205         ;# Metal3 space 0.21 on the 0.005 grid
+set wide_m3 0.235          ;# and 0.24 beside a wide line over more than 1 um
+set wide_line 0.39
 set pitch [expr {$line + $line_space}]
 set wide_space 0.6         ;# beside supply and high-current lines
 set rf_space 1.5           ;# RF tracks keep their coupling to neighbours low
@@ -39,7 +47,7 @@ set edge_gap 1.5           ;# innermost spine to the widest row
 set block_margin 1.0
 set link_margin 0.8        ;# a link to the cells beside it
 set pin_length 2.0         ;# spine of a port that no device uses
-set supply_min 1.2         ;# a supply spine holds the TopVia1 of its stack to a bus
+set supply_min 2.0         ;# a supply spine holds the TopVia2 of its stack to a shield
 set res_pad_offset 0.24    ;# rppd contact pad centre beyond l/2
 set res_pad_half 0.185     ;# half height of the generator's Metal2 pad
 set res_pad_inset 0.07     ;# pad end inside the body's width
@@ -66,6 +74,11 @@ set density 2.0            ;# Metal2 to TopMetal1, mA per um of width
 set narrow_current 0.6     ;# a line 0.2 to 0.3 um wide
 set cut_current 0.4        ;# Via1 to Via4, a cut
 set top_cut_current 1.4    ;# TopVia1, a cut
+# Supply, source and bias lines are drawn at a quarter of the density limit, so that 100 um of
+# such a line drops 4.4 mV (88 mOhm a square) at its full current.
+set drop_density 0.5       ;# mA per um of width
+set rf_nets {inp inn int_p int_n g_p g_n outp outn}
+set rf_track 2.0           ;# least width of an RF track or spine: 100 um of it is 4.4 ohm
 
 # PRIMITIVES
 proc snap {value} {
@@ -109,14 +122,30 @@ proc vline {layer x y1 y2 {width 0}} {
 }
 
 # Width of a Metal2 to TopMetal1 line for its current, and wide enough that a square of it
-# holds the cuts of that current where it crosses another such line
-proc width_for {current} {
-    global line density narrow_current cut cut_pitch enclosure
-    if {$current <= $::cut_current} {return $line}
+# holds the cuts of that current where it crosses another such line. An RF net is held to the
+# density limit and to rf_track, so that its capacitance stays small; any other net is drawn
+# for its drop.
+proc width_for {current {net ""}} {
+    global line density drop_density narrow_current cut cut_pitch enclosure rf_nets rf_track
+    set rf [expr {$net in $rf_nets}]
+    if {$current <= $::cut_current} {return [expr {$rf ? $rf_track : $line}]}
     set side [expr {int(ceil(sqrt([cuts_for $current])))}]
     set square [expr {2 * $enclosure + $cut + ($side - 1) * $cut_pitch}]
-    set least [expr {$current <= $narrow_current ? $line : $current / $density}]
+    if {$rf} {
+        set least [expr {max($rf_track, $current / $density)}]
+    } else {
+        set least [expr {$current <= $narrow_current ? $line : $current / $drop_density}]
+    }
     return [snap_up [expr {max($least, $square)}]]
+}
+
+# One row of the current-density table: a path, its DC current, its width and its limit
+set density_rows {}
+proc density_row {path current width} {
+    if {$current <= 0} return
+    set limit [expr {$width <= 0.3 ? $::narrow_current : $width * $::density}]
+    if {$current > $limit + 1e-9} {error "$path carries $current mA over its $limit mA"}
+    lappend ::density_rows [format "%-34s %7.3f %7.2f %7.2f" $path $current $width $limit]
 }
 
 proc cuts_for {current {limit 0}} {
@@ -158,15 +187,24 @@ proc exit_width {count} {
     return [expr {($count - 1) * $cut_pitch + $cut + 2 * $enclosure}]
 }
 
-# An array of count cuts of one via layer inside a rectangle; fails if they don't fit
-proc cut_array {layer x1 y1 x2 y2 count {size 0} {pitch 0}} {
-    global cut cut_pitch enclosure
+# An array of count cuts of one via layer inside a rectangle; fails if they don't fit. A
+# count of 0 fills the rectangle, with at least least cuts. An array of more than three rows
+# and columns of Via1 to Via4 keeps a wider space between its rows.
+proc cut_array {layer x1 y1 x2 y2 count {size 0} {pitch 0} {least 1} {around -1}} {
+    global cut cut_pitch enclosure array_pitch
     if {$size == 0} {set size $cut}
     if {$pitch == 0} {set pitch $cut_pitch}
-    set ex [expr {max(0.0, min($enclosure, ($x2 - $x1 - $size) / 2.0))}]
-    set ey [expr {max(0.0, min($enclosure, ($y2 - $y1 - $size) / 2.0))}]
+    if {$around < 0} {set around $enclosure}
+    set ex [expr {max(0.0, min($around, ($x2 - $x1 - $size) / 2.0))}]
+    set ey [expr {max(0.0, min($around, ($y2 - $y1 - $size) / 2.0))}]
     set columns [expr {int(floor(($x2 - $x1 - 2 * $ex - $size) / $pitch + 1e-6)) + 1}]
-    set rows [expr {int(floor(($y2 - $y1 - 2 * $ey - $size) / $pitch + 1e-6)) + 1}]
+    set row_pitch $pitch
+    set rows [expr {int(floor(($y2 - $y1 - 2 * $ey - $size) / $row_pitch + 1e-6)) + 1}]
+    if {$columns > 3 && $rows > 3 && $size == $cut} {
+        set row_pitch $array_pitch
+        set rows [expr {int(floor(($y2 - $y1 - 2 * $ey - $size) / $row_pitch + 1e-6)) + 1}]
+    }
+    if {$count == 0} {set count [expr {max($least, $columns * $rows)}]}
     if {$columns < 1 || $rows < 1 || $columns * $rows < $count} {
         error "$count cuts of $layer don't fit in [format %.2f [expr {$x2 - $x1}]] x [format %.2f [expr {$y2 - $y1}]]"
     }
@@ -178,29 +216,34 @@ proc cut_array {layer x1 y1 x2 y2 count {size 0} {pitch 0}} {
     for {set r 0} {$r < $rows} {incr r} {
         for {set c 0} {$c < $columns} {incr c} {
             if {$placed == $count} break
-            cut $layer [expr {$cx + ($c - ($columns - 1) / 2.0) * $pitch}] [expr {$cy + ($r - ($rows - 1) / 2.0) * $pitch}] $size
+            cut $layer [expr {$cx + ($c - ($columns - 1) / 2.0) * $pitch}] [expr {$cy + ($r - ($rows - 1) / 2.0) * $row_pitch}] $size
             incr placed
         }
     }
 }
 
-# A stack between two metals over a rectangle, with the cuts for a current at each level
-set metals {m1 m2 m3 m4 m5 m6}
-set vias {via1 via2 via3 via4 via5}
+# A stack between two metals over a rectangle, with the cuts for a current at each level and
+# as many more as the rectangle holds, so that each level drops under 1 mV
+set metals {m1 m2 m3 m4 m5 m6 m7}
+set vias {via1 via2 via3 via4 via5 via6}
 proc stack {x1 y1 x2 y2 from to current} {
-    global metals vias landing top_cut top_cut_pitch top_cut_current
+    global metals vias landing top_cut top_cut_pitch top_cut_current top2_cut top2_cut_pitch \
+        top_around
     set i [lsearch $metals $from]
     set j [lsearch $metals $to]
     set one [expr {$x2 - $x1 < $landing || $y2 - $y1 < $landing}]
     for {set k $i} {$k < $j} {incr k} {
         set layer [lindex $vias $k]
-        if {$layer eq "via5"} {
-            cut_array via5 $x1 $y1 $x2 $y2 [cuts_for $current $top_cut_current] $top_cut $top_cut_pitch
+        if {$layer eq "via6"} {
+            cut_array via6 $x1 $y1 $x2 $y2 0 $top2_cut $top2_cut_pitch 1 0.0
+        } elseif {$layer eq "via5"} {
+            set count [expr {$current > 0 ? 0 : 1}]
+            cut_array via5 $x1 $y1 $x2 $y2 $count $top_cut $top_cut_pitch [cuts_for $current $top_cut_current] $top_around
         } elseif {$one} {
             if {$current > $::cut_current} {error "one cut of $layer for $current mA"}
             cut $layer [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]
         } else {
-            cut_array $layer $x1 $y1 $x2 $y2 [cuts_for $current]
+            cut_array $layer $x1 $y1 $x2 $y2 [expr {$current > 0 ? 0 : 1}] 0 0 [cuts_for $current]
         }
         if {$k > $i} {
             if {$one} {
@@ -258,9 +301,11 @@ proc dummy {type finger length fingers} {
     mos dummy $type [expr {$finger * $fingers}] $length $fingers $rail $rail $rail
 }
 
-proc res {name width length a b {current 0}} {
+# A strapped resistor joins each pad over its width to a track: its upper pad's net must lie
+# in the channel above the row and its lower pad's in the channel below.
+proc res {name width length a b {current 0} {strap 0}} {
     set cell [device_cell rppd w $width l $length bar 0 doports 0]
-    lappend ::row [list res $name [list $a $b] $cell nmos $width $length 1 $current]
+    lappend ::row [list res $name [list $a $b] $cell nmos $width $length 1 $current $strap]
 }
 
 proc cmim {name width length top bottom} {
@@ -274,7 +319,7 @@ proc space {width} {
 
 # A vertical Metal4 link through a gap in the row, joining a net's tracks below and above it
 proc link {net {current 0}} {
-    set width [width_for $current]
+    set width [width_for $current $net]
     lappend ::row [list link $net [expr {$width + 2 * $::link_margin}] $current $width]
 }
 
@@ -294,9 +339,10 @@ proc place {item x base axis} {
     global ring_inset finger_extra column_inset strap_inset bar_offset bar_height gate_exit \
         pitch line res_pad_offset res_exit cap_margin cap_stub cap_top_stub cap_top_drop \
         cap_island top_pad end strap_min bar_patch res_pad res_pad_half res_pad_inset \
-        res_pad_stretch res_slot narrow_res cap_stub_width cap_via_rise cap_overlap \
+        res_pad_stretch res_slot narrow_res cap_stub_width cap_via_rise cap_overlap cut \
+        cut_pitch enclosure \
         top_enclosure cap_top_overlap top_cut
-    lassign $item kind name nets cell type finger length fingers current
+    lassign $item kind name nets cell type finger length fingers current strap
     if {$kind eq "space"} {return [lindex $item 1]}
     if {$kind eq "link"} {
         lappend ::row_links [list $name [snap [expr {$x + $nets / 2.0}]] $type $cell]
@@ -346,10 +392,15 @@ proc place {item x base axis} {
         }
         hline m2 $ys $s_lo $s_hi
         hline m2 $yd $d_lo $d_hi
+        # a device of more than a cut's current takes an exit on every other column of each
+        # terminal that is not an RF net, so that its source, and the source of the device
+        # that it feeds, see under 1 ohm of wiring
         set count [cuts_for $current]
         foreach {net columns y} [list $source $xs $ys $drain $xd $yd] {
             set n [llength $columns]
-            foreach i [spread $n [expr {min($count, $n)}]] {
+            set k [expr {min($count, $n)}]
+            if {$net ni $::rf_nets && $current > $::cut_current} {set k [expr {max($k, ($n + 1) / 2)}]}
+            foreach i [spread $n $k] {
                 if {$side < 0} {set i [expr {$n - 1 - $i}]}
                 set xc [lindex $columns $i]
                 cut via2 $xc $y
@@ -391,6 +442,15 @@ proc place {item x base axis} {
             rect m2 [expr {$cx - $res_pad}] [expr {$cy - $ypad - $res_pad_half}] [expr {$cx + $res_pad}] [expr {$cy - $ypad + $res_pad_stretch}]
             lappend pins [list $a $xt [expr {$cy + $ypad}] 1]
             lappend pins [list $b $cx [expr {$cy - $ypad}] 1]
+        } elseif {$strap ne "" && $strap} {
+            # one exit from each pad, as wide as the pad
+            set span [expr {$finger - 2 * $res_pad_inset}]
+            set cuts [expr {int(floor(($span - $cut - 2 * $enclosure) / $cut_pitch + 1e-6)) + 1}]
+            if {$cuts < $count} {error "$name: $current mA on a $finger um pad"}
+            foreach net [list $a $b] y [list [expr {$cy + $ypad}] [expr {$cy - $ypad}]] {
+                cut_row via2 $cx $y $cuts
+                lappend pins [list $net $cx $y $cuts]
+            }
         } else {
             # exits alternate between the two pads along the width, so that those of one
             # pad cross the other between its cuts
@@ -505,7 +565,7 @@ proc spines {left right currents} {
 
 proc track_space {net current} {
     global line_space wide_space rf_space
-    if {$net in {inp inn int_p int_n g_p g_n outp outn}} {return $rf_space}
+    if {$net in $::rf_nets} {return $rf_space}
     if {$net in {vdd vss} || $current > $::narrow_current} {return $wide_space}
     return $line_space
 }
@@ -519,9 +579,9 @@ proc track_width_at {channels c ty} {
 
 # A spine's entry is its current, or its current and a wider width that holds its drop down
 proc spine_width {net} {
-    if {![dict exists $::spine_current $net]} {return $::line}
+    if {![dict exists $::spine_current $net]} {return [width_for 0 $net]}
     lassign [dict get $::spine_current $net] current width
-    set least [width_for $current]
+    set least [width_for $current $net]
     if {$net in {vdd vss}} {set least [expr {max($least, $::supply_min)}]}
     if {$width eq ""} {return $least}
     if {$width < $least} {error "spine $net narrower than its current needs"}
@@ -585,7 +645,7 @@ proc draw_block {ports} {
         set last {}
         foreach track $channel {
             lassign $track net current
-            set w [width_for $current]
+            set w [width_for $current $net]
             if {$last ne ""} {
                 set height [expr {$height + max([track_space {*}$last], [track_space $net $current])}]
             }
@@ -631,15 +691,21 @@ proc draw_block {ports} {
     }
     set top [snap [expr {$y + $block_margin}]]
 
-    # An exit drops to the nearest track of its net under its row; a pin whose net has no track
-    # there rises to the channel above. No exit may cross another net's exit or landing.
+    # An exit drops to the widest track of its net under its row, the nearest of equal ones; a
+    # pin whose net has no track there rises to the channel above. No exit may cross another
+    # net's exit or landing.
     set reach [dict create]
     set segments [dict create]
     foreach pin $::pins_all {
         lassign $pin index net px py cuts
         set ty ""
+        set tw 0
         foreach track [lindex $channels $index] {
-            if {[lindex $track 0] eq $net && ($ty eq "" || [lindex $track 1] > $ty)} {set ty [lindex $track 1]}
+            lassign $track tnet y w
+            if {$tnet eq $net && ($w > $tw + 0.001 || (abs($w - $tw) <= 0.001 && $y > $ty))} {
+                set ty $y
+                set tw $w
+            }
         }
         set c $index
         if {$ty eq ""} {
@@ -660,13 +726,15 @@ proc draw_block {ports} {
     foreach exit $exits {
         lassign $exit c net px py ty cuts
         set w [track_width_at $channels $c $ty]
+        set lh [expr {$w / 2.0}]
         if {[dict size [dict get $sides "$c $ty"]] == 2} {
             if {$w < 1.0} {error "track $net in channel $c is reached from both sides and too narrow"}
             set ty [expr {$py > $ty ? $ty + $w / 4.0 : $ty - $w / 4.0}]
+            set lh [expr {$w / 4.0 - $::landing_gap}]
         }
         set h [expr {[exit_width $cuts] / 2.0}]
-        dict lappend segments $c [list $net [expr {$px - $h}] [expr {min($ty, $py) - $end}] [expr {$px + $h}] [expr {max($ty, $py) + $end}]]
-        lappend landed [list $net $px $py $ty $cuts $c]
+        dict lappend segments $c [list $net [expr {$px - $h}] [expr {min($ty - $lh, $py) - $end}] [expr {$px + $h}] [expr {max($ty + $lh, $py) + $end}]]
+        lappend landed [list $net $px $py $ty $cuts $c $lh]
     }
     foreach entry $::links {
         lassign $entry net lx lw current lrow
@@ -687,7 +755,8 @@ proc draw_block {ports} {
             for {set j [expr {$i + 1}]} {$j < $n} {incr j} {
                 lassign [lindex $list $j] net2 bx1 by1 bx2 by2
                 if {$net1 eq $net2} continue
-                if {$ax1 < $bx2 + 0.21 && $bx1 < $ax2 + 0.21 && $ay1 < $by2 + 0.21 && $by1 < $ay2 + 0.21} {
+                set m [expr {max($ax2 - $ax1, $bx2 - $bx1) > $::wide_line ? $::wide_m3 : $::m3_space}]
+                if {$ax1 < $bx2 + $m && $bx1 < $ax2 + $m && $ay1 < $by2 + $m && $by1 < $ay2 + $m} {
                     error "exits of $net1 and $net2 meet in channel $c near ([format %.2f $ax1], [format %.2f $ay1])"
                 }
             }
@@ -696,7 +765,7 @@ proc draw_block {ports} {
     # An exit that lands on or within a space of a link's stack of its own net joins the
     # stack's Metal3 instead of taking cuts of its own.
     foreach exit $landed {
-        lassign $exit net px py ty cuts c
+        lassign $exit net px py ty cuts c lh
         set he [expr {[exit_width $cuts] / 2.0}]
         vline m3 $px $ty $py [expr {2 * $he}]
         set joined 0
@@ -704,44 +773,64 @@ proc draw_block {ports} {
             lassign $entry lnet lx lw lcurrent lrow
             if {$lnet ne $net || ($c != $lrow && $c != $lrow + 1)} continue
             set hx [expr {max($lw, $::landing) / 2.0}]
-            if {abs($px - $lx) < $hx + $he + 0.21} {
+            if {abs($px - $lx) < $hx + $he + $::m3_space} {
                 set joined 1
                 set half [expr {$::landing / 2.0}]
                 rect m3 [expr {min($px - $he, $lx - $hx)}] [expr {$ty - $half}] [expr {max($px + $he, $lx + $hx)}] [expr {$ty + $half}]
             }
         }
-        if {!$joined} {cut_row via2 $px $ty $cuts}
+        # the exit lands over the track's width with as many cuts as fit
+        if {!$joined} {
+            set ly1 [expr {$ty - max($lh, $::cut / 2.0)}]
+            set ly2 [expr {$ty + max($lh, $::cut / 2.0)}]
+            rect m3 [expr {$px - $he}] $ly1 [expr {$px + $he}] $ly2
+            cut_array via2 [expr {$px - $he}] $ly1 [expr {$px + $he}] $ly2 0 0 0 $cuts
+        }
     }
 
-    # tracks, with their spines and links
+    # tracks, with their spines and links; stacks that overlap on a track are drawn as one
     set spine_ys [dict create]
     for {set c 0} {$c < [llength $channels]} {incr c} {
         foreach track [lindex $channels $c] {
             lassign $track net ty w current
             set xs {}
+            set spans {}
             if {[dict exists $reach "$c $net $ty"]} {set xs [dict get $reach "$c $net $ty"]}
             foreach entry $::links {
                 lassign $entry lnet lx lw lcurrent lrow
                 if {$lnet eq $net && ($lrow == $c || $lrow + 1 == $c)} {
-                    lappend xs [expr {$lx - $lw / 2.0}] [expr {$lx + $lw / 2.0}]
-                    set h [expr {$w / 2.0}]
-                    stack [expr {$lx - $lw / 2.0}] [expr {$ty - $h}] [expr {$lx + $lw / 2.0}] [expr {$ty + $h}] m2 m4 $lcurrent
+                    lappend spans [list [expr {$lx - $lw / 2.0}] [expr {$lx + $lw / 2.0}] $lcurrent]
                 }
             }
             foreach sides [list $left_x $right_x] {
                 if {[dict exists $sides $net]} {
                     set sx [dict get $sides $net]
                     set sw [spine_width $net]
-                    lappend xs [expr {$sx - $sw / 2.0}] [expr {$sx + $sw / 2.0}]
-                    set h [expr {$w / 2.0}]
                     set into [expr {min($current, [spine_amps $net])}]
-                    stack [expr {$sx - $sw / 2.0}] [expr {$ty - $h}] [expr {$sx + $sw / 2.0}] [expr {$ty + $h}] m2 m4 $into
-                    dict lappend spine_ys $net [expr {$ty - $h}] [expr {$ty + $h}]
+                    lappend spans [list [expr {$sx - $sw / 2.0}] [expr {$sx + $sw / 2.0}] $into]
+                    dict lappend spine_ys $net [expr {$ty - $w / 2.0}] [expr {$ty + $w / 2.0}]
                 }
+            }
+            set merged {}
+            foreach span [lsort -real -index 0 $spans] {
+                lassign $span a b amps
+                if {[llength $merged] > 0 && $a <= [lindex $merged end 1] + 0.21} {
+                    lassign [lindex $merged end] ma mb mamps
+                    lset merged end [list $ma [expr {max($mb, $b)}] [expr {$mamps + $amps}]]
+                } else {
+                    lappend merged $span
+                }
+            }
+            set h [expr {$w / 2.0}]
+            foreach span $merged {
+                lassign $span a b amps
+                lappend xs $a $b
+                stack $a [expr {$ty - $h}] $b [expr {$ty + $h}] m2 m4 $amps
             }
             if {[llength $xs] < 2} {error "track $net in channel $c has one end"}
             set xs [lsort -real $xs]
             hline m2 $ty [lindex $xs 0] [lindex $xs end] $w
+            density_row "$::block track $net" $current $w
         }
     }
     foreach entry $::links {
@@ -757,6 +846,7 @@ proc draw_block {ports} {
         if {[llength $ys] != 4} {error "link of $net in row $lrow needs a track on each side"}
         set ys [lsort -real $ys]
         vline m4 $lx [lindex $ys 0] [lindex $ys end] $lw
+        density_row "$::block link $net" $current $lw
         lappend link_rects [list $net [expr {$lx - $lw / 2.0}] [lindex $ys 0] [expr {$lx + $lw / 2.0}] [lindex $ys end]]
     }
 
@@ -803,6 +893,7 @@ proc draw_block {ports} {
                 set y2 [lindex $ys end]
             }
             vline m4 $sx $y1 $y2 $sw
+            density_row "$::block spine $net" [spine_amps $net] $sw
             if {$net in $ports} {dict lappend pins $net $sx}
         }
     }
@@ -823,8 +914,7 @@ proc draw_block {ports} {
 # GM_IN
 # xm1p's side (inp, int_n) is on the left, its mirror on the right.
 proc gm_in {} {
-    # vdd rises about 90 um from R_int's channel to the macro's vdd bus
-    spines {vss vdd en vbi int_n inp} {vss vdd en vbi int_p inn} {vss 4.73 vdd {4.73 6.0}}
+    spines {vss vdd en vbi int_n inp} {vss vdd en vbi int_p inn} {vss 4.73 vdd 4.73}
 
     # footswitch, 9.45 mA in all; its drains rise to the source resistor's channel
     begin_row {{vss 4.73} en}
@@ -834,7 +924,7 @@ proc gm_in {} {
 
     # gm1's common source resistor under the pair, its upper pad rising into gm1's channel
     begin_row {{sf 4.73}}
-    res xrs1 40 1.33 s1 sf 9.45
+    res xrs1 40 1.33 s1 sf 9.45 1
     end_row
 
     # gm1 between its loads; the links carry M5's current up to its row
@@ -1005,9 +1095,9 @@ proc gm_out {} {
     end_row
 
     begin_row [list [list lap $side] vdd [list outn $side] vbp_b vcm_b vbp_b [list outp $side] vdd [list lan $side]]
-    # outside the outn and outp links of the row below
+    # outside the outn and outp links of the row below, and outside R_L's row above
     link lap $side
-    space 4
+    space 28
     dummy pmos 5.7 0.25 2
     mos xmlbp pmos 131.1 0.25 23 outn vbp_b lbp 0.857
     mos xmlbn pmos 131.1 0.25 23 outp vbp_b lbn 0.857
@@ -1016,7 +1106,7 @@ proc gm_out {} {
     mos xmlbp pmos 131.1 0.25 23 outn vbp_b lbp 0.857
     mos xmlbn pmos 131.1 0.25 23 outp vbp_b lbn 0.857
     dummy pmos 5.7 0.25 2
-    space 4
+    space 28
     link lan $side
     end_row
 
@@ -1166,9 +1256,12 @@ proc bias {} {
 # substrate ring with its own ties to the vss bus surrounds the input section (gm_in, gm_fb)
 # and another the output section.
 set macro_current 20.2     ;# the macro's supply current
-set bus_drop_width 20.0    ;# holds the vss drop between gm_in and bias near 2 mV
-set bus_width [expr {max([width_for $macro_current], $bus_drop_width)}]
-set bus_below 6.0          ;# vss bus below the blocks' lower edge
+set bus_width 28.0         ;# TopMetal1 wider than 30 um needs slits; from the middle pin
+                           ;# to an end, 17 squares at 18 mOhm carry half the current
+if {$bus_width < [width_for $macro_current] / 2.0} {error "supply bus too narrow"}
+set rf_route 4.0           ;# TopMetal2 RF track between the blocks: 100 um is 0.28 ohm
+set top2_width 2.0         ;# least TopMetal2 width and space
+set top2_space 2.0
 set junction 4.0           ;# height of a vss spine's stack to the bus
 set block_gap 4.0
 set section_gap 8.0        ;# two rings between the input and output sections
@@ -1210,6 +1303,7 @@ if {[catch {
     foreach {block ports} $blocks {
         load $block
         box values 0 0 0 0
+        set ::block $block
         $block
         set drawn($block) [draw_block $ports]
     }
@@ -1242,24 +1336,27 @@ if {[catch {
     }
     set macro_width [expr {$x - $block_gap + $ring_clear + $block_gap}]
 
-    # channel of Metal5 tracks, bottom up: pairs between vdd shields, then single nets
+    # channel, bottom up: the RF pairs on TopMetal2 between vdd shields, then the other nets on
+    # Metal5
     set order {vdd inp inn vdd int_n int_p vdd g_p g_n vdd outp outn vdd vbi en vb1 vg23 vbt vbp vcmfb vsrv range_hi iref}
     set left_pins {inp inn range_hi}
     set right_pins {outp outn iref}
-    set rf_nets {inp inn int_p int_n g_p g_n outp outn}
     set pairs {{inp inn} {int_p int_n} {g_p g_n} {outp outn}}
     set y [expr {$height + $ring_clear + $channel_clear}]
     set last ""
     set tracks {}
+    set rf_band 1
     foreach net $order {
+        if {$net ni $rf_nets && $net ne "vdd"} {set rf_band 0}
+        set top [expr {$rf_band}]
+        set w [expr {$net in $rf_nets ? $rf_route : ($top ? $top2_width : $line)}]
         if {$last ne ""} {
-            set space [expr {$net in $rf_nets || $last in $rf_nets ? $rf_space : $track_gap}]
-            set y [expr {$y + $space}]
+            set y [expr {$y + ($top || [lindex $last 1] ? $top2_space : $track_gap)}]
         }
-        set ty [snap [expr {$y + $line / 2.0}]]
-        lappend tracks [list $net $ty]
-        set y [expr {$y + $line}]
-        set last $net
+        set ty [snap [expr {$y + $w / 2.0}]]
+        lappend tracks [list $net $ty $w $top]
+        set y [expr {$y + $w}]
+        set last [list $net $top]
     }
     set bus_y [expr {$y + $bus_clear}]
 
@@ -1281,36 +1378,52 @@ if {[catch {
     }
 
     set routes [open $out/routes.txt w]
-    puts $routes "# net  drawn length between the blocks, um (Metal4 risers and Metal5 track)"
+    puts $routes "# net  drawn length between the blocks, um (Metal4 risers and TopMetal2 track)"
     puts $routes "# generated by layout/kitemirror.tcl"
     foreach track $tracks {
-        lassign $track net ty
+        lassign $track net ty w top
+        set layer [expr {$top ? "m7" : "m5"}]
         if {$net eq "vdd"} {
-            hline m5 $ty $edge_inset [expr {$macro_width - $edge_inset}]
+            hline $layer $ty $edge_inset [expr {$macro_width - $edge_inset}] $w
             continue
         }
         set length 0.0
-        foreach point [dict get $points $net] {
-            lassign $point px top
-            vline m4 $px $top $ty
-            cut via4 $px $ty
-            set length [expr {$length + $ty - $top}]
-        }
         set xs [dict get $spans $net]
-        hline m5 $ty [lindex $xs 0] [lindex $xs end]
-        if {$net in $rf_nets} {puts $routes [format "%-10s %7.1f" $net [expr {$length + [lindex $xs end] - [lindex $xs 0]}]]}
+        set x1 [lindex $xs 0]
+        set x2 [lindex $xs end]
+        foreach point [dict get $points $net] {
+            lassign $point px ptop
+            if {$top} {
+                set h [expr {$rf_track / 2.0}]
+                rect m4 [expr {$px - $h}] $ptop [expr {$px + $h}] [expr {$ty + $w / 2.0}]
+                stack [expr {$px - $h}] [expr {$ty - $w / 2.0}] [expr {$px + $h}] [expr {$ty + $w / 2.0}] m4 m7 0
+                set x1 [expr {min($x1, $px - $h)}]
+                set x2 [expr {max($x2, $px + $h)}]
+            } else {
+                vline m4 $px $ptop $ty
+                cut via4 $px $ty
+            }
+            set length [expr {$length + $ty - $ptop}]
+        }
+        hline $layer $ty $x1 $x2 $w
+        if {$net in $rf_nets} {puts $routes [format "%-10s %7.1f" $net [expr {$length + $x2 - $x1}]]}
         if {$net in $left_pins || $net in $right_pins} {
-            set edge [expr {$net in $right_pins ? $macro_width - 0.2 : 0}]
-            box values $edge [expr {$ty - 0.1}] [expr {$edge + 0.2}] [expr {$ty + 0.1}]
-            label $net c m5
+            set pw [expr {$top ? $w : 0.2}]
+            set edge [expr {$net in $right_pins ? $macro_width - $pw : 0}]
+            box values $edge [expr {$ty - $pw / 2.0}] [expr {$edge + $pw}] [expr {$ty + $pw / 2.0}]
+            label $net c $layer
             port make
         }
     }
     close $routes
 
-    # supply buses; every vdd spine rises through the channel, tied to each shield on its way
+    # supply buses, with their pins at the middle of the macro; every vdd spine rises through
+    # the channel, tied to each shield on its way
     set vss_top [expr {$junction + 1.0}]
-    rect m6 0 [expr {-$bus_below}] $macro_width $vss_top
+    set vss_bottom [expr {$vss_top - $bus_width}]
+    density_row "macro bus vdd, from the pin" [expr {$macro_current / 2.0}] $bus_width
+    density_row "macro bus vss, from the pin" [expr {$macro_current / 2.0}] $bus_width
+    rect m6 0 $vss_bottom $macro_width $vss_top
     rect m6 0 $bus_y $macro_width [expr {$bus_y + $bus_width}]
     foreach supply $supplies {
         lassign $supply net sx top entry
@@ -1322,15 +1435,22 @@ if {[catch {
         } else {
             rect m4 $x1 $top $x2 [expr {$bus_y + $bus_width}]
             foreach track $tracks {
-                if {[lindex $track 0] eq "vdd"} {cut via4 $sx [lindex $track 1]}
+                lassign $track tnet ty w ttop
+                if {$tnet ne "vdd"} continue
+                if {$ttop} {
+                    stack $x1 [expr {$ty - $w / 2.0}] $x2 [expr {$ty + $w / 2.0}] m4 m7 0
+                } else {
+                    cut via4 $sx $ty
+                }
             }
             stack $x1 $bus_y $x2 [expr {$bus_y + $bus_width}] m4 m6 $current
         }
     }
-    box values 0 [expr {-$bus_below}] 1.0 [expr {-$bus_below + 1.0}]
+    set middle [expr {$macro_width / 2.0}]
+    box values [expr {$middle - 0.5}] $vss_bottom [expr {$middle + 0.5}] [expr {$vss_bottom + 1.0}]
     label vss c m6
     port make
-    box values 0 $bus_y 1.0 [expr {$bus_y + 1.0}]
+    box values [expr {$middle - 0.5}] $bus_y [expr {$middle + 0.5}] [expr {$bus_y + 1.0}]
     label vdd c m6
     port make
 
@@ -1348,6 +1468,11 @@ if {[catch {
         }
     }
     gds write $out/kitemirror.gds
+    set table [open $out/density.txt w]
+    puts $table "# path  DC current at ff_cold (mA), width (um), limit (mA) at the kit's density"
+    puts $table "# generated by layout/kitemirror.tcl"
+    foreach row $density_rows {puts $table $row}
+    close $table
 } message]} {
     puts stderr "layout: $message"
     exit 1
