@@ -20,14 +20,14 @@ xbias iref vb1 vg23 vbt vbp en vdd vss bias
 
 * WIRE LOADS
 * The routes between the drawn blocks: each is its drawn length (layout/kitemirror.tcl writes
-* them to build/layout/routes.txt) at 0.073 fF/um, the mean that the extracted macro shows
+* them to build/layout/routes.txt) at 0.102 fF/um, the mean that the extracted macro shows
 * on these eight routes beyond what its blocks' own extractions hold.
-xwinp inp vss cparasitic c=16.3f
-xwinn inn vss cparasitic c=16.0f
-xwintp int_p vss cparasitic c=15.8f
-xwintn int_n vss cparasitic c=15.5f
-xwgp g_p vss cparasitic c=17.7f
-xwgn g_n vss cparasitic c=17.4f
-xwoutp outp vss cparasitic c=35.2f
-xwoutn outn vss cparasitic c=34.9f
+xwinp inp vss cparasitic c=61.2f
+xwinn inn vss cparasitic c=63.6f
+xwintp int_p vss cparasitic c=67.5f
+xwintn int_n vss cparasitic c=65.5f
+xwgp g_p vss cparasitic c=66.1f
+xwgn g_n vss cparasitic c=68.3f
+xwoutp outp vss cparasitic c=82.6f
+xwoutn outn vss cparasitic c=85.0f
 .ends

@@ -78,7 +78,8 @@ set top_cut_current 1.4    ;# TopVia1, a cut
 # such a line drops 4.4 mV (88 mOhm a square) at its full current.
 set drop_density 0.5       ;# mA per um of width
 set rf_nets {inp inn int_p int_n g_p g_n outp outn}
-set rf_track 2.0           ;# least width of an RF track or spine: 100 um of it is 4.4 ohm
+set rf_track 3.0           ;# least width of an RF track: 100 um of it is 2.9 ohm
+set rf_spine 6.0           ;# an RF spine runs the block's height: 100 um of it is 1.5 ohm
 
 # PRIMITIVES
 proc snap {value} {
@@ -237,13 +238,12 @@ proc stack {x1 y1 x2 y2 from to current} {
         if {$layer eq "via6"} {
             cut_array via6 $x1 $y1 $x2 $y2 0 $top2_cut $top2_cut_pitch 1 0.0
         } elseif {$layer eq "via5"} {
-            set count [expr {$current > 0 ? 0 : 1}]
-            cut_array via5 $x1 $y1 $x2 $y2 $count $top_cut $top_cut_pitch [cuts_for $current $top_cut_current] $top_around
+            cut_array via5 $x1 $y1 $x2 $y2 0 $top_cut $top_cut_pitch [cuts_for $current $top_cut_current] $top_around
         } elseif {$one} {
             if {$current > $::cut_current} {error "one cut of $layer for $current mA"}
             cut $layer [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]
         } else {
-            cut_array $layer $x1 $y1 $x2 $y2 [expr {$current > 0 ? 0 : 1}] 0 0 [cuts_for $current]
+            cut_array $layer $x1 $y1 $x2 $y2 0 0 0 [cuts_for $current]
         }
         if {$k > $i} {
             if {$one} {
@@ -394,7 +394,8 @@ proc place {item x base axis} {
         hline m2 $yd $d_lo $d_hi
         # a device of more than a cut's current takes an exit on every other column of each
         # terminal that is not an RF net, so that its source, and the source of the device
-        # that it feeds, see under 1 ohm of wiring
+        # that it feeds, see little of the wiring's resistance; more exits on an RF drain
+        # cost more in capacitance than they save in resistance
         set count [cuts_for $current]
         foreach {net columns y} [list $source $xs $ys $drain $xd $yd] {
             set n [llength $columns]
@@ -579,6 +580,7 @@ proc track_width_at {channels c ty} {
 
 # A spine's entry is its current, or its current and a wider width that holds its drop down
 proc spine_width {net} {
+    if {$net in $::rf_nets} {return [expr {max($::rf_spine, [width_for [spine_amps $net] $net])}]}
     if {![dict exists $::spine_current $net]} {return [width_for 0 $net]}
     lassign [dict get $::spine_current $net] current width
     set least [width_for $current $net]
@@ -922,9 +924,11 @@ proc gm_in {} {
     mos xmfoot nmos 150 0.13 60 sf en vss 4.73
     end_row
 
-    # gm1's common source resistor under the pair, its upper pad rising into gm1's channel
+    # gm1's common source resistor under the pair, drawn as eight 5 um parts, each strapped
+    # over its width to gm1's channel above and to sf below: the extraction takes each part's
+    # current at one point of its pad, so narrow parts keep that spread short
     begin_row {{sf 4.73}}
-    res xrs1 40 1.33 s1 sf 9.45 1
+    foreach part {1 2 3 4 5 6 7 8} {res xrs1 5 1.33 s1 sf 1.182 1}
     end_row
 
     # gm1 between its loads; the links carry M5's current up to its row
@@ -1259,9 +1263,9 @@ set macro_current 20.2     ;# the macro's supply current
 set bus_width 28.0         ;# TopMetal1 wider than 30 um needs slits; from the middle pin
                            ;# to an end, 17 squares at 18 mOhm carry half the current
 if {$bus_width < [width_for $macro_current] / 2.0} {error "supply bus too narrow"}
-set rf_route 4.0           ;# TopMetal2 RF track between the blocks: 100 um is 0.28 ohm
+set rf_route 6.0           ;# TopMetal2 RF track between the blocks: 100 um is 0.18 ohm
 set top2_width 2.0         ;# least TopMetal2 width and space
-set top2_space 2.0
+set top2_space 5.0           ;# beside a TopMetal2 line wider than 2.5 um over more than 50 um
 set junction 4.0           ;# height of a vss spine's stack to the bus
 set block_gap 4.0
 set section_gap 8.0        ;# two rings between the input and output sections
@@ -1270,7 +1274,8 @@ set ring_diff 0.5
 set ring_contact 0.16
 set ring_metal 0.3
 set ring_tie_pitch 20.0
-set tie 1.0                ;# ring tie stack, one cut each level
+set tie 1.0                ;# ring tie stack from Metal2 up
+set tie_width 0.3          ;# and its one Via1 on the ring's Metal1
 set channel_clear 2.0      ;# upper ring side to the lowest track
 set bus_clear 2.0          ;# highest track to the vdd bus
 set track_gap 0.6
@@ -1464,7 +1469,9 @@ if {[catch {
         set y2 [expr {$ring_top + $ring_clear}]
         ring $x1 $y1 $x2 $y2
         for {set tx [expr {$x1 + $ring_tie_pitch / 2.0}]} {$tx < $x2} {set tx [expr {$tx + $ring_tie_pitch}]} {
-            stack [expr {$tx - $tie / 2.0}] [expr {$y1 - $tie / 2.0}] [expr {$tx + $tie / 2.0}] [expr {$y1 + $tie / 2.0}] m1 m6 0
+            stack [expr {$tx - $tie / 2.0}] [expr {$y1 - $tie_width / 2.0}] [expr {$tx + $tie / 2.0}] [expr {$y1 + $tie_width / 2.0}] m1 m2 0
+            rect m2 [expr {$tx - $tie / 2.0}] [expr {$y1 - $tie / 2.0}] [expr {$tx + $tie / 2.0}] [expr {$y1 + $tie / 2.0}]
+            stack [expr {$tx - $tie / 2.0}] [expr {$y1 - $tie / 2.0}] [expr {$tx + $tie / 2.0}] [expr {$y1 + $tie / 2.0}] m2 m6 0
         }
     }
     gds write $out/kitemirror.gds
