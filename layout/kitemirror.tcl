@@ -932,7 +932,7 @@ proc gm_in {} {
     end_row
 
     # gm1 between its loads; the links carry M5's current up to its row
-    begin_row {{s1 4.73} vss inp {int_n 4.73} {s5n 2.1} {vdd 4.73} cm_int vbi vdd {s5p 2.1} {int_p 4.73} inn vss}
+    begin_row {{s1 4.73} vss {vdd 4.73} vbi cm_int {s5n 2.1} {s5p 2.1} vdd inp inn vss {int_n 4.73} {int_p 4.73}}
     res xrbp 1 5.6 vbi inp
     res xrcmn 1 19 cm_int int_n
     res xrs5n 10 1.65 vdd s5n 2.1
@@ -960,7 +960,7 @@ proc gm_in {} {
     res xrbn 1 5.6 vbi inn
     end_row
 
-    begin_row {vdd {int_n 2.1} {s5n 2.1} cm_int {s5p 2.1} {int_p 2.1} vdd}
+    begin_row {vdd cm_int {s5n 2.1} {s5p 2.1} vdd {int_n 2.1} {int_p 2.1}}
     dummy pmos 5 0.13 2
     mos xm5n pmos 40 0.13 8 int_n cm_int s5n 0.53
     mos xm5p pmos 40 0.13 8 int_p cm_int s5p 0.53
@@ -1001,7 +1001,7 @@ proc gm_fb {} {
     end_row
 
     # GM2
-    begin_row {vss {sp 0.711} g_p {inp 0.711} vg23 {inn 0.711} g_n {sn 0.711} vss}
+    begin_row {vss vg23 {sp 0.711} {sn 0.711} vss {inp 0.711} {inn 0.711} g_p g_n}
     res xrgp 0.5 1.1 vg23 g_p
     dummy nmos 2.5 0.13 2
     foreach side {p n n p} {mos xm2$side nmos 5 0.13 2 in$side g_$side s$side $unit}
@@ -1074,7 +1074,7 @@ proc gm_out {} {
 
     # GM3
     set out [expr {2 * $side}]
-    begin_row [list [list sbp $side] [list sbn $side] [list sap $side] g_p [list outn $out] vss [list outp $out] g_n [list san $side]]
+    begin_row [list [list sbp $side] [list sbn $side] [list sap $side] [list san $side] vss g_p g_n [list outn $out] [list outp $out]]
     link outn $out
     res xrdega 6 1.95 sap san
     centroid nmos 2.5 0.13 6 abbabaab {xmap outn g_p sap} {xman outp g_n san} $tail
@@ -1098,7 +1098,7 @@ proc gm_out {} {
     link outp $side
     end_row
 
-    begin_row [list [list lap $side] vdd [list outn $side] vbp_b vcm_b vbp_b [list outp $side] vdd [list lan $side]]
+    begin_row [list vdd [list lap $side] [list lan $side] vbp_b vcm_b vbp_b vdd [list outn $side] [list outp $side]]
     # outside the outn and outp links of the row below, and outside R_L's row above
     link lap $side
     space 28
@@ -1145,7 +1145,7 @@ proc gm_out {} {
 # CMFB
 # The outp side of the sense network and xmea are on the left, their mirrors on the right.
 proc cmfb {} {
-    spines {vss vdd outp vbt} {vss vdd outn vb1 vcmfb} {vss 0.5 vdd 0.5}
+    spines {vss vdd vbt vb1 vcmfb outp} {vss vdd vbt vb1 vcmfb outn} {vss 0.5 vdd 0.5}
 
     # PAIR, SECOND STAGE AND RESISTORS
     # cm, zc, outp and outn have no track here, so their exits rise to the mirror's channel.
