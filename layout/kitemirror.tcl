@@ -77,6 +77,9 @@ set top_cut_current 1.4    ;# TopVia1, a cut
 # Supply, source and bias lines are drawn at a quarter of the density limit, so that 100 um of
 # such a line drops 4.4 mV (88 mOhm a square) at its full current.
 set drop_density 0.5       ;# mA per um of width
+set full_current 1.0       ;# a device above this takes an exit on every column
+set tap_width 3.0
+set bus_reach 5.0          ;# top of the macro's vss bus in a block's frame
 set rf_nets {inp inn int_p int_n g_p g_n outp outn}
 set rf_track 3.0           ;# least width of an RF track: 100 um of it is 2.9 ohm
 set rf_spine 6.0           ;# an RF spine runs the block's height: 100 um of it is 1.5 ohm
@@ -393,7 +396,7 @@ proc place {item x base axis} {
         hline m2 $ys $s_lo $s_hi
         hline m2 $yd $d_lo $d_hi
         # a device of more than a cut's current takes an exit on every other column of each
-        # terminal that is not an RF net, so that its source, and the source of the device
+        # terminal that is not an RF net, and on every column above full_current, so that its source, and the source of the device
         # that it feeds, see little of the wiring's resistance; more exits on an RF drain
         # cost more in capacitance than they save in resistance
         set count [cuts_for $current]
@@ -401,6 +404,7 @@ proc place {item x base axis} {
             set n [llength $columns]
             set k [expr {min($count, $n)}]
             if {$net ni $::rf_nets && $current > $::cut_current} {set k [expr {max($k, ($n + 1) / 2)}]}
+            if {$net ni $::rf_nets && $current > $::full_current} {set k $n}
             foreach i [spread $n $k] {
                 if {$side < 0} {set i [expr {$n - 1 - $i}]}
                 set xc [lindex $columns $i]
@@ -562,6 +566,13 @@ proc spines {left right currents} {
     set ::left $left
     set ::right $right
     set ::spine_current $currents
+    set ::taps {}
+}
+
+# Taps from the vss track of the lowest channel down to the macro's vss bus, at these offsets
+# from the block's axis, each tap_width wide
+proc taps {offsets} {
+    set ::taps $offsets
 }
 
 proc track_space {net current} {
@@ -852,6 +863,28 @@ proc draw_block {ports} {
         lappend link_rects [list $net [expr {$lx - $lw / 2.0}] [lindex $ys 0] [expr {$lx + $lw / 2.0}] [lindex $ys end]]
     }
 
+    # taps from the lowest channel's vss track to the vss bus under the block; no exit may
+    # come near one
+    foreach track [lindex $channels 0] {
+        lassign $track net ty w
+        if {$net ne "vss"} continue
+        set y1 [expr {$ty - $w / 2.0}]
+        set y2 [expr {min($ty + $w / 2.0, $::bus_reach)}]
+        foreach offset $::taps {
+            set tx [expr {$axis + $offset}]
+            set x1 [expr {$tx - $::tap_width / 2.0}]
+            set x2 [expr {$tx + $::tap_width / 2.0}]
+            if {$y2 - $y1 < 1.0} {error "the vss track of the lowest channel misses the bus"}
+            foreach segment [expr {[dict exists $segments 0] ? [dict get $segments 0] : {}}] {
+                lassign $segment snet ax1 ay1 ax2 ay2
+                if {$snet ne "vss" && $ax1 < $x2 + 0.3 && $x1 < $ax2 + 0.3 && $ay1 < $y2 + 0.3 && $y1 < $ay2 + 0.3} {
+                    error "a tap at $offset meets an exit of $snet"
+                }
+            }
+            stack $x1 $y1 $x2 $y2 m2 m6 0
+        }
+    }
+
     # links of different nets in rows next to each other must not meet on Metal4
     for {set i 0} {$i < [llength $link_rects]} {incr i} {
         lassign [lindex $link_rects $i] net1 ax1 ay1 ax2 ay2
@@ -918,7 +951,9 @@ proc draw_block {ports} {
 proc gm_in {} {
     spines {vss vdd en vbi int_n inp} {vss vdd en vbi int_p inn} {vss 4.73 vdd 4.73}
 
-    # footswitch, 9.45 mA in all; its drains rise to the source resistor's channel
+    # footswitch, 9.45 mA in all; its drains rise to the source resistor's channel and its
+    # sources drop to a track tapped to the vss bus beside the row
+    taps {-42 -58 -74 -90 42 58 74 90}
     begin_row {{vss 4.73} en}
     mos xmfoot nmos 150 0.13 60 sf en vss 4.73
     mos xmfoot nmos 150 0.13 60 sf en vss 4.73
