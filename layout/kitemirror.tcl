@@ -966,14 +966,14 @@ proc gm_in {} {
     foreach part {1 2 3 4 5 6 7 8} {res xrs1 5 1.33 s1 sf 1.182 1}
     end_row
 
-    # gm1 between its loads; the links carry M5's current up to its row
-    begin_row {{s1 4.73} vss {vdd 4.73} vbi cm_int {s5n 2.1} {s5p 2.1} vdd inp inn vss {int_n 4.73} {int_p 4.73}}
+    # gm1 between its loads; the links carry M5's current up to its row. gm1's drains, R_int
+    # and R_cm rise to int's tracks in M5's channel, so that no int exit runs beside s1's
+    begin_row {{s1 4.73} vss {vdd 4.73} vbi cm_int {s5n 2.1} {s5p 2.1} vdd inp inn vss}
     res xrbp 1 5.6 vbi inp
     res xrcmn 1 19 cm_int int_n
     res xrs5n 10 1.65 vdd s5n 2.1
     link cm_int
     link s5n 2.1
-    link int_n 2.1
     res xrintn 10 7.5 vdd int_n 2.63
     dummy nmos 5 0.13 2
     mos xm1p nmos 150 0.13 30 int_n inp s1 1.18
@@ -987,7 +987,6 @@ proc gm_in {} {
     mos xm1n nmos 150 0.13 30 int_p inn s1 1.18
     dummy nmos 5 0.13 2
     res xrintp 10 7.5 vdd int_p 2.63
-    link int_p 2.1
     link s5p 2.1
     link cm_int
     res xrs5p 10 1.65 vdd s5p 2.1
@@ -995,7 +994,7 @@ proc gm_in {} {
     res xrbn 1 5.6 vbi inn
     end_row
 
-    begin_row {vdd cm_int {s5n 2.1} {s5p 2.1} vdd {int_n 2.1} {int_p 2.1}}
+    begin_row {vdd cm_int vdd {int_n 4.73} {int_p 4.73} {int_p 4.73} {int_n 4.73} {s5n 2.1} {s5p 2.1}}
     dummy pmos 5 0.13 2
     mos xm5n pmos 40 0.13 8 int_n cm_int s5n 0.53
     mos xm5p pmos 40 0.13 8 int_p cm_int s5p 0.53
