@@ -849,14 +849,18 @@ proc draw_block {ports} {
     foreach entry $::links {
         lassign $entry net lx lw current lrow
         set ys {}
+        set sides_found 0
         foreach c [list $lrow [expr {$lrow + 1}]] {
+            set found 0
             foreach track [lindex $channels $c] {
                 if {[lindex $track 0] eq $net} {
                     lappend ys [expr {[lindex $track 1] - [lindex $track 2] / 2.0}] [expr {[lindex $track 1] + [lindex $track 2] / 2.0}]
+                    set found 1
                 }
             }
+            incr sides_found $found
         }
-        if {[llength $ys] != 4} {error "link of $net in row $lrow needs a track on each side"}
+        if {$sides_found != 2} {error "link of $net in row $lrow needs a track on each side"}
         set ys [lsort -real $ys]
         vline m4 $lx [lindex $ys 0] [lindex $ys end] $lw
         density_row "$::block link $net" $current $lw
@@ -1108,18 +1112,18 @@ proc gm_out {} {
 
     # GM3
     set out [expr {2 * $side}]
-    begin_row [list [list sbp $side] [list sbn $side] [list sap $side] [list san $side] vss g_p g_n [list outn $out] [list outp $out]]
-    link outn $out
+    # gm3's drains rise to the outputs' tracks in the loads' channel
+    begin_row [list [list sbp $side] [list sbn $side] [list sap $side] [list san $side] vss g_p g_n]
     res xrdega 6 1.95 sap san
     centroid nmos 2.5 0.13 6 abbabaab {xmap outn g_p sap} {xman outp g_n san} $tail
     centroid nmos 2.5 0.13 6 abbabaab {xmbp outn g_p sbp} {xmbn outp g_n sbn} $tail
     res xrdegb 6 1.95 sbn sbp
-    link outp $out
     end_row
 
     # LOADS
     # xml halves and xmc units alternate, so each side's vbp and vcmfb parts share its gradient
-    begin_row [list vdd [list outn $out] vbp vcmfb vbp [list outp $out] vdd]
+    # the lower pair of output tracks takes gm3's drains from below, the upper pair the loads'
+    begin_row [list [list outn $out] [list outp $out] [list outp $out] [list outn $out] vdd vbp vcmfb vbp vdd]
     link outn $side
     dummy pmos 5.7 0.25 2
     mos xmlap pmos 131.1 0.25 23 outn vbp lap 0.857
