@@ -1038,8 +1038,8 @@ proc gm_fb {} {
     link sn 0.711
     end_row
 
-    # GM2
-    begin_row {vss vg23 {sp 0.711} {sn 0.711} vss {inp 0.711} {inn 0.711} g_p g_n}
+    # GM2; its drains rise to the inputs' tracks in R_L's channel
+    begin_row {vss vg23 {sp 0.711} {sn 0.711} vss g_p g_n}
     res xrgp 0.5 1.1 vg23 g_p
     dummy nmos 2.5 0.13 2
     foreach side {p n n p} {mos xm2$side nmos 5 0.13 2 in$side g_$side s$side $unit}
@@ -1050,7 +1050,8 @@ proc gm_fb {} {
     end_row
 
     # R_L, R_S, TAIL GATE CAP AND SERVO PAIR
-    begin_row {{vdd 1.5} {lp 0.233} {inp 0.711} vbi dsa vbt2 stail vss vsrv vb1 {inn 0.711} {ln 0.233}}
+    # the lower pair of input tracks takes gm2's drains from below, the upper pair R_L's
+    begin_row {{inp 0.711} {inn 0.711} {inn 0.711} {inp 0.711} {vdd 1.5} {lp 0.233} vbi dsa vbt2 stail vss vsrv vb1 {ln 0.233}}
     res xrsp 7.35 4.5 lp vdd 0.233
     link lp 0.233
     res xrlp 1 12.85 inp vdd 0.239
@@ -1069,7 +1070,7 @@ proc gm_fb {} {
     end_row
 
     # LOADS, SERVO MIRROR AND SERVO CAP
-    begin_row {vdd {lp 0.233} {inp 0.711} dsa vsrv_ld vsrv {inn 0.711} {ln 0.233} vdd}
+    begin_row {vdd {lp 0.233} {ln 0.233} dsa vsrv_ld vsrv vdd {inp 0.711} {inn 0.711}}
     mos xcsv pmos 15 29 1 vdd vsrv vdd
     dummy pmos 6 0.35 2
     foreach side {p n n p n} {mos xmc$side pmos 60 0.35 10 in$side vsrv_ld l$side $load}
