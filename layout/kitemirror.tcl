@@ -998,7 +998,7 @@ proc gm_in {} {
     res xrbn 1 5.6 vbi inn
     end_row
 
-    begin_row {vdd cm_int vdd {int_n 4.73} {int_p 4.73} {int_p 4.73} {int_n 4.73} {s5n 2.1} {s5p 2.1}}
+    begin_row {vdd cm_int vdd {int_n 4.73} {int_p 4.73} {int_p 4.73} {int_n 4.73} vdd {s5n 2.1} {s5p 2.1}}
     dummy pmos 5 0.13 2
     mos xm5n pmos 40 0.13 8 int_n cm_int s5n 0.53
     mos xm5p pmos 40 0.13 8 int_p cm_int s5p 0.53
@@ -1114,7 +1114,8 @@ proc gm_out {} {
     # GM3
     set out [expr {2 * $side}]
     # gm3's drains rise to the outputs' tracks in the loads' channel
-    begin_row [list [list sbp $side] [list sbn $side] [list sap $side] [list san $side] vss g_p g_n]
+    # g_n lies next to vss here and g_p in gm_fb, so that each sees one such neighbour
+    begin_row [list [list sbp $side] [list sbn $side] [list sap $side] [list san $side] vss g_n g_p]
     res xrdega 6 1.95 sap san
     centroid nmos 2.5 0.13 6 abbabaab {xmap outn g_p sap} {xman outp g_n san} $tail
     centroid nmos 2.5 0.13 6 abbabaab {xmbp outn g_p sbp} {xmbn outp g_n sbn} $tail
