@@ -22,12 +22,12 @@ xbias iref vb1 vg23 vbt vbp en vdd vss bias
 * The routes between the drawn blocks: each is its drawn length (layout/kitemirror.tcl writes
 * them to build/layout/routes.txt) at 0.102 fF/um, the mean that the extracted macro shows
 * on these eight routes beyond what its blocks' own extractions hold.
-xwinp inp vss cparasitic c=61.2f
-xwinn inn vss cparasitic c=63.6f
-xwintp int_p vss cparasitic c=67.5f
-xwintn int_n vss cparasitic c=65.5f
-xwgp g_p vss cparasitic c=66.1f
-xwgn g_n vss cparasitic c=68.3f
-xwoutp outp vss cparasitic c=82.6f
-xwoutn outn vss cparasitic c=85.0f
+xwinp inp vss cparasitic c=60.0f
+xwinn inn vss cparasitic c=62.4f
+xwintp int_p vss cparasitic c=66.2f
+xwintn int_n vss cparasitic c=64.3f
+xwgp g_p vss cparasitic c=66.2f
+xwgn g_n vss cparasitic c=68.5f
+xwoutp outp vss cparasitic c=82.3f
+xwoutn outn vss cparasitic c=84.7f
 .ends
