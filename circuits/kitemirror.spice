@@ -26,8 +26,8 @@ xwinp inp vss cparasitic c=60.0f
 xwinn inn vss cparasitic c=62.4f
 xwintp int_p vss cparasitic c=66.2f
 xwintn int_n vss cparasitic c=64.3f
-xwgp g_p vss cparasitic c=66.2f
-xwgn g_n vss cparasitic c=68.5f
+xwgp g_p vss cparasitic c=43.3f
+xwgn g_n vss cparasitic c=49.2f
 xwoutp outp vss cparasitic c=82.3f
 xwoutn outn vss cparasitic c=84.7f
 .ends

@@ -1386,7 +1386,9 @@ if {[catch {
     set order {vdd inp inn vdd int_n int_p vdd g_p g_n vdd outp outn vdd vbi en vb1 vg23 vbt vbp vcmfb vsrv range_hi iref}
     set left_pins {inp inn range_hi}
     set right_pins {outp outn iref}
-    set pairs {{inp inn} {int_p int_n} {g_p g_n} {outp outn}}
+    # the routes of a pair span the same length, but for g: g_p's and g_n's own spans differ
+    # by under 60 um, and their common span would add about 20 fF to each gate node
+    set pairs {{inp inn} {int_p int_n} {outp outn}}
     set y [expr {$height + $ring_clear + $channel_clear}]
     set last ""
     set tracks {}
@@ -1405,7 +1407,6 @@ if {[catch {
     }
     set bus_y [expr {$y + $bus_clear}]
 
-    # pair tracks span the same length
     set spans [dict create]
     foreach track $tracks {
         lassign $track net ty
