@@ -7,14 +7,16 @@ voltage on two die pads into a differential current that drives a current-mode p
 directly. The core is a gm-boosted current mirror: an input cell and a feedback cell close a loop
 that sets the input impedance, and an output cell of two branches copies the feedback cell's V-I
 curve into the mixer. One branch is switched off in the low range, which lowers Gm by about
-6 dB. The macro measures 724 um by 175 um, runs from one 1.2 V rail and uses only the kit's
+6 dB. The macro measures 1102 um by 377 um, runs from one 1.2 V rail and uses only the kit's
 sg13_lv_nmos, sg13_lv_pmos, rppd and cap_cmim.
 
 Pins
 ----
 
-Every pin is a Metal5 label on the edge of the macro. inp, inn, range_hi, vdd and vss leave on
-the left edge, and outp, outn and iref on the right edge.
+Every pin is a label on the edge of the macro. inp and inn (6 um squares of TopMetal2) and
+range_hi (Metal5) leave on the left edge, outp and outn (TopMetal2) and iref (Metal5) on the right
+edge. vdd and vss are TopMetal1 buses 28 um wide along the upper and lower edges, labelled at the
+middle of the macro.
 
 .. list-table::
    :header-rows: 1
@@ -116,10 +118,10 @@ row does not run. The figures come from three netlists.
   their capacitance and merged fingers, joined by circuits/kitemirror.spice with its estimates of
   the routes between them. Every row but gm_drawn, headroom and noise_groups runs on them, and so
   do the S11, Gm and NF plots.
-- Macro extracted (signoff/kitemirror_core.toml) is the whole macro extracted, routes included,
-  with capacitance only. gm_drawn runs on it, and DRC and LVS check it. With the wiring's
-  resistance extracted too, the drawing does not bias up (Gm 1.4 to 2.5 mS at tt, ss_hot
-  and ff_cold, sparam, on the design before the footswitch), because its supply network is not built yet (doc/design.rst, Layout).
+- Macro extracted (signoff/kitemirror_core.toml) is the whole macro, routes included, which
+  signoff extracts with its wiring's resistance and capacitance. gm_drawn and the project rows
+  idd_drawn, cap_side and couple_mirror run on it, and DRC and LVS check it (doc/design.rst,
+  Layout).
 - The schematic (signoff/kitemirror_schematic.toml) serves headroom and noise_groups, whose
   benches read transistor parameters and per-device noise by instance path, which an extracted
   netlist renumbers.
@@ -176,4 +178,4 @@ and reads the model's records from build/records.
 
 .. figure:: layout.png
 
-   The drawn macro, 724 um by 175 um (layout/picture.py from build/layout/kitemirror.gds).
+   The drawn macro, 1102 um by 377 um (layout/picture.py from build/layout/kitemirror.gds).

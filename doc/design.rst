@@ -315,45 +315,220 @@ used (doc/design_notes.rst).
 
 From tt to ss_hot, the temperature alone (T/290 from 1.035 to 1.235) takes the tt terms to
 4.67 dB, and the lower gm1 current (3.96 against 4.41 mA) and the lower Gm add the rest. NF on
-the extracted blocks is 4.22 dB at tt and 4.82 dB at ss_hot, 0.18 dB inside the 5 dB row
-(signoff run signoff/kitemirror.toml).
+the extracted blocks of the present drawing, with its route estimates, is 4.31 dB at tt and
+4.93 dB at ss_hot, 0.07 dB inside the 5 dB row (signoff run signoff/kitemirror.toml); the drawing
+before the layout's redraw gave 4.22 and 4.82 dB (doc/design_notes.rst).
 
 Layout
 ------
 
 .. figure:: layout.png
 
-   The drawn macro, 724 um by 175 um (layout/picture.py from build/layout/kitemirror.gds).
+   The drawn macro, 1102 um by 377 um (layout/picture.py from build/layout/kitemirror.gds).
 
 layout/kitemirror.tcl draws the five blocks with the kit's Magic generators and assembles them
-into the macro. Every device sits in a row with its own guard ring, which is its bulk tie, and
-every row has a supply rail on Metal1 below it. Each terminal leaves its device on Metal3 and
-lands on a Metal2 track in the channel below the row. A net that spans channels, or is a port,
-joins its tracks through a Metal4 spine placed at the median of its pins, and the ports of each
-block rise on Metal4 into a channel of Metal5 tracks above the blocks. The blocks sit left to
-right as gm_in, gm_fb, gm_out, cmfb and bias, so that int and g join neighbours. The inputs,
-range_hi and the supplies leave at the left edge, and the outputs and iref at the right edge.
+into the macro. Each block is a list of rows, written out device by device in the script, and
+each row is centred on the block's axis, so that the p side's devices on the left face the n
+side's mirror images on the right. Every unit keeps its own guard ring as its bulk tie, over a
+Metal1 rail. A device's terminals leave on Metal3 and land on the Metal2 tracks of the channel
+below its row, or above it where the script lists the net only there; the script gives each
+channel's tracks in order, bottom up, and draws no route of its own choosing. Spines on Metal4 at
+each block's edges join a net's channels and carry the ports up to the block's upper edge, and
+links through a row carry a current between its channels. The blocks sit left to right as gm_in,
+gm_fb, gm_out, cmfb and bias, so that int and g join neighbours.
 
-- The input pair is one row of eight 30-finger units in the order ABBAABBA, and gm2 and both
-  gm3 branches are rows of eight units in the order ABBABAAB. Every array has a two-finger dummy
-  at each end, with gate, source and drain on vss.
-- M5, the gm2 tails and loads, and the gm3 tails are split in two and placed ABBA.
-- The two tracks of a matched pair span the same length in every channel, and the two routes of a
-  pair between blocks span the same length on Metal5 (within 3.5 um of riser).
-- RF nets (inp, inn, int, g and the outputs) keep 1.5 um from their neighbouring tracks. Packed
-  at minimum spacing in one channel, g_p and g_n had coupled by 108 fF.
+- The input pair is one row of eight 30-finger units in the order ABBAABBA, gm2 and both gm3
+  branches are rows of eight units in the order ABBABAAB, and every array has a two-finger dummy
+  at each end. The gm3 loads alternate xml and xmc halves in one row per branch, and R_L is one
+  row of eight halves with the branches interleaved (lap lan lbp lbn lbp lbn lap lan).
+- Where both halves of a pair take exits on both sides of the axis, the pair has two adjacent
+  tracks that cross over at the axis: the left net of the lower track rises to the upper one on
+  Metal3, and the other passes over it on Metal4. Each net then lies on the lower track on one
+  side and the upper one on the other, so each half of the pair has the same neighbours as its
+  mirror image. The rows above and below a crossover keep a gap at the axis (gm1 11 um, M5
+  14 um, gm2 9 um, and 12 um in every row of gm_out but its range decode) so that no exit of
+  another net passes it. A pair whose left half takes only one net's exits (R_L's, R_s's and
+  the coupling capacitors' channels in gm_fb) has one track split at the axis instead.
+- An exit lands on the nearest of its net's widest tracks, so that the drains of gm1, gm2 and
+  gm3, which rise to the channel above their row, take the pair of tracks nearest them, and the
+  devices they feed take the other pair from above.
+- Between the blocks the RF pairs run on TopMetal2, 6 um wide, between vdd shields. The inputs'
+  and the outputs' routes span the same length; g's and int's do not, because a common span
+  would add 20 to 30 fF to each of these nodes. gm_in is drawn with xm1n's side (inn, int_p) on
+  the left, so that int_p's spines lie at the left edges of gm_in and gm_fb and int_n's at their
+  right edges, and each int route spans about one block's width. The other nets run on Metal5
+  above them.
+- The vdd bus (TopMetal1, 28 um) runs above the channel and the vss bus (28 um) under the blocks,
+  each with its pin at the middle of the macro. The inputs and range_hi leave at the left edge,
+  the outputs and iref at the right edge; inp, inn, outp and outn are 6 um squares of TopMetal2.
+- A substrate ring surrounds the input section (gm_in, gm_fb) and another the output section
+  (gm_out, cmfb, bias), 8 um apart, each tied every 20 um along its lower side straight to the
+  vss bus, not through any block's return.
 
 Magic extracts each finger as its own device. The kit's model divides the gate fringe
 capacitance by ng, so N one-finger devices carry N times the fringe of the drawn N-finger device.
-make layout therefore merges the fingers of each device (layout/merge.py) before signoff
-simulates the netlist. On the first drawing the finger-by-finger netlist gave 43.0 mS of Gm at tt against 45.9 mS
-merged, and it ran about ten times slower.
+make layout therefore merges the fingers of each block's devices (layout/merge.py) before
+signoff simulates the blocks.
 
-The extracted wiring capacitance of the three RF nodes is far above the schematic's first
-estimates, which counted only the routes between blocks (20, 15 and 25 fF). Most of it sits
-inside the blocks, where the devices' own wiring grows with their width.
+Supply and source paths
+~~~~~~~~~~~~~~~~~~~~~~~
 
-.. list-table:: Wiring capacitance, extracted macro as drawn before the footswitch (signoff extract, capacitance only)
+Each path that sets a bias current is drawn for its drop, at 0.5 mA per um of width, a quarter of
+the kit's density limit, so that 100 um of it drops 4.4 mV at its full current. Every via stack
+holds the cuts of its current and as many more as its rectangle holds, an exit lands over the
+whole width of its track, and a terminal of a device above 0.4 mA that is not an RF net takes an
+exit on every other column (every column above 1 mA). gm1's source resistor is drawn as eight
+5 um parts, each strapped over its width to gm1's channel above and to the footswitch's below,
+and the footswitch's vss track is tapped to the vss bus at eight points beside its row. The RF
+pairs' least widths follow what each costs (doc/design_notes.rst): the inputs' tracks are 3 um
+and their spines 6 um, because their resistance costs Gm most; int's, g's and the outputs' tracks
+are 1 um (int's and the outputs' held to the density limit at 2.37 and 2.14 um where they carry
+their drains' current) and their spines 3 um, because their capacitance costs low-range IIP3 and
+NF.
+
+The macro with its wiring's resistance, extracted by signoff itself (signoff/kitemirror_core.toml,
+parasitics = "rc", sparam), against the blocks (signoff/kitemirror.toml, sparam; the supply
+current from the power row), at tt:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Macro, rc
+     - Blocks, c, with route estimates
+     - Difference
+   * - Gm at 1 GHz
+     - 37.19 mS
+     - 60.37 mS
+     - -4.21 dB
+   * - Supply current
+     - 19.35 mA
+     - 19.69 mA
+     - -1.7 %
+
+The supply current holds within 2 % (idd_drawn row, at least 19.2 mA), but Gm does not hold within
+0.3 dB of the blocks' (signoff/pending, rc_gm_vs_blocks). Hand runs of the sparam bench's fixture
+at tt on the same rc netlist, with the resistors of one group of nets divided by 1000, show where
+the wiring's resistance goes:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Resistors divided by 1000
+     - Gm at 1 GHz
+   * - none
+     - 37.19 mS
+   * - inp and inn
+     - 39.77 mS
+   * - int_p and int_n
+     - 39.66 mS
+   * - gm1's source network (s1, sf)
+     - 39.07 mS
+   * - outp and outn
+     - 38.84 mS
+   * - g_p and g_n
+     - 38.33 mS
+   * - vdd and vss
+     - 37.50 mS
+   * - all
+     - 55.40 mS
+
+So the wiring's resistance costs about 3.5 dB, spread over the RF nets and gm1's sources, and the
+capacitance that the route estimates do not hold about 0.7 dB. gm_drawn (at least 30 mS) holds at
+37.19, 30.61 and 43.42 mS at tt, ss_hot and ff_cold.
+
+Current density
+~~~~~~~~~~~~~~~
+
+layout/kitemirror.tcl computes each width from the current named beside it, the DC current at
+ff_cold, and writes the table of every line to build/layout/density.txt; it stops if a line would
+carry more than the kit's limit (Metal2 to TopMetal1 2 mA/um, 0.6 mA for a line of 0.3 um or
+less). Every via stack holds at least its current's cuts at 0.4 mA a cut (TopVia1 1.4 mA), and
+each exit carries at most 0.4 mA a cut. The lines nearest their limit, and the supplies:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Path
+     - Current, ff_cold
+     - Width
+     - Limit
+   * - gm_in, int tracks (RF: the density limit, at least 1 um)
+     - 4.73 mA
+     - 2.37 um
+     - 4.74 mA
+   * - gm_out, output tracks (RF)
+     - 4.27 mA
+     - 2.14 um
+     - 4.28 mA
+   * - gm_fb, R_s tracks and links (lp, ln)
+     - 0.233 mA
+     - 0.28 um
+     - 0.60 mA
+   * - gm_in, vdd and vss spines and tracks, s1 and sf tracks
+     - 4.73 mA
+     - 9.46 um
+     - 18.9 mA
+   * - gm_out, tail, source and load-source tracks
+     - 2.13 mA
+     - 4.27 um
+     - 8.54 mA
+   * - gm_fb, vdd and vss spines and tracks
+     - 1.50 mA
+     - 3.00 um
+     - 6.00 mA
+   * - Macro, vdd and vss buses from the pins at the middle
+     - 10.1 mA
+     - 28.0 um
+     - 56.0 mA
+
+Symmetry
+~~~~~~~~
+
+benches/symmetry.py reads the extracted macro and prints, for inp/inn, int, g and the outputs,
+the difference between the two halves' wiring capacitance and the worst difference between a
+coupling of an RF net and its mirror image (signoff/kitemirror_core.toml, symmetry):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pair
+     - p side
+     - n side
+     - Difference
+   * - inp / inn
+     - 344.7 fF
+     - 347.1 fF
+     - 0.70 %
+   * - int_p / int_n
+     - 309.8 fF
+     - 303.4 fF
+     - 2.10 %
+   * - g_p / g_n
+     - 188.9 fF
+     - 193.5 fF
+     - 2.42 %
+   * - outp / outn
+     - 334.8 fF
+     - 336.4 fF
+     - 0.47 %
+
+cap_side (at most 3 %) holds at 2.42 %. couple_mirror (at most 1 fF) does not, at 3.35 fF
+(signoff/pending): g_p couples 91.2 fF to vss and g_n 94.6 fF, and int_p 67.5 fF and int_n
+64.2 fF, through the routes between the blocks, whose halves span different lengths. Inside the
+blocks the crossovers leave the pairs' totals within 0.1 % in gm_in and gm_out and 1.5 % in gm_fb
+(C extraction of each block, build/extracted); the worst couplings there are g_p to gm2's source
+sp against g_n to sn (6.03 and 4.79 fF), because R_deg's exits lie on gm_fb's axis and sp's and
+sn's tracks cannot cross there, and 1.21 fF from each int net to its R_int body, which the
+extraction names as an unnamed net of its own on each side, so that the bench does not mirror it.
+
+Wiring capacitance
+~~~~~~~~~~~~~~~~~~
+
+The macro's RF nets (the rc netlist of the same run) against what the blocks' own C extractions
+hold (build/extracted, from make layout):
+
+.. list-table::
    :header-rows: 1
 
    * - Net
@@ -362,107 +537,31 @@ inside the blocks, where the devices' own wiring grows with their width.
      - Routes between blocks
      - Route length
    * - inp / inn
-     - 198.3 / 189.8 fF
-     - 181.4 / 174.4 fF
-     - 16.8 / 15.3 fF
-     - 227 / 224 um
+     - 344.7 / 347.1 fF
+     - 284.7 / 285.2 fF
+     - 60.0 / 61.9 fF
+     - 594 / 617 um
    * - int_p / int_n
-     - 198.3 / 202.9 fF
-     - 184.3 / 187.4 fF
-     - 14.0 / 15.6 fF
-     - 219 / 216 um
+     - 309.8 / 303.4 fF
+     - 262.1 / 262.0 fF
+     - 47.8 / 41.4 fF
+     - 459 / 391 um
    * - g_p / g_n
-     - 154.9 / 133.5 fF
-     - 134.8 / 119.4 fF
-     - 20.1 / 14.1 fF
-     - 225 / 221 um
+     - 188.9 / 193.5 fF
+     - 145.7 / 144.8 fF
+     - 43.2 / 48.7 fF
+     - 425 / 488 um
    * - outp / outn
-     - 223.2 / 227.6 fF
-     - 191.8 / 196.0 fF
-     - 31.4 / 31.6 fF
-     - 451 / 447 um
+     - 334.8 / 336.4 fF
+     - 253.2 / 252.8 fF
+     - 81.6 / 83.5 fF
+     - 802 / 825 um
 
-The routes between blocks come to 0.073 fF/um on average, and circuits/kitemirror.spice now
-estimates each of them as its drawn length (build/layout/routes.txt) at that figure, so the
-benches of signoff/kitemirror.toml, which simulate the extracted blocks, still see them.
-
-The table sets each row on the extracted blocks (signoff run signoff/kitemirror.toml) beside the
-schematic (signoff sim of the same benches with --schematic, gm_mismatch on 30 samples at every
-corner), at tt and at the worst of tt, ss_hot, ss_cold and ff_cold. gm_drawn is the whole macro
-extracted, routes included (signoff run signoff/kitemirror_core.toml, tt, ss_hot and ff_cold).
-
-.. list-table::
-   :header-rows: 1
-
-   * - Row
-     - Schematic, tt
-     - Schematic, worst
-     - Extracted, tt
-     - Extracted, worst
-   * - gm (mS)
-     - 69.4
-     - 57.8, ss_hot
-     - 64.9
-     - 54.1, ss_hot
-   * - gm_drawn, macro (mS)
-     -
-     -
-     - 64.3
-     - 53.6, ss_hot
-   * - gm_mismatch, 30 samples (mS)
-     - 66.4
-     - 56.1, ss_hot
-     - 62.4
-     - 52.7, ss_hot
-   * - function, from power-up (mS)
-     - 69.4
-     - 57.8, ss_hot
-     - 64.9
-     - 54.1, ss_hot
-   * - s11 (dB)
-     - -10.1
-     - -9.4, ff_cold
-     - -13.8
-     - -12.6, ss_hot
-   * - nf (dB)
-     - 4.21
-     - 4.80, ss_hot
-     - 4.22
-     - 4.82, ss_hot
-   * - pm_cmfb (deg)
-     - 82.2
-     - 80.6, ff_cold
-     - 78.9
-     - 76.2, ff_cold
-   * - range_step (dB)
-     - 5.45
-     - 5.37, ss_hot
-     - 5.57
-     - 5.48, ss_hot
-   * - iip3_low (dBm)
-     - -0.45
-     - -0.86, ff_cold
-     - -0.91
-     - -1.57, ss_cold
-   * - power (mW)
-     - 23.62
-     - tt only
-     - 23.61
-     - tt only
-
-Gm loses 6 to 7 % to the wiring at int and g, pm_cmfb 3 to 4 degrees to the output nodes and
-low-range IIP3 0.4 to 1.1 dB. S11 is 2.1 to 4.1 dB better extracted, because the wiring at the inputs and at
-int moves the resonance of the bond wire with C_in. NF moves by 0.03 dB at most. iip3_low and
-range_step were rerun on the extracted blocks at the crossings that no corner holds (make
-crossings-drawn, design notes).
-
-These figures hold with the wiring's capacitance only. The same sparam bench on the macro
-extracted with resistance (signoff/kitemirror_core.toml with parasitics = "rc" and no
-``extracted`` key, tt, ss_hot and ff_cold, on the design before the footswitch) gives Gm of 2.3, 1.4 and 2.5 mS, S11 of -4.0 to
--4.7 dB and the inputs 43 to 101 mV below vb1: the macro does not bias up, because each block's
-vdd and vss reach the Metal5 channel through one Metal4 spine 0.28 um wide with one cut a via.
-The supply network that the drawing needs is not built yet.
-
+The routes between blocks come to 0.1018 fF/um on average, and circuits/kitemirror.spice estimates
+each of them as its drawn length (build/layout/routes.txt) at that figure, so the benches of
+signoff/kitemirror.toml, which simulate the extracted blocks, still see them. The routes are long
+because the blocks sit side by side: a stack of gm_in, gm_fb and gm_out on one axis would shorten
+them and make each pair's routes mirror images.
 
 Model
 -----

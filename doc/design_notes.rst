@@ -1029,6 +1029,225 @@ joined one.
 Fix: every new device at least 1 um wide (inverters of 1/2, 3/6 and 9/18 um, the pull-up at 1 um
 by 12 um, the same ratio), and LVS matches.
 
+Macro without bias once its wiring had resistance
+-------------------------------------------------
+
+The first drawn macro met gm_drawn at 45.5 mS with its wiring's capacitance extracted. With its
+resistance too (signoff/kitemirror_core.toml, parasitics = "rc", sparam) it gave 2.3, 1.4 and
+2.5 mS at tt, ss_hot and ff_cold, and the supply current fell from 18 to about 6 mA.
+
+Cause: every path was drawn for nothing but its connection. Each block's vdd and vss reached the
+Metal5 channel through one Metal4 spine 0.28 um wide with one cut a via (9 ohm a cut in the
+kit's extraction deck), 87 ohm from the vss pin to gm1's source resistor. Capacitance alone
+hides this.
+
+Three attempts were recorded, each a whole signoff run of signoff/kitemirror_core.toml with
+"rc":
+
+.. list-table::
+   :header-rows: 1
+
+   * - Drawing
+     - gm_drawn, tt / ss_hot / ff_cold
+     - Supply current, tt
+   * - The first drawing (channel router, 0.28 um spines, one cut a via)
+     - 2.3 / 1.4 / 2.5 mS
+     - about 6 mA
+   * - Redrawn by hand, each path at the density limit (2 mA/um, 0.4 mA a cut)
+     - 5.46 / 4.70 mS / not run (stopped after 13 minutes)
+     - 15.5 mA
+   * - Each supply and source path at a quarter of that (0.5 mA/um), with the repairs below
+     - 36.75 / 30.42 / 42.82 mS
+     - 19.31 mA
+
+A path at the density limit still drops 0.18 mV a um on Metal2 to Metal5 (88 mOhm a square)
+and 3.6 mV a via level, so in the second drawing gm1's footswitch drain sat 25 to 47 mV above
+the schematic's and gm1 lost a quarter of its current. Steps of the third, each measured at tt with the sparam bench's fixture (operating point and
+one AC point at 1 GHz, run by hand on the netlist that signoff pex extracted):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Gm, tt
+     - Supply current, tt
+   * - An exit lands on the widest track of its net; before, R_int's and R_s5's 4.7 mA a side
+       took the top one, a 0.28 um shield
+     - 5.44 mS
+     - 15.67 mA
+   * - Supply and source paths at 0.5 mA/um, via arrays filled, routes between blocks on
+       TopMetal2, buses 28 um wide with their pins at the middle
+     - 20.5 mS
+     - 18.14 mA
+   * - Exits on every other column of a terminal above 0.4 mA, gm1's source resistor strapped
+       over its width
+     - 20.8 mS
+     - 18.48 mA
+   * - Every stack filled with cuts: an RF net's stacks had one cut each, 18 ohm between a
+       track and its spine
+     - 29.2 mS
+     - 18.48 mA
+   * - gm1's source resistor in eight 5 um parts: the extraction takes each part's current at one
+       point of its pad, 0.85 ohm from that point to the strap across 40 um
+     - 30.1 mS
+     - 19.04 mA
+   * - RF tracks 3 um, RF spines 6 um, routes 6 um
+     - 30.6 mS
+     - 18.99 mA
+   * - Each pair's tracks side by side next to its row (doc/design.rst, Layout)
+     - 32.9 mS
+     - 18.98 mA
+   * - The footswitch's track tapped to the vss bus beside its row, exits on every column
+       above 1 mA
+     - 33.9 mS
+     - 19.30 mA
+   * - gm1's and gm3's drains rising to the next channel (gm2's too, for the symmetry row, at
+       the same Gm)
+     - 35.8 mS
+     - 19.30 mA
+
+Tried by the same hand run and not kept: RF exits on every other column (29.2 against 30.3 mS,
+their capacitance outweighed their resistance), RF tracks 4 um (35.4 mS), routes 2.5 um
+(34.4 mS) or 10 um (35.4 mS) and RF spines 9 um (35.4 mS). With every resistor of the
+extracted wiring divided by 1000 the same run gives 50.7 mS: the rest of the gap to the blocks'
+figure is the wiring's capacitance. The last change, g's routes at their own spans rather than
+their common one (about 20 fF less on each gate node), brought ss_hot from 29.66 to 30.42 mS in
+the whole run and NF at ss_hot on the extracted blocks from 5.018 to under 5 dB.
+
+Fix: every path drawn for its drop as above, each width from a named current beside it
+(layout/kitemirror.tcl writes build/layout/density.txt and stops if a line carries more than the
+kit allows), and a project row on the macro with its resistance, idd_drawn, at least 19.2 mA at
+tt against the blocks' 19.6 mA.
+
+Exits to the narrow one of two tracks
+-------------------------------------
+
+In the redraw, R_int's and R_s5's vdd exits in gm1's row carried 4.7 mA a side into a 0.28 um
+vdd shield and R_int's vdd end sat 115 mV low.
+
+Cause: an exit took the highest track of its net under its row, and the channel held a wide vdd
+track and, above it, a narrow one.
+
+Fix: an exit takes the widest track of its net, the nearest of equal ones.
+
+Two devices drawn into one cell
+-------------------------------
+
+The assembled macro failed the kit's front-end DRC inside one device of the redraw, where two
+devices of different sizes overlapped.
+
+Cause: Magic's generators name a cell by a 30-bit hash of its parameters, and two parameter sets
+of the macro shared a name, so the second device was drawn into the first one's cell.
+
+Fix: layout/kitemirror.tcl names each generated cell itself (device_cell), numbered in order and
+cached by its parameter list.
+
+The halves of a pair with different neighbours
+----------------------------------------------
+
+The script's channels held each pair's tracks in mirrored order, p on one side of the axis and n
+on the other at different levels, so one half's exits crossed more tracks than the other's.
+With the supply paths drawn for their drop, gm1's source exits on every column ran beside the
+longer of gm1's drain exits. symmetry bench, whole runs of signoff/kitemirror_core.toml:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Drawing
+     - cap_side
+     - couple_mirror
+   * - Redrawn by hand, pairs' tracks in mirrored order
+     - 15.94 % (int)
+     - 33.52 fF (int to s1)
+   * - Supply paths for their drop, exits on every column of gm1's sources
+     - 30.13 % (int)
+     - 94.51 fF (int to s1)
+   * - Each pair's tracks side by side next to its row; drains of gm1, gm2 and gm3 rising to the
+       next channel, clear of the sources' exits; cmfb's spines mirrored; shields between int
+       and M5's sources; g_n beside vss in gm_out as g_p is in gm_fb
+     - 2.37 % (out)
+     - 8.79 fF (int to M5's sources)
+
+Fix: as the last row. couple_mirror stays open (signoff/pending): each pair's two tracks still lie
+on two levels of a channel, and crossing them over at the block's axis, or a stack of the blocks
+on one axis, is the next attempt.
+
+Then each pair's two tracks were crossed over at the block's axis (doc/design.rst, Layout), with a
+gap at the axis in every row next to a crossover. Within each block the pairs' totals now agree
+within 0.1 % (gm_in, gm_out) and 1.5 % (gm_fb), C extraction of each block. couple_mirror is
+3.35 fF in the whole run, set by the routes between the blocks (below), and stays open.
+
+Enable edges doubled after the bias block's redraw
+--------------------------------------------------
+
+en_edges, met at 2, read 4 at tt and 6 at ff_cold (whole run of signoff/kitemirror.toml).
+
+Cause: in the redrawn bias block the spines and tracks of en and en1 lay beside idle's, 14 fF
+from en1 to idle and 6.4 fF from en to idle, so each edge of the enable driver kicked the
+detector's idle node across its threshold again.
+
+Fix: vss and vdd tracks between idle and the enable nets in both rows, and the right spines in
+the order vss, idle, vdd, iref, en, en1, en2. en_edges is 2 at all four corners (whole run).
+
+Low-range IIP3 and NF after the redraw
+--------------------------------------
+
+After the redraw low-range IIP3 read -2.147 dBm at ss_cold (row at least -2, met before at
+-1.54) and NF 4.991 dB at ss_hot, 0.009 dB inside its row (whole run of signoff/kitemirror.toml).
+
+Cause: the redraw's RF tracks were 3 um wide and its RF spines 6 um for their resistance, which
+raised each int net in gm_in from 172 to 272 fF and each g net from about 130 to 190 fF in the
+blocks' own extractions, and its routes between the blocks were estimated at 60 to 85 fF a net,
+against 16 to 35 fF before. A hand run of the iip3_lo bench at ss_cold, with one route estimate
+at a time set back to its old value, gave back 0.165 dB for int's 50 fF, 0.046 dB for g's 30 fF,
+0.018 dB for the outputs' 47 fF, and lost 0.028 dB for the inputs' 45 fF: about 0.0033 dB a fF
+of int. gm2's and gm3's R_d at 1.05 times gave 0.025 to 0.056 dB and cost 0.04 to 0.06 dB of NF,
+so it was dropped. But the wiring's resistance holds gm_drawn on the rc macro, which narrower
+lines lower: with every RF track 1 um and every RF spine 3 um, a hand run of the sparam bench at
+ss_hot on the rc netlist gave back 3.6 mS with the inputs' resistors divided by 1000, 1.95 mS
+with int's, 1.54 mS with the outputs' and 0.88 mS with g's.
+
+The steps, with NF at ss_hot and IIP3 at ss_cold from the benches of signoff/kitemirror.toml on
+the extracted blocks and the route estimates of each drawing (whole runs where marked, the
+others by hand), and gm_drawn at ss_hot from signoff/kitemirror_core.toml:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Drawing
+     - NF, ss_hot
+     - IIP3 low, ss_cold
+     - gm_drawn, ss_hot
+   * - The redraw as it stood (whole runs)
+     - 4.991 dB
+     - -2.147 dBm
+     - 30.42 mS
+   * - Crossovers and their gaps; gm_in drawn with xm1n's side on the left, so that each int
+       route spans one block, and int's routes at their own spans; routes 3 um (signoff runs of
+       the spec and core checks)
+     - 4.995 dB
+     - -2.105 dBm
+     - 29.86 mS
+   * - Routes 6 um again, and one pair of int tracks in M5's channel instead of two (hand)
+     - 4.995 dB
+     - -2.077 dBm
+     - not run
+   * - Every RF track 1 um, every RF spine 3 um, risers 2 um (hand; core run)
+     - 4.924 dB
+     - -1.958 dBm
+     - 28.97 mS
+   * - The inputs' tracks 3 um and spines 6 um, the other pairs' 1 and 3 um (whole runs)
+     - 4.932 dB
+     - -1.928 dBm
+     - 30.61 mS
+
+Tried and not kept: the outputs' tracks at 3 um and spines at 6 um as well (4.934 dB, -1.944 dBm,
+30.71 mS), which gave 0.1 mS for 0.016 dB of IIP3.
+
+Fix: the last row. The rows hold at 0.07 dB (nf, iip3_low) and 0.61 mS (gm_drawn), margins that
+the next redraw must not spend; a stack of the blocks on one axis, which would shorten every
+route between them, is the lever left.
+
 Crossings of the present design
 -------------------------------
 

@@ -30,7 +30,7 @@ First review
      - serious
      - Source resistors held at 290 K with dtemp after an operating point, tested at 27, 85 and
        -40 C on a stand-in
-     - noise bench; nf row, 4.82 dB at ss_hot
+     - noise bench; nf row, 4.93 dB at ss_hot
    * - R3
      - Gm losses not budgeted
      - serious
@@ -40,7 +40,7 @@ First review
      - Low-range IIP3 of an undegenerated pair
      - serious
      - One tail a side with R_d between the sources, (gm + gmb) R_d/2 = 0.91 in gm2 and gm3
-     - iip3_low row, -0.91 dBm (-1.57 dBm at ss_cold)
+     - iip3_low row, -0.88 dBm at tt (-1.93 dBm at ss_cold)
    * - R5
      - Power budget cannot absorb the repairs
      - serious
@@ -129,7 +129,7 @@ Second reading
      - Held. The derivation counts the tails (a fraction x/(1+x) of their noise current reaches
        the drains), and R_d as a term of its own (doc/design.rst)
      - noise shares (schematic configuration): gm2 tails 3.7 %, gm3 pairs, R_d and tails 11.8 %;
-       nf 4.82 dB at ss_hot
+       nf 4.93 dB at ss_hot (extracted blocks)
    * - 5
      - Nothing in the vg23 replica sets the gate voltage
      - serious
@@ -169,7 +169,7 @@ reviewed again by a reviewer who had no part in it, with hand arithmetic and sho
      - serious
      - Not fixed at the time. Three sizings were tried (design notes); each cost low-range IIP3 at
        ss. The fourth attempt is C4, and the fifth, which meets the row, is D1
-     - nf row, 4.82 dB at ss_hot
+     - nf row, 4.93 dB at ss_hot
    * - A3
      - The CMFB error pair is in triode at ss and 1.08 V (Vds 54 mV against Vdsat 194 mV), so
        the loop gain at 1 MHz is near 0 dB and a common-mode current imbalance is hardly cut
@@ -242,7 +242,7 @@ are the worst over the four corners, on 30 mismatch samples where the row runs t
      - gm1's feed from a cascoded reference and a narrow servo, gm1 at ss_hot 3.95 mA against
        4.49 mA at tt. The noise factor worked then put 5 dB out of reach; D1 found that analysis
        wrong, and the fifth attempt meets the row
-     - nf row, 4.82 dB at ss_hot
+     - nf row, 4.93 dB at ss_hot
    * - C5
      - No bench showed the stability of the input common-mode servo, whose loop closed inside
        gm_fb
@@ -276,8 +276,8 @@ paragraph.
      - Fifth attempt (design notes): gm1 at 600 um, M5 degenerated, gm3 at 12 units a branch with
        its loads at 0.25 um, R_d at 0.8, the servo-driven PMOS at 0.35 um. The noise factor is
        corrected and agrees with noise_shares group by group (doc/design.rst)
-     - nf row, 4.22 dB at tt and 4.82 dB at ss_hot, 0.18 dB inside the row; iip3_low row,
-       -1.57 dBm worst (ss_cold), 0.43 dB inside; noise_groups row (schematic configuration)
+     - nf row, 4.31 dB at tt and 4.93 dB at ss_hot, 0.07 dB inside the row; iip3_low row,
+       -1.93 dBm worst (ss_cold), 0.07 dB inside; noise_groups row (schematic configuration)
    * - D2
      - Without iref the macro has no safe state, and its window of iref is narrow. With iref at 0
        from power-up it drew 23.8 mA at tt, 16.3 mA at ss_hot and 33.9 mA at ff_cold, because
@@ -406,3 +406,62 @@ most 0.3 dB (worst -9.5 dB at ss_cold), the servo lost 5 to 7.5 deg of margin, N
 by 0.01 to 0.03 dB, wake took 0.30 to 0.40 us and the range change 0.2 us at ss_cold, and the
 off current was 0.10 mA at ss_cold.
 
+
+Review of the drawn core
+------------------------
+
+The first drawn macro was reviewed against its extraction with resistance. Figures in the last
+column are from the whole runs of signoff/kitemirror_core.toml (the macro extracted by signoff
+with "rc") and signoff/kitemirror.toml named at the top.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 32 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, figure
+   * - D6
+     - The macro does not bias up with its wiring's resistance: 2.3 mS of Gm and about 6 mA at
+       tt, each block's supply reaching the pins through one Metal4 spine 0.28 um wide with one
+       cut a via
+     - serious
+     - Every supply and source path drawn for its drop (0.5 mA/um), via arrays filled, gm1's
+       source resistor in eight strapped parts, the footswitch's track tapped to the vss bus,
+       28 um TopMetal1 buses with their pins at the middle, RF routes on TopMetal2; the core's
+       configuration extracts the macro itself with "rc"
+     - gm_drawn row, 37.19 mS (30.61 at ss_hot); idd_drawn row, 19.35 mA (at least 19.2: the
+       redraw with paths at the density limit gave 15.5 mA). Gm is 4.2 dB under the blocks'
+       (60.37 mS) at tt, not within 0.3 dB (signoff/pending, rc_gm_vs_blocks), and the supply
+       current 1.7 % under (doc/design.rst, Layout)
+   * - D7
+     - Spines at 13 to 15 times their current-density limit, single vias at 20 times, supply
+       pins at 11 times, gm1's exits at 1.9 to 2.8 times
+     - serious
+     - Each width and cut count computed in the script from the DC current at ff_cold named
+       beside it; the script stops on a line over its limit and writes build/layout/density.txt
+     - make layout; the lines nearest their limit carry all of it (gm_in's int tracks and
+       gm_out's output tracks, RF nets held to the limit), the supplies 25 % (table in
+       doc/design.rst, Layout)
+   * - D8
+     - The two halves of each pair see different neighbours: 21.9 against 11.8 fF from inp to
+       int, 160.5 against 147.9 fF in all on the inputs
+     - serious
+     - Each pair's two tracks cross over at the block's axis, with gaps in the rows at the axis
+       so that no other exit passes a crossover; drains rising to the next channel, cmfb's
+       spines mirrored; the gm3 loads and R_L interleaved. The g and int routes between the
+       blocks keep their own spans, which differ, and one ring per array is not drawn
+       (signoff/pending)
+     - symmetry bench: cap_side row 2.42 % (at most 3); couple_mirror row 3.35 fF (at most 1,
+       pending), set by the routes between the blocks; inside the blocks the pairs' totals
+       agree within 0.1 % (gm_in, gm_out) and 1.5 % (gm_fb)
+   * - D10
+     - Every device's ring tied to the vss spine that returns gm1's current, 4 um between the
+       input and output sections
+     - moderate
+     - A substrate ring around the input section and another around the output section, 8 um
+       apart, each tied every 20 um straight to the vss bus
+     - DRC and LVS of the macro (signoff/kitemirror_core.toml); no row measures the coupling
+       through the substrate

@@ -25,6 +25,7 @@ set wide_line 0.39
 set pitch [expr {$line + $line_space}]
 set wide_space 0.6         ;# beside supply and high-current lines
 set rf_space 1.5           ;# RF tracks keep their coupling to neighbours low
+set cross_reach 1.0        ;# a crossover's Metal4 end beyond the other net's track end, less a width
 set finger_extra 0.38      ;# finger pitch is l plus this
 set column_inset 0.07      ;# M1 column end inside the finger
 set strap_inset 0.30       ;# lowest strap centre above the column's lower end
@@ -81,8 +82,11 @@ set full_current 1.0       ;# a device above this takes an exit on every column
 set tap_width 3.0
 set bus_reach 5.0          ;# top of the macro's vss bus in a block's frame
 set rf_nets {inp inn int_p int_n g_p g_n outp outn}
-set rf_track 3.0           ;# least width of an RF track: 100 um of it is 2.9 ohm
-set rf_spine 6.0           ;# an RF spine runs the block's height: 100 um of it is 1.5 ohm
+# Least widths of each RF pair's tracks and spines (Metal2 and Metal4, 0.11 ohm a square). The
+# inputs feed gm1's and gm2's gates from the spines at the blocks' edges over about 300 um,
+# and their resistance costs Gm; int's and g's capacitance costs low-range IIP3 and NF.
+set rf_track {in 3.0 int 1.0 g 1.0 out 1.0}
+set rf_spine {in 6.0 int 3.0 g 3.0 out 3.0}
 
 # PRIMITIVES
 proc snap {value} {
@@ -129,14 +133,20 @@ proc vline {layer x y1 y2 {width 0}} {
 # holds the cuts of that current where it crosses another such line. An RF net is held to the
 # density limit and to rf_track, so that its capacitance stays small; any other net is drawn
 # for its drop.
+# The entry of an RF net's pair in a table of least widths
+proc rf_least {table net} {
+    return [dict get $table [regsub {_?[pn]$} $net ""]]
+}
+
 proc width_for {current {net ""}} {
-    global line density drop_density narrow_current cut cut_pitch enclosure rf_nets rf_track
+    global line density drop_density narrow_current cut cut_pitch enclosure rf_nets
     set rf [expr {$net in $rf_nets}]
-    if {$current <= $::cut_current} {return [expr {$rf ? $rf_track : $line}]}
+    set least_rf [expr {$rf ? [rf_least $::rf_track $net] : 0}]
+    if {$current <= $::cut_current} {return [expr {$rf ? $least_rf : $line}]}
     set side [expr {int(ceil(sqrt([cuts_for $current])))}]
     set square [expr {2 * $enclosure + $cut + ($side - 1) * $cut_pitch}]
     if {$rf} {
-        set least [expr {max($rf_track, $current / $density)}]
+        set least [expr {max($least_rf, $current / $density)}]
     } else {
         set least [expr {$current <= $narrow_current ? $line : $current / $drop_density}]
     }
@@ -327,11 +337,15 @@ proc link {net {current 0}} {
 }
 
 # Units of two devices in the order given (a or b), between one dummy unit at each end
-proc centroid {type finger length fingers order a b {current 0}} {
+proc centroid {type finger length fingers order a b {current 0} {gap 0}} {
     dummy $type $finger $length 2
+    set i 0
     foreach unit [split $order ""] {
+        # a gap at the axis; the order is symmetric, so its two inner units are one of each
+        if {$gap > 0 && $i == [string length $order] / 2} {space $gap}
         lassign [set $unit] name drain gate source
         mos $name $type [expr {$finger * $fingers}] $length $fingers $drain $gate $source $current
+        incr i
     }
     dummy $type $finger $length 2
 }
@@ -541,7 +555,11 @@ proc row_height {row} {
 
 # BLOCK
 # A block is drawn from the rows that begin_row and end_row collect, each over a channel of
-# Metal2 tracks in the order given (bottom to top, each NET or {NET current}). Every exit
+# Metal2 tracks in the order given (bottom to top, each NET or {NET current}). A track
+# {A|B current} holds A left of the block's axis and B right of it; the next one up is
+# {B|A current}, and the two nets cross over at the axis, so that each half of a pair has
+# both tracks' neighbours, one on each side of the axis. A track {A/B current} holds A on
+# the left and B on the right, each joined only to its own side's exits and spines. Every exit
 # drops on Metal3 from a pin to its net's track in the channel under its row. Links through a
 # row and spines on Metal4 at the block's edges (outer first) join a net's channels; spines
 # also carry ports, supplies and shields. vss spines reach the block's lower edge and the
@@ -553,7 +571,9 @@ proc begin_row {tracks} {
     foreach track $tracks {
         lassign $track net current
         if {$current eq ""} {set current 0}
-        lappend ::channel [list $net $current]
+        set cross [expr {[string first / $net] < 0}]
+        set halves [split $net [expr {$cross ? "|" : "/"}]]
+        lappend ::channel [list [lindex $halves 0] $current [lindex $halves end] $cross]
     }
 }
 
@@ -591,7 +611,7 @@ proc track_width_at {channels c ty} {
 
 # A spine's entry is its current, or its current and a wider width that holds its drop down
 proc spine_width {net} {
-    if {$net in $::rf_nets} {return [expr {max($::rf_spine, [width_for [spine_amps $net] $net])}]}
+    if {$net in $::rf_nets} {return [expr {max([rf_least $::rf_spine $net], [width_for [spine_amps $net] $net])}]}
     if {![dict exists $::spine_current $net]} {return [width_for 0 $net]}
     lassign [dict get $::spine_current $net] current width
     set least [width_for $current $net]
@@ -604,6 +624,64 @@ proc spine_width {net} {
 proc spine_amps {net} {
     if {![dict exists $::spine_current $net]} {return 0}
     return [lindex [dict get $::spine_current $net] 0]
+}
+
+# The net of a track at x: a pair's track holds one net on each side of the axis
+proc net_at {track x axis} {
+    return [lindex $track [expr {$x > $axis ? 4 : 0}]]
+}
+
+# One net's part of a track between lo and hi, from its exits, links and spines (those of
+# the sides given) and any ends in extra; stacks that overlap are drawn as one
+proc draw_track {c net ty w current sides lo hi extra} {
+    upvar reach reach spine_ys spine_ys
+    set xs $extra
+    set spans {}
+    if {[dict exists $reach "$c $net $ty"]} {lappend xs {*}[dict get $reach "$c $net $ty"]}
+    foreach entry $::links {
+        lassign $entry lnet lx lw lcurrent lrow
+        if {$lnet eq $net && ($lrow == $c || $lrow + 1 == $c) && $lx > $lo && $lx < $hi} {
+            lappend spans [list [expr {$lx - $lw / 2.0}] [expr {$lx + $lw / 2.0}] $lcurrent]
+        }
+    }
+    foreach side $sides {
+        if {[dict exists $side $net]} {
+            set sx [dict get $side $net]
+            set sw [spine_width $net]
+            set into [expr {min($current, [spine_amps $net])}]
+            lappend spans [list [expr {$sx - $sw / 2.0}] [expr {$sx + $sw / 2.0}] $into]
+            dict lappend spine_ys $net [expr {$ty - $w / 2.0}] [expr {$ty + $w / 2.0}]
+        }
+    }
+    set merged {}
+    foreach span [lsort -real -index 0 $spans] {
+        lassign $span a b amps
+        if {[llength $merged] > 0 && $a <= [lindex $merged end 1] + 0.21} {
+            lassign [lindex $merged end] ma mb mamps
+            lset merged end [list $ma [expr {max($mb, $b)}] [expr {$mamps + $amps}]]
+        } else {
+            lappend merged $span
+        }
+    }
+    set h [expr {$w / 2.0}]
+    foreach span $merged {
+        lassign $span a b amps
+        lappend xs $a $b
+        stack $a [expr {$ty - $h}] $b [expr {$ty + $h}] m2 m4 $amps
+    }
+    if {[llength $xs] < 2} {error "track $net in channel $c has one end"}
+    set xs [lsort -real $xs]
+    hline m2 $ty [lindex $xs 0] [lindex $xs end] $w
+    density_row "$::block track $net" $current $w
+}
+
+# Whether x lies where the net that passes over at a crossover has no track: within d less
+# half a width of the axis, on the upper track's left and the lower track's right
+proc short_of {cross_at c ty w x axis} {
+    if {![dict exists $cross_at "$c $ty"]} {return 0}
+    lassign [dict get $cross_at "$c $ty"] lower d
+    set reach [expr {$d - $w / 2.0}]
+    return [expr {($x < $axis && !$lower && $x > $axis - $reach) || ($x > $axis && $lower && $x < $axis + $reach)}]
 }
 
 proc draw_block {ports} {
@@ -657,13 +735,13 @@ proc draw_block {ports} {
         set height $channel_margin
         set last {}
         foreach track $channel {
-            lassign $track net current
+            lassign $track net current rnet cross
             set w [width_for $current $net]
             if {$last ne ""} {
                 set height [expr {$height + max([track_space {*}$last], [track_space $net $current])}]
             }
             set height [expr {$height + $w / 2.0}]
-            lappend tracks [list $net [snap [expr {$y + $height}]] $w $current]
+            lappend tracks [list $net [snap [expr {$y + $height}]] $w $current $rnet $cross]
             set height [expr {$height + $w / 2.0}]
             set last [list $net $current]
         }
@@ -704,18 +782,46 @@ proc draw_block {ports} {
     }
     set top [snap [expr {$y + $block_margin}]]
 
-    # An exit drops to the widest track of its net under its row, the nearest of equal ones; a
-    # pin whose net has no track there rises to the channel above. No exit may cross another
-    # net's exit or landing.
-    set reach [dict create]
+    # The pairs of tracks that cross over at the axis: {A|B} under {B|A}, of one width. B's
+    # Metal4 ends lie cross_reach beyond the axis, past A's Metal2 ends.
+    set crossings {}
+    set cross_at [dict create]
     set segments [dict create]
+    for {set c 0} {$c < [llength $channels]} {incr c} {
+        set list [lindex $channels $c]
+        for {set i 0} {$i < [llength $list]} {incr i} {
+            lassign [lindex $list $i] a yl w current b cross
+            if {$a eq $b || !$cross} continue
+            lassign [lindex $list [expr {$i + 1}]] ua yu uw ucurrent ub
+            if {$ua ne $b || $ub ne $a || abs($uw - $w) > 0.001} {
+                error "track $a|$b in channel $c is not under a track $b|$a of its width"
+            }
+            set d [snap [expr {$w + $::cross_reach}]]
+            lappend crossings [list $c $a $b $yl $yu $w $current $d]
+            dict set cross_at "$c $yl" [list 1 $d]
+            dict set cross_at "$c $yu" [list 0 $d]
+            set h [expr {$w / 2.0}]
+            set e $::end
+            dict lappend segments $c [list $a [expr {$axis - $h}] [expr {$yl - $h - $e}] [expr {$axis + $h}] [expr {$yu + $h + $e}]]
+            dict lappend segments $c [list $b [expr {$axis - $d - $h}] [expr {$yu - $h - $e}] [expr {$axis - $d + $h}] [expr {$yu + $h + $e}]]
+            dict lappend segments $c [list $b [expr {$axis + $d - $h}] [expr {$yl - $h - $e}] [expr {$axis + $d + $h}] [expr {$yl + $h + $e}]]
+            incr i
+        }
+    }
+
+    # An exit drops to the widest track of its net under its row, the nearest of equal ones,
+    # and not to a crossover's end; a pin whose net has no track there rises to the channel
+    # above. No exit may cross another net's exit or landing.
+    set reach [dict create]
     foreach pin $::pins_all {
         lassign $pin index net px py cuts
         set ty ""
         set tw 0
         foreach track [lindex $channels $index] {
             lassign $track tnet y w
-            if {$tnet eq $net && ($w > $tw + 0.001 || (abs($w - $tw) <= 0.001 && $y > $ty))} {
+            set tnet [net_at $track $px $axis]
+            if {[short_of $cross_at $index $y $w $px $axis]} continue
+            if {$tnet eq $net && ($w > $tw + 0.001 || (abs($w - $tw) <= 0.001 && abs($py - $y) < abs($py - $ty)))} {
                 set ty $y
                 set tw $w
             }
@@ -724,10 +830,13 @@ proc draw_block {ports} {
         if {$ty eq ""} {
             set c [expr {$index + 1}]
             foreach track [lindex $channels $c] {
-                if {[lindex $track 0] eq $net && ($ty eq "" || [lindex $track 1] < $ty)} {set ty [lindex $track 1]}
+                if {[net_at $track $px $axis] eq $net && ($ty eq "" || [lindex $track 1] < $ty)} {set ty [lindex $track 1]}
             }
         }
         if {$ty eq ""} {error "no track of $net beside row $index"}
+        if {[short_of $cross_at $c $ty [track_width_at $channels $c $ty] $px $axis]} {
+            error "an exit of $net lands on its crossover in channel $c, [format %.2f [expr {$px - $axis}]] from the axis"
+        }
         lappend exits [list $c $net $px $py $ty $cuts]
         dict set sides "$c $ty" [expr {$py > $ty ? "above" : "below"}] 1
         dict lappend reach "$c $net $ty" $px
@@ -754,7 +863,7 @@ proc draw_block {ports} {
         foreach c [list $lrow [expr {$lrow + 1}]] {
             foreach track [lindex $channels $c] {
                 lassign $track tnet ty tw
-                if {$tnet ne $net} continue
+                if {[net_at $track $lx $axis] ne $net} continue
                 set hx [expr {max($lw, $::landing) / 2.0}]
                 set hy [expr {max($tw, $::landing) / 2.0}]
                 dict lappend segments $c [list $net [expr {$lx - $hx}] [expr {$ty - $hy}] [expr {$lx + $hx}] [expr {$ty + $hy}]]
@@ -770,7 +879,7 @@ proc draw_block {ports} {
                 if {$net1 eq $net2} continue
                 set m [expr {max($ax2 - $ax1, $bx2 - $bx1) > $::wide_line ? $::wide_m3 : $::m3_space}]
                 if {$ax1 < $bx2 + $m && $bx1 < $ax2 + $m && $ay1 < $by2 + $m && $by1 < $ay2 + $m} {
-                    error "exits of $net1 and $net2 meet in channel $c near ([format %.2f $ax1], [format %.2f $ay1])"
+                    error "exits of $net1 and $net2 meet in channel $c near ([format %.2f $ax1], [format %.2f $ay1]), axis [format %.2f $axis]: $ax1 $ay1 $ax2 $ay2 / $bx1 $by1 $bx2 $by2"
                 }
             }
         }
@@ -801,50 +910,55 @@ proc draw_block {ports} {
         }
     }
 
-    # tracks, with their spines and links; stacks that overlap on a track are drawn as one
+    # tracks, with their spines and links; a pair's tracks stop at the axis and at their
+    # crossover's ends
     set spine_ys [dict create]
     for {set c 0} {$c < [llength $channels]} {incr c} {
         foreach track [lindex $channels $c] {
-            lassign $track net ty w current
-            set xs {}
-            set spans {}
-            if {[dict exists $reach "$c $net $ty"]} {set xs [dict get $reach "$c $net $ty"]}
-            foreach entry $::links {
-                lassign $entry lnet lx lw lcurrent lrow
-                if {$lnet eq $net && ($lrow == $c || $lrow + 1 == $c)} {
-                    lappend spans [list [expr {$lx - $lw / 2.0}] [expr {$lx + $lw / 2.0}] $lcurrent]
-                }
+            lassign $track net ty w current rnet
+            if {$net eq $rnet} {
+                draw_track $c $net $ty $w $current [list $left_x $right_x] -1e9 1e9 {}
+                continue
             }
-            foreach sides [list $left_x $right_x] {
-                if {[dict exists $sides $net]} {
-                    set sx [dict get $sides $net]
-                    set sw [spine_width $net]
-                    set into [expr {min($current, [spine_amps $net])}]
-                    lappend spans [list [expr {$sx - $sw / 2.0}] [expr {$sx + $sw / 2.0}] $into]
-                    dict lappend spine_ys $net [expr {$ty - $w / 2.0}] [expr {$ty + $w / 2.0}]
-                }
+            if {![dict exists $cross_at "$c $ty"]} {
+                draw_track $c $net $ty $w $current [list $left_x] -1e9 $axis {}
+                draw_track $c $rnet $ty $w $current [list $right_x] $axis 1e9 {}
+                continue
             }
-            set merged {}
-            foreach span [lsort -real -index 0 $spans] {
-                lassign $span a b amps
-                if {[llength $merged] > 0 && $a <= [lindex $merged end 1] + 0.21} {
-                    lassign [lindex $merged end] ma mb mamps
-                    lset merged end [list $ma [expr {max($mb, $b)}] [expr {$mamps + $amps}]]
-                } else {
-                    lappend merged $span
-                }
+            lassign [dict get $cross_at "$c $ty"] lower d
+            if {$lower} {
+                draw_track $c $net $ty $w $current [list $left_x] -1e9 $axis $axis
+                draw_track $c $rnet $ty $w $current [list $right_x] $axis 1e9 [expr {$axis + $d}]
+            } else {
+                draw_track $c $net $ty $w $current [list $left_x] -1e9 $axis [expr {$axis - $d}]
+                draw_track $c $rnet $ty $w $current [list $right_x] $axis 1e9 $axis
             }
-            set h [expr {$w / 2.0}]
-            foreach span $merged {
-                lassign $span a b amps
-                lappend xs $a $b
-                stack $a [expr {$ty - $h}] $b [expr {$ty + $h}] m2 m4 $amps
-            }
-            if {[llength $xs] < 2} {error "track $net in channel $c has one end"}
-            set xs [lsort -real $xs]
-            hline m2 $ty [lindex $xs 0] [lindex $xs end] $w
-            density_row "$::block track $net" $current $w
         }
+    }
+    foreach crossing $crossings {
+        lassign $crossing c a b yl yu w current d
+        set h [expr {$w / 2.0}]
+        # each stack's Metal2 runs on past it along the track and its riser past it across
+        # the track, so that every cut has a line end on one side
+        foreach {x y} [list $axis $yl $axis $yu [expr {$axis - $d}] $yu [expr {$axis + $d}] $yl] {
+            rect m2 [expr {$x - $h - $end}] [expr {$y - $h}] [expr {$x + $h + $end}] [expr {$y + $h}]
+        }
+        # A, left on the lower track, rises to the upper one on Metal3 at the axis
+        stack [expr {$axis - $h}] [expr {$yl - $h}] [expr {$axis + $h}] [expr {$yl + $h}] m2 m3 $current
+        stack [expr {$axis - $h}] [expr {$yu - $h}] [expr {$axis + $h}] [expr {$yu + $h}] m2 m3 $current
+        rect m3 [expr {$axis - $h}] [expr {$yl - $h - $end}] [expr {$axis + $h}] [expr {$yu + $h + $end}]
+        # B, left on the upper track, passes over A on Metal4 to the lower one
+        set xb1 [expr {$axis - $d}]
+        set xb2 [expr {$axis + $d}]
+        stack [expr {$xb1 - $h}] [expr {$yu - $h}] [expr {$xb1 + $h}] [expr {$yu + $h}] m2 m4 $current
+        stack [expr {$xb2 - $h}] [expr {$yl - $h}] [expr {$xb2 + $h}] [expr {$yl + $h}] m2 m4 $current
+        foreach {xb y} [list $xb1 $yu $xb2 $yl] {
+            rect m3 [expr {$xb - $h}] [expr {$y - $h - $end}] [expr {$xb + $h}] [expr {$y + $h + $end}]
+        }
+        rect m4 [expr {$xb1 - $h}] [expr {$yl - $h - $end}] [expr {$xb1 + $h}] [expr {$yu + $h + $end}]
+        rect m4 [expr {$xb1 - $h - $end}] [expr {$yl - $h}] [expr {$xb2 + $h + $end}] [expr {$yl + $h}]
+        lappend link_rects [list $b [expr {$xb1 - $h}] [expr {$yl - $h - $end}] [expr {$xb1 + $h}] [expr {$yu + $h + $end}]]
+        lappend link_rects [list $b [expr {$xb1 - $h - $end}] [expr {$yl - $h}] [expr {$xb2 + $h + $end}] [expr {$yl + $h}]]
     }
     foreach entry $::links {
         lassign $entry net lx lw current lrow
@@ -853,7 +967,7 @@ proc draw_block {ports} {
         foreach c [list $lrow [expr {$lrow + 1}]] {
             set found 0
             foreach track [lindex $channels $c] {
-                if {[lindex $track 0] eq $net} {
+                if {[net_at $track $lx $axis] eq $net} {
                     lappend ys [expr {[lindex $track 1] - [lindex $track 2] / 2.0}] [expr {[lindex $track 1] + [lindex $track 2] / 2.0}]
                     set found 1
                 }
@@ -895,7 +1009,7 @@ proc draw_block {ports} {
         foreach other [lrange $link_rects [expr {$i + 1}] end] {
             lassign $other net2 bx1 by1 bx2 by2
             if {$net1 ne $net2 && $ax1 < $bx2 + 0.21 && $bx1 < $ax2 + 0.21 && $ay1 < $by2 + 0.21 && $by1 < $ay2 + 0.21} {
-                error "links of $net1 and $net2 meet near ([format %.2f $ax1], [format %.2f $ay1])"
+                error "links of $net1 and $net2 meet near ([format %.2f $ax1], [format %.2f $ay1]): $ax1 $ay1 $ax2 $ay2 / $bx1 $by1 $bx2 $by2"
             }
         }
     }
@@ -951,9 +1065,11 @@ proc draw_block {ports} {
 }
 
 # GM_IN
-# xm1p's side (inp, int_n) is on the left, its mirror on the right.
+# xm1n's side (inn, int_p) is on the left, its mirror on the right: int_p's spines are at the
+# left edges of gm_in and gm_fb and int_n's at their right edges, so that each int route
+# spans about one block's width.
 proc gm_in {} {
-    spines {vss vdd en vbi int_n inp} {vss vdd en vbi int_p inn} {vss 4.73 vdd 4.73}
+    spines {vss vdd en vbi int_p inn} {vss vdd en vbi int_n inp} {vss 4.73 vdd 4.73}
 
     # footswitch, 9.45 mA in all; its drains rise to the source resistor's channel and its
     # sources drop to a track tapped to the vss bus beside the row
@@ -970,44 +1086,46 @@ proc gm_in {} {
     foreach part {1 2 3 4 5 6 7 8} {res xrs1 5 1.33 s1 sf 1.182 1}
     end_row
 
-    # gm1 between its loads; the links carry M5's current up to its row. gm1's drains, R_int
-    # and R_cm rise to int's tracks in M5's channel, so that no int exit runs beside s1's
-    begin_row {{s1 4.73} vss {vdd 4.73} vbi cm_int {s5n 2.1} {s5p 2.1} vdd inp inn vss}
-    res xrbp 1 5.6 vbi inp
-    res xrcmn 1 19 cm_int int_n
-    res xrs5n 10 1.65 vdd s5n 2.1
-    link cm_int
-    link s5n 2.1
-    res xrintn 10 7.5 vdd int_n 2.63
-    dummy nmos 5 0.13 2
-    mos xm1p nmos 150 0.13 30 int_n inp s1 1.18
-    mos xm1n nmos 150 0.13 30 int_p inn s1 1.18
-    mos xm1n nmos 150 0.13 30 int_p inn s1 1.18
-    mos xm1p nmos 150 0.13 30 int_n inp s1 1.18
-    res xrsh 0.5 15 cm_int vss
-    mos xm1n nmos 150 0.13 30 int_p inn s1 1.18
-    mos xm1p nmos 150 0.13 30 int_n inp s1 1.18
-    mos xm1p nmos 150 0.13 30 int_n inp s1 1.18
-    mos xm1n nmos 150 0.13 30 int_p inn s1 1.18
-    dummy nmos 5 0.13 2
-    res xrintp 10 7.5 vdd int_p 2.63
-    link s5p 2.1
-    link cm_int
-    res xrs5p 10 1.65 vdd s5p 2.1
-    res xrcmp 1 19 cm_int int_p
+    # gm1 between its loads. gm1's drains, R_int, R_cm and R_s5's upper pads rise to int's and
+    # s5's tracks in M5's channel, so that no int exit runs beside s1's; the inputs' tracks
+    # cross over at the axis
+    begin_row {{s1 4.73} vss {vdd 4.73} vbi vdd {inn|inp} {inp|inn} cm_int vss}
     res xrbn 1 5.6 vbi inn
+    res xrcmp 1 19 cm_int int_p
+    res xrs5p 10 1.65 s5p vdd 2.1
+    link cm_int
+    res xrintp 10 7.5 vdd int_p 2.63
+    dummy nmos 5 0.13 2
+    mos xm1n nmos 150 0.13 30 int_p inn s1 1.18
+    mos xm1p nmos 150 0.13 30 int_n inp s1 1.18
+    mos xm1p nmos 150 0.13 30 int_n inp s1 1.18
+    mos xm1n nmos 150 0.13 30 int_p inn s1 1.18
+    space 5.5                      ;# the inputs' crossover under R_sh keeps gm1's exits away
+    res xrsh 0.5 15 cm_int vss
+    space 5.5
+    mos xm1p nmos 150 0.13 30 int_n inp s1 1.18
+    mos xm1n nmos 150 0.13 30 int_p inn s1 1.18
+    mos xm1n nmos 150 0.13 30 int_p inn s1 1.18
+    mos xm1p nmos 150 0.13 30 int_n inp s1 1.18
+    dummy nmos 5 0.13 2
+    res xrintn 10 7.5 vdd int_n 2.63
+    link cm_int
+    res xrs5n 10 1.65 s5n vdd 2.1
+    res xrcmn 1 19 cm_int int_n
+    res xrbp 1 5.6 vbi inp
     end_row
 
-    begin_row {vdd cm_int vdd {int_n 4.73} {int_p 4.73} {int_p 4.73} {int_n 4.73} vdd {s5n 2.1} {s5p 2.1}}
+    begin_row {vdd cm_int vdd {int_p|int_n 4.73} {int_n|int_p 4.73} vdd {s5p|s5n 2.1} {s5n|s5p 2.1}}
     dummy pmos 5 0.13 2
-    mos xm5n pmos 40 0.13 8 int_n cm_int s5n 0.53
-    mos xm5p pmos 40 0.13 8 int_p cm_int s5p 0.53
-    mos xm5p pmos 40 0.13 8 int_p cm_int s5p 0.53
-    mos xm5n pmos 40 0.13 8 int_n cm_int s5n 0.53
     mos xm5p pmos 40 0.13 8 int_p cm_int s5p 0.53
     mos xm5n pmos 40 0.13 8 int_n cm_int s5n 0.53
     mos xm5n pmos 40 0.13 8 int_n cm_int s5n 0.53
     mos xm5p pmos 40 0.13 8 int_p cm_int s5p 0.53
+    space 15.0
+    mos xm5n pmos 40 0.13 8 int_n cm_int s5n 0.53
+    mos xm5p pmos 40 0.13 8 int_p cm_int s5p 0.53
+    mos xm5p pmos 40 0.13 8 int_p cm_int s5p 0.53
+    mos xm5n pmos 40 0.13 8 int_n cm_int s5n 0.53
     dummy pmos 5 0.13 2
     end_row
 
@@ -1038,26 +1156,31 @@ proc gm_fb {} {
     link sn 0.711
     end_row
 
-    # GM2; its drains rise to the inputs' tracks in R_L's channel
-    begin_row {vss vg23 {sp 0.711} {sn 0.711} vss g_p g_n}
+    # GM2; its drains rise to the inputs' tracks in R_L's channel. g's tracks cross over under
+    # R_deg, below sp's and sn's, so that R_deg's exits do not pass them.
+    begin_row {vss vg23 {g_p|g_n} {g_n|g_p} vss {sp 0.711} {sn 0.711}}
     res xrgp 0.5 1.1 vg23 g_p
     dummy nmos 2.5 0.13 2
     foreach side {p n n p} {mos xm2$side nmos 5 0.13 2 in$side g_$side s$side $unit}
+    space 4.5                      ;# gm2's gate exits clear of g's crossover
     res xrdeg 2 1.94 sn sp
+    space 4.5
     foreach side {n p p n} {mos xm2$side nmos 5 0.13 2 in$side g_$side s$side $unit}
     dummy nmos 2.5 0.13 2
     res xrgn 0.5 1.1 vg23 g_n
     end_row
 
     # R_L, R_S, TAIL GATE CAP AND SERVO PAIR
-    # the lower pair of input tracks takes gm2's drains from below, the upper pair R_L's
-    begin_row {{inp 0.711} {inn 0.711} {inn 0.711} {inp 0.711} {vdd 1.5} {lp 0.233} vbi dsa vbt2 stail vss vsrv vb1 {ln 0.233}}
+    # the lower pair of input tracks takes gm2's drains from below, the split one above R_L's;
+    # the servo's exits at the axis stop above the crossovers
+    begin_row {{inp|inn 0.711} {inn|inp 0.711} {inp/inn 0.711} {lp/ln 0.233} {vdd 1.5} vbi dsa vbt2 stail vss vsrv vb1}
     res xrsp 7.35 4.5 lp vdd 0.233
     link lp 0.233
     res xrlp 1 12.85 inp vdd 0.239
     res xrlp 1 12.85 inp vdd 0.239
     mos xcbt2 nmos 20 24 2 vss vbt2 vss
     link dsa
+    space 1.2                      ;# dsa's link clear of the inputs' crossover above
     mos xmsa nmos 8 1 1 dsa vbi stail
     mos xmst nmos 5 0.5 1 stail vbt2 vss
     mos xmsb nmos 8 1 1 vsrv vb1 stail
@@ -1070,7 +1193,8 @@ proc gm_fb {} {
     end_row
 
     # LOADS, SERVO MIRROR AND SERVO CAP
-    begin_row {vdd {lp 0.233} {ln 0.233} dsa vsrv_ld vsrv vdd {inp 0.711} {inn 0.711}}
+    # the inputs' and loads' tracks cross over below those of the servo mirror at the axis
+    begin_row {{inp|inn 0.711} {inn|inp 0.711} vdd {lp|ln 0.233} {ln|lp 0.233} vsrv_ld dsa vsrv vdd}
     mos xcsv pmos 15 29 1 vdd vsrv vdd
     dummy pmos 6 0.35 2
     foreach side {p n n p n} {mos xmc$side pmos 60 0.35 10 in$side vsrv_ld l$side $load}
@@ -1082,7 +1206,8 @@ proc gm_fb {} {
     end_row
 
     # COUPLING CAPS
-    begin_row {int_p g_p vss g_n int_n}
+    # each half's tracks join only its own cap and spines
+    begin_row {{g_p/g_n} vss {int_p/int_n}}
     cmim xccp 28 28 int_p g_p
     cmim xccn 28 28 int_n g_n
     end_row
@@ -1096,28 +1221,33 @@ proc gm_out {} {
     set half 1.067                 ;# an R_L half
     set side 2.134
     set row_vss [expr {4 * $tail}] ;# half a tail row, to each spine
+    # every row but the range decode's has this gap at the axis, so that the crossovers of
+    # g's, the outputs' and the loads' tracks keep clear of exits and the rows' exits keep
+    # their places relative to one another
+    set gap 12.0
     spines {vss vdd vbt vbp vcmfb vbt_b vbp_b vcm_b range_hi g_p outn} \
         {vss vdd vbt vbp vcmfb vbt_b vbp_b vcm_b range_hi g_n outp} \
         [list vss [expr {2 * $side}] vdd [expr {2 * $side}]]
 
     # TAILS
     begin_row [list vbt [list vss $row_vss]]
-    centroid nmos 5 0.5 24 abbabaab {xmtap sap vbt vss} {xmtan san vbt vss} $tail
+    centroid nmos 5 0.5 24 abbabaab {xmtap sap vbt vss} {xmtan san vbt vss} $tail $gap
     end_row
 
     begin_row [list [list sap $side] [list san $side] vbt_b [list vss $row_vss]]
     link sap $side
-    centroid nmos 5 0.5 24 abbabaab {xmtbp sbp vbt_b vss} {xmtbn sbn vbt_b vss} $tail
+    centroid nmos 5 0.5 24 abbabaab {xmtbp sbp vbt_b vss} {xmtbn sbn vbt_b vss} $tail $gap
     link san $side
     end_row
 
     # GM3
     set out [expr {2 * $side}]
-    # gm3's drains rise to the outputs' tracks in the loads' channel
-    # g_n lies next to vss here and g_p in gm_fb, so that each sees one such neighbour
-    begin_row [list [list sbp $side] [list sbn $side] [list sap $side] [list san $side] vss g_n g_p]
+    # gm3's drains rise to the outputs' tracks in the loads' channel; g's tracks cross over
+    # above the sources' tracks, which the tails' drains reach from below
+    begin_row [list [list sbp $side] [list sbn $side] [list sap $side] [list san $side] vss g_p|g_n g_n|g_p]
     res xrdega 6 1.95 sap san
     centroid nmos 2.5 0.13 6 abbabaab {xmap outn g_p sap} {xman outp g_n san} $tail
+    space $gap
     centroid nmos 2.5 0.13 6 abbabaab {xmbp outn g_p sbp} {xmbn outp g_n sbn} $tail
     res xrdegb 6 1.95 sbn sbp
     end_row
@@ -1125,12 +1255,13 @@ proc gm_out {} {
     # LOADS
     # xml halves and xmc units alternate, so each side's vbp and vcmfb parts share its gradient
     # the lower pair of output tracks takes gm3's drains from below, the upper pair the loads'
-    begin_row [list [list outn $out] [list outp $out] [list outp $out] [list outn $out] vdd vbp vcmfb vbp vdd]
+    begin_row [list [list outn|outp $out] [list outp|outn $out] [list outp|outn $out] [list outn|outp $out] vdd vbp vcmfb vbp vdd]
     link outn $side
     dummy pmos 5.7 0.25 2
     mos xmlap pmos 131.1 0.25 23 outn vbp lap 0.857
     mos xmlan pmos 131.1 0.25 23 outp vbp lan 0.857
     mos xmcap pmos 131.1 0.25 23 outn vcmfb lap 0.421
+    space $gap
     mos xmcan pmos 131.1 0.25 23 outp vcmfb lan 0.421
     mos xmlap pmos 131.1 0.25 23 outn vbp lap 0.857
     mos xmlan pmos 131.1 0.25 23 outp vbp lan 0.857
@@ -1138,7 +1269,7 @@ proc gm_out {} {
     link outp $side
     end_row
 
-    begin_row [list vdd [list lap $side] [list lan $side] vbp_b vcm_b vbp_b vdd [list outn $side] [list outp $side]]
+    begin_row [list vdd [list lap|lan $side] [list lan|lap $side] vbp_b vcm_b vbp_b vdd [list outn|outp $side] [list outp|outn $side]]
     # outside the outn and outp links of the row below, and outside R_L's row above
     link lap $side
     space 28
@@ -1146,6 +1277,7 @@ proc gm_out {} {
     mos xmlbp pmos 131.1 0.25 23 outn vbp_b lbp 0.857
     mos xmlbn pmos 131.1 0.25 23 outp vbp_b lbn 0.857
     mos xmcbp pmos 131.1 0.25 23 outn vcm_b lbp 0.421
+    space $gap
     mos xmcbn pmos 131.1 0.25 23 outp vcm_b lbn 0.421
     mos xmlbp pmos 131.1 0.25 23 outn vbp_b lbp 0.857
     mos xmlbn pmos 131.1 0.25 23 outp vbp_b lbn 0.857
@@ -1157,7 +1289,8 @@ proc gm_out {} {
     # R_L
     # each R_L in two halves, the branches interleaved
     begin_row [list [list lbp $side] [list lap $side] [list lan $side] [list lbn $side]]
-    foreach net {lap lan lbp lbn lbp lbn lap lan} {
+    foreach net {lap lan lbp lbn - lbp lbn lap lan} {
+        if {$net eq "-"} {space $gap; continue}
         res xrl$net 19.5 6.69 vdd $net $half
     }
     end_row
@@ -1230,10 +1363,10 @@ proc cmfb {} {
 # the capacitor row.
 proc bias {} {
     # about 0.7 mA of supply current
-    spines {vss vdd vg23 vbt fr vb1 vbp} {vss vdd iref en idle en1 en2} {vss 0.8 vdd 0.8}
+    spines {vss vdd vg23 vbt fr vb1 vbp} {vss idle vdd iref en en1 en2} {vss 0.8 vdd 0.8}
 
     # PAIR GATE VOLTAGE, DETECTOR, ENABLE DRIVER
-    begin_row {vss vg23 fr srt srep vbt hys idle en1 en2 en}
+    begin_row {vss vg23 fr srt srep vbt hys idle vss en1 en2 en}
     mos xcg23 nmos 19 38 2 vss vg23 vss
     mos xmr23 nmos 3 0.13 1 vg23 vg23 srep
     res xrt 0.5 2.5 srep srt
@@ -1270,7 +1403,7 @@ proc bias {} {
 
     # PMOS LOADS, FEEDS AND INVERTERS
     # the four feeds' sources, 0.45 mA
-    begin_row {{vdd 0.45} dbp sbp fr vg23 fv vb1 vss idle en1 en2 en}
+    begin_row {{vdd 0.45} dbp sbp fr vg23 fv vb1 vss idle vdd en1 en2 en}
     mos xmpb pmos 13.5 0.25 5 dbp dbp sbp
     mos xmfr pmos 240 0.3 24 fr fr vdd
     mos xmpv2 pmos 220 0.3 22 vg23 fr vdd
@@ -1304,6 +1437,7 @@ set bus_width 28.0         ;# TopMetal1 wider than 30 um needs slits; from the m
                            ;# to an end, 17 squares at 18 mOhm carry half the current
 if {$bus_width < [width_for $macro_current] / 2.0} {error "supply bus too narrow"}
 set rf_route 6.0           ;# TopMetal2 RF track between the blocks: 100 um is 0.18 ohm
+set rf_riser 2.0           ;# Metal4 riser from a block's RF spine to its TopMetal2 track, wide enough for TopVia2
 set top2_width 2.0         ;# least TopMetal2 width and space
 set top2_space 5.0           ;# beside a TopMetal2 line wider than 2.5 um over more than 50 um
 set junction 4.0           ;# height of a vss spine's stack to the bus
@@ -1386,9 +1520,10 @@ if {[catch {
     set order {vdd inp inn vdd int_n int_p vdd g_p g_n vdd outp outn vdd vbi en vb1 vg23 vbt vbp vcmfb vsrv range_hi iref}
     set left_pins {inp inn range_hi}
     set right_pins {outp outn iref}
-    # the routes of a pair span the same length, but for g: g_p's and g_n's own spans differ
-    # by under 60 um, and their common span would add about 20 fF to each gate node
-    set pairs {{inp inn} {int_p int_n} {outp outn}}
+    # the routes of a pair span the same length, but for g and int: g_p's and g_n's own spans
+    # differ by under 70 um, and int_p's and int_n's by about the gap between gm_fb's and
+    # gm_in's widths; a common span would add 20 to 30 fF to each of these nodes
+    set pairs {{inp inn} {outp outn}}
     set y [expr {$height + $ring_clear + $channel_clear}]
     set last ""
     set tracks {}
@@ -1440,7 +1575,7 @@ if {[catch {
         foreach point [dict get $points $net] {
             lassign $point px ptop
             if {$top} {
-                set h [expr {$rf_track / 2.0}]
+                set h [expr {$rf_riser / 2.0}]
                 rect m4 [expr {$px - $h}] $ptop [expr {$px + $h}] [expr {$ty + $w / 2.0}]
                 stack [expr {$px - $h}] [expr {$ty - $w / 2.0}] [expr {$px + $h}] [expr {$ty + $w / 2.0}] m4 m7 0
                 set x1 [expr {min($x1, $px - $h)}]

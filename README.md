@@ -64,8 +64,10 @@ report or record stops it with an error that names the file.
 | iref | in | 100 uA sunk (80 to 120 uA), 0.38 V at tt, 0.36 to 0.46 V over the corners | bench reference current; at 0 the macro is off (0.145 mA at most, off_idd row), and it is on from 21 to 39 uA rising and off from 22 to 5 uA falling (trip bench) |
 | vdd, vss | supply | 1.2 V | one rail |
 
-Every pin is a Metal5 label on the edge of the macro (724 um by 175 um): inp, inn, range_hi, vdd
-and vss on the left, outp, outn and iref on the right. The IP draws 19.6 mA at tt (23.61 mW in
+Every pin is a label on the edge of the macro (1102 um by 377 um): inp and inn (6 um squares of
+TopMetal2) and range_hi (Metal5) on the left, outp and outn (TopMetal2) and iref (Metal5) on the
+right, and vdd and vss, TopMetal1 buses 28 um wide along the upper and lower edges, labelled at
+the middle. The IP draws 19.6 mA at tt (23.61 mW in
 the func bench). The DC levels are the schematic's operating point at the signoff corners, in the
 sparam bench's fixture, and the outputs' spread is the vout_offset row over 30 mismatch samples a
 corner. Gm is the differential load current over the differential pad voltage. S11 is taken at
@@ -96,36 +98,43 @@ configurations, each run whole in CI:
 | Configuration | Netlist | Rows |
 |---|---|---|
 | signoff/kitemirror.toml | the five blocks extracted (capacitance only, fingers merged), joined by circuits/kitemirror.spice with its route estimates | every row of the specification but gm_drawn, and the project rows below but headroom and noise_groups |
-| signoff/kitemirror_core.toml | the whole macro extracted, routes included, capacitance only | DRC (the kit's KLayout deck), LVS and gm_drawn, at tt, ss_hot and ff_cold |
+| signoff/kitemirror_core.toml | the whole macro, routes included, extracted by signoff with its wiring's resistance and capacitance | DRC (the kit's KLayout deck), LVS and gm_drawn at tt, ss_hot and ff_cold; the project rows idd_drawn (tt), cap_side and couple_mirror |
 | signoff/kitemirror_schematic.toml | the schematic | headroom and noise_groups, whose benches read transistor parameters and per-device noise by instance path, which an extracted netlist renumbers |
 
 doc/datasheet.rst holds the results at every corner, generated from the reports of these runs
 (doc/results.rst), with the curves of S11, Gm and NF and the model's linearity records.
-doc/design.rst sets each extracted figure beside the schematic's.
+doc/design.rst gives the drawn macro's figures beside the blocks'.
 
-Every row holds at every corner, and `signoff run` ends in SIGNOFF PASS for all three
-configurations, with signoff/pending empty. The rows closest to their limits, from the whole
-`signoff run` of each configuration (the extracted blocks unless marked):
+Every row of the specification holds at every corner. `signoff run` ends in SIGNOFF PASS for
+signoff/kitemirror.toml and signoff/kitemirror_schematic.toml, and in SIGNOFF OPEN for
+signoff/kitemirror_core.toml, whose symmetry row couple_mirror stands in signoff/pending. The
+rows closest to their limits, from the whole `signoff run` of each configuration (the extracted
+blocks unless marked):
 
 | Row | Limit | Worst figure | Margin |
 |---|---|---|---|
-| nf | at most 5 dB | 4.82 dB at ss_hot (4.22 dB at tt) | 0.18 dB |
-| iip3_low | at least -2 dBm | -1.57 dBm at ss_cold | 0.43 dB |
-| range_step | 5 to 7 dB | 5.48 dB at ss_hot | 0.48 dB |
-| power | at most 24 mW, tt | 23.61 mW | 0.39 mW |
+| nf | at most 5 dB | 4.93 dB at ss_hot (4.31 dB at tt) | 0.07 dB |
+| iip3_low | at least -2 dBm | -1.93 dBm at ss_cold | 0.07 dB |
+| range_step | 5 to 7 dB | 5.47 dB at ss_hot | 0.47 dB |
+| power | at most 24 mW, tt | 23.63 mW | 0.37 mW |
 | headroom (project, schematic) | at least 50 mV | 56.9 mV, tt, worst of 30 samples | 6.9 mV |
 
-The stretch row for high-range IIP3 (+6 dBm) is missed, at -1.94 dBm worst, and gates nothing,
-and the stretch row for S11 to 3 GHz is met (-10.56 dB worst). Outside the signoff corners, at
+The two stretch rows are missed and gate nothing: high-range IIP3 (+6 dBm) at -2.17 dBm worst,
+and S11 to 3 GHz (-10 dB) at -8.58 dB worst, at ss_hot. Outside the signoff corners, at
 the crossing of fast transistors, 85 C and 1.08 V, low-range IIP3 misses its row (-3.40 dBm on
-the schematic and -3.76 dBm on the extracted blocks, make crossings and make crossings-drawn): vb1
+the schematic and -3.76 dBm on the extracted blocks of an earlier drawing, make crossings and
+make crossings-drawn): vb1
 sits lowest there and leaves the pairs of gm2 and gm3 46 mV above saturation. doc/design_notes.rst gives the cause and the attempts.
 
-The drawn macro holds its rows only with its wiring's capacitance extracted. With its resistance
-extracted as well (signoff/kitemirror_core.toml with parasitics = "rc" and no `extracted` key, so
-that signoff extracts the macro itself; sparam at tt, ss_hot and ff_cold) it does not bias up:
-Gm is 2.3, 1.4 and 2.5 mS and the inputs sit 43 to 101 mV below vb1 (run on the design before the
-footswitch), because every block's supply reaches the pins through one narrow Metal4 spine. The drawing's supply network is not built yet.
+The macro extracted with its wiring's resistance (signoff/kitemirror_core.toml) meets gm_drawn
+at 37.19, 30.61 and 43.42 mS at tt, ss_hot and ff_cold, and draws 19.35 mA at tt (idd_drawn, at
+least 19.2 mA). Its Gm at tt lies 4.2 dB under the blocks' 60.37 mS, mostly through its wiring's
+resistance. Its differential pairs' wiring differs by 2.42 % at most between the halves
+(cap_side, at most 3 %), but the g and int routes between the blocks, whose halves span different
+lengths, make a coupling to vss differ from its mirror image by 3.35 fF (couple_mirror, at most
+1 fF). Both stand in signoff/pending with one ring per array, not yet drawn: the core's run ends
+in SIGNOFF OPEN. doc/design.rst (Layout) gives the supply
+network, the current-density table and the symmetry figures.
 
 The real-number model (model/kitemirror.sv, doc/design.rst) runs in Icarus Verilog. The model
 bench (benches/model.py, a command bench of signoff/kitemirror.toml) simulates the blocks at each
