@@ -1100,7 +1100,7 @@ proc gm_in {} {
     mos xm1p nmos 150 0.13 30 int_n inp s1 1.18
     mos xm1p nmos 150 0.13 30 int_n inp s1 1.18
     mos xm1n nmos 150 0.13 30 int_p inn s1 1.18
-    space 5.5                      ;# the inputs' crossover under R_sh keeps gm1's exits away
+    space 5.5                      ;# keeps gm1's exits clear of the inputs' crossover under R_sh
     res xrsh 0.5 15 cm_int vss
     space 5.5
     mos xm1p nmos 150 0.13 30 int_n inp s1 1.18
@@ -1121,7 +1121,7 @@ proc gm_in {} {
     mos xm5n pmos 40 0.13 8 int_n cm_int s5n 0.53
     mos xm5n pmos 40 0.13 8 int_n cm_int s5n 0.53
     mos xm5p pmos 40 0.13 8 int_p cm_int s5p 0.53
-    space 15.0
+    space 15.0                     ;# keeps M5's exits clear of the int and s5 crossovers below
     mos xm5n pmos 40 0.13 8 int_n cm_int s5n 0.53
     mos xm5p pmos 40 0.13 8 int_p cm_int s5p 0.53
     mos xm5p pmos 40 0.13 8 int_p cm_int s5p 0.53
