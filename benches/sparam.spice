@@ -29,8 +29,8 @@ let s11db = db(s11)
 let gm = (i(vamp)-i(vamn))/(v(padp)-v(padn))
 let gm_ms = abs(gm)*1e3
 let g_over_int = abs(v(xdut.xcore.g_p)/v(xdut.int_p))
-meas ac s11_max_db max s11db from=0.4e9 to=2.5e9
-meas ac s11_max_3g_db max s11db from=0.4e9 to=3e9
+meas ac s11_grid_db max s11db from=0.4e9 to=2.5e9
+meas ac s11_grid_3g_db max s11db from=0.4e9 to=3e9
 meas ac gm_1g_ms find gm_ms at=1e9
 meas ac g_over_int_1g find g_over_int at=1e9
 
@@ -38,6 +38,24 @@ meas ac g_over_int_1g find g_over_int at=1e9
 set wr_singlescale
 set wr_vecnames
 wrdata sparam_curves.txt s11db gm_ms
+
+* BAND EDGES
+* The log grid has no point at 2.5 or 3 GHz, where S11 is often still rising. Variables carry
+* the grid's worst into the next plot.
+set grid_db = "$&s11_grid_db"
+set grid_3g_db = "$&s11_grid_3g_db"
+ac lin 3 2.5e9 3e9
+let zin = (v(srcp)-v(srcn))/i(vsig)
+let s11db = db((-zin-100)/(-zin+100))
+let s11_max_db = s11db[0]
+if s11_max_db < $grid_db
+  let s11_max_db = $grid_db
+end
+let s11_max_3g_db = vecmax(s11db)
+if s11_max_3g_db < $grid_3g_db
+  let s11_max_3g_db = $grid_3g_db
+end
+print s11_max_db s11_max_3g_db
 
 alter @vsig[acmag] = 0
 alter @itest[acmag] = 1

@@ -71,6 +71,14 @@ class SparamBench(unittest.TestCase):
         low = worst_s11(stand_in("ideal_sparam_low.spice")["sp_rt"], 0.4e9, 2.5e9)[1]
         self.assertNotEqual(high < 1.45e9, low < 1.45e9)
 
+    def test_band_edges_exact(self):
+        """The low stand-in's S11 still rises at 2.5 and at 3 GHz, which the log grid misses."""
+        rt = stand_in("ideal_sparam_low.spice")["sp_rt"]
+        found, _ = benchrun.run("sparam.spice", "ideal_sparam_low.spice")
+        self.assertAlmostEqual(found["s11_max_db"][0], s11_db(rt, 2.5e9), delta=0.01)
+        self.assertAlmostEqual(found["s11_max_3g_db"][0], s11_db(rt, 3e9), delta=0.01)
+        self.assertLess(found["s11_grid_db"][0], s11_db(rt, 2.5e9) - 0.05)
+
     def test_low_range(self):
         """range_on=0 takes range_hi low, where this stand-in's Gm halves."""
         text = (CASES / "ideal_sparam.spice").read_text()
