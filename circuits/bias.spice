@@ -31,7 +31,7 @@ xcfr vdd fr cap_cmim w=20u l=20u
 
 * INPUT GATE VOLTAGE
 * Two of gm1's 120 fingers on a resistor that drops what the shared source resistor drops, fed
-* through a 1 um mirror of its own for 4.4 mA a side in gm1 at tt. The sink takes its drain
+* through a 1 um mirror of its own for 4.6 mA a side in gm1 at tt. The sink takes its drain
 * voltage through a series NMOS on vg23 (in triode at ss), because alone at 0.5 um its current
 * followed the supply by 20 %, and on vb1 that device made a loop that could rest at zero
 * current. The drain resistor holds the replica's drain near int, where gm1's drains sit, so
@@ -39,7 +39,7 @@ xcfr vdd fr cap_cmim w=20u l=20u
 xmfs1 fc vbt vss vss sg13_lv_nmos w=20u l=0.5u ng=4
 xmfc fv vg23 fc vss sg13_lv_nmos w=20u l=0.5u ng=4
 xmfv fv fv vdd vdd sg13_lv_pmos w=80u l=1u ng=8
-xmpv1 vb1 fv vdd vdd sg13_lv_pmos w=51.6u l=1u ng=12
+xmpv1 vb1 fv vdd vdd sg13_lv_pmos w=54.5u l=1u ng=12
 xrd1r vb1 d1r vss rppd w=0.5u l=4.29u b=0
 xm1r d1r vb1 s1r vss sg13_lv_nmos w=10u l=0.13u ng=2
 xrs1r s1r sfr vss rppd w=1u l=4.14u b=0

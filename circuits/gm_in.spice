@@ -1,7 +1,7 @@
 .subckt gm_in inp inn int_p int_n vbi en vdd vss
 
 * INPUT PAIR, DRAINS CROSSED
-* gm1 62 mS at 4.4 mA (gm/Id 14). The width is set for noise and low-range IIP3 against S11:
+* gm1 64 mS at 4.6 mA (gm/Id 14). The width is set for noise and low-range IIP3 against S11:
 * at 280 um gm1 held 0.53 of the noise factor at ss_hot. 5 um fingers keep gate resistance low
 xm1p int_n inp s1 vss sg13_lv_nmos w=600u l=0.13u ng=120
 xm1n int_p inn s1 vss sg13_lv_nmos w=600u l=0.13u ng=120
@@ -39,10 +39,11 @@ xrcmn int_n cm_int vss rppd w=1u l=19u b=0
 xrsh cm_int vss vss rppd w=0.5u l=15u b=0
 
 * INPUT BIAS
-* Rb 1.5 kOhm costs R_S/Rb = 0.03 of noise factor; vbi carries no DC current, and the servo in
+* Rb 3 kOhm costs R_S/Rb = 0.017 of noise factor; vbi carries no DC current, and the servo in
 * gm_fb holds it at vb1
-xrbp inp vbi vss rppd w=1u l=5.6u b=0
-xrbn inn vbi vss rppd w=1u l=5.6u b=0
-* 1.5 pF puts the sense pole near 140 MHz, well above the servo's crossover
-xcbi vbi vss cap_cmim w=32u l=32u
+xrbp inp vbi vss rppd w=1u l=11.2u b=0
+xrbn inn vbi vss rppd w=1u l=11.2u b=0
+* 0.75 pF keeps the sense pole near 140 MHz, well above the servo's crossover. With 1.5 pF and
+* the larger Rb the servo lost 6 deg of phase margin at ss_cold.
+xcbi vbi vss cap_cmim w=22.6u l=22.6u
 .ends

@@ -18,12 +18,14 @@ xtgcp vcmfb range_lo vcm_b vdd sg13_lv_pmos w=2u l=0.13u
 xoffc vcm_b range_hi vdd vdd sg13_lv_pmos w=2u l=0.13u
 
 * BRANCH A, 12 UNITS
-* the gm_fb unit repeated 12 times, so G3/G2 = 3 a branch; the two extra units cut the noise
-* of gm3 and its loads at the input by a sixth for 1.7 mW
+* unit: 180 uA a side at gm/Id 8, two 2.5 um fingers; the two extra units cut the noise of gm3
+* and its loads at the input by a sixth for 1.7 mW
 * outp carries the drain of the n-side pair, so its current is in phase with inp
 xmap outn g_p sap vss sg13_lv_nmos w=60u l=0.13u ng=24
 xman outp g_n san vss sg13_lv_nmos w=60u l=0.13u ng=24
-xrdega sap san vss rppd w=6u l=1.95u b=0
+* R_d 1.5 kOhm a unit buys back the low-range IIP3 that the smaller gm2 and the drawn wiring
+* cost; NF pays about a tenth of a dB for it
+xrdega sap san vss rppd w=6u l=2.6u b=0
 xmtap sap vbt vss vss sg13_lv_nmos w=480u l=0.5u ng=96
 xmtan san vbt vss vss sg13_lv_nmos w=480u l=0.5u ng=96
 * Load unit 33 um at 0.25 um, two thirds on vbp and one on vcmfb. At 0.5 um the gate
@@ -43,7 +45,7 @@ xrlan vdd lan vss rppd w=39u l=6.69u b=0
 * BRANCH B, 12 UNITS
 xmbp outn g_p sbp vss sg13_lv_nmos w=60u l=0.13u ng=24
 xmbn outp g_n sbn vss sg13_lv_nmos w=60u l=0.13u ng=24
-xrdegb sbp sbn vss rppd w=6u l=1.95u b=0
+xrdegb sbp sbn vss rppd w=6u l=2.6u b=0
 xmtbp sbp vbt_b vss vss sg13_lv_nmos w=480u l=0.5u ng=96
 xmtbn sbn vbt_b vss vss sg13_lv_nmos w=480u l=0.5u ng=96
 xmlbp outn vbp_b lbp vdd sg13_lv_pmos w=262.2u l=0.25u ng=46

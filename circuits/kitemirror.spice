@@ -20,14 +20,14 @@ xbias iref vb1 vg23 vbt vbp en vdd vss bias
 
 * WIRE LOADS
 * The routes between the drawn blocks: each is its drawn length (layout/kitemirror.tcl writes
-* them to build/layout/routes.txt) at 0.1018 fF/um, the mean that the extracted macro shows
+* them to build/layout/routes.txt) at 0.1174 fF/um, the mean that the extracted macro shows
 * on these eight routes beyond what its blocks' own extractions hold.
-xwinp inp vss cparasitic c=60.4f
-xwinn inn vss cparasitic c=62.8f
-xwintp int_p vss cparasitic c=46.7f
-xwintn int_n vss cparasitic c=39.8f
-xwgp g_p vss cparasitic c=43.2f
-xwgn g_n vss cparasitic c=49.6f
-xwoutp outp vss cparasitic c=81.6f
-xwoutn outn vss cparasitic c=84.0f
+xwinp inp vss cparasitic c=71.6f
+xwinn inn vss cparasitic c=74.5f
+xwintp int_p vss cparasitic c=55.5f
+xwintn int_n vss cparasitic c=55.3f
+xwgp g_p vss cparasitic c=58.0f
+xwgn g_n vss cparasitic c=58.1f
+xwoutp outp vss cparasitic c=95.6f
+xwoutn outn vss cparasitic c=98.3f
 .ends

@@ -32,6 +32,7 @@ set strap_inset 0.30       ;# lowest strap centre above the column's lower end
 set bar_offset 0.22        ;# gate bar centre beyond the finger end
 set bar_height 0.29
 set gate_exit 0.55         ;# gate exit beyond the outer column
+set gate_cuts 3            ;# cuts down an RF gate's stub
 set strap_min 0.45         ;# a one-via strap is stretched by this for Metal2's area
 set bar_patch 0.3          ;# half width of the patch on a single finger's upper gate bar
 set ring_inset 0.38        ;# guard ring M1 inside Magic's cell box
@@ -43,7 +44,7 @@ set rail_gap 0.3           ;# the rail keeps 0.22 from the gate bars through nec
 set neck 0.2
 set neck_overlap 0.1
 set channel_margin 0.5     ;# rail or row to the nearest track
-set spine_gap 0.6          ;# between spines at a block's edge
+set spine_gap 1.0          ;# between spines at a block's edge, so that TopMetal1 risers over them keep 1.8
 set edge_gap 1.5           ;# innermost spine to the widest row
 set block_margin 1.0
 set link_margin 0.8        ;# a link to the cells beside it
@@ -59,12 +60,12 @@ set res_slot 0.5           ;# exit pitch along a wide pad
 set narrow_res 2.0         ;# narrower bodies take one exit at each end
 set cap_margin 0.6         ;# Metal5 plate beyond the MIM
 set cap_stub 1.2           ;# bottom-plate stub below the plate
-set cap_stub_width 1.0
+set cap_stub_width 3.0      ;# holds seven cuts a level: one cut is 9 ohm, in series with Cc
 set cap_via_rise 0.3       ;# via stack above the stub's lower end
 set cap_overlap 0.1        ;# stub into the plate
-set cap_top_stub 1.64      ;# TopMetal1 stub width
-set cap_top_drop 3.4       ;# TopMetal1 stub below the plate
-set cap_island 1.0         ;# Metal5 island under TopVia1
+set cap_top_stub 3.6       ;# TopMetal1 stub width, over an island of three TopVia1 cuts
+set cap_top_drop 4.4       ;# TopMetal1 stub below the plate
+set cap_island 3.0         ;# Metal5 island under TopVia1
 set top_enclosure 0.3      ;# TopMetal1 stub beyond the island, for TopVia1's enclosure
 set cap_top_overlap 1.0    ;# TopMetal1 stub into the top plate
 
@@ -87,6 +88,12 @@ set rf_nets {inp inn int_p int_n g_p g_n outp outn}
 # and their resistance costs Gm; int's and g's capacitance costs low-range IIP3 and NF.
 set rf_track {in 3.0 int 1.0 g 1.0 out 1.0}
 set rf_spine {in 6.0 int 3.0 g 3.0 out 3.0}
+# Every RF spine but g's carries a TopMetal1 strap (18 against 88 mOhm a square) this much
+# narrower than itself, which continues as the riser to the net's route between the blocks.
+# g's straps would add 28 fF beside the inputs' and int's, which low-range IIP3 cannot spare.
+set riser_inset 0.8        ;# a strap on a 3 um spine is 2.2 um, wide enough for TopVia2
+set strap_stack 1.4        ;# least height of a stack from a spine to its strap
+set top_inset 0.1          ;# such a stack inside the strap, for TopVia1's 0.42 enclosure
 
 # PRIMITIVES
 proc snap {value} {
@@ -133,6 +140,17 @@ proc vline {layer x y1 y2 {width 0}} {
 # holds the cuts of that current where it crosses another such line. An RF net is held to the
 # density limit and to rf_track, so that its capacitance stays small; any other net is drawn
 # for its drop.
+# Exits a pad, as many as the pad holds, of the resistors that degenerate gm3's pairs: one cut
+# is 9 ohm, which R_d's 110 ohm would carry in series at each end
+set signal_res {xrdega 5 xrdegb 5}
+
+# Bias gates whose wiring noise reaches the signal, by block: the wiring to gm3's tail gates
+# moves each tail on its own
+set quiet_gates {gm_out {vbt vbt_b}}
+proc quiet {net} {
+    return [expr {[dict exists $::quiet_gates $::block] && $net in [dict get $::quiet_gates $::block]}]
+}
+
 # The entry of an RF net's pair in a table of least widths
 proc rf_least {table net} {
     return [dict get $table [regsub {_?[pn]$} $net ""]]
@@ -358,7 +376,7 @@ proc place {item x base axis} {
         cap_island top_pad end strap_min bar_patch res_pad res_pad_half res_pad_inset \
         res_pad_stretch res_slot narrow_res cap_stub_width cap_via_rise cap_overlap cut \
         cut_pitch enclosure \
-        top_enclosure cap_top_overlap top_cut
+        top_enclosure cap_top_overlap top_cut top_cut_pitch
     lassign $item kind name nets cell type finger length fingers current strap
     if {$kind eq "space"} {return [lindex $item 1]}
     if {$kind eq "link"} {
@@ -441,6 +459,15 @@ proc place {item x base axis} {
         cut via2 $xg $ybar
         lappend pins [list $gate $xg $ybar 1]
 
+        # an RF or quiet gate takes a column of cuts down the stub, since one cut is 9 ohm in
+        # series with the input, g or a tail gate
+        if {$gate in $::rf_nets || [quiet $gate]} {
+            set ylow [expr {$ybar - ($::gate_cuts - 1) * $cut_pitch}]
+            rect m2 [expr {$xg - $line / 2.0}] [expr {$ylow - $end}] [expr {$xg + $line / 2.0}] $ybar
+            rect m3 [expr {$xg - $line / 2.0}] [expr {$ylow - $end}] [expr {$xg + $line / 2.0}] [expr {$ybar + $end}]
+            for {set i 1} {$i < $::gate_cuts} {incr i} {cut via2 $xg [expr {$ybar - $i * $cut_pitch}]}
+        }
+
         # the upper bar of a single finger is too small alone
         if {$fingers == 1} {
             set ytop [expr {$cy + $finger / 2.0 + $bar_offset}]
@@ -450,6 +477,10 @@ proc place {item x base axis} {
         lassign $nets a b
         set ypad [expr {$length / 2.0 + $res_pad_offset}]
         set count [cuts_for $current]
+        if {[dict exists $::signal_res $name]} {
+            set fit [expr {int(floor(($finger - 2 * $res_pad_inset) / (2 * $res_slot)))}]
+            set count [expr {max($count, min([dict get $::signal_res $name], $fit))}]
+        }
         if {$finger < $narrow_res} {
             # top exit beside the body, bottom exit under its centre
             if {$count > 1} {error "$name: $current mA through a narrow body"}
@@ -498,8 +529,11 @@ proc place {item x base axis} {
         set xb [expr {$side > 0 ? $left + $cap_stub_width / 2.0 : $right - $cap_stub_width / 2.0}]
         set yb [expr {$base - $cap_stub + $cap_via_rise}]
         rect m5 [expr {$xb - $cap_stub_width / 2.0}] [expr {$base - $cap_stub}] [expr {$xb + $cap_stub_width / 2.0}] [expr {$base + $cap_overlap}]
-        stack [expr {$xb - 0.1}] [expr {$yb - 0.1}] [expr {$xb + 0.1}] [expr {$yb + 0.1}] m3 m5 0
-        lappend pins [list $bottom $xb $yb 1]
+        set cuts [expr {int(floor(($cap_stub_width - $cut - 2 * $enclosure) / $cut_pitch + 1e-6)) + 1}]
+        set h [expr {[exit_width $cuts] / 2.0}]
+        stack [expr {$xb - $h}] [expr {$yb - 0.2}] [expr {$xb + $h}] [expr {$yb + 0.2}] m3 m5 0
+        rect m3 [expr {$xb - $h}] [expr {$yb - 0.2}] [expr {$xb + $h}] [expr {$yb + 0.2}]
+        lappend pins [list $bottom $xb $yb $cuts]
 
         # top plate: TopMetal1 stub past the lower plate edge, TopVia1 to a Metal5 island
         set xt [expr {$side > 0 ? $right - $cap_margin - $cap_top_stub / 2.0 : $left + $cap_margin + $cap_top_stub / 2.0}]
@@ -508,9 +542,13 @@ proc place {item x base axis} {
             [expr {$xt + $cap_top_stub / 2.0}] [expr {$base + $cap_margin + $cap_top_overlap}]
         rect m5 [expr {$xt - $cap_island / 2.0}] [expr {$yt - $cap_island / 2.0}] \
             [expr {$xt + $cap_island / 2.0}] [expr {$yt + $cap_island / 2.0}]
-        cut via5 $xt $yt $top_cut
-        stack [expr {$xt - 0.1}] [expr {$yt - 0.1}] [expr {$xt + 0.1}] [expr {$yt + 0.1}] m3 m5 0
-        lappend pins [list $top $xt $yt 1]
+        cut_array via5 [expr {$xt - $cap_island / 2.0}] [expr {$yt - $cap_island / 2.0}] \
+            [expr {$xt + $cap_island / 2.0}] [expr {$yt + $cap_island / 2.0}] 0 $top_cut $top_cut_pitch 1 0.0
+        set cuts [expr {int(floor(($cap_island - $cut - 2 * $enclosure) / $cut_pitch + 1e-6)) + 1}]
+        set h [expr {[exit_width $cuts] / 2.0}]
+        stack [expr {$xt - $h}] [expr {$yt - 0.2}] [expr {$xt + $h}] [expr {$yt + 0.2}] m3 m5 0
+        rect m3 [expr {$xt - $h}] [expr {$yt - 0.2}] [expr {$xt + $h}] [expr {$yt + 0.2}]
+        lappend pins [list $top $xt $yt $cuts]
     }
     lappend ::pins {*}$pins
     return $width
@@ -651,6 +689,7 @@ proc draw_track {c net ty w current sides lo hi extra} {
             set into [expr {min($current, [spine_amps $net])}]
             lappend spans [list [expr {$sx - $sw / 2.0}] [expr {$sx + $sw / 2.0}] $into]
             dict lappend spine_ys $net [expr {$ty - $w / 2.0}] [expr {$ty + $w / 2.0}]
+            if {$net in $::rf_nets} {lappend ::rf_junctions [list $net $sx $ty $w]}
         }
     }
     set merged {}
@@ -689,6 +728,7 @@ proc draw_block {ports} {
         neck neck_overlap cap_top_drop end
     set ::pins_all {}
     set ::links {}
+    set ::rf_junctions {}
     set link_rects {}
     set exits {}
     set sides [dict create]
@@ -839,7 +879,13 @@ proc draw_block {ports} {
         }
         lappend exits [list $c $net $px $py $ty $cuts]
         dict set sides "$c $ty" [expr {$py > $ty ? "above" : "below"}] 1
-        dict lappend reach "$c $net $ty" $px
+        if {$cuts > 1} {
+            # the track runs on under every cut of a wide exit
+            set h [expr {[exit_width $cuts] / 2.0}]
+            dict lappend reach "$c $net $ty" [expr {$px - $h}] [expr {$px + $h}]
+        } else {
+            dict lappend reach "$c $net $ty" $px
+        }
     }
 
     # on a track reached from both sides, exits from below land on its lower half and those
@@ -1047,6 +1093,19 @@ proc draw_block {ports} {
             }
             vline m4 $sx $y1 $y2 $sw
             density_row "$::block spine $net" [spine_amps $net] $sw
+
+            # RF strap, joined at each of the spine's tracks
+            if {$net in $::rf_nets && $net ni {g_p g_n}} {
+                set h [expr {($sw - $::riser_inset) / 2.0}]
+                rect m6 [expr {$sx - $h}] $y1 [expr {$sx + $h}] $y2
+                foreach junction $::rf_junctions {
+                    lassign $junction jnet jx jy jw
+                    if {$jnet ne $net || abs($jx - $sx) > 0.01} continue
+                    set jh [expr {max($jw, $::strap_stack) / 2.0}]
+                    set e $::top_inset
+                    stack [expr {$sx - $h + $e}] [expr {max($y1 + $e, $jy - $jh)}] [expr {$sx + $h - $e}] [expr {min($y2 - $e, $jy + $jh)}] m4 m6 0
+                }
+            }
             if {$net in $ports} {dict lappend pins $net $sx}
         }
     }
@@ -1090,7 +1149,7 @@ proc gm_in {} {
     # s5's tracks in M5's channel, so that no int exit runs beside s1's; the inputs' tracks
     # cross over at the axis
     begin_row {{s1 4.73} vss {vdd 4.73} vbi vdd {inn|inp} {inp|inn} cm_int vss}
-    res xrbn 1 5.6 vbi inn
+    res xrbn 1 11.2 vbi inn
     res xrcmp 1 19 cm_int int_p
     res xrs5p 10 1.65 s5p vdd 2.1
     link cm_int
@@ -1112,7 +1171,7 @@ proc gm_in {} {
     link cm_int
     res xrs5n 10 1.65 s5n vdd 2.1
     res xrcmn 1 19 cm_int int_n
-    res xrbp 1 5.6 vbi inp
+    res xrbp 1 11.2 vbi inp
     end_row
 
     begin_row {vdd cm_int vdd {int_p|int_n 4.73} {int_n|int_p 4.73} vdd {s5p|s5n 2.1} {s5n|s5p 2.1}}
@@ -1130,54 +1189,54 @@ proc gm_in {} {
     end_row
 
     begin_row {vss vbi}
-    cmim xcbi 32 32 vbi vss
+    cmim xcbi 22.6 22.6 vbi vss
     end_row
 }
 
 # GM_FB
 # xm2p's side (inp, g_p, int_p) is on the left, its mirror on the right. Currents are a side:
-# 0.711 mA through each tail and gm2 half, 0.233 in xmc and R_s, 0.478 in R_L, which is
+# 0.533 mA through each tail and gm2 half, 0.175 in xmc and R_s, 0.358 in R_L, which is
 # drawn as two halves because a 2 um pad holds only one exit.
 proc gm_fb {} {
-    set unit 0.18                  ;# a tail or gm2 unit of four
-    set load 0.047                 ;# an xmc unit of five
+    set unit 0.133                 ;# a tail or gm2 unit of four
+    set load 0.035                 ;# an xmc unit of five
     spines {vss vdd vbt2 vbt vbi vg23 vsrv vsrv_ld int_p g_p inp} \
         {vss vdd vbt2 vbp vb1 vg23 vsrv vsrv_ld int_n g_n inn} \
-        {vss 1.5 vdd 1.5 inp 0.711 inn 0.711}
+        {vss 1.13 vdd 1.13 inp 0.533 inn 0.533}
 
     # TAILS
-    begin_row {vbt vss {sp 0.711} vbt2 {sn 0.711} {vss 1.5}}
-    link sp 0.711
+    begin_row {vbt vss {sp 0.533} vbt2 {sn 0.533} {vss 1.13}}
+    link sp 0.533
     dummy nmos 5 0.5 2
-    foreach side {p n n p} {mos xmt$side nmos 40 0.5 8 s$side vbt2 vss $unit}
+    foreach side {p n n p} {mos xmt$side nmos 30 0.5 6 s$side vbt2 vss $unit}
     res xrbt2 0.5 5.7 vbt vbt2
-    foreach side {n p p n} {mos xmt$side nmos 40 0.5 8 s$side vbt2 vss $unit}
+    foreach side {n p p n} {mos xmt$side nmos 30 0.5 6 s$side vbt2 vss $unit}
     dummy nmos 5 0.5 2
-    link sn 0.711
+    link sn 0.533
     end_row
 
     # GM2; its drains rise to the inputs' tracks in R_L's channel. g's tracks cross over under
     # R_deg, below sp's and sn's, so that R_deg's exits do not pass them.
-    begin_row {vss vg23 {g_p|g_n} {g_n|g_p} vss {sp 0.711} {sn 0.711}}
+    begin_row {vss vg23 {g_p|g_n} {g_n|g_p} vss {sp 0.533} {sn 0.533}}
     res xrgp 0.5 1.1 vg23 g_p
-    dummy nmos 2.5 0.13 2
-    foreach side {p n n p} {mos xm2$side nmos 5 0.13 2 in$side g_$side s$side $unit}
+    dummy nmos 1.875 0.13 2
+    foreach side {p n n p} {mos xm2$side nmos 3.75 0.13 2 in$side g_$side s$side $unit}
     space 4.5                      ;# gm2's gate exits clear of g's crossover
-    res xrdeg 2 1.94 sn sp
+    res xrdeg 2 2.0 sn sp
     space 4.5
-    foreach side {n p p n} {mos xm2$side nmos 5 0.13 2 in$side g_$side s$side $unit}
-    dummy nmos 2.5 0.13 2
+    foreach side {n p p n} {mos xm2$side nmos 3.75 0.13 2 in$side g_$side s$side $unit}
+    dummy nmos 1.875 0.13 2
     res xrgn 0.5 1.1 vg23 g_n
     end_row
 
     # R_L, R_S, TAIL GATE CAP AND SERVO PAIR
     # the lower pair of input tracks takes gm2's drains from below, the split one above R_L's;
     # the servo's exits at the axis stop above the crossovers
-    begin_row {{inp|inn 0.711} {inn|inp 0.711} {inp/inn 0.711} {lp/ln 0.233} {vdd 1.5} vbi dsa vbt2 stail vss vsrv vb1}
-    res xrsp 7.35 4.5 lp vdd 0.233
-    link lp 0.233
-    res xrlp 1 12.85 inp vdd 0.239
-    res xrlp 1 12.85 inp vdd 0.239
+    begin_row {{inp|inn 0.533} {inn|inp 0.533} {inp/inn 0.533} {lp/ln 0.175} {vdd 1.13} vbi dsa vbt2 stail vss vsrv vb1}
+    res xrsp 5.51 4.5 lp vdd 0.175
+    link lp 0.175
+    res xrlp 1 17.13 inp vdd 0.179
+    res xrlp 1 17.13 inp vdd 0.179
     mos xcbt2 nmos 20 24 2 vss vbt2 vss
     link dsa
     space 1.2                      ;# dsa's link clear of the inputs' crossover above
@@ -1186,22 +1245,22 @@ proc gm_fb {} {
     mos xmsb nmos 8 1 1 vsrv vb1 stail
     link vsrv
     mos xcbt2 nmos 20 24 2 vss vbt2 vss
-    res xrln 1 12.85 inn vdd 0.239
-    res xrln 1 12.85 inn vdd 0.239
-    link ln 0.233
-    res xrsn 7.35 4.5 ln vdd 0.233
+    res xrln 1 17.13 inn vdd 0.179
+    res xrln 1 17.13 inn vdd 0.179
+    link ln 0.175
+    res xrsn 5.51 4.5 ln vdd 0.175
     end_row
 
     # LOADS, SERVO MIRROR AND SERVO CAP
     # the inputs' and loads' tracks cross over below those of the servo mirror at the axis
-    begin_row {{inp|inn 0.711} {inn|inp 0.711} vdd {lp|ln 0.233} {ln|lp 0.233} vsrv_ld dsa vsrv vdd}
+    begin_row {{inp|inn 0.533} {inn|inp 0.533} vdd {lp|ln 0.175} {ln|lp 0.175} vsrv_ld dsa vsrv vdd}
     mos xcsv pmos 15 29 1 vdd vsrv vdd
-    dummy pmos 6 0.35 2
-    foreach side {p n n p n} {mos xmc$side pmos 60 0.35 10 in$side vsrv_ld l$side $load}
+    dummy pmos 4.5 0.35 2
+    foreach side {p n n p n} {mos xmc$side pmos 45 0.35 10 in$side vsrv_ld l$side $load}
     mos xmsda pmos 5 1 1 dsa dsa vdd
     mos xmsdb pmos 5 1 1 vsrv dsa vdd
-    foreach side {p n p p n} {mos xmc$side pmos 60 0.35 10 in$side vsrv_ld l$side $load}
-    dummy pmos 6 0.35 2
+    foreach side {p n p p n} {mos xmc$side pmos 45 0.35 10 in$side vsrv_ld l$side $load}
+    dummy pmos 4.5 0.35 2
     mos xcsv pmos 15 29 1 vdd vsrv vdd
     end_row
 
@@ -1245,11 +1304,11 @@ proc gm_out {} {
     # gm3's drains rise to the outputs' tracks in the loads' channel; g's tracks cross over
     # above the sources' tracks, which the tails' drains reach from below
     begin_row [list [list sbp $side] [list sbn $side] [list sap $side] [list san $side] vss g_p|g_n g_n|g_p]
-    res xrdega 6 1.95 sap san
+    res xrdega 6 2.6 sap san
     centroid nmos 2.5 0.13 6 abbabaab {xmap outn g_p sap} {xman outp g_n san} $tail
     space $gap
     centroid nmos 2.5 0.13 6 abbabaab {xmbp outn g_p sbp} {xmbn outp g_n sbn} $tail
-    res xrdegb 6 1.95 sbn sbp
+    res xrdegb 6 2.6 sbn sbp
     end_row
 
     # LOADS
@@ -1408,7 +1467,7 @@ proc bias {} {
     mos xmfr pmos 240 0.3 24 fr fr vdd
     mos xmpv2 pmos 220 0.3 22 vg23 fr vdd
     mos xmfv pmos 80 1 8 fv fv vdd
-    mos xmpv1 pmos 51.6 1 12 vb1 fv vdd
+    mos xmpv1 pmos 54.5 1 12 vb1 fv vdd
     mos xmpull pmos 1 12 1 idle vss vdd
     mos xmi1p pmos 2 0.13 1 en1 idle vdd
     mos xmi2p pmos 6 0.13 1 en2 en1 vdd
@@ -1437,7 +1496,7 @@ set bus_width 28.0         ;# TopMetal1 wider than 30 um needs slits; from the m
                            ;# to an end, 17 squares at 18 mOhm carry half the current
 if {$bus_width < [width_for $macro_current] / 2.0} {error "supply bus too narrow"}
 set rf_route 6.0           ;# TopMetal2 RF track between the blocks: 100 um is 0.18 ohm
-set rf_riser 2.0           ;# Metal4 riser from a block's RF spine to its TopMetal2 track, wide enough for TopVia2
+set riser_foot 3.0         ;# the riser's stack down to the spine's upper end
 set top2_width 2.0         ;# least TopMetal2 width and space
 set top2_space 5.0           ;# beside a TopMetal2 line wider than 2.5 um over more than 50 um
 set junction 4.0           ;# height of a vss spine's stack to the bus
@@ -1522,7 +1581,8 @@ if {[catch {
     set right_pins {outp outn iref}
     # the routes of a pair span the same length, but for g and int: g_p's and g_n's own spans
     # differ by under 70 um, and int_p's and int_n's by about the gap between gm_fb's and
-    # gm_in's widths; a common span would add 20 to 30 fF to each of these nodes
+    # gm_in's widths; a common span would add 20 to 30 fF to each of these nodes, so the
+    # shorter half runs on past its right end to the longer one's length instead
     set pairs {{inp inn} {outp outn}}
     set y [expr {$height + $ring_clear + $channel_clear}]
     set last ""
@@ -1557,9 +1617,23 @@ if {[catch {
         set xs [lsort -real $xs]
         foreach net $pair {dict set spans $net [list [lindex $xs 0] [lindex $xs end]]}
     }
+    foreach pair {{g_p g_n} {int_p int_n}} {
+        set lengths {}
+        foreach net $pair {
+            set xs [dict get $spans $net]
+            set length [expr {[lindex $xs end] - [lindex $xs 0]}]
+            set ty [lindex [lsearch -inline -index 0 $tracks $net] 1]
+            foreach point [dict get $points $net] {set length [expr {$length + $ty - [lindex $point 1]}]}
+            lappend lengths $length
+        }
+        lassign $lengths la lb
+        set short [lindex $pair [expr {$la < $lb ? 0 : 1}]]
+        set xs [dict get $spans $short]
+        dict set spans $short [list [lindex $xs 0] [expr {[lindex $xs end] + abs($la - $lb)}]]
+    }
 
     set routes [open $out/routes.txt w]
-    puts $routes "# net  drawn length between the blocks, um (Metal4 risers and TopMetal2 track)"
+    puts $routes "# net  drawn length between the blocks, um (TopMetal1 risers and TopMetal2 track)"
     puts $routes "# generated by layout/kitemirror.tcl"
     foreach track $tracks {
         lassign $track net ty w top
@@ -1575,9 +1649,10 @@ if {[catch {
         foreach point [dict get $points $net] {
             lassign $point px ptop
             if {$top} {
-                set h [expr {$rf_riser / 2.0}]
-                rect m4 [expr {$px - $h}] $ptop [expr {$px + $h}] [expr {$ty + $w / 2.0}]
-                stack [expr {$px - $h}] [expr {$ty - $w / 2.0}] [expr {$px + $h}] [expr {$ty + $w / 2.0}] m4 m7 0
+                set h [expr {([rf_least $rf_spine $net] - $riser_inset) / 2.0}]
+                stack [expr {$px - $h + $top_inset}] [expr {$ptop - $riser_foot}] [expr {$px + $h - $top_inset}] $ptop m4 m6 0
+                rect m6 [expr {$px - $h}] [expr {$ptop - $riser_foot}] [expr {$px + $h}] [expr {$ty + $w / 2.0}]
+                stack [expr {$px - $h}] [expr {$ty - $w / 2.0}] [expr {$px + $h}] [expr {$ty + $w / 2.0}] m6 m7 0
                 set x1 [expr {min($x1, $px - $h)}]
                 set x2 [expr {max($x2, $px + $h)}]
             } else {
