@@ -22,10 +22,10 @@ xbias iref vb1 vg23 vbt vbp en vdd vss bias
 * The routes between the drawn blocks: each is its drawn length (layout/kitemirror.tcl writes
 * them to build/layout/routes.txt) at 0.1174 fF/um, the mean that the extracted macro shows
 * on these eight routes beyond what its blocks' own extractions hold.
-xwinp inp vss cparasitic c=71.6f
-xwinn inn vss cparasitic c=74.5f
-xwintp int_p vss cparasitic c=55.5f
-xwintn int_n vss cparasitic c=55.3f
+xwinp inp vss cparasitic c=71.5f
+xwinn inn vss cparasitic c=74.4f
+xwintp int_p vss cparasitic c=55.3f
+xwintn int_n vss cparasitic c=55.2f
 xwgp g_p vss cparasitic c=58.0f
 xwgn g_n vss cparasitic c=58.1f
 xwoutp outp vss cparasitic c=95.6f

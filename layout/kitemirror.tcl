@@ -1128,63 +1128,63 @@ proc draw_block {ports} {
 # left edges of gm_in and gm_fb and int_n's at their right edges, so that each int route
 # spans about one block's width.
 proc gm_in {} {
-    spines {vss vdd en vbi int_p inn} {vss vdd en vbi int_n inp} {vss 4.73 vdd 4.73}
+    spines {vss vdd en vbi int_p inn} {vss vdd en vbi int_n inp} {vss 4.93 vdd 4.93}
 
-    # footswitch, 9.45 mA in all; its drains rise to the source resistor's channel and its
+    # footswitch, 9.86 mA in all; its drains rise to the source resistor's channel and its
     # sources drop to a track tapped to the vss bus beside the row
     taps {-42 -58 -74 -90 42 58 74 90}
-    begin_row {{vss 4.73} en}
-    mos xmfoot nmos 150 0.13 60 sf en vss 4.73
-    mos xmfoot nmos 150 0.13 60 sf en vss 4.73
+    begin_row {{vss 4.93} en}
+    mos xmfoot nmos 150 0.13 60 sf en vss 4.93
+    mos xmfoot nmos 150 0.13 60 sf en vss 4.93
     end_row
 
     # gm1's common source resistor under the pair, drawn as eight 5 um parts, each strapped
     # over its width to gm1's channel above and to sf below: the extraction takes each part's
     # current at one point of its pad, so narrow parts keep that spread short
-    begin_row {{sf 4.73}}
-    foreach part {1 2 3 4 5 6 7 8} {res xrs1 5 1.33 s1 sf 1.182 1}
+    begin_row {{sf 4.93}}
+    foreach part {1 2 3 4 5 6 7 8} {res xrs1 5 1.33 s1 sf 1.232 1}
     end_row
 
     # gm1 between its loads. gm1's drains, R_int, R_cm and R_s5's upper pads rise to int's and
     # s5's tracks in M5's channel, so that no int exit runs beside s1's; the inputs' tracks
     # cross over at the axis
-    begin_row {{s1 4.73} vss {vdd 4.73} vbi vdd {inn|inp} {inp|inn} cm_int vss}
+    begin_row {{s1 4.93} vss {vdd 4.93} vbi vdd {inn|inp} {inp|inn} cm_int vss}
     res xrbn 1 11.2 vbi inn
     res xrcmp 1 19 cm_int int_p
-    res xrs5p 10 1.65 s5p vdd 2.1
+    res xrs5p 10 1.65 s5p vdd 2.19
     link cm_int
-    res xrintp 10 7.5 vdd int_p 2.63
+    res xrintp 10 7.5 vdd int_p 2.74
     dummy nmos 5 0.13 2
-    mos xm1n nmos 150 0.13 30 int_p inn s1 1.18
-    mos xm1p nmos 150 0.13 30 int_n inp s1 1.18
-    mos xm1p nmos 150 0.13 30 int_n inp s1 1.18
-    mos xm1n nmos 150 0.13 30 int_p inn s1 1.18
+    mos xm1n nmos 150 0.13 30 int_p inn s1 1.23
+    mos xm1p nmos 150 0.13 30 int_n inp s1 1.23
+    mos xm1p nmos 150 0.13 30 int_n inp s1 1.23
+    mos xm1n nmos 150 0.13 30 int_p inn s1 1.23
     space 5.5                      ;# keeps gm1's exits clear of the inputs' crossover under R_sh
     res xrsh 0.5 15 cm_int vss
     space 5.5
-    mos xm1p nmos 150 0.13 30 int_n inp s1 1.18
-    mos xm1n nmos 150 0.13 30 int_p inn s1 1.18
-    mos xm1n nmos 150 0.13 30 int_p inn s1 1.18
-    mos xm1p nmos 150 0.13 30 int_n inp s1 1.18
+    mos xm1p nmos 150 0.13 30 int_n inp s1 1.23
+    mos xm1n nmos 150 0.13 30 int_p inn s1 1.23
+    mos xm1n nmos 150 0.13 30 int_p inn s1 1.23
+    mos xm1p nmos 150 0.13 30 int_n inp s1 1.23
     dummy nmos 5 0.13 2
-    res xrintn 10 7.5 vdd int_n 2.63
+    res xrintn 10 7.5 vdd int_n 2.74
     link cm_int
-    res xrs5n 10 1.65 s5n vdd 2.1
+    res xrs5n 10 1.65 s5n vdd 2.19
     res xrcmn 1 19 cm_int int_n
     res xrbp 1 11.2 vbi inp
     end_row
 
-    begin_row {vdd cm_int vdd {int_p|int_n 4.73} {int_n|int_p 4.73} vdd {s5p|s5n 2.1} {s5n|s5p 2.1}}
+    begin_row {vdd cm_int vdd {int_p|int_n 4.93} {int_n|int_p 4.93} vdd {s5p|s5n 2.19} {s5n|s5p 2.19}}
     dummy pmos 5 0.13 2
-    mos xm5p pmos 40 0.13 8 int_p cm_int s5p 0.53
-    mos xm5n pmos 40 0.13 8 int_n cm_int s5n 0.53
-    mos xm5n pmos 40 0.13 8 int_n cm_int s5n 0.53
-    mos xm5p pmos 40 0.13 8 int_p cm_int s5p 0.53
-    space 15.0                     ;# keeps M5's exits clear of the int and s5 crossovers below
-    mos xm5n pmos 40 0.13 8 int_n cm_int s5n 0.53
-    mos xm5p pmos 40 0.13 8 int_p cm_int s5p 0.53
-    mos xm5p pmos 40 0.13 8 int_p cm_int s5p 0.53
-    mos xm5n pmos 40 0.13 8 int_n cm_int s5n 0.53
+    mos xm5p pmos 40 0.13 8 int_p cm_int s5p 0.55
+    mos xm5n pmos 40 0.13 8 int_n cm_int s5n 0.55
+    mos xm5n pmos 40 0.13 8 int_n cm_int s5n 0.55
+    mos xm5p pmos 40 0.13 8 int_p cm_int s5p 0.55
+    space 16.5                     ;# keeps M5's exits clear of the int and s5 crossovers below
+    mos xm5n pmos 40 0.13 8 int_n cm_int s5n 0.55
+    mos xm5p pmos 40 0.13 8 int_p cm_int s5p 0.55
+    mos xm5p pmos 40 0.13 8 int_p cm_int s5p 0.55
+    mos xm5n pmos 40 0.13 8 int_n cm_int s5n 0.55
     dummy pmos 5 0.13 2
     end_row
 
@@ -1491,7 +1491,7 @@ proc bias {} {
 # runs the TopMetal1 vdd bus, which the vdd spines reach on Metal4 through the channel. A
 # substrate ring with its own ties to the vss bus surrounds the input section (gm_in, gm_fb)
 # and another the output section.
-set macro_current 20.2     ;# the macro's supply current
+set macro_current 20.3     ;# the macro's supply current
 set bus_width 28.0         ;# TopMetal1 wider than 30 um needs slits; from the middle pin
                            ;# to an end, 17 squares at 18 mOhm carry half the current
 if {$bus_width < [width_for $macro_current] / 2.0} {error "supply bus too narrow"}
