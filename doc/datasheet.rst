@@ -7,7 +7,7 @@ voltage on two die pads into a differential current that drives a current-mode p
 directly. The core is a gm-boosted current mirror: an input cell and a feedback cell close a loop
 that sets the input impedance, and an output cell of two branches copies the feedback cell's V-I
 curve into the mixer. One branch is switched off in the low range, which lowers Gm by about
-6 dB. The macro measures 1102 um by 377 um, runs from one 1.2 V rail and uses only the kit's
+6 dB. The macro measures 1128 um by 378 um, runs from one 1.2 V rail and uses only the kit's
 sg13_lv_nmos, sg13_lv_pmos, rppd and cap_cmim.
 
 Pins
@@ -27,7 +27,7 @@ middle of the macro.
      - Function
    * - inp, inn
      - input
-     - DC at vb1, set inside the macro: 0.61 V at tt, 0.59 to 0.69 V over the corners
+     - DC at vb1, set inside the macro: 0.63 V at tt, 0.60 to 0.70 V over the corners
      - RF inputs, bonded to the die pads
    * - outp, outn
      - output
@@ -39,7 +39,7 @@ middle of the macro.
      - high range (both output branches) when asserted; may change while running (range_settle row)
    * - iref
      - input
-     - 100 uA sunk (80 to 120 uA), 0.38 V at tt, 0.36 to 0.46 V over the corners
+     - 100 uA sunk, 0.38 V at tt, 0.36 to 0.46 V over the corners
      - reference current of the bias block; the macro is off without it (off_idd row)
    * - vdd, vss
      - supply
@@ -108,6 +108,10 @@ Every row is judged at the corners below. The passives follow the process (wcs a
      - ff
      - 1.32 V
      - -40 C
+   * - ff_hot_low (drawn core only)
+     - ff
+     - 1.08 V
+     - 85 C
 
 The tables are generated from the reports of the last whole ``signoff run`` of each
 configuration. Each cell holds the figure at one corner, and for a row with mismatch samples the
@@ -119,9 +123,9 @@ row does not run. The figures come from three netlists.
   the routes between them. Every row but gm_drawn, headroom and noise_groups runs on them, and so
   do the S11, Gm and NF plots.
 - Macro extracted (signoff/kitemirror_core.toml) is the whole macro, routes included, which
-  signoff extracts with its wiring's resistance and capacitance. gm_drawn and the project rows
-  idd_drawn, cap_side and couple_mirror run on it, and DRC and LVS check it (doc/design.rst,
-  Layout).
+  signoff extracts with its wiring's resistance and capacitance. s11_drawn, gm_drawn, nf_drawn
+  and the project rows idd_drawn, cap_side and couple_mirror run on it, also at ff_hot_low, and
+  DRC and LVS check it (doc/design.rst, Layout).
 - The schematic (signoff/kitemirror_schematic.toml) serves headroom and noise_groups, whose
   benches read transistor parameters and per-device noise by instance path, which an extracted
   netlist renumbers.
@@ -132,6 +136,16 @@ extracted, simulated by the model bench at the same corner, and the model_gm row
 at 1 GHz with the transistors' at every corner. The model's intercept at the specification's
 tones reads 0.2 to 0.5 dB below the transistors' at tt (doc/records.rst), so its linearity plots
 are pessimistic by about that much, though at ss_hot it reads up to 0.8 dB above them.
+
+The specification's S11, Gm and NF rows are given for the drawn core, extracted with its wiring's
+resistance (s11_drawn, gm_drawn and nf_drawn), and the s11, gm and nf rows for the extracted
+blocks. S11 and Gm hold on both. NF holds on the blocks but misses on the drawn core at tt,
+ss_hot and ff_hot_low (5.26, 6.06 and 6.29 dB against at most 5 dB), and it stands in
+signoff/pending. With fast transistors at 85 C, low-range IIP3 misses its -2 dBm row at both ends
+of the supply range (-2.90 dBm at 1.08 V and -3.85 dBm at 1.32 V on the schematic, make
+crossings). The Gm row is met at 100 uA of iref. At 80 and at 120 uA the drawn core keeps at
+least 31.2 mS at every corner, but at 120 uA and ss its inputs sit up to 49 mV below vb1 (signoff
+sim of signoff/kitemirror_core.toml, sparam, at iref of 80 and 120 uA).
 
 .. include:: results.rst
 
@@ -173,9 +187,9 @@ and reads the model's records from build/records.
 .. figure:: compression.png
 
    Gm at 1 GHz (-40 dBm tone) against the power of a blocker at offsets from 20 MHz to 1 GHz
-   above it, in both ranges (model at tt, make records-linearity). Gm falls 1 dB at -15.2 to
-   -14.6 dBm of blocker, and at -12.3 dBm of the tone alone.
+   above it, in both ranges (model at tt, make records-linearity). Gm falls 1 dB at -14.7 to
+   -13.6 dBm of blocker, and at -11.8 dBm of the tone alone.
 
 .. figure:: layout.png
 
-   The drawn macro, 1102 um by 377 um (layout/picture.py from build/layout/kitemirror.gds).
+   The drawn macro, 1128 um by 378 um (layout/picture.py from build/layout/kitemirror.gds).

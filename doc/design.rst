@@ -16,11 +16,12 @@ gm1 is an NMOS pair at L = 0.13 um whose drains are crossed onto int_n and int_p
 R_int and by a PMOS pair (M5) whose gates sit at the midpoint of int_p and int_n. M5 is a current
 source in differential mode and a diode in common mode, and 50 ohm in each of its sources cuts
 its noise current. Both gm1 sources share a 10 ohm resistor and a footswitch of about 2 ohm,
-which degenerate gm1 in common mode only. int is coupled through Cc to g, which drives the feedback cell gm2 (4 units) and the output
-cell gm3 (two branches of 12 units). A unit is a pair at 180 uA a side with one tail a side and
-R_d between the sources.
+which degenerate gm1 in common mode only. int is coupled through Cc to g, which drives the
+feedback cell gm2 and the output cell gm3. Both cells are built of units, each a pair with one
+tail a side and R_d between the sources. gm2 has 4 units of two 1.875 um fingers at 134 uA a
+side, and gm3 has two branches of 12 units of two 2.5 um fingers at 180 uA a side.
 
-gm2's drains are the inputs. Its tail current comes in part from R_L, a 1.7 kOhm resistor to vdd,
+gm2's drains are the inputs. Its tail current comes in part from R_L, a 2.25 kOhm resistor to vdd,
 and in part from a PMOS that the input servo drives, so that the inputs' common mode (vbi, the far
 end of Rb) equals vb1. vb1 is the gate voltage of a two-finger replica of gm1 on a scaled source
 resistor. gm3's loads are PMOS on a shared source resistor, two thirds on the bias gate vbp and a
@@ -54,11 +55,14 @@ fingers under 120 times the shared resistor, so vb1 follows the switch.
 
 R_L's current does not follow iref, and the servo can only add PMOS current to it. R_L must
 therefore carry less than the tails at 80 uA of iref, 1.32 V and fast rppd, while the PMOS must
-carry the rest at 120 uA, 1.08 V and slow devices. At 1.7 kOhm and 300 um the PMOS carries 55 uA
-at the first and 655 uA at the second (schematic), and the inputs stay within 5.4 mV of vb1 with
-Gm at least 48.6 mS (iref_window_cm and iref_window_gm rows, extracted). Between the trip point
-and about 72 uA at ff_cold the macro is on but its inputs sit high and it draws up to 29 mA, so
-the reference window is 80 to 120 uA.
+carry the rest at 120 uA, 1.08 V and slow devices. At 2.25 kOhm and 225 um the PMOS carries
+41 uA at the first (ff_cold) and 492 uA at the second (ss_hot) on the schematic, and the inputs
+stay within 6.8 mV of vb1 with Gm at least 40.6 mS on the extracted blocks (iref_window_cm and
+iref_window_gm rows). Between the trip point and about 74 uA at ff_cold the macro is on but its inputs sit
+high, and it draws up to 28 mA (schematic operating points every 2.5 uA of iref). The Gm row is
+met at 100 uA. At 80 and at 120 uA the drawn core keeps at least 31.2 mS at every corner, but at
+120 uA and ss its inputs sit 47 to 49 mV below vb1 (signoff sim of signoff/kitemirror_core.toml,
+sparam, at iref of 80 and 120 uA).
 
 A range change while running settles quickly. From low to high, branch B's tail gates charge from
 vbt, which dips and pulls every tail with it, and Gm is within 0.5 dB of its final value after
@@ -67,8 +71,12 @@ vbt, which dips and pulls every tail with it, and Gm is within 0.5 dB of its fin
 Operating point
 ---------------
 
-The simulated column is the schematic at tt (1.2 V, 27 C) in the fixture of the sparam bench:
-device values from ngspice's operating point, A_V and C_in from an AC run of the same netlist.
+The simulated column is the schematic at tt (1.2 V, 27 C), route estimates included, in the
+fixture of the sparam bench. Device values and resistances (the kit's rppd with its contacts) are
+read from ngspice's operating point, and A_V from an AC run of the same netlist. C_in comes from
+a copy of the core beside the fixture, with its boost loop broken at int, gm_fb's side of int
+held at AC ground and its pads driven, so that it holds everything at the inputs but the loop's
+current.
 
 .. list-table::
    :header-rows: 1
@@ -78,40 +86,37 @@ device values from ngspice's operating point, A_V and C_in from an AC run of the
      - Simulated, tt
    * - gm1, a side
      - 50 mS at 4.2 mA
-     - 62.1 mS at 4.41 mA (gm/Id 14.1)
+     - 64.1 mS at 4.60 mA (gm/Id 13.9)
    * - R_eff = R_int || ro1 || ro5 || R_cm
      - 90 ohm
-     - 101 ohm (R_int 200, ro1 248, ro5 1.53 k with its source resistor, R_cm 5 k)
+     - 99 ohm (R_int 202, ro1 236, ro5 1.50 k with its source resistor, R_cm 4.95 k)
    * - A_V = gm1 R_eff
      - 4.5
-     - 6.29 at 50 MHz, 5.33 at 1 GHz with 22.5 deg of lag
+     - 6.33 at 50 MHz, 5.35 at 1 GHz with 23.9 deg of lag
    * - gm2, a side (4 units)
      - 7.8 mS
-     - 5.95 mS at 0.72 mA, gmb 0.67 mS
+     - 4.42 mS at 0.54 mA, gmb 0.50 mS
    * - G2 = gm2 / (1 + x), x = (gm2 + gmb) R_d/2
      - 4.4 mS
-     - 3.11 mS, with R_d 275 ohm and x = 0.91
+     - 2.57 mS, with R_d 293 ohm and x = 0.72
    * - G3, both branches (24 units)
      - 15.6 mS
-     - 18.7 mS, with R_d 92 ohm a branch and x = 0.91
+     - 16.0 mS, with R_d 124 ohm a branch and x = 1.23
    * - C_in a side, pad excluded, boost loop open
      - 0.9 pF
-     - 2.23 pF at 1 GHz
+     - 2.29 pF at 1 GHz
    * - f_int, from the phase of A_V at 1 GHz
      -
-     - 2.4 GHz
+     - 2.3 GHz
    * - Supply current
      - 18.3 mA
-     - 19.6 mA
+     - 19.7 mA
 
-gm1 and the supply current are from the present design. A_V, C_in, f_int and the resistances
-were taken before the footswitch and the window sizes, which moved gm1 by 0.3 %.
-
-The kit's sg13_lv_nmos gives gm/Id of 12 at 11.8 uA/um and L = 0.13 um (Vgs 0.56 V at Vds
-0.6 V), and 8 at 41 uA/um, close to the plan. gm1 is 600 um wide for noise and low-range IIP3, so
-it runs at 7.4 uA/um and gm/Id 14, and its gate-drain capacitance, multiplied by the gain to the
-crossed drain, makes C_in more than twice the plan's. The drain resistance of gm1 (248 ohm) is
-the largest load on int after R_int.
+The kit's sg13_lv_nmos with 2.5 um fingers gives gm/Id of 12 at 12 uA/um and L = 0.13 um (Vgs
+0.55 V at Vds 0.6 V), and 8 at 41 uA/um, close to the plan. gm1 is 600 um wide for noise and
+low-range IIP3, so it runs at 7.7 uA/um and gm/Id 14, and its gate-drain capacitance, multiplied
+by the gain to the crossed drain, makes C_in more than twice the plan's. gm2 runs at 36 uA/um and
+gm/Id 8.2. The drain resistance of gm1 (236 ohm) is the largest load on int after R_int.
 
 Input impedance
 ---------------
@@ -125,9 +130,9 @@ With the pole of gm1 at int, the single-ended input admittance is
    \qquad H(s) = \frac{s R_g C_c}{1 + s R_g C_c}
 
 which, without R_b, R_L and the Cc-Rg high pass H, is equation (1) of the reference with
-:math:`\omega_A^2 = g_{m1} G_2 / (C_{int} C_{in})`. k_c = v(g)/v(int) is the Cc divider (0.845
-at 1 GHz, sparam), and the high pass has its corner at 225 MHz (Rg 600 ohm, Cc 1.18 pF). The loop
-alone synthesises :math:`1/(A_V G_2) = 51` ohm, and R_b and R_L bring that to 48 ohm a side. The
+:math:`\omega_A^2 = g_{m1} G_2 / (C_{int} C_{in})`. k_c = v(g)/v(int) is the Cc divider (0.831
+at 1 GHz, sparam), and the high pass has its corner at 193 MHz (Rg 699 ohm, Cc 1.18 pF). The loop
+alone synthesises :math:`1/(A_V G_2) = 62` ohm, and R_b and R_L bring that to 59 ohm a side. The
 pad (200 fF) adds to C_in, and the bench sees each side through 1 ohm and 1.6 nH:
 
 .. math::
@@ -148,40 +153,42 @@ part of C_in, and the bond wire resonates with what is left.
      - 2.5 GHz
      - 3 GHz
    * - Prediction
-     - -10.7 dB
-     - -12.0 dB
-     - -6.0 dB
-     - -3.7 dB
-     - -2.2 dB
+     - -9.7 dB
+     - -9.6 dB
+     - -4.3 dB
+     - -2.6 dB
+     - -1.6 dB
    * - ngspice (sparam, schematic, tt)
-     - -12.7 dB
-     - -14.7 dB
-     - -11.7 dB
-     - -9.8 dB
-     - -8.3 dB
+     - -10.7 dB
+     - -12.6 dB
+     - -10.8 dB
+     - -9.3 dB
+     - -7.8 dB
    * - Prediction less ngspice
-     - +2.0 dB
-     - +2.7 dB
-     - +5.7 dB
-     - +6.1 dB
-     - +6.1 dB
+     - +1.0 dB
+     - +3.0 dB
+     - +6.5 dB
+     - +6.7 dB
+     - +6.3 dB
 
-The prediction is pessimistic at every frequency, by 2 to 3 dB in the band and by about 6 dB at
-its edge and above. It holds C_in at its 1 GHz value with the loop open, while the measured
-loop-open C_in falls from 2.35 pF at 0.4 GHz to 1.93 pF at 2 GHz, and it leaves out the drain
-capacitance of gm2, whose current leads its gate. The worst S11 from 0.4 to 2.5 GHz is -10.3 dB
-on the schematic at tt and -13.8 dB on the extracted blocks (signoff run), whose wiring
-capacitance at the inputs and at int moves the resonance.
+The prediction is pessimistic at every frequency, by 1 to 3 dB up to 1 GHz and by 6.3 to 6.7 dB
+from 2 GHz up. It holds C_in at its 1 GHz value with the loop open, while the measured loop-open
+C_in falls from 2.42 pF at 0.4 GHz to 1.95 pF at 2 GHz, and it leaves out the drain capacitance
+of gm2, whose current leads its gate. The worst S11 from 0.4 to 2.5 GHz (s11 row, at most -7 dB)
+is -9.3 dB, at 2.5 GHz, on the schematic at tt and -10.2 dB on the extracted blocks (signoff
+run).
 
 Transconductance
 ----------------
 
-:math:`G_m = A_V G_3 = (G_3/G_2)/R_0`, and the unit counts fix G3/G2 at 6 in the high range and
-3 in the low range. At 50 MHz, A_V G3 gives 118 mS at tt. At 1 GHz four losses apply, the first
-two printed by the sparam bench: the Cc divider (0.845), the output node, where 18 % of the drain
-current stays in the drain capacitance of gm3 and its loads (load over drain current 0.815), the
-Cc-Rg high pass at 225 MHz (0.976) and the lag of A_V (5.33 against 6.29, 0.848). The product,
-66.9 mS, is 4 % below the simulated 69.6 mS (sparam, schematic, tt).
+:math:`G_m = A_V G_3 = (G_3/G_2)/R_0`, and G3/G2 is 6.2 in the high range and 3.1 in the low
+range. gm3's 24 units have eight times the gm of gm2's four, and gm3's heavier degeneration
+(x = 1.23 against 0.72) takes that down to 6.2. At 50 MHz, A_V G3 gives 101 mS at tt. At 1 GHz
+four losses apply, the first two printed by the sparam bench: the Cc divider (0.831), the output
+node, where 18 % of the drain current stays in the drain capacitance of gm3 and its loads (load
+over drain current 0.815), the Cc-Rg high pass at 193 MHz (0.982) and the lag of A_V (5.35
+against 6.33, 0.845). The product, 56.9 mS, is 6 % below the simulated 60.8 mS (sparam,
+schematic, tt).
 
 Noise factor
 ------------
@@ -213,18 +220,17 @@ With :math:`x = (g_m + g_{mb}) R_d/2` for a cell's pair:
   :math:`g_n = \gamma g_m/|1+g_m Z_s|^2 + |g_m Z_s/(1+g_m Z_s)|^2/R_s`, with
   :math:`Z_s = R_s \,||\, 1/(j\omega C_{gs})` at 1 GHz. R_L adds :math:`1/R_L` to gm2's loads.
 
-The gate capacitance decides whether a load's degeneration works at 1 GHz. The gm3 loads (393 um
-a side and branch at 0.25 um) have about 1.1 pF, 145 ohm at 1 GHz against R_s of 46 ohm, so
-:math:`|1 + g_m Z_s|` is 1.86 against 1.93 at DC. The servo-driven PMOS of gm2's load (300 um at
-0.35 um) has about 1.14 pF, 140 ohm against 163 ohm, so the factor is 1.46 instead of 1.91. As
-first drawn at 0.5 um (the gm3 loads at twice their width, the servo PMOS at 350 um), their gates
-were two to four times larger and shunted R_s for the most part, which is why both were
-shortened. M5 (160 um at 0.13 um, about 0.26 pF
-against 50 ohm) keeps its degeneration. The Cgs figures are estimates from
-:math:`\frac{2}{3} W L C_{ox}` with about 15 fF/um^2 and the overlap. Z_g is the impedance at g
-(Rg against Cc in series with R_eff). :math:`G_{m,d}` is the transconductance at the gm3 drains,
-before the output node's loss. At a corner every device term is scaled by T/290 K, because the
-source is held at 290 K.
+The gate capacitance decides whether a load's degeneration works at 1 GHz. The gm3 loads (393 um a
+side and branch at 0.25 um) have about 1.1 pF, 145 ohm at 1 GHz against R_s of 46 ohm, so
+:math:`|1 + g_m Z_s|` is 1.86 against 1.93 at DC. The servo-driven PMOS of gm2's load (225 um at
+0.35 um) has about 0.86 pF, 186 ohm against 225 ohm, so the factor is 1.46 instead of 1.95. As first
+drawn at 0.5 um (the gm3 loads at twice their width, the servo PMOS at 350 um), their gates were two
+to four times larger and shunted R_s for the most part, which is why both were shortened. M5 (160 um
+at 0.13 um, about 0.26 pF against 50 ohm) keeps its degeneration. The Cgs figures are estimates from
+:math:`\frac{2}{3} W L C_{ox}` with about 15 fF/um^2 and the overlap. Z_g is the impedance at g (Rg
+against Cc in series with R_eff). :math:`G_{m,d}` is the transconductance at the gm3 drains, before
+the output node's loss (sparam's Gm over its load over drain current). At a corner every device term
+is scaled by T/290 K, because the source is held at 290 K.
 
 The shared source resistor and the footswitch carry the sum of both gm1 currents, so their noise
 moves both halves alike and leaves F, apart from mismatch. noise_shares counts the footswitch in
@@ -233,9 +239,10 @@ the gm1 group, and the detector and its inverters in the bias group, where they 
 The table works the formula term by term with the operating point of each corner (schematic,
 gamma = 1) beside the shares that the noise_shares bench prints for its device groups, times F
 (``signoff sim signoff/kitemirror_schematic.toml noise_shares``). The small-signal values at
-ss_hot are gm1 55.4 mS at 3.96 mA, A_V 5.74 (4.87 at 1 GHz), G2 2.85 mS, G3 17.1 mS and G_m,d
-73.0 mS, against 62.1 mS, 6.29 (5.33), 3.11 mS, 18.7 mS and 85.3 mS at tt, with every rppd 11 %
-higher (wcs). The servo PMOS has gm 5.60 mS at 375 uA at tt and 5.86 mS at 495 uA at ss_hot.
+ss_hot are gm1 57.3 mS at 4.13 mA, A_V 5.74 (4.85 at 1 GHz), G2 2.37 mS, G3 14.7 mS, k_c 0.847
+and G_m,d 63.3 mS, against 64.1 mS, 6.33 (5.35), 2.57 mS, 16.0 mS, 0.831 and 74.6 mS at tt, with
+every rppd 11 % higher (wcs). The servo PMOS has gm 4.22 mS at 282 uA at tt and 4.41 mS at
+373 uA at ss_hot.
 
 .. list-table::
    :header-rows: 1
@@ -246,85 +253,95 @@ higher (wcs). The servo PMOS has gm 5.60 mS at 375 uA at tt and 5.86 mS at 495 u
      - Prediction, ss_hot
      - noise_shares, ss_hot
    * - gm1
-     - 0.33
      - 0.32
-     - 0.45
-     - 0.41
+     - 0.29
+     - 0.43
+     - 0.37
    * - R_int
      - 0.03
      - 0.03
-     - 0.04
+     - 0.03
      - 0.04
    * - M5 with its source resistors, and R_cm
      - 0.05
+     - 0.06
+     - 0.06
+     - 0.08
+   * - Rb
+     - 0.02
+     - 0.02
+     - 0.02
+     - 0.02
+   * - gm2 pair and R_d
+     - 0.14
+     - 0.14
+     - 0.15
+     - 0.16
+   * - gm2 tails
+     - 0.07
+     - 0.05
      - 0.07
      - 0.06
-     - 0.09
-   * - Rb
-     - 0.03
-     - 0.04
-     - 0.04
-     - 0.04
-   * - gm2 pair and R_d
-     - 0.17
-     - 0.17
-     - 0.19
-     - 0.19
-   * - gm2 tails
-     - 0.11
-     - 0.10
-     - 0.12
-     - 0.10
    * - gm2 loads (R_L and servo PMOS)
-     - 0.22
-     - 0.26
-     - 0.26
-     - 0.30
+     - 0.16
+     - 0.19
+     - 0.20
+     - 0.23
    * - Cc and Rg
      - 0.03
      - 0.05
      - 0.04
      - 0.06
    * - gm3 pairs, R_d and tails
-     - 0.37 (0.11, 0.11, 0.15)
-     - 0.31
-     - 0.55 (0.16, 0.17, 0.21)
-     - 0.40
+     - 0.51 (0.11, 0.15, 0.26)
+     - 0.35
+     - 0.76 (0.16, 0.22, 0.38)
+     - 0.47
    * - gm3 loads
-     - 0.24
-     - 0.28
-     - 0.36
-     - 0.37
+     - 0.32
+     - 0.31
+     - 0.47
+     - 0.42
    * - Bond wires
      - 0.02
      - 0.02
      - 0.02
      - 0.02
    * - NF
-     - 4.18 dB
-     - 4.21 dB
-     - 4.94 dB
-     - 4.80 dB
+     - 4.26 dB
+     - 4.02 dB
+     - 5.13 dB
+     - 4.66 dB
 
-The sum agrees within 0.15 dB at both corners, and no group is off by more than 40 %. The gm3 group
-is predicted high, most likely because the tails' noise current is partly returned through the
-pairs' source capacitance at 1 GHz, which the formula leaves out. M5 and the servo PMOS are
-noisier than gamma = 1 gives. R_d is a term as large as the pair in both cells, and the tails
-are larger than either in gm3, so a lighter R_d and more gm3 units both lower F, which the sizing
-used (doc/design_notes.rst).
+The prediction is 0.23 dB above noise_shares at tt and 0.46 dB above at ss_hot. The gm3 group makes
+the difference. It is predicted 0.16 of noise factor high at tt and 0.29 at ss_hot (47 % and 62 %),
+and no other group is off by more than 40 %. The gm3 group is predicted high most likely because the
+tails' noise current is partly returned through the pairs' source capacitance at 1 GHz, which the
+formula leaves out. With x at 1.23 the tails are the largest of gm3's three terms, and the miss has
+grown with gm3's R_d (25 % at tt before the resize, worked the same way). M5 and the servo PMOS are
+noisier than gamma = 1 gives. In gm3, R_d is a larger term than the pair and the tails are larger
+than either, so the heavier R_d that buys back low-range IIP3 costs noise there.
+
+The circuits before the resize (gm2 at 180 uA a unit with R_L 1.7 kOhm, Rb 1.5 kOhm, gm3's R_d
+96 ohm a branch, gm1 at 4.41 mA, and route estimates 8.5 to 15.5 fF smaller), run the same way, gave
+4.25 dB at tt and 4.85 dB at ss_hot in noise_shares. The resize takes Rb and gm2's three groups from
+0.56 to 0.40 of noise factor at tt, and the higher gm1 current takes gm1, R_int and M5 from 0.42 to
+0.38, while gm3 and its loads rise from 0.61 to 0.66, because G_m,d falls from 82.9 to 74.6 mS,
+mostly with the heavier R_d. With the earlier route estimates (0.1018 fF/um) the present circuits
+give 75.4 mS.
 
 From tt to ss_hot, the temperature alone (T/290 from 1.035 to 1.235) takes the tt terms to
-4.67 dB, and the lower gm1 current (3.96 against 4.41 mA) and the lower Gm add the rest. NF on
-the extracted blocks of the present drawing, with its route estimates, is 4.31 dB at tt and
-4.93 dB at ss_hot, 0.07 dB inside the 5 dB row (signoff run signoff/kitemirror.toml); the drawing
-before the layout's redraw gave 4.22 and 4.82 dB (doc/design_notes.rst).
+4.75 dB, and the lower gm1 current (4.13 against 4.60 mA) and the lower Gm add the rest. NF on
+the extracted blocks of the present drawing, with its route estimates, is 4.10 dB at tt and
+4.77 dB at ss_hot, against the 5 dB of the nf row (signoff run signoff/kitemirror.toml). The drawn
+core, extracted with its wiring's resistance, gives 5.26 and 6.06 dB (Layout, below).
 
 Layout
 ------
 
 .. figure:: layout.png
 
-   The drawn macro, 1102 um by 377 um (layout/picture.py from build/layout/kitemirror.gds).
+   The drawn macro, 1128 um by 378 um (layout/picture.py from build/layout/kitemirror.gds).
 
 layout/kitemirror.tcl draws the five blocks with the kit's Magic generators and assembles them
 into the macro. Each block is a list of rows, written out device by device in the script, and
@@ -352,12 +369,13 @@ gm_fb, gm_out, cmfb and bias, so that int and g join neighbours.
 - An exit lands on the nearest of its net's widest tracks, so that the drains of gm1, gm2 and
   gm3, which rise to the channel above their row, take the pair of tracks nearest them, and the
   devices they feed take the other pair from above.
-- Between the blocks the RF pairs run on TopMetal2, 6 um wide, between vdd shields. The inputs'
-  and the outputs' routes span the same length; g's and int's do not, because a common span
-  would add 20 to 30 fF to each of these nodes. gm_in is drawn with xm1n's side (inn, int_p) on
-  the left, so that int_p's spines lie at the left edges of gm_in and gm_fb and int_n's at their
-  right edges, and each int route spans about one block's width. The other nets run on Metal5
-  above them.
+- Between the blocks the RF pairs run on TopMetal2, 6 um wide, between vdd shields, and rise to
+  it from the blocks on TopMetal1. The inputs' and the outputs' routes span the same length. g's
+  and int's halves keep their own spans, because a common span would add 20 to 30 fF to each of
+  these nodes, and the shorter half runs on past its end to the longer one's length, so that both
+  halves carry the same route. gm_in is drawn with xm1n's side (inn, int_p) on the left, so that
+  int_p's spines lie at the left edges of gm_in and gm_fb and int_n's at their right edges, and
+  each int route spans about one block's width. The other nets run on Metal5 above them.
 - The vdd bus (TopMetal1, 28 um) runs above the channel and the vss bus (28 um) under the blocks,
   each with its pin at the middle of the macro. The inputs and range_hi leave at the left edge,
   the outputs and iref at the right edge; inp, inn, outp and outn are 6 um squares of TopMetal2.
@@ -382,13 +400,21 @@ exit on every other column (every column above 1 mA). gm1's source resistor is d
 and the footswitch's vss track is tapped to the vss bus at eight points beside its row. The RF
 pairs' least widths follow what each costs (doc/design_notes.rst): the inputs' tracks are 3 um
 and their spines 6 um, because their resistance costs Gm most; int's, g's and the outputs' tracks
-are 1 um (int's and the outputs' held to the density limit at 2.37 and 2.14 um where they carry
+are 1 um (int's and the outputs' held to the density limit at 2.46 and 2.14 um where they carry
 their drains' current) and their spines 3 um, because their capacitance costs low-range IIP3 and
 NF.
 
+A cut is 9 ohm in the kit's extraction deck, so the signal's own path never passes a single cut:
+
+- Cc's terminals take seven cuts a level, and its top plate three TopVia1 cuts.
+- Every gate of gm1, gm2 and gm3, and every tail gate of gm3, takes a column of three cuts.
+- gm3's R_d (124 ohm a branch) leaves each pad through five exits.
+- Every RF spine but g's carries a TopMetal1 strap (18 against 88 mOhm a square), joined at each
+  of its tracks, which rises on to the net's TopMetal2 route. g's straps would add 28 fF beside
+  the inputs' and int's, which low-range IIP3 cannot spare.
+
 The macro with its wiring's resistance, extracted by signoff itself (signoff/kitemirror_core.toml,
-parasitics = "rc", sparam), against the blocks (signoff/kitemirror.toml, sparam; the supply
-current from the power row), at tt:
+parasitics = "rc", sparam), against the blocks (signoff/kitemirror.toml, sparam), at tt:
 
 .. list-table::
    :header-rows: 1
@@ -398,44 +424,63 @@ current from the power row), at tt:
      - Blocks, c, with route estimates
      - Difference
    * - Gm at 1 GHz
-     - 37.19 mS
-     - 60.37 mS
-     - -4.21 dB
+     - 41.30 mS
+     - 54.63 mS
+     - -2.43 dB
    * - Supply current
-     - 19.35 mA
-     - 19.69 mA
-     - -1.7 %
+     - 19.38 mA
+     - 19.67 mA
+     - -1.5 %
+   * - NF at 1 GHz
+     - 5.26 dB
+     - 4.10 dB
+     - +1.16 dB
 
 The supply current holds within 2 % (idd_drawn row, at least 19.2 mA), but Gm does not hold within
-0.3 dB of the blocks' (signoff/pending, rc_gm_vs_blocks). Hand runs of the sparam bench's fixture
-at tt on the same rc netlist, with the resistors of one group of nets divided by 1000, show where
-the wiring's resistance goes:
+0.3 dB of the blocks' (signoff/pending, rc_gm_vs_blocks), and NF misses its row (nf_drawn, at most
+5 dB, signoff/pending). Hand runs of the sparam and noise benches' decks at tt on the same rc
+netlist, with the wiring resistors of one group of nets divided by 1000, show where the wiring's
+resistance goes:
 
 .. list-table::
    :header-rows: 1
 
    * - Resistors divided by 1000
      - Gm at 1 GHz
+     - NF at 1 GHz
    * - none
-     - 37.19 mS
+     - 41.30 mS
+     - 5.26 dB
    * - inp and inn
-     - 39.77 mS
-   * - int_p and int_n
-     - 39.66 mS
+     - 42.84 mS
+     - 4.96 dB
    * - gm1's source network (s1, sf)
-     - 39.07 mS
-   * - outp and outn
-     - 38.84 mS
+     - 43.46 mS
+     - 5.11 dB
+   * - gm3's sources (sap, san, sbp, sbn)
+     - 43.79 mS
+     - 5.11 dB
    * - g_p and g_n
-     - 38.33 mS
-   * - vdd and vss
-     - 37.50 mS
-   * - all
-     - 55.40 mS
+     - 41.61 mS
+     - 5.11 dB
+   * - int_p and int_n
+     - 42.58 mS
+     - 5.15 dB
+   * - gm3's tail gates (vbt, vbt_b)
+     - 41.18 mS
+     - 5.22 dB
+   * - outp and outn
+     - 42.35 mS
+     - 5.25 dB
+   * - all of the above
+     - 51.08 mS
+     - 4.34 dB
 
-So the wiring's resistance costs about 3.5 dB, spread over the RF nets and gm1's sources, and the
-capacitance that the route estimates do not hold about 0.7 dB. gm_drawn (at least 30 mS) holds at
-37.19, 30.61 and 43.42 mS at tt, ss_hot and ff_cold.
+So the wiring's resistance costs about 1.9 dB of Gm and 0.9 dB of NF at tt, spread over the
+inputs, gm1's and gm3's sources, g and int, and the capacitance that the route estimates do not
+hold another 0.6 dB of Gm and 0.3 dB of NF. gm_drawn (at least 30 mS) holds at 41.30, 33.51,
+42.49, 48.90 and 34.53 mS at tt, ss_hot, ss_cold, ff_cold and ff_hot_low, and s11_drawn (at most
+-7 dB) at -7.66 dB worst (ff_hot_low).
 
 Current density
 ~~~~~~~~~~~~~~~
@@ -454,31 +499,31 @@ each exit carries at most 0.4 mA a cut. The lines nearest their limit, and the s
      - Width
      - Limit
    * - gm_in, int tracks (RF: the density limit, at least 1 um)
-     - 4.73 mA
-     - 2.37 um
-     - 4.74 mA
+     - 4.93 mA
+     - 2.46 um
+     - 4.93 mA
    * - gm_out, output tracks (RF)
      - 4.27 mA
      - 2.14 um
      - 4.28 mA
    * - gm_fb, R_s tracks and links (lp, ln)
-     - 0.233 mA
+     - 0.175 mA
      - 0.28 um
      - 0.60 mA
    * - gm_in, vdd and vss spines and tracks, s1 and sf tracks
-     - 4.73 mA
-     - 9.46 um
-     - 18.9 mA
+     - 4.93 mA
+     - 9.86 um
+     - 19.7 mA
    * - gm_out, tail, source and load-source tracks
      - 2.13 mA
      - 4.27 um
      - 8.54 mA
    * - gm_fb, vdd and vss spines and tracks
-     - 1.50 mA
-     - 3.00 um
-     - 6.00 mA
+     - 1.13 mA
+     - 2.26 um
+     - 4.52 mA
    * - Macro, vdd and vss buses from the pins at the middle
-     - 10.1 mA
+     - 10.2 mA
      - 28.0 um
      - 56.0 mA
 
@@ -497,30 +542,29 @@ coupling of an RF net and its mirror image (signoff/kitemirror_core.toml, symmet
      - n side
      - Difference
    * - inp / inn
-     - 344.7 fF
-     - 347.1 fF
-     - 0.70 %
+     - 365.1 fF
+     - 369.8 fF
+     - 1.27 %
    * - int_p / int_n
-     - 309.8 fF
-     - 303.4 fF
-     - 2.10 %
+     - 329.6 fF
+     - 329.6 fF
+     - 0.00 %
    * - g_p / g_n
-     - 188.9 fF
-     - 193.5 fF
-     - 2.42 %
+     - 204.9 fF
+     - 204.6 fF
+     - 0.15 %
    * - outp / outn
-     - 334.8 fF
-     - 336.4 fF
-     - 0.47 %
+     - 354.5 fF
+     - 356.8 fF
+     - 0.63 %
 
-cap_side (at most 3 %) holds at 2.42 %. couple_mirror (at most 1 fF) does not, at 3.35 fF
-(signoff/pending): g_p couples 91.2 fF to vss and g_n 94.6 fF, and int_p 67.5 fF and int_n
-64.2 fF, through the routes between the blocks, whose halves span different lengths. Inside the
-blocks the crossovers leave the pairs' totals within 0.1 % in gm_in and gm_out and 1.5 % in gm_fb
-(C extraction of each block, build/extracted); the worst couplings there are g_p to gm2's source
-sp against g_n to sn (6.03 and 4.79 fF), because R_deg's exits lie on gm_fb's axis and sp's and
-sn's tracks cannot cross there, and 1.21 fF from each int net to its R_int body, which the
-extraction names as an unnamed net of its own on each side, so that the bench does not mirror it.
+cap_side (at most 3 %) holds at 1.27 %. couple_mirror (at most 1 fF) does not, at 1.77 fF
+(signoff/pending). The worst mirrored couplings are inp to vss against inn to vss (157.6 and
+159.3 fF), outp against outn to vss (108.8 and 110.4 fF) and inp to int_n against inn to int_p
+(27.5 and 28.8 fF). Each pair's two routes lie at different heights of the channel, so their
+risers differ by about 25 um. The 1.21 fF from each int net to its R_int body remains too, since
+the extraction names that body as an unnamed net of its own on each side and the bench does not
+mirror it.
 
 Wiring capacitance
 ~~~~~~~~~~~~~~~~~~
@@ -537,29 +581,31 @@ hold (build/extracted, from make layout):
      - Routes between blocks
      - Route length
    * - inp / inn
-     - 344.7 / 347.1 fF
-     - 284.7 / 285.2 fF
-     - 60.0 / 61.9 fF
-     - 594 / 617 um
+     - 365.1 / 369.8 fF
+     - 293.7 / 294.3 fF
+     - 71.4 / 75.5 fF
+     - 609 / 634 um
    * - int_p / int_n
-     - 309.8 / 303.4 fF
-     - 262.1 / 262.0 fF
-     - 47.8 / 41.4 fF
-     - 459 / 391 um
+     - 329.6 / 329.6 fF
+     - 272.9 / 272.8 fF
+     - 56.7 / 56.8 fF
+     - 471 / 470 um
    * - g_p / g_n
-     - 188.9 / 193.5 fF
-     - 145.7 / 144.8 fF
-     - 43.2 / 48.7 fF
-     - 425 / 488 um
+     - 204.9 / 204.6 fF
+     - 142.0 / 141.8 fF
+     - 62.9 / 62.8 fF
+     - 494 / 495 um
    * - outp / outn
-     - 334.8 / 336.4 fF
-     - 253.2 / 252.8 fF
-     - 81.6 / 83.5 fF
-     - 802 / 825 um
+     - 354.5 / 356.8 fF
+     - 265.8 / 265.3 fF
+     - 88.7 / 91.5 fF
+     - 814 / 837 um
 
-The routes between blocks come to 0.1018 fF/um on average, and circuits/kitemirror.spice estimates
+The routes between blocks come to 0.1174 fF/um on average, and circuits/kitemirror.spice estimates
 each of them as its drawn length (build/layout/routes.txt) at that figure, so the benches of
-signoff/kitemirror.toml, which simulate the extracted blocks, still see them. The routes are long
+signoff/kitemirror.toml, which simulate the extracted blocks, still see them. g's and int's
+shorter halves run on past their ends to the longer one's length, which adds about 7 fF to g_p
+and to int_n and leaves each pair's halves within 0.2 % of each other. The routes are long
 because the blocks sit side by side: a stack of gm_in, gm_fb and gm_out on one axis would shorten
 them and make each pair's routes mirror images.
 

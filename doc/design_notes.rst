@@ -1248,11 +1248,12 @@ Fix: the last row. The rows hold at 0.07 dB (nf, iip3_low) and 0.61 mS (gm_drawn
 the next redraw must not spend; a stack of the blocks on one axis, which would shorten every
 route between them, is the lever left.
 
-Crossings of the present design
--------------------------------
+Crossings after the redraw
+--------------------------
 
-``make crossings`` and ``make crossings-drawn`` were rerun on the present design. The tables of
-the earlier crossings sections hold the figures of the design at that time. Schematic
+``make crossings`` and ``make crossings-drawn`` were rerun on the design after the redraw, before
+the repair of the drawn core's noise below, which reran only low-range IIP3 at the crossings. The
+tables of the earlier crossings sections hold the figures of the design at that time. Schematic
 (benches/crossings.sh):
 
 .. list-table::
@@ -1386,3 +1387,97 @@ Each lever that lifts the pairs at fast and hot either costs the gm3 loads at ss
 0.13 dB of NF, which leaves less than 0.1 dB of the nf row after extraction. The miss stays
 listed here: meeting it needs a bias that sets the tails' drain voltage from vb1 rather than from
 ground, or a narrower gm1 with another noise lever.
+
+Noise figure of the drawn core
+------------------------------
+
+The nf row had only been run on the extracted blocks, with capacitance alone and route
+estimates between them. With the noise bench in signoff/kitemirror_core.toml (the core extracted
+with its wiring's resistance) the drawing before this repair gave 6.15 dB at tt, 6.95 dB at
+ss_hot, 5.20 dB at ss_cold and 5.25 dB at ff_cold, and 7.29 dB at ff, 85 C, 1.08 V with bcs
+passives (ff_hot_low, a corner of the core's configuration), against 4.31 and 4.93 dB on the
+blocks at tt and ss_hot. The blocks themselves reached 5.14 dB at ff_hot_low.
+
+Cause, from scratch runs of the noise bench's deck on the rc netlist at 1 GHz with each device's
+contribution written out and the wiring resistors grouped by net:
+
+- At ff_hot_low the wiring resistors held 1.30 of the noise factor's 4.36 above one: g 0.35,
+  the inputs 0.32, int 0.13 and gm3's tail gates 0.09. The largest single resistors were single
+  cuts, 9 ohm each in the kit's extraction deck: 59 ohm from g's track to its Cc plate and 41 ohm
+  from int's, a cut at each gate of the input pair's units, and 4.5 ohm of Metal4 riser between
+  the inputs' route and gm_in.
+- With one group's wiring resistors divided by 1000 (second drawing below, tt, 5.70 dB), the
+  sources of gm3 gave back 0.47 dB, the inputs 0.29 dB, gm1's source network 0.16 dB, g 0.13 dB,
+  int 0.11 dB, gm3's tail gates 0.05 dB and the outputs 0.02 dB. R_d of gm3 was 92 ohm a branch,
+  and each of its pads had one exit of one cut in series with it.
+
+Each step below is a whole run of signoff/kitemirror_core.toml; each row keeps the steps above it
+unless it says otherwise.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Drawing
+     - nf_drawn, tt / ss_hot / ss_cold / ff_cold / ff_hot_low
+     - gm_drawn, ss_hot
+     - s11_drawn, worst
+   * - Before the repair
+     - 6.15 / 6.95 / 5.20 / 5.25 / 7.29 dB
+     - 30.61 mS
+     - -8.48 dB
+   * - Cc's terminals with seven cuts a level, a column of three cuts at every RF gate, risers on
+       TopMetal1
+     - 5.76 / 6.53 / 4.86 / 4.90 / 6.85 dB
+     - 33.22 mS
+     - -8.44 dB
+   * - TopMetal1 straps on every RF spine, gm3's tail gates with three cuts
+     - 5.70 / 6.47 / 4.80 / 4.84 / 6.80 dB
+     - 32.87 mS
+     - -7.89 dB
+   * - gm2 at three quarters of its size with its tails and loads, Rb 3 kOhm, gm3's R_d 1.36 kOhm
+       a unit; each input with a spine at both edges of gm_in
+     - 5.43 / 6.21 / 4.53 / 4.55 / 6.53 dB
+     - 31.75 mS
+     - -6.54 dB (missed)
+   * - R_d's pads with five exits each
+     - 5.13 / 5.91 / 4.27 / 4.26 / 6.17 dB
+     - 34.17 mS
+     - -6.52 dB (missed)
+   * - Present drawing: the inputs' second spines and g's straps removed, gm3's R_d 1.5 kOhm a
+       unit, gm1 at 4.6 mA with gm_in's paths drawn for it, g's and int's halves at equal route
+       lengths
+     - 5.26 / 6.06 / 4.41 / 4.39 / 6.29 dB
+     - 33.51 mS
+     - -7.66 dB
+
+Two steps were taken back:
+
+- The inputs' spines at both edges of gm_in added 61 fF to each input and took s11_drawn to
+  -6.5 dB at ff_hot_low. With one spine an input, S11 is -7.7 dB there.
+- The TopMetal1 straps on g's spines added 28 fF to g beside the straps of the inputs and of int,
+  and low-range IIP3 at ss_cold fell to -2.02 dBm on the blocks (signoff sim, iip3_lo). Without
+  them it is -1.86 dBm.
+
+The circuit change was found on the schematic. gm2's tails and loads put their noise on the
+inputs directly, so gm2 is three quarters of its former size, with R_L and the servo PMOS scaled
+so that both ends of the iref window keep their margins, and Rb is 3 kOhm. The smaller gm2 costs
+low-range IIP3, which the larger R_d of gm3 buys back. It also saved 0.36 mA, which took
+idd_drawn to 19.01 mA (row at least 19.2), so the current went back into gm1 (its replica's feed
+5.6 % wider, 4.6 mA a side at tt). At ff_cold that is 4.93 mA, so gm_in's supply, source and int
+paths were redrawn for it (int's tracks 2.46 um, four drain exits a unit of gm1). On the schematic (noise bench) NF is now 4.01, 4.65 and
+4.81 dB at tt, ss_hot and ff_hot_low, against 4.25, 4.85 and 5.06 dB before.
+
+Low-range IIP3 at the crossings of fast transistors and 85 C (iip3_lo bench, typical passives)
+moved with the repair from -3.40 to -2.90 dBm at 1.08 V and from -4.18 to -3.85 dBm at 1.32 V on
+the schematic (make crossings), and from -3.76 to -3.00 dBm and from -4.58 to -3.89 dBm on the
+extracted blocks (make crossings-drawn). It still misses its -2 dBm row there, for the cause given
+under "Low-range IIP3 at the fast, hot crossings". The other crossings hold it (-1.13
+to +0.03 dBm).
+
+The repair brought every corner down by 0.8 to 1.0 dB. nf_drawn still misses at tt by 0.26 dB,
+at ss_hot by 1.06 dB and at ff_hot_low by 1.29 dB, and stays in signoff/pending. With the wiring
+resistors of every RF net and of gm1's and gm3's sources divided by 1000 the core gives 4.34 dB
+at tt (doc/design.rst, Layout), so meeting the row there needs those paths at a fraction of their
+present resistance, which the blocks side by side, with routes of 470 to 840 um, do not allow. A
+stack of gm_in, gm_fb and gm_out on one axis is the lever left. At ss_hot the blocks keep only
+0.23 dB to spare, and at ff_hot_low the schematic 0.19 dB.

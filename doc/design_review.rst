@@ -24,40 +24,40 @@ First review
      - Output noise counted once instead of four times in the noise factor
      - serious
      - Noise factor derived with the output terms counted four times (doc/design.rst)
-     - noise bench shares; nf row, 4.22 dB
+     - noise bench shares; nf row, 4.10 dB
    * - R2
      - NF referred to the circuit temperature at ss_hot
      - serious
      - Source resistors held at 290 K with dtemp after an operating point, tested at 27, 85 and
        -40 C on a stand-in
-     - noise bench; nf row, 4.93 dB at ss_hot
+     - noise bench; nf row, 4.77 dB at ss_hot
    * - R3
      - Gm losses not budgeted
      - serious
      - Cc ten times the g-node load; losses printed and budgeted in doc/design.rst
-     - sparam: v(g)/v(int) 0.80, load over drain current 0.82; gm row 64.9 mS
+     - sparam: v(g)/v(int) 0.78, load over drain current 0.81; gm row 54.6 mS
    * - R4
      - Low-range IIP3 of an undegenerated pair
      - serious
      - One tail a side with R_d between the sources, (gm + gmb) R_d/2 = 0.91 in gm2 and gm3
-     - iip3_low row, -0.88 dBm at tt (-1.93 dBm at ss_cold)
+     - iip3_low row, -0.59 dBm at tt (-1.87 dBm at ss_cold)
    * - R5
      - Power budget cannot absorb the repairs
      - serious
      - gm1 current set by a replica on a scaled source resistor; budget closed at 24 mW
-     - power row, 23.61 mW (func)
+     - power row, 23.65 mW (func)
    * - R6
      - CMFB loop near 29 deg of margin
      - serious
      - A quarter of each gm3 load on vcmfb, diode-loaded error pair, 10 kOhm sense bypassed by
        150 fF. Later a third of each load, and the two-stage amplifier of C2
-     - pm_cmfb row, 78.9 deg (76.2 at ff_cold)
+     - pm_cmfb row, 79.1 deg (72.1 at ff_cold)
    * - R7
      - Low range starves the feedback cell's loads
      - serious
      - Branch B's tail and load gates switched off through transmission gates; gm2's load no
        longer follows vcmfb at all, it is R_L and the input servo's PMOS
-     - ranges: input common mode 2.5 mV from vb1 in both ranges; range_step row 5.57 dB (5.48 at
+     - ranges: input common mode 2.6 mV from vb1 in both ranges; range_step row 5.61 dB (5.52 at
        ss_hot)
    * - R8
      - Pair headroom worst when fast and hot
@@ -65,7 +65,7 @@ First review
      - gm1's shared source resistor lifts vb1 by 100 mV; vg23 from a replica pair on R_t. With
        gm1 at 600 um for noise, vb1 is 0.53 V at ff, 85 C, 1.08 V, and the pairs are short there
        again (design notes)
-     - headroom (schematic configuration): gm2 pair 159 mV, tail 75 mV; pair 48 mV and tail 70 mV
+     - headroom (schematic configuration): gm2 pair 176 mV, tail 71 mV; pair 48 mV and tail 70 mV
        at ff, 85 C, 1.08 V (crossings), where low-range IIP3 misses its row
    * - R9
      - Common-mode boost loop gain near one
@@ -79,7 +79,7 @@ First review
      - minor
      - Confirmed, worse than planned: the first cut latched with vb1 at 0.2 V. An input
        common-mode servo in gm_fb trims gm2's load
-     - sparam input offset 2.5 mV; gm_mismatch row, 52.7 mS worst of 120 samples (ss_hot)
+     - sparam input offset 2.6 mV; gm_mismatch row, 44.3 mS worst of 120 samples (ss_hot)
    * - R11
      - Pad drawn on the source side of the bond wire
      - minor
@@ -89,7 +89,7 @@ First review
      - Miller capacitance of gm1
      - minor
      - None needed: the second-order input impedance and the bond wire hold S11
-     - s11 row -13.8 dB; s11_3g_stretch -10.9 dB
+     - s11 row -10.2 dB; s11_3g_stretch -8.4 dB
 
 Second reading
 --------------
@@ -135,7 +135,7 @@ Second reading
      - serious
      - Held for the plan. The replica pair is a diode on R_t fed from the load mirror, so
        vg23 = V(R_t) + Vgs and the tails' drain voltage is set by R_t
-     - headroom row (schematic configuration): tails 75 mV at tt, 56.9 mV on the worst of 30
+     - headroom row (schematic configuration): tails 71 mV at tt, 54.7 mV on the worst of 30
        samples; 67 mV at ss with low passives (crossings)
 
 Review of the design as built
@@ -163,13 +163,13 @@ reviewed again by a reviewer who had no part in it, with hand arithmetic and sho
        With the same 15 mV the bias was up 0.5 us after a 1 us ramp at ss_cold, ss_hot and tt.
        The release and its start-up device were removed later, when the bias lost the last loop
        that could rest at zero current (design notes)
-     - startup_mismatch row (project), 8 samples at ss_cold: 68.2 mS worst
+     - startup_mismatch row (project), 8 samples at ss_cold: 55.8 mS worst
    * - A2
      - NF at ss_hot above 5 dB, with gm1's current 15 % low there
      - serious
      - Not fixed at the time. Three sizings were tried (design notes); each cost low-range IIP3 at
        ss. The fourth attempt is C4, and the fifth, which meets the row, is D1
-     - nf row, 4.93 dB at ss_hot
+     - nf row, 4.77 dB at ss_hot
    * - A3
      - The CMFB error pair is in triode at ss and 1.08 V (Vds 54 mV against Vdsat 194 mV), so
        the loop gain at 1 MHz is near 0 dB and a common-mode current imbalance is hardly cut
@@ -177,15 +177,15 @@ reviewed again by a reviewer who had no part in it, with hand arithmetic and sho
      - Left open at the time, because the pair's drain sits at vcmfb, which equals vbp at balance
        (vdd - 0.73 V at ss), so no pair width gives both the pair and its tail their saturation
        voltage. Fixed later by the two-stage amplifier of C2
-     - cmfb_gain_1m row, 34.4 dB at tt, 28.3 dB worst of 120 samples (ss_hot)
+     - cmfb_gain_1m row, 34.4 dB at tt, 27.9 dB worst of 120 samples (ss_hot)
    * - A4
      - The vg23 replica's PMOS is in triode at every corner, so vg23 and the tails' drain voltage
        fall with the supply; the tails sit at the edge of saturation at ss_hot
      - minor
      - Left at the time, because vg23 (0.94 V) leaves the PMOS no room at 1.08 V. Fixed later as
        C3
-     - headroom row (schematic configuration), gm2 tails 75 mV at ss_hot; iip3_low row,
-       -1.23 dBm at ss_hot
+     - headroom row (schematic configuration), gm2 tails 71 mV at ss_hot; iip3_low row,
+       -1.15 dBm at ss_hot
    * - A5
      - Switching range_hi from low to high shares charge between the bias nets and branch B's
        gates; the outputs swing from 0.34 to 0.89 V and settle in 0.5 us
@@ -217,7 +217,7 @@ are the worst over the four corners, on 30 mismatch samples where the row runs t
      - serious
      - M5 kept on at low supply by a divider on its gates, vg23 and vb1 fed from a reference on
        vbt instead of the load gate, Rg of 800 ohm (design notes)
-     - rows cm_loop_peak, -9.2 dB (ss_cold sample); ramp_ripple, 0.019 mA (ff_cold)
+     - rows cm_loop_peak, -9.5 dB (ss_cold sample); ramp_ripple, 0.022 mA (ff_cold)
    * - C2
      - The CMFB has no loop gain at the slow corners or on mismatch. cmfb_hi_1m_db was 0.1 dB at
        ss_hot and -17.8 dB on one sample at ss_cold, and the outputs sat -50 to +40 mV from vb1
@@ -226,7 +226,7 @@ are the worst over the four corners, on 30 mismatch samples where the row runs t
      - A two-stage error amplifier: the pair drives a PMOS mirror, a lag network sets the gain at
        1 MHz, and a second stage draws from a replica of the load gate's diode at vcmfb. The gm3
        loads' degeneration was cut to 0.1 V for headroom with the outputs at vb1
-     - rows cmfb_gain_1m, 28.3 dB (ss_hot sample); vout_offset, -9.0 to +7.7 mV; pm_cmfb,
+     - rows cmfb_gain_1m, 27.9 dB (ss_hot sample); vout_offset, -9.0 to +7.5 mV; pm_cmfb,
        76.2 deg (ff_cold)
    * - C3
      - The tails were 6 mV above saturation at ss_hot and -6 mV at ss with low rppd, because the
@@ -234,7 +234,7 @@ are the worst over the four corners, on 30 mismatch samples where the row runs t
      - serious
      - vg23 fed from a reference through a wide PMOS near weak inversion, R_t split between rppd
        and an NMOS in triode so that it tracks the tails' saturation voltage
-     - row headroom (schematic configuration), 56.9 mV (tt sample); 67 mV at ss with low rppd
+     - row headroom (schematic configuration), 54.7 mV (tt sample); 67 mV at ss with low rppd
        (crossings)
    * - C4
      - NF 5.64 dB at ss_hot, with gm1 15 % under its tt current
@@ -242,14 +242,14 @@ are the worst over the four corners, on 30 mismatch samples where the row runs t
      - gm1's feed from a cascoded reference and a narrow servo, gm1 at ss_hot 3.95 mA against
        4.49 mA at tt. The noise factor worked then put 5 dB out of reach; D1 found that analysis
        wrong, and the fifth attempt meets the row
-     - nf row, 4.93 dB at ss_hot
+     - nf row, 4.77 dB at ss_hot
    * - C5
      - No bench showed the stability of the input common-mode servo, whose loop closed inside
        gm_fb
      - serious
      - The servo's loop is brought out as vsrv and vsrv_ld, joined in kitemirror, and broken by
        the loop bench
-     - row pm_servo, 67.0 deg (ss_cold sample)
+     - row pm_servo, 61.7 deg (ss_cold sample)
 
 Review of noise, headroom and the main job
 ------------------------------------------
@@ -276,8 +276,8 @@ paragraph.
      - Fifth attempt (design notes): gm1 at 600 um, M5 degenerated, gm3 at 12 units a branch with
        its loads at 0.25 um, R_d at 0.8, the servo-driven PMOS at 0.35 um. The noise factor is
        corrected and agrees with noise_shares group by group (doc/design.rst)
-     - nf row, 4.31 dB at tt and 4.93 dB at ss_hot, 0.07 dB inside the row; iip3_low row,
-       -1.93 dBm worst (ss_cold), 0.07 dB inside; noise_groups row (schematic configuration)
+     - nf row, 4.10 dB at tt and 4.77 dB at ss_hot, 0.23 dB inside the row; iip3_low row,
+       -1.87 dBm worst (ss_cold), 0.13 dB inside; noise_groups row (schematic configuration)
    * - D2
      - Without iref the macro has no safe state, and its window of iref is narrow. With iref at 0
        from power-up it drew 23.8 mA at tt, 16.3 mA at ss_hot and 33.9 mA at ff_cold, because
@@ -290,7 +290,7 @@ paragraph.
        as W1 to W8). R_L raised to 1.7 kOhm and the servo PMOS to 300 um with its R_s scaled, so
        that the servo keeps the inputs at vb1 from 80 to 120 uA
      - off_idd row, 0.145 mA worst (ff_cold); wake_time row, 0.38 us worst (ss_cold);
-       iref_window_gm row, 48.6 mS worst (ss_hot, 80 uA); iref_window_cm row, -5.4 to +5.0 mV;
+       iref_window_gm row, 40.6 mS worst (ss_hot, 80 uA); iref_window_cm row, -6.8 to +5.2 mV;
        en_edges row, 2 at every corner
    * - D3
      - Nothing sets the outputs' differential DC. Its sigma over 30 samples was 18 to 34 mV in the
@@ -300,7 +300,7 @@ paragraph.
      - The headroom bench takes the worst of both sides, both branches and both ranges and prints
        the differential DC (tests/test_headroom.py holds a case whose worst lies on the n side).
        No new loop: the short devices it found were sized (design notes)
-     - headroom row (schematic configuration, 30 samples at every corner), 56.9 mV worst (tt);
+     - headroom row (schematic configuration, 30 samples at every corner), 54.7 mV worst (tt);
        differential DC sigma 15 to 22 mV high range, 22 to 37 mV low range
    * - D4
      - A range change while running was never timed. Low to high at ss_cold pulled vbt down 64 mV
@@ -348,8 +348,9 @@ with the trip points from its trip bench.
      - moderate
      - None. A fixed trip cannot sit above the band, since its spread over corners is about 2 to 1.
        Closing it needs a servo that also takes current from the inputs, which puts an NMOS's
-       noise and capacitance on the RF inputs. The datasheet gives 80 to 120 uA as the window
-     - iref_window_cm row at 80 uA, +5.0 mV worst (ff_cold)
+       noise and capacitance on the RF inputs. The datasheet gives 100 uA, with the figures at
+       80 and 120 uA
+     - iref_window_cm row at 80 uA, +5.2 mV worst (ff_cold)
    * - W2
      - The detector has no hysteresis, so en chatters: on a slow iref ramp at ff_cold it switched
        37 times in 40 ns near 41.7 uA, the supply swinging from 4.4 to 30.2 mA, because vbt dips
@@ -365,14 +366,14 @@ with the trip points from its trip bench.
        pair was in triode
      - moderate
      - R_s scaled with the width (7.35 um). The inputs sit 5.0 mV below vb1 there
-     - iref_window_cm row, -5.4 mV worst (ss_cold, 120 uA)
+     - iref_window_cm row, -6.8 mV worst (ss_cold, 120 uA)
    * - W4
      - The replica's 2.5 um switch finger had 4.7 to 7.6 % more resistance than 1/120 of the
        footswitch drawn in 5 um fingers, which lifted gm1's current 1 to 1.4 % and vb1 9 mV at
        ss_hot
      - minor
      - The footswitch is 120 fingers of 2.5 um, so the replica holds exactly one of them
-     - power row, 23.61 mW at tt; headroom row, 56.9 mV worst (tt)
+     - power row, 23.65 mW at tt; headroom row, 54.7 mV worst (tt sample)
    * - W5
      - The off state holds at zero iref only. Just below the trip the mirrors still run with
        iref, vb1 rises to vdd, and the supply is 1.7 to 4.7 mA
@@ -392,14 +393,14 @@ with the trip points from its trip bench.
      - minor
      - None. The headroom row holds the nominal reference, and the window rows hold Gm and the
        inputs' level at 80 uA
-     - iref_window_gm row, 48.6 mS worst (ss_hot, 80 uA)
+     - iref_window_gm row, 40.6 mS worst (ss_hot, 80 uA)
    * - W8
      - The headroom bench does not list the servo pair, which sits at the edge of triode at
        ss_hot and 100 uA and in triode at 120 uA
      - minor
      - Not listed. The pair's drain is the servo's output, whose level the PMOS loads set, and its
        gain is what counts
-     - iref_window_cm row, -5.4 to +5.0 mV; pm_servo row, 67.0 deg worst (ss_cold sample)
+     - iref_window_cm row, -6.8 to +5.2 mV; pm_servo row, 61.7 deg worst (ss_cold sample)
 
 The reviewers also ran what they could not break: the common-mode boost loop's peak moved by at
 most 0.3 dB (worst -9.5 dB at ss_cold), the servo lost 5 to 7.5 deg of margin, NF at ss_hot rose
@@ -465,3 +466,8 @@ with "rc") and signoff/kitemirror.toml named at the top.
        apart, each tied every 20 um straight to the vss bus
      - DRC and LVS of the macro (signoff/kitemirror_core.toml); no row measures the coupling
        through the substrate
+   * - D11
+     - NF judged only on the blocks; the rc core read 6.15 dB at tt and 7.29 dB fast, hot, low
+     - serious
+     - Multi-cut RF terminals, TopMetal1 straps, smaller gm2
+     - nf_drawn row on the rc core, 5.26 dB (pending)

@@ -2,7 +2,10 @@ Records
 =======
 
 These are runs too long for CI, made by make targets outside it, and they are recorded with their
-failures as well as their passes.
+failures as well as their passes. The model's linearity records were rerun on the present design.
+The records of stability against the source and of the transistors' IIP3 beside the model's were
+made on the design before the repair of the drawn core's noise (doc/design_notes.rst, "Noise
+figure of the drawn core") and have not been rerun since.
 
 Stability against the source
 ----------------------------
@@ -158,27 +161,25 @@ Two-tone IIP3 against tone spacing, tones at 1 GHz and 1 GHz plus the spacing:
      - 200 MHz
      - 500 MHz
    * - High range
-     - -0.90 dBm
-     - -0.91 dBm
-     - -0.97 dBm
-     - -1.04 dBm
-     - -1.19 dBm
-     - -1.63 dBm
+     - +0.26 dBm
+     - +0.22 dBm
+     - +0.06 dBm
+     - -0.13 dBm
+     - -0.48 dBm
+     - -1.17 dBm
    * - Low range
-     - -0.90 dBm
-     - -0.91 dBm
-     - -0.97 dBm
-     - -1.04 dBm
-     - -1.19 dBm
-     - -1.63 dBm
+     - +0.26 dBm
+     - +0.22 dBm
+     - +0.06 dBm
+     - -0.13 dBm
+     - -0.48 dBm
+     - -1.17 dBm
 
-At the specification's tones (2.0 and 2.5 GHz) the model gives -1.44 dBm in both ranges. The
-intercept moves by less than 0.1 dB up to a spacing of 50 MHz and falls by 0.7 dB at 500 MHz.
-The model's only memory is the pole of int (2.1 GHz at tt) and the Cc-Rg high pass (160 MHz in
-the model bench's fit).
-The two ranges agree because gm2 and gm3 have nearly the same cubic term (-0.45 and -0.44 /V^2
-at tt), so the gm3 current of either range is predistorted by the loop alike, and what remains
-is gm_in's cubic (-2.1 /V^2).
+At the specification's tones (2.0 and 2.5 GHz) the model gives -0.40 dBm in both ranges. The
+intercept moves by 0.2 dB up to a spacing of 50 MHz and falls by 1.4 dB at 500 MHz. The model's
+only memory is the pole of int (1.8 GHz at tt) and the Cc-Rg high pass (156 MHz in the model
+bench's fit). The two ranges agree within 0.01 dB, with cubic terms of -0.60 /V^2 for gm2,
+-0.32 /V^2 for gm3 and -2.2 /V^2 for gm_in at tt.
 
 Compression by a blocker at an offset above the 1 GHz tone, in input power of the blocker, and by
 the tone alone:
@@ -187,23 +188,23 @@ the tone alone:
    :header-rows: 1
 
    * - Case
-     - High range (Gm 65.1 mS)
-     - Low range (Gm 34.4 mS)
+     - High range (Gm 55.3 mS)
+     - Low range (Gm 29.1 mS)
    * - Tone alone, 1 dB compression
-     - -12.3 dBm
-     - -12.3 dBm
+     - -11.8 dBm
+     - -11.8 dBm
    * - Blocker 20 MHz above
-     - -15.2 dBm
-     - -15.2 dBm
+     - -14.7 dBm
+     - -14.7 dBm
    * - Blocker 200 MHz above
-     - -15.1 dBm
-     - -15.1 dBm
+     - -14.6 dBm
+     - -14.6 dBm
    * - Blocker 1 GHz above
-     - -14.6 dBm
-     - -14.6 dBm
+     - -13.6 dBm
+     - -13.6 dBm
 
 A blocker up to 200 MHz above costs 1 dB of Gm about 3 dB below the tone's own 1 dB point, as a
-cubic gives, and a blocker 1 GHz above does so 2.3 dB below it. The model's cubic stages
+cubic gives, and a blocker 1 GHz above does so 1.8 dB below it. The model's cubic stages
 saturate at their peak, so beyond these points Gm falls but never folds back
 (doc/design_notes.rst). The model holds no supply or headroom limit, so it cannot show where a
 stack leaves saturation under a strong blocker. The section below shows how far its intercept

@@ -33,11 +33,11 @@ make datasheet               # the plots and results table of doc/datasheet.rst 
 
 On a fresh clone `make sim` first runs `make layout` (Magic draws the macro, signoff extracts the
 five blocks, layout/merge.py merges their fingers), then simulates the func and sparam benches at
-tt on the extracted blocks. It took 2 minutes 0 seconds here, on one core for the simulations,
-and ends with the benches' figures (sparam also at 80 and 120 uA of iref, for the window rows)
-and one line a row, for example `row gm, met: 64.92674 mS (at least 30) at tt`, `row s11, met:
--13.75869 dB (at most -7) at tt` and `row power, met: 23.61451 mW (at most 24) at tt`. It is not
-a sign-off, and it says so in its last line.
+tt on the extracted blocks. It took 3 minutes 28 seconds here, beside a whole CI run, and ends
+with the benches' figures (sparam also at 80 and 120 uA of iref, for the window rows) and one line
+a row, for example `row gm, met: 54.71218 mS (at least 30) at tt`, `row s11, met: -10.23633 dB (at
+most -7) at tt` and `row power, met: 23.65229 mW (at most 24) at tt`. It is not a sign-off, and it
+says so in its last line.
 
 The project needs ngspice 45, Magic 8.3, Icarus Verilog 13 (for the model's tests), Python 3
 with the KLayout module (klayout, from PyPI where Python lacks it), GNU make, the IHP SG13G2 kit
@@ -58,28 +58,29 @@ report or record stops it with an error that names the file.
 
 | Pin | Direction | Level | Function |
 |---|---|---|---|
-| inp, inn | in | DC at vb1, set inside: 0.61 V at tt, 0.59 to 0.69 V over the corners | RF inputs, on the die pads |
-| outp, outn | out | DC held at vb1 by the CMFB: 0.61 V at tt, within 10 mV of vb1 over mismatch | RF current outputs to the mixer |
+| inp, inn | in | DC at vb1, set inside: 0.63 V at tt, 0.60 to 0.70 V over the corners | RF inputs, on the die pads |
+| outp, outn | out | DC held at vb1 by the CMFB: 0.63 V at tt, within 10 mV of vb1 over mismatch | RF current outputs to the mixer |
 | range_hi | in | CMOS, 0 or vdd | 1 selects both output branches (high range); after a change while running, Gm is within 0.5 dB of its final value in 0.19 us at most (low to high, ss_cold) and within 10 ns from high to low (switch bench, range_settle row) |
-| iref | in | 100 uA sunk (80 to 120 uA), 0.38 V at tt, 0.36 to 0.46 V over the corners | bench reference current; at 0 the macro is off (0.145 mA at most, off_idd row), and it is on from 21 to 39 uA rising and off from 22 to 5 uA falling (trip bench) |
+| iref | in | 100 uA sunk, 0.38 V at tt, 0.36 to 0.46 V over the corners | bench reference current; at 0 the macro is off (0.146 mA at most, off_idd row), and it is on from 21 to 39 uA rising and off from 22 to 5 uA falling (trip bench) |
 | vdd, vss | supply | 1.2 V | one rail |
 
-Every pin is a label on the edge of the macro (1102 um by 377 um): inp and inn (6 um squares of
+Every pin is a label on the edge of the macro (1128 um by 378 um): inp and inn (6 um squares of
 TopMetal2) and range_hi (Metal5) on the left, outp and outn (TopMetal2) and iref (Metal5) on the
 right, and vdd and vss, TopMetal1 buses 28 um wide along the upper and lower edges, labelled at
-the middle. The IP draws 19.6 mA at tt (23.61 mW in
-the func bench). The DC levels are the schematic's operating point at the signoff corners, in the
+the middle. The IP draws 19.7 mA at tt (23.65 mW in the func bench). The DC levels are the schematic's operating point at the signoff corners, in the
 sparam bench's fixture, and the outputs' spread is the vout_offset row over 30 mismatch samples a
 corner. Gm is the differential load current over the differential pad voltage. S11 is taken at
 the source side of the bond wires against 100 ohm.
 
 The macro is powered down by removing iref. A detector in the bias block then opens a footswitch
 under the input pair, and every mirror is off. With iref at 0 after power-up it draws 0.097 to
-0.145 mA (off_idd row), and when iref returns Gm is within 0.5 dB of its settled value after
-0.30 to 0.38 us (wake_time row). Between the detector's trip point and about 72 uA (ff_cold) the
-macro is on but its inputs sit high and it draws up to 29 mA, so iref must stay within 80 to
-120 uA, where Gm is at least 48.6 mS and the inputs stay within 5.4 mV of vb1 (iref_window_gm and
-iref_window_cm rows). These figures are from the blocks extracted at the four corners.
+0.146 mA (off_idd row), and when iref returns Gm is within 0.5 dB of its settled value after
+0.30 to 0.38 us (wake_time row). These figures are from the blocks extracted at the four
+corners. Between the detector's trip point and about 74 uA (ff_cold, schematic) the macro is on
+but its inputs sit high and it draws up to 28 mA. The Gm row is met at 100 uA of iref. At 80 and
+at 120 uA the drawn core keeps at least 31.2 mS at every corner, but at 120 uA and ss its inputs
+sit 47 to 49 mV below vb1 (signoff sim of signoff/kitemirror_core.toml, sparam, at iref of 80 and
+120 uA), where the extracted blocks hold them within 6.8 mV (iref_window_cm row).
 
 ## Operating conditions
 
@@ -97,44 +98,56 @@ configurations, each run whole in CI:
 
 | Configuration | Netlist | Rows |
 |---|---|---|
-| signoff/kitemirror.toml | the five blocks extracted (capacitance only, fingers merged), joined by circuits/kitemirror.spice with its route estimates | every row of the specification but gm_drawn, and the project rows below but headroom and noise_groups |
-| signoff/kitemirror_core.toml | the whole macro, routes included, extracted by signoff with its wiring's resistance and capacitance | DRC (the kit's KLayout deck), LVS and gm_drawn at tt, ss_hot and ff_cold; the project rows idd_drawn (tt), cap_side and couple_mirror |
+| signoff/kitemirror.toml | the five blocks extracted (capacitance only, fingers merged), joined by circuits/kitemirror.spice with its route estimates | every row of the specification but those of the drawn core, and the project rows below but headroom and noise_groups |
+| signoff/kitemirror_core.toml | the whole macro, routes included, extracted by signoff with its wiring's resistance and capacitance | DRC (the kit's KLayout deck), LVS, and s11_drawn, gm_drawn and nf_drawn at the four corners and at ff_hot_low (ff, bcs passives, 85 C, 1.08 V); the project rows idd_drawn (tt), cap_side and couple_mirror |
 | signoff/kitemirror_schematic.toml | the schematic | headroom and noise_groups, whose benches read transistor parameters and per-device noise by instance path, which an extracted netlist renumbers |
 
 doc/datasheet.rst holds the results at every corner, generated from the reports of these runs
 (doc/results.rst), with the curves of S11, Gm and NF and the model's linearity records.
 doc/design.rst gives the drawn macro's figures beside the blocks'.
 
-Every row of the specification holds at every corner. `signoff run` ends in SIGNOFF PASS for
+The specification's S11, Gm and NF rows are given here for the drawn core, extracted with its
+wiring's resistance (signoff/kitemirror_core.toml), which is the chip:
+
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot_low |
+|---|---|---|---|---|---|---|
+| s11_drawn | at most -7 dB | -8.26 dB | -7.83 dB | -8.54 dB | -8.54 dB | -7.66 dB |
+| gm_drawn | at least 30 mS | 41.30 mS | 33.51 mS | 42.49 mS | 48.90 mS | 34.53 mS |
+| nf_drawn | at most 5 dB | 5.26 dB (missed) | 6.06 dB (missed) | 4.41 dB | 4.39 dB | 6.29 dB (missed) |
+
+NF is missed on the drawn core at tt, ss_hot and ff_hot_low, and stands in signoff/pending with
+its figures. The wiring's resistance in the RF paths still costs about 0.9 dB at tt
+(doc/design.rst, Layout, and doc/design_notes.rst, "Noise figure of the drawn core"). Every other
+row of the specification holds at every corner. `signoff run` ends in SIGNOFF PASS for
 signoff/kitemirror.toml and signoff/kitemirror_schematic.toml, and in SIGNOFF OPEN for
-signoff/kitemirror_core.toml, whose symmetry row couple_mirror stands in signoff/pending. The
+signoff/kitemirror_core.toml, whose nf_drawn and couple_mirror rows stand in signoff/pending. The
 rows closest to their limits, from the whole `signoff run` of each configuration (the extracted
 blocks unless marked):
 
 | Row | Limit | Worst figure | Margin |
 |---|---|---|---|
-| nf | at most 5 dB | 4.93 dB at ss_hot (4.31 dB at tt) | 0.07 dB |
-| iip3_low | at least -2 dBm | -1.93 dBm at ss_cold | 0.07 dB |
-| range_step | 5 to 7 dB | 5.47 dB at ss_hot | 0.47 dB |
-| power | at most 24 mW, tt | 23.63 mW | 0.37 mW |
-| headroom (project, schematic) | at least 50 mV | 56.9 mV, tt, worst of 30 samples | 6.9 mV |
+| nf (blocks) | at most 5 dB | 4.77 dB at ss_hot (4.10 dB at tt) | 0.23 dB |
+| iip3_low | at least -2 dBm | -1.87 dBm at ss_cold | 0.13 dB |
+| s11_drawn (drawn core) | at most -7 dB | -7.66 dB at ff_hot_low | 0.66 dB |
+| idd_drawn (drawn core) | at least 19.2 mA, tt | 19.38 mA | 0.18 mA |
+| range_step | 5 to 7 dB | 5.52 dB at ss_hot | 0.52 dB |
+| power | at most 24 mW, tt | 23.65 mW | 0.35 mW |
+| headroom (project, schematic) | at least 50 mV | 54.7 mV, tt, worst of 30 samples | 4.7 mV |
 
-The two stretch rows are missed and gate nothing: high-range IIP3 (+6 dBm) at -2.17 dBm worst,
-and S11 to 3 GHz (-10 dB) at -8.58 dB worst, at ss_hot. Outside the signoff corners, at
-the crossing of fast transistors, 85 C and 1.08 V, low-range IIP3 misses its row (-3.40 dBm on
-the schematic and -3.76 dBm on the extracted blocks of an earlier drawing, make crossings and
-make crossings-drawn): vb1
-sits lowest there and leaves the pairs of gm2 and gm3 46 mV above saturation. doc/design_notes.rst gives the cause and the attempts.
+The two stretch rows are missed and gate nothing: high-range IIP3 (+6 dBm) at -2.13 dBm worst
+(ss_cold), and S11 to 3 GHz (-10 dB) at -7.77 dB worst (ss_hot). With fast transistors at 85 C, low-range
+IIP3 misses its -2 dBm row at both ends of the supply range (-2.90 dBm at 1.08 V and -3.85 dBm at
+1.32 V on the schematic, make crossings; -3.00 and -3.89 dBm on the extracted blocks, make
+crossings-drawn). vb1 sits lowest there and leaves the pairs of gm2 and gm3 little drain
+voltage. doc/design_notes.rst gives the cause and the attempts.
 
-The macro extracted with its wiring's resistance (signoff/kitemirror_core.toml) meets gm_drawn
-at 37.19, 30.61 and 43.42 mS at tt, ss_hot and ff_cold, and draws 19.35 mA at tt (idd_drawn, at
-least 19.2 mA). Its Gm at tt lies 4.2 dB under the blocks' 60.37 mS, mostly through its wiring's
-resistance. Its differential pairs' wiring differs by 2.42 % at most between the halves
-(cap_side, at most 3 %), but the g and int routes between the blocks, whose halves span different
-lengths, make a coupling to vss differ from its mirror image by 3.35 fF (couple_mirror, at most
-1 fF). Both stand in signoff/pending with one ring per array, not yet drawn: the core's run ends
-in SIGNOFF OPEN. doc/design.rst (Layout) gives the supply
-network, the current-density table and the symmetry figures.
+The drawn core's Gm at tt lies 2.4 dB under the blocks' 54.63 mS, mostly through its
+wiring's resistance (rc_gm_vs_blocks in signoff/pending), and it draws 19.38 mA against the
+blocks' 19.7 mA. Its differential pairs' wiring differs by 1.27 % at most between the halves
+(cap_side, at most 3 %), and a coupling to vss differs from its mirror image by 1.77 fF
+(couple_mirror, at most 1 fF, pending), because each pair's two routes lie at different heights
+of the channel. One ring per array is not yet drawn (pending). doc/design.rst (Layout) gives the
+supply network, the current-density table and the symmetry figures.
 
 The real-number model (model/kitemirror.sv, doc/design.rst) runs in Icarus Verilog. The model
 bench (benches/model.py, a command bench of signoff/kitemirror.toml) simulates the blocks at each
@@ -144,8 +157,8 @@ corners.
 
 Two planted circuit faults and one layout fault run in CI as [[fault]] entries, each a patch
 applied to a copy that rebuilds the drawing: the input servo's inputs swapped (caught by gm), the
-degeneration resistor of gm_out's branch B with w and l swapped, which moves the model's G3 of
-branch B from 9.2 to 3.0 mS and the range step from 5.5 to 2.3 dB at tt (caught by range_step), and one
+degeneration resistor of gm_out's branch B with w and l swapped, which lowers the range step from
+5.6 to 3.0 dB at tt (caught by range_step), and one
 input-pair unit drawn on the other side (caught by LVS).
 
 The IP has no synthesised logic. range_hi is decoded by one inverter in gm_out, and the reference
