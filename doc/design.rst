@@ -456,22 +456,22 @@ resistance goes:
      - 4.96 dB
    * - gm1's source network (s1, sf)
      - 43.46 mS
-     - 5.11 dB
+     - 5.10 dB
    * - gm3's sources (sap, san, sbp, sbn)
      - 43.79 mS
      - 5.11 dB
    * - g_p and g_n
      - 41.61 mS
-     - 5.11 dB
+     - 5.10 dB
    * - int_p and int_n
      - 42.58 mS
      - 5.15 dB
    * - gm3's tail gates (vbt, vbt_b)
      - 41.18 mS
-     - 5.22 dB
+     - 5.21 dB
    * - outp and outn
      - 42.35 mS
-     - 5.25 dB
+     - 5.24 dB
    * - all of the above
      - 51.08 mS
      - 4.34 dB
