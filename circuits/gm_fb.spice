@@ -2,8 +2,8 @@
 
 * GATE COUPLING
 * Cc 1.2 pF is ten times the gate load of gm2 and gm3 on g. Rg, 700 ohm at tt, puts the corner
-* near 190 MHz, which holds the common-mode boost loop's peak near 1 dB at 0.7 to 0.76 V, below
-* the supply range, where M5 is off; a third more Rg reached 5 dB there and a slow power-up
+* near 190 MHz, which keeps the common-mode boost loop's peak low at 0.7 to 0.76 V, below the
+* supply range, where M5 is off; with a third more Rg it reached 5 dB there and a slow power-up
 * oscillated.
 xccp int_p g_p cap_cmim w=28u l=28u
 xccn int_n g_n cap_cmim w=28u l=28u
@@ -16,8 +16,8 @@ xrgn g_n vg23 vss rppd w=0.5u l=1.1u b=0
 * of that noise off and saves 0.43 mW.
 xm2p inp g_p sp vss sg13_lv_nmos w=15u l=0.13u ng=8
 xm2n inn g_n sn vss sg13_lv_nmos w=15u l=0.13u ng=8
-* R_d 0.88 kOhm for the three quarters, so G2 is 2.6 mS against 3.1 mS at full size. Low-range
-* IIP3 at ss_cold peaks near this value; less R_d costs IIP3 and more raises S11.
+* R_d 293 ohm, so G2 is 2.6 mS against 3.1 mS at full size. Low-range IIP3 at ss_cold peaks
+* near this value; less R_d costs IIP3 and more raises S11.
 xrdeg sp sn vss rppd w=2u l=2.0u b=0
 
 * TAILS

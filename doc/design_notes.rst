@@ -1450,6 +1450,11 @@ unless it says otherwise.
      - 33.51 mS
      - -7.66 dB
 
+One more failure came with the TopMetal1 risers: the symmetry row cap_side read 3.04 % (at most
+3 %), because g_p's and g_n's routes between the blocks span 432 and 495 um and the wider risers
+made that difference 6.1 fF. Each of g's and int's shorter halves now runs on past its end to the
+longer one's length, and cap_side is 1.27 % (inputs), with g's halves 0.15 % apart.
+
 Two steps were taken back:
 
 - The inputs' spines at both edges of gm_in added 61 fF to each input and took s11_drawn to

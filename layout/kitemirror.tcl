@@ -141,7 +141,7 @@ proc vline {layer x y1 y2 {width 0}} {
 # density limit and to rf_track, so that its capacitance stays small; any other net is drawn
 # for its drop.
 # Exits a pad, as many as the pad holds, of the resistors that degenerate gm3's pairs: one cut
-# is 9 ohm, which R_d's 110 ohm would carry in series at each end
+# is 9 ohm, which R_d's 124 ohm would carry in series at each end
 set signal_res {xrdega 5 xrdegb 5}
 
 # Bias gates whose wiring noise reaches the signal, by block: the wiring to gm3's tail gates
